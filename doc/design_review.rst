@@ -1,0 +1,104 @@
+Design review
+=============
+
+The plan of the library was reviewed before any cell was drawn, and each fault that a reviewer could show with a concrete case was fixed in the plan. The first table restates those findings. The second holds the cases of a second review of the plan, which were found by reading the plan and the specification without simulation. A row names the test or run that covers it, or the issue or pending row that will.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 8 34 26
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - A C-element Liberty with ``function : "IQ"`` stops the flow's ``read_liberty -unit_delay -wb -ignore_miss_func`` with "Can't resolve wire name IQ".
+     - high
+     - Write ``internal_node`` and ``state_function`` without ``function``.
+     - Open: issue 3, a unit test of both ``read_liberty`` lines and OpenSTA on every Liberty file, and the routed block of issue 4.
+   * - One patch that swaps A and B of wu_ac2_1 in both layout and schematic leaves LVS passing, so a fault that must fail LVS is never caught.
+     - high
+     - Two faults: a layout-only swap that must fail lvs, and a swap of both views that must fail logic.
+     - Open: pending rows fault:ac2_swap_ab_layout and fault:ac2_swap_ab, with wu_ac2_1.
+   * - One sg13g2_o21ai_1 and one sg13g2_nand2_1 hold no state, so the planned kit C-element was not a C-element.
+     - medium
+     - Compare with nand2(nand2(A, B), o21ai(A, B, Y)), 23.59 um². The area goals stay as the specification's bounds.
+     - Open: issue 3, a datasheet test that simulates the kit build over every input sequence.
+   * - Characterisation at the kit's 7 by 7 grid and a 2 ps step costs several times the CI budget.
+     - medium
+     - A 5 by 5 grid from the kit's indices, a 10 ps largest step, stop times set by the settled output.
+     - Open: issue 3, measured in doc/ci_budget.md.
+   * - The technology LEF has no SITE, so the site width could not be found there.
+     - medium
+     - Read CoreSite from sg13g2_stdcell.lef and check it against the prBoundary of sg13g2_inv_1 and the platform's copy.
+     - ``tests/test_template.py``: the site, cell size and rails agree with the kit's LEF, and the platform's LEF gives the same site.
+   * - Locked rows of later releases stay open, so no release could ever be cut.
+     - high
+     - Every pending row names its release. A release is complete when only later releases' rows remain, and the library is tagged only when the list is empty.
+     - signoff/pending, where every row names its release.
+   * - An idle single-track rail floats to mid-rail within about a microsecond at a skewed hot corner.
+     - high
+     - A weak keeper on every single-track rail, and the locked idle_hold row.
+     - Open: pending rows wutrack:spec:idle_hold and library:margins.
+   * - The STFB acknowledge stayed on while the output was full, so a stage fought its sender and acted as a half buffer.
+     - high
+     - The acknowledge is a pulse of about three gate delays, restored when the output rises.
+     - Open: the ring benches and the reset pulse width of Release 2 and 3.
+   * - Reset empties every ring, and a ring that loaded nothing passed.
+     - high
+     - wu_stfb_init and wu_wchb_init leave a token of value D at reset. The ring figure counts positions that differ from the loaded pattern, with a rounds row.
+     - Open: pending rows wutrack:spec:ring_keeps_tokens, wutrack:spec:ring_runs and fault:ring_load_cut.
+   * - Ratioed fights were judged only at tt, ss and ff, where the PMOS to NMOS ratio stays within 6%; at fs it is 20% lower.
+     - medium
+     - Run every keeper and hand-over at mos_fs and mos_sf, hot and cold.
+     - doc/margins.md gives the wu_c2_1 keeper ratios at fs and sf from ``make keeper``. The run on extracted cells stays open as library:margins.
+   * - Removing the mismatch sections stopped the Monte Carlo run instead of showing no spread.
+     - low
+     - Neutralise the sections with mm_ok = 0 for the no-spread case, and stop with an error only when they are not found by name.
+     - Open: pending rows fault:mc_no_mismatch_spread and fault:mc_garbled_output.
+   * - CI did not fit in 60 minutes through Release 3, and pooled ngspice sessions oversubscribed the cores.
+     - high
+     - Faults redraw and re-extract one cell, ``num_threads=1`` in the copied .spiceinit, and a measured budget.
+     - ``wutrack/spice.py`` copies the .spiceinit with one thread. The budget is open: issue 3, doc/ci_budget.md.
+   * - A mean of 0.975 over 20 samples tolerates no failing sample, so a ring at the 2.5% target passes 20 fixed seeds only 60% of the time.
+     - high
+     - Size the STFB stages for about 3.4 sigma on each single-track wire, and start ``make mc`` with the seeds that signoff used.
+     - Open: pending rows wutrack:spec:ring_mc_survival and study:mc_200.
+   * - Five sites leave a keeper of 0.18 um at most, with a stack to keeper ratio near 2.5.
+     - medium
+     - wu_c2_1 takes six sites with its keeper length and ratio stated.
+     - The lvs area figure of ``signoff run`` (10.886 um², six sites) and doc/margins.md (0.59 um keeper, rise ratio 3.47 at tt and 2.79 at its worst skewed corner, from ``make keeper``).
+   * - Eight sites of o21ai_1 and inv_1 take 14.5152 um², over the locked bound of 14.51 um².
+     - medium
+     - The wu_ac2_1 goal is seven sites.
+     - Open: pending row wutrack:goals:wu_ac2_1.area_um2, with wu_ac2_1.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 8 34 26
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - In reset, wu_stfb_init drives R1 high while the next stage's reset transistor pulls the same wire low. Either no token loads, or supply current flows through the whole reset and the next N stack fights the device that sets S.
+     - high
+     - Each sender, wu_srst too, clears its own output rails in reset and wu_stfb_init sets one. No stage resets its input rails, and the N stacks are cut while RESET_B is low.
+     - Not built yet: pending rows library:wu_srst, library:wu_stfb_buf and library:wu_stfb_init carry the rule.
+   * - The acknowledge pulse is timed by the output wire, so a short output with a 150 fF input wire leaves the input near 0.7 V and sends a token twice, and the opposite case discharges the next token.
+     - high
+     - State the least and greatest rail load, size the pulse for all four combinations, and run the ring with alternating loads at every corner.
+     - Not built yet: pending row wutrack:spec:ring_keeps_tokens carries the bench rule.
+   * - No cell is given the rail keeper, so a wu_srst output can float down and raise ACK for a token that was never taken.
+     - high
+     - The sender holds the only keeper on each single-track rail, wu_srst included. The idle-hold bench adds a stalled wu_srst to wu_stfb_buf channel.
+     - Not built yet: pending rows library:wu_srst and wutrack:spec:idle_hold carry the rule.
+   * - The skewed-corner margin run only records ratios, so a keeper with 0.94 of its stack's current at sf passes CI.
+     - medium
+     - Each fight gets a least current ratio and a longest switching time, and ``make test`` fails when either is missed or the node does not switch.
+     - Still open, listed as library:margins. For wu_c2_1 the shortest run (``make keeper``) gives a least ratio of 2.79, at fs, 1.32 V and −40 °C.

@@ -1,0 +1,90 @@
+# Stick descriptions: a good cell, and bad input that must stop the build
+
+import shutil
+import subprocess
+import sys
+
+import gdstk
+import pytest
+
+from wutrack.draw import LayoutError, build
+
+
+def copy_cell(root, tmp_path, name="wu_c2_1"):
+    cell = tmp_path / "cells" / name
+    shutil.copytree(root / "cells" / name, cell)
+    return cell
+
+
+def edit(path, old, new):
+    text = path.read_text()
+    assert old in text, f"{old!r} is not in {path}"
+    path.write_text(text.replace(old, new, 1))
+
+
+def test_good_cell_is_drawn(root, tmp_path):
+    copy_cell(root, tmp_path)
+    cell = build("wu_c2_1", tmp_path, tmp_path / "gds")
+    library = gdstk.read_gds(str(tmp_path / "gds" / "wu_c2_1.gds"))
+    assert [top.name for top in library.top_level()] == ["wu_c2_1"]
+    assert cell.width == 6 * 480 and cell.height == 3780
+    labels = {label.text for label in library.top_level()[0].labels}
+    assert labels == {"A", "B", "Y", "VDD", "VSS"}
+
+
+BAD = [
+    ("missing", None, None, "no stick description"),
+    ("garbled", "def draw(cell):", "def draw(cell)", "cannot be read"),
+    ("no draw", "def draw(cell):", "def drawing(cell):", "must define SITES"),
+    ("unknown net", 'Shared("p1")', 'Shared("q1")', "unknown net 'q1'"),
+    ("unknown rule", 'nm("M1.b")', 'nm("M1.zz")', "unknown design rule 'M1.zz'"),
+    ("off grid", 'cell.pin("A", cell.track(1)', 'cell.pin("A", cell.track(1) + 5', "off the routing grid"),
+    ("half site", "SITES = 6", "SITES = 6.5", "SITES = 6.5 is not a whole number of sites"),
+    ("too narrow", "SITES = 6", "SITES = 5", "more than 5 sites"),
+    ("no pin", '    cell.pin("Y", cell.track(4)', '    pass  # cell.pin("Y", cell.track(4)', "no pin for port Y"),
+    ("unmatched rows", '[Contact("VDD"), Gate("A", 1.12)', '[Gate("A", 1.12)', "same number of columns"),
+]
+
+
+@pytest.mark.parametrize("case, old, new, message", BAD, ids=[case[0] for case in BAD])
+def test_bad_description_stops_the_build(root, tmp_path, case, old, new, message):
+    cell = copy_cell(root, tmp_path)
+    out = tmp_path / "gds"
+    build("wu_c2_1", tmp_path, out)
+    assert (out / "wu_c2_1.gds").is_file()
+    if old is None:
+        (cell / "layout.py").unlink()
+    else:
+        edit(cell / "layout.py", old, new)
+    with pytest.raises(LayoutError) as raised:
+        build("wu_c2_1", tmp_path, out)
+    print(f"{case}: {raised.value}")
+    assert str(raised.value).startswith("wu_c2_1: ")
+    assert message in str(raised.value)
+    assert list(out.iterdir()) == [], "a failed build left a GDS behind"
+
+
+def test_pin_one_grid_step_off_the_track_fails_and_on_the_track_passes(root, tmp_path):
+    cell = copy_cell(root, tmp_path)
+    edit(cell / "layout.py", 'cell.pin("A", cell.track(1)', 'cell.pin("A", cell.track(1) - 5')
+    with pytest.raises(LayoutError, match="off the routing grid"):
+        build("wu_c2_1", tmp_path, tmp_path / "gds")
+    edit(cell / "layout.py", 'cell.track(1) - 5', 'cell.track(1) - 0')
+    build("wu_c2_1", tmp_path, tmp_path / "gds")
+
+
+def test_unknown_net_in_a_wire_names_the_net(root, tmp_path):
+    cell = copy_cell(root, tmp_path)
+    edit(cell / "layout.py", 'cell.metal("Y", y_left', 'cell.metal("Z", y_left')
+    with pytest.raises(LayoutError, match="unknown net 'Z'"):
+        build("wu_c2_1", tmp_path, tmp_path / "gds")
+
+
+def test_command_exits_non_zero_on_bad_input(root, tmp_path):
+    cell = copy_cell(root, tmp_path)
+    edit(cell / "layout.py", "SITES = 6", "SITES = 5")
+    result = subprocess.run([sys.executable, "-m", "wutrack.draw", "wu_c2_1", "--root", str(tmp_path),
+                             "--out", str(tmp_path / "gds")], capture_output=True, text=True)
+    print(result.stderr.strip())
+    assert result.returncode == 1
+    assert "wu_c2_1" in result.stderr and "sites" in result.stderr

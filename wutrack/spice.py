@@ -1,0 +1,119 @@
+# ngspice runs with the kit's models
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+from wutrack.kit import kit as find_kit
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+LINE = re.compile(rf"^\s*([A-Za-z_][\w.]*)\s*=\s*({NUMBER})(?:\s|$)")
+FAILED = re.compile(r"(?im)^\s*(?:error|.*\bfailed\b|.*\bnot found\b|.*\bno such\b|.*\bcannot\b|.*\bsingular\b|"
+                    r".*timestep too small)")
+TIMEOUT = 600
+
+
+class SpiceError(Exception):
+    pass
+
+
+def spiceinit(process_kit):
+    """The kit's .spiceinit with one thread, because pooled sessions would otherwise share the cores."""
+    source = process_kit.file(process_kit.root / "libs.tech" / "ngspice" / ".spiceinit")
+    return source.read_text() + "\nset num_threads=1\n"
+
+
+def environment(process_kit):
+    env = dict(os.environ)
+    env["PDK_ROOT"] = str(process_kit.root.parent)
+    env["PDK"] = process_kit.name
+    env["OMP_NUM_THREADS"] = "1"
+    return env
+
+
+def run(deck_text, folder, process_kit=None, timeout=TIMEOUT):
+    """Run one ngspice session in its own folder and return what it printed."""
+    process_kit = process_kit or find_kit()
+    if shutil.which("ngspice") is None:
+        raise SpiceError("ngspice is not on PATH")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(spiceinit(process_kit))
+    deck = folder / "deck.sp"
+    deck.write_text(deck_text)
+    try:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment(process_kit),
+                                capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired as error:
+        raise SpiceError(f"ngspice did not finish {deck} within {timeout} s") from error
+    output = result.stdout + result.stderr
+    (folder / "ngspice.out").write_text(output)
+    if result.returncode:
+        raise SpiceError(f"ngspice exited with {result.returncode} on {deck}: {_first_problem(output)}")
+    problem = FAILED.search(output)
+    if problem:
+        raise SpiceError(f"ngspice reported a problem on {deck}: {problem.group(0).strip()}")
+    return output
+
+
+def _first_problem(output):
+    found = FAILED.search(output)
+    return found.group(0).strip() if found else output.strip().splitlines()[-1:] or "no output"
+
+
+def measurements(output, wanted):
+    """Values printed as 'name = number' for every wanted name; a name missing or printed twice fails."""
+    found = {}
+    for line in output.splitlines():
+        match = LINE.match(line)
+        if match and match.group(1) in wanted:
+            if match.group(1) in found:
+                raise SpiceError(f"measurement {match.group(1)} is printed twice")
+            found[match.group(1)] = float(match.group(2))
+    missing = [name for name in wanted if name not in found]
+    if missing:
+        raise SpiceError(f"ngspice printed no value for {', '.join(missing)}")
+    return found
+
+
+def at_corner(deck_text, corner, supply, temperature):
+    """A deck moved to another MOS corner, supply and temperature; each of the three lines must be there."""
+    changes = [
+        (r"(?m)^\.lib\s+cornerMOSlv\.lib\s+mos_\w+\s*$", f".lib cornerMOSlv.lib mos_{corner}"),
+        (r"(?m)^\.param\s+supply=[\d.]+", f".param supply={supply}"),
+        (r"(?m)^\.temp\s+[-\d.]+\s*$", f".temp {temperature}"),
+    ]
+    for pattern, line in changes:
+        deck_text, count = re.subn(pattern, line, deck_text)
+        if count != 1:
+            raise SpiceError(f"the deck needs exactly one line matching {pattern!r}")
+    return deck_text
+
+
+def main(argv=None):
+    import argparse
+    import sys
+
+    parser = argparse.ArgumentParser(description="Run a deck at a MOS corner and print its measurements.")
+    parser.add_argument("deck", type=Path)
+    parser.add_argument("--corner", default="tt", choices=["tt", "ss", "ff", "sf", "fs"])
+    parser.add_argument("--vdd", type=float, default=1.2)
+    parser.add_argument("--temp", type=float, default=25)
+    parser.add_argument("--folder", type=Path, default=Path("build/runs"))
+    parser.add_argument("--want", nargs="+", required=True)
+    arguments = parser.parse_args(argv)
+    label = f"{arguments.deck.stem}_{arguments.corner}_{arguments.vdd:g}V_{arguments.temp:g}C"
+    try:
+        deck = at_corner(arguments.deck.read_text(), arguments.corner, arguments.vdd, arguments.temp)
+        values = measurements(run(deck, arguments.folder / label), arguments.want)
+    except (OSError, SpiceError) as error:
+        print(f"spice: error: {arguments.deck}: {error}", file=sys.stderr)
+        return 1
+    print(f"{label}: " + " ".join(f"{name}={value:.4g}" for name, value in values.items()))
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
