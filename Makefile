@@ -4,15 +4,26 @@ SHELL := /bin/bash
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 CELLS := $(shell python3 -c 'import tomllib; print(*tomllib.load(open("signoff/wutrack.toml", "rb"))["library"]["cells"])')
+KIT_CELLS := $(shell python3 -c 'import tomllib; print(*tomllib.load(open("signoff/kitref.toml", "rb"))["library"]["cells"])')
 SOURCES := $(wildcard wutrack/*.py)
+CORNERS := typ_1p20V_25C:tt slow_1p08V_125C:ss fast_1p32V_m40C:ff
+LIBRARIES := $(foreach corner,$(CORNERS),build/lib/wutrack_$(word 1,$(subst :, ,$(corner))).lib)
+KIT_LIBRARIES := $(foreach corner,$(CORNERS),build/kitref/kitref_$(word 1,$(subst :, ,$(corner))).lib)
+# The kit's seven points of each index, and two more loads where its tables bend most
+KIT_GRID := --pick 0,1,2,3,4,5,6 --extra-loads 0.004,0.0122
+
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
+EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+KIT_EXTRACTED := $(KIT_CELLS:%=build/extracted/%.spice)
+VERILOG := $(CELLS:%=build/verilog/%.v)
+DATASHEETS := $(CELLS:%=build/datasheets/%.md) $(CELLS:%=build/datasheets/%.png)
 
-.PHONY: all views test unit signoff keeper clean
+.PHONY: all views models kitref datasheets test unit signoff update keeper clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
-all: views
+all: views models kitref datasheets
 
 $(VENV)/installed: pyproject.toml
 	python3 -m venv $(VENV)
@@ -20,6 +31,7 @@ $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m pip install --quiet -e .
 	touch $@
 
+# Layout and abstract
 build/gds/%.gds: cells/%/layout.py cells/$$*/$$*.cdl $(SOURCES) $(VENV)/installed
 	$(PYTHON) -m wutrack.draw $*
 
@@ -28,16 +40,76 @@ build/lef/%.lef: build/gds/%.gds cells/$$*/$$*.cdl wutrack/lef.py $(VENV)/instal
 
 views: $(GDS) $(LEF)
 
-unit: views
+# Extraction by signoff, the netlists that every simulation uses
+build/extracted/sg13g2_%.spice: signoff/kitref.toml
+	signoff extract signoff/kitref.toml sg13g2_$*
+
+build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.cdl signoff/wutrack.toml
+	signoff extract signoff/wutrack.toml $*
+
+# Characterisation, Liberty and Verilog
+build/char/done: $(EXTRACTED) $(LEF) $(CELLS:%=cells/%/function.toml) $(SOURCES)
+	$(PYTHON) -m wutrack.characterise $(CELLS) --limits signoff/wutrack.limits.toml --out build/char
+	touch $@
+
+build/lib/wutrack_%.lib: build/char/done
+	corner=$$(for pair in $(CORNERS); do [ "$${pair%%:*}" = "$*" ] && echo "$${pair#*:}"; done); \
+	  $(PYTHON) -m wutrack.liberty wutrack_$* $@ $(CELLS:%=build/char/$$corner/%.json)
+
+build/verilog/%.v: build/lib/wutrack_typ_1p20V_25C.lib
+	$(PYTHON) -m wutrack.verilog $< $* --out build/verilog
+
+models: $(LIBRARIES) $(VERILOG)
+
+# Kit cells by the same code, for the reference check and the datasheets
+build/kitref/char/done: $(KIT_EXTRACTED) $(SOURCES)
+	$(PYTHON) -m wutrack.characterise --kit-cells $(KIT_CELLS) --limits signoff/kitref.limits.toml \
+	  --out build/kitref/char --runs build/runs/kitref $(KIT_GRID)
+	touch $@
+
+build/kitref/kitref_%.lib: build/kitref/char/done
+	corner=$$(for pair in $(CORNERS); do [ "$${pair%%:*}" = "$*" ] && echo "$${pair#*:}"; done); \
+	  $(PYTHON) -m wutrack.liberty kitref_$* $@ $(KIT_CELLS:%=build/kitref/char/$$corner/%.json)
+
+build/kitref/kitbuild_c2.spice: build/extracted/sg13g2_nand2_1.spice build/extracted/sg13g2_o21ai_1.spice
+	$(PYTHON) -m wutrack.datasheet wu_c2_1 --netlist $@
+
+build/kitref/char/tt/kitbuild_c2.json: build/kitref/kitbuild_c2.spice cells/wu_c2_1/function.toml $(SOURCES)
+	$(PYTHON) -m wutrack.characterise kitbuild_c2 --function cells/wu_c2_1/function.toml \
+	  --area-of sg13g2_nand2_1+sg13g2_nand2_1+sg13g2_o21ai_1 \
+	  --netlists build/kitref --limits signoff/kitref.limits.toml --corners tt --out build/kitref/char \
+	  --runs build/runs/kitref $(KIT_GRID)
+
+kitref: $(KIT_LIBRARIES) build/kitref/char/tt/kitbuild_c2.json
+
+# Datasheets
+build/datasheets/%.md: build/char/done build/kitref/char/done build/kitref/char/tt/kitbuild_c2.json cells/$$*/datasheet.md
+	$(PYTHON) -m wutrack.datasheet $* --out build/datasheets
+
+build/datasheets/%.png: build/gds/%.gds
+	$(PYTHON) -m wutrack.picture $< $@
+
+datasheets: $(DATASHEETS)
+
+# Copy the views just built over the committed ones
+update: all
+	cp build/lef/*.lef lef/
+	cp build/lib/*.lib lib/
+	cp build/verilog/*.v verilog/
+	cp build/datasheets/* doc/datasheets/
+
+unit: all
 	$(PYTHON) -m pytest -q tests
 
-signoff: views
+signoff: all
 	signoff run signoff/wutrack.toml
+	signoff run signoff/kitref.toml
 
 # Sign-off fails the target only on SIGNOFF FAIL; the open items are printed either way
-test: views
+test: all
 	$(MAKE) unit
 	@status=0; signoff run signoff/wutrack.toml || status=$$?; \
+	  signoff run signoff/kitref.toml || status=$$?; \
 	  echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 # Keeper fights of wu_c2_1 at the skewed corners

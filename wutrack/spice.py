@@ -12,7 +12,6 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 LINE = re.compile(rf"^\s*([A-Za-z_][\w.]*)\s*=\s*({NUMBER})(?:\s|$)")
 FAILED = re.compile(r"(?im)^\s*(?:error|.*\bfailed\b|.*\bnot found\b|.*\bno such\b|.*\bcannot\b|.*\bsingular\b|"
                     r".*timestep too small)")
-TIMEOUT = 600
 
 
 class SpiceError(Exception):
@@ -33,7 +32,7 @@ def environment(process_kit):
     return env
 
 
-def run(deck_text, folder, process_kit=None, timeout=TIMEOUT):
+def run(deck_text, folder, process_kit=None):
     """Run one ngspice session in its own folder and return what it printed."""
     process_kit = process_kit or find_kit()
     if shutil.which("ngspice") is None:
@@ -43,11 +42,9 @@ def run(deck_text, folder, process_kit=None, timeout=TIMEOUT):
     (folder / ".spiceinit").write_text(spiceinit(process_kit))
     deck = folder / "deck.sp"
     deck.write_text(deck_text)
-    try:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment(process_kit),
-                                capture_output=True, text=True, timeout=timeout)
-    except subprocess.TimeoutExpired as error:
-        raise SpiceError(f"ngspice did not finish {deck} within {timeout} s") from error
+    # No wall-clock limit: a deck's length is bounded by its stop time and largest step
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment(process_kit),
+                            capture_output=True, text=True)
     output = result.stdout + result.stderr
     (folder / "ngspice.out").write_text(output)
     if result.returncode:

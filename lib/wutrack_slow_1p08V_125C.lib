@@ -1,0 +1,249 @@
+/* wutrack_slow_1p08V_125C: written by python -m wutrack.liberty from ngspice runs on the extracted netlists */
+
+library (wutrack_slow_1p08V_125C) {
+  delay_model : table_lookup;
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  current_unit : "1uA";
+  capacitive_load_unit (1, pf);
+  leakage_power_unit : "1pW";
+  pulling_resistance_unit : "1kohm";
+  input_threshold_pct_rise : 50;
+  input_threshold_pct_fall : 50;
+  output_threshold_pct_rise : 50;
+  output_threshold_pct_fall : 50;
+  slew_lower_threshold_pct_rise : 20;
+  slew_lower_threshold_pct_fall : 20;
+  slew_upper_threshold_pct_rise : 80;
+  slew_upper_threshold_pct_fall : 80;
+  slew_derate_from_library : 1;
+  default_cell_leakage_power : 0;
+  default_fanout_load : 1;
+  default_inout_pin_cap : 0.006;
+  default_input_pin_cap : 0.006;
+  default_output_pin_cap : 0;
+  default_leakage_power_density : 0;
+  default_max_transition : 2.5074;
+  default_max_capacitance : 0.3;
+  nom_process : 1;
+  nom_temperature : 125;
+  nom_voltage : 1.08;
+  operating_conditions (wutrack_slow_1p08V_125C) {
+    process : 1;
+    temperature : 125;
+    voltage : 1.08;
+  }
+  default_operating_conditions : wutrack_slow_1p08V_125C;
+  lu_table_template (delay_5x5) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+    index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+  }
+  power_lut_template (energy_5x5) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+    index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+  }
+  cell (wu_c2_1) {
+    area : 10.8864;
+    cell_leakage_power : 749.386;
+    leakage_power () {
+      value : 820.438;
+      when : "!A&!B&!Y";
+    }
+    leakage_power () {
+      value : 897.963;
+      when : "!A&B&!Y";
+    }
+    leakage_power () {
+      value : 652.23;
+      when : "!A&B&Y";
+    }
+    leakage_power () {
+      value : 910.534;
+      when : "A&!B&!Y";
+    }
+    leakage_power () {
+      value : 798.513;
+      when : "A&!B&Y";
+    }
+    leakage_power () {
+      value : 416.638;
+      when : "A&B&Y";
+    }
+    pin (A) {
+      direction : input;
+      capacitance : 0.00250092;
+      rise_capacitance : 0.00250219;
+      fall_capacitance : 0.00249966;
+    }
+    pin (B) {
+      direction : input;
+      capacitance : 0.00322987;
+      rise_capacitance : 0.00323176;
+      fall_capacitance : 0.00322799;
+    }
+    statetable ("A B", "IQ") {
+      table : "L L : - : L, \
+                 H H : - : H, \
+                 L H : - : N, \
+                 H L : - : N";
+    }
+    pin (Y) {
+      direction : output;
+      max_capacitance : 0.3;
+      internal_node : "IQ";
+      state_function : "IQ";
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.105291, 0.210961, 0.394171, 0.900896, 1.4282", \
+            "0.137782, 0.243418, 0.426697, 0.933458, 1.46076", \
+            "0.216068, 0.322945, 0.506401, 1.01338, 1.54075", \
+            "0.381656, 0.503341, 0.688305, 1.19658, 1.7243", \
+            "0.489288, 0.637513, 0.826465, 1.33837, 1.86863" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.0430153, 0.178354, 0.435458, 1.1519, 1.89828", \
+            "0.0431145, 0.178329, 0.435364, 1.15179, 1.89818", \
+            "0.0484062, 0.179057, 0.435322, 1.15174, 1.89812", \
+            "0.0797024, 0.191076, 0.439928, 1.1532, 1.89847", \
+            "0.111853, 0.212921, 0.447936, 1.15802, 1.90224" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.142138, 0.25103, 0.425782, 0.904195, 1.40121", \
+            "0.173096, 0.282032, 0.456828, 0.935219, 1.43221", \
+            "0.257886, 0.368459, 0.543688, 1.02225, 1.51925", \
+            "0.499332, 0.631871, 0.816622, 1.30206, 1.80082", \
+            "0.748667, 0.906567, 1.10511, 1.60907, 2.11795" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.0495202, 0.161035, 0.372239, 0.964688, 1.58227", \
+            "0.0494153, 0.160881, 0.37214, 0.96454, 1.58212", \
+            "0.0530971, 0.161476, 0.372111, 0.964457, 1.58203", \
+            "0.0766956, 0.177703, 0.381248, 0.966939, 1.58212", \
+            "0.0964961, 0.194584, 0.393511, 0.978746, 1.59118" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.00494114, 0.00556314, 0.0059725, 0.0055604, 0.0038829", \
+            "0.00488581, 0.00551497, 0.00595406, 0.00561319, 0.00397868", \
+            "0.00494546, 0.00553873, 0.00606041, 0.00597685, 0.00452181", \
+            "0.00559445, 0.00610506, 0.00670854, 0.00752544, 0.00703196", \
+            "0.00655163, 0.00699018, 0.00759647, 0.00883458, 0.00934017" \
+          );
+        }
+        fall_power (energy_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.010001, 0.0115186, 0.013288, 0.0178299, 0.0224862", \
+            "0.0100254, 0.0115348, 0.0133108, 0.0178511, 0.022505", \
+            "0.0105867, 0.0121245, 0.0139696, 0.018548, 0.0232089", \
+            "0.0134167, 0.0150621, 0.01712, 0.0219474, 0.0266996", \
+            "0.0169939, 0.0188222, 0.0210529, 0.0261695, 0.0311093" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.111273, 0.217391, 0.400276, 0.906675, 1.43384", \
+            "0.144012, 0.249982, 0.433164, 0.939528, 1.46664", \
+            "0.227521, 0.334538, 0.518007, 1.02473, 1.55187", \
+            "0.388286, 0.510438, 0.695203, 1.20455, 1.73211", \
+            "0.484209, 0.63683, 0.82537, 1.33815, 1.86948" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.0431043, 0.178512, 0.435562, 1.15196, 1.89832", \
+            "0.0429627, 0.178402, 0.435432, 1.15188, 1.89826", \
+            "0.0497189, 0.179497, 0.43533, 1.15172, 1.8981", \
+            "0.0869545, 0.192466, 0.441551, 1.15468, 1.89907", \
+            "0.122383, 0.217237, 0.449328, 1.16038, 1.90448" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.149053, 0.258087, 0.432517, 0.910644, 1.40753", \
+            "0.179284, 0.288345, 0.462845, 0.940833, 1.43765", \
+            "0.279017, 0.389133, 0.564355, 1.04266, 1.53947", \
+            "0.565614, 0.700348, 0.885851, 1.37202, 1.87063", \
+            "0.864047, 1.03021, 1.23144, 1.73791, 2.24766" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.0495942, 0.161081, 0.372419, 0.964808, 1.58235", \
+            "0.0493464, 0.161007, 0.372201, 0.964642, 1.58223", \
+            "0.0536768, 0.16142, 0.372083, 0.964423, 1.58198", \
+            "0.0823986, 0.178173, 0.382335, 0.967246, 1.58194", \
+            "0.104481, 0.195614, 0.392497, 0.97922, 1.59128" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "B";
+        rise_power (energy_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.00566273, 0.00633775, 0.00670471, 0.00623769, 0.00453654", \
+            "0.00561772, 0.00629918, 0.00673268, 0.00633145, 0.00466528", \
+            "0.00562856, 0.00623982, 0.00679366, 0.00668084, 0.00518815", \
+            "0.00627914, 0.00677066, 0.0073777, 0.00821113, 0.00771412", \
+            "0.00734582, 0.00775014, 0.00835288, 0.00960039, 0.0101181" \
+          );
+        }
+        fall_power (energy_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.00999904, 0.0115392, 0.0132583, 0.0177538, 0.0223912", \
+            "0.00993539, 0.0114747, 0.0132194, 0.017711, 0.0223441", \
+            "0.010661, 0.0121673, 0.014026, 0.0185875, 0.0232326", \
+            "0.0142694, 0.0159052, 0.0179632, 0.0228066, 0.02756", \
+            "0.0186922, 0.0205677, 0.0228213, 0.0279634, 0.032914" \
+          );
+        }
+      }
+    }
+  }
+}

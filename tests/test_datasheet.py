@@ -1,0 +1,90 @@
+# Datasheets and the kit-built C-element
+
+import json
+import itertools
+
+import pytest
+
+from wutrack import datasheet, spice
+
+SEQUENCE_DECK = """kit-built C-element over every input sequence
+.lib cornerMOSlv.lib mos_tt
+.include {netlist}
+.temp 25
+vdd vdd 0 1.2
+va a 0 pwl({a})
+vb b 0 pwl({b})
+x1 y a b vdd 0 kitbuild_c2
+.tran 5p {stop}n
+.control
+run
+{samples}
+.endc
+.end
+"""
+
+
+def c_element(vectors):
+    state, seen = 0, []
+    for a, b in vectors:
+        state = a if a == b else state
+        seen.append(state)
+    return seen
+
+
+def waveform(levels, step):
+    points = [f"0 {levels[0] * 1.2}"]
+    for index, (before, after) in enumerate(zip(levels, levels[1:]), 1):
+        points += [f"{index * step - 0.05:.2f}n {before * 1.2}", f"{index * step:.2f}n {after * 1.2}"]
+    return " ".join(points)
+
+
+def test_kit_build_holds_state_over_every_input_sequence(root, tmp_path):
+    # Every ordered pair of the four input vectors, visited one after the other
+    vectors = [(0, 0)]
+    for first, second in itertools.product(itertools.product((0, 1), repeat=2), repeat=2):
+        vectors += [first, second]
+    netlist = tmp_path / "kitbuild_c2.spice"
+    datasheet.kit_build_netlist(root / "build/extracted", netlist)
+    step = 2.0
+    samples = "\n".join(f"meas tran y{index} find v(y) at={(index + 1) * step - 0.1:.2f}n"
+                        for index in range(len(vectors)))
+    deck = SEQUENCE_DECK.format(netlist=netlist, a=waveform([v[0] for v in vectors], step),
+                                b=waveform([v[1] for v in vectors], step), stop=len(vectors) * step, samples=samples)
+    values = spice.measurements(spice.run(deck, tmp_path / "run"), [f"y{index}" for index in range(len(vectors))])
+    expected = c_element(vectors)
+    seen = [1 if values[f"y{index}"] > 0.6 else 0 for index in range(len(vectors))]
+    print(f"{len(vectors)} vectors, held states: {sum(a != b for a, b in vectors)}")
+    assert seen == expected
+    assert all(abs(values[f"y{index}"] - 1.2 * level) < 0.12 for index, level in enumerate(expected))
+
+
+def result(cell, slews, loads, delay):
+    table = [[delay] * len(loads) for _ in slews]
+    arcs = [{"output_rises": rises, "delay": table, "transition": table, "energy": table} for rises in (True, False)]
+    return {"cell": cell, "grid": {"slew": slews, "load": loads}, "area": 1.0, "arcs": arcs,
+            "capacitance": {"A": {"rise": 0.002, "fall": 0.003}}, "leakage": [{"value": 10.0}]}
+
+
+def test_figures_use_the_same_point_on_another_grid():
+    own = result("own", [0.01, 0.1, 1.0], [0.001, 0.02, 0.2], 0.5)
+    other = result("kit", [0.01, 0.1, 0.5, 1.0], [0.001, 0.005, 0.02, 0.2], 0.7)
+    other["arcs"][0]["delay"] = [[0.7, 0.7, 0.7, 0.7], [0.7, 0.9, 0.3, 0.7], [0.7] * 4, [0.7] * 4]
+    mine = datasheet.figures(own)
+    assert (mine["slew"], mine["load"]) == (0.1, 0.02)
+    theirs = datasheet.figures(other, mine["slew"], mine["load"])
+    assert theirs["rise"] == 0.3, "the kit cell must be read at 0.1 ns and 0.02 pF, not at its own second points"
+    assert theirs["capacitance"] == 0.003
+
+
+def test_figures_refuse_a_grid_without_the_point():
+    other = result("kit", [0.01, 1.0], [0.001, 0.2], 0.7)
+    with pytest.raises(datasheet.DatasheetError, match="not characterised at"):
+        datasheet.figures(other, 0.1, 0.02)
+
+
+def test_committed_datasheet_quotes_the_results(root):
+    text = (root / "doc/datasheets/wu_c2_1.md").read_text()
+    own = datasheet.figures(json.loads((root / "build/char/tt/wu_c2_1.json").read_text()))
+    row = [line for line in text.splitlines() if line.startswith("| wu_c2_1 |")][0]
+    assert f"| {own['rise'] * 1000:.1f} |" in row and f"| {own['fall'] * 1000:.1f} |" in row

@@ -1,0 +1,135 @@
+# One-page datasheets beside the kit's gates
+
+import argparse
+import json
+import sys
+from pathlib import Path
+
+from wutrack import netlist
+from wutrack.verilog import ENTRY
+
+KIT_GATES = ("sg13g2_nand2_1", "sg13g2_nor2_1")
+KIT_BUILD = "kitbuild_c2"
+
+# The smallest C-element of kit cells: Y = nand2(nand2(A, B), o21ai(A, B, Y))
+KIT_BUILD_WRAPPER = """* kitbuild_c2: C-element of kit cells, written by python -m wutrack.datasheet
+.subckt kitbuild_c2 Y A B VDD VSS
+xfirst both A B VDD VSS sg13g2_nand2_1
+xhold held A B Y VDD VSS sg13g2_o21ai_1
+xlast Y both held VDD VSS sg13g2_nand2_1
+.ends
+"""
+KIT_BUILD_CELLS = ("sg13g2_nand2_1", "sg13g2_o21ai_1")
+
+
+class DatasheetError(Exception):
+    pass
+
+
+def kit_build_netlist(extracted, target):
+    """The kit-built C-element on the kit cells' extracted netlists, in one file."""
+    parts = [KIT_BUILD_WRAPPER]
+    for name in KIT_BUILD_CELLS:
+        path = Path(extracted) / f"{name}.spice"
+        if not path.is_file():
+            raise DatasheetError(f"no extracted netlist {path}")
+        parts.append(path.read_text())
+    Path(target).parent.mkdir(parents=True, exist_ok=True)
+    Path(target).write_text("\n".join(parts))
+
+
+def figures(result, slew=None, load=None):
+    """Worst delays and transitions, input capacitance, energy and leakage at one grid point, by default
+    the Verilog model's entry; another grid must hold that point too."""
+    slews, loads = result["grid"]["slew"], result["grid"]["load"]
+    slew = slews[ENTRY[0]] if slew is None else slew
+    load = loads[ENTRY[1]] if load is None else load
+    if slew not in slews or load not in loads:
+        raise DatasheetError(f"{result['cell']} was not characterised at {slew} ns and {load} pF")
+    row, column = slews.index(slew), loads.index(load)
+
+    def worst(key, rises):
+        values = [arc[key][row][column] for arc in result["arcs"] if arc["output_rises"] == rises]
+        if not values:
+            raise DatasheetError(f"{result['cell']} has no {'rising' if rises else 'falling'} arc")
+        return max(values)
+
+    energies = [arc["energy"][row][column] for arc in result["arcs"]]
+    capacitances = [value for pin in result["capacitance"].values() for value in pin.values()]
+    leakage = [item["value"] for item in result["leakage"]]
+    return {
+        "slew": slew, "load": load, "area": result["area"],
+        "rise": worst("delay", True), "fall": worst("delay", False),
+        "rise_transition": worst("transition", True), "fall_transition": worst("transition", False),
+        "capacitance": max(capacitances), "energy": sum(energies) / len(energies),
+        "leakage": sum(leakage) / len(leakage),
+    }
+
+
+def _ps(value):
+    return f"{value * 1000:.1f}"
+
+
+def page(cell, result, references, picture, function_text, sources):
+    schematic = netlist.read(Path("cells") / cell / f"{cell}.cdl", cell)
+    own = figures(result)
+    rows = [(cell, own)] + [(name, figures(item, own["slew"], own["load"])) for name, item in references]
+    lines = [f"# {cell}", "",
+             f"<!-- written by python -m wutrack.datasheet from {', '.join(sources)} -->", "",
+             function_text, "",
+             f"![layout of {cell}]({picture})", "",
+             "## Ports", "", "| Port | Direction |", "|---|---|"]
+    lines += [f"| {port} | {schematic.directions.get(port, 'INOUT').lower()} |" for port in schematic.ports]
+    lines += ["", "## Beside the kit", "",
+              f"The figures are at the typical corner (mos_tt, {result['corner']['vdd']:g} V, "
+              f"{result['corner']['temp']:g} °C), with an input transition of {_ps(own['slew'])} ps and a load of "
+              f"{own['load'] * 1000:g} fF. Delays and transitions are the slowest arc of each edge. Energy is the "
+              "mean internal energy of one output transition, and leakage the mean over the stable states. Every "
+              "cell here was characterised by the same code on its extracted netlist.", "",
+              "| Cell | Area (um²) | Rise delay (ps) | Fall delay (ps) | Rise transition (ps) | Fall transition (ps) "
+              "| Largest input capacitance (fF) | Energy (fJ) | Leakage (pW) |",
+              "|---|---|---|---|---|---|---|---|---|"]
+    for name, item in rows:
+        lines.append(f"| {name} | {item['area']:.2f} | {_ps(item['rise'])} | {_ps(item['fall'])} | "
+                     f"{_ps(item['rise_transition'])} | {_ps(item['fall_transition'])} | "
+                     f"{item['capacitance'] * 1000:.2f} | {item['energy'] * 1000:.2f} | {item['leakage']:.1f} |")
+    lines += ["", f"{KIT_BUILD} is nand2(nand2(A, B), o21ai(A, B, Y)) of sg13g2_nand2_1 and sg13g2_o21ai_1, the "
+              "smallest C-element of kit cells.", "",
+              "These figures come from `make`, which extracts every cell with `signoff extract`, characterises it "
+              "with `python -m wutrack.characterise` and writes this page from the results named above.", ""]
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Write a cell's datasheet, or the kit-built C-element's netlist.")
+    parser.add_argument("cell")
+    parser.add_argument("--results", type=Path, default=Path("build/char/tt"))
+    parser.add_argument("--kit-results", type=Path, default=Path("build/kitref/char/tt"))
+    parser.add_argument("--extracted", type=Path, default=Path("build/extracted"))
+    parser.add_argument("--out", type=Path, default=Path("doc/datasheets"))
+    parser.add_argument("--netlist", type=Path, help="write the kit-built C-element's netlist here and stop")
+    arguments = parser.parse_args(argv)
+    try:
+        if arguments.netlist:
+            kit_build_netlist(arguments.extracted, arguments.netlist)
+            print(f"datasheet: {arguments.netlist}")
+            return 0
+        sources = [arguments.results / f"{arguments.cell}.json"]
+        sources += [arguments.kit_results / f"{name}.json" for name in KIT_GATES + (KIT_BUILD,)]
+        loaded = [json.loads(path.read_text()) for path in sources]
+        description = (Path("cells") / arguments.cell / "datasheet.md").read_text().strip()
+        picture = f"{arguments.cell}.png"
+        text = page(arguments.cell, loaded[0], list(zip(KIT_GATES + (KIT_BUILD,), loaded[1:])), picture,
+                    description, [str(path) for path in sources])
+    except (OSError, ValueError, KeyError, DatasheetError, netlist.NetlistError) as error:
+        print(f"datasheet: error: {arguments.cell}: {error}", file=sys.stderr)
+        return 1
+    arguments.out.mkdir(parents=True, exist_ok=True)
+    target = arguments.out / f"{arguments.cell}.md"
+    target.write_text(text)
+    print(f"datasheet: {target}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,233 @@
+# Cell functions: Liberty expressions and state tables
+
+import itertools
+import re
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+TOKEN = re.compile(r"\s*(?:([A-Za-z_][\w\[\]]*)|([01])|(.))")
+
+
+class LogicError(Exception):
+    pass
+
+
+def parse(text):
+    """A Liberty function as a nested tuple: ('not', x), ('and', x, y), ('or', x, y), ('xor', x, y), a name or 0/1."""
+    tokens = []
+    for match in TOKEN.finditer(text):
+        name, constant, symbol = match.groups()
+        if name:
+            tokens.append(("name", name))
+        elif constant:
+            tokens.append(("const", int(constant)))
+        elif symbol and not symbol.isspace():
+            tokens.append(("op", symbol))
+    position = 0
+
+    def peek():
+        return tokens[position] if position < len(tokens) else ("end", None)
+
+    def take():
+        nonlocal position
+        position += 1
+        return tokens[position - 1]
+
+    def expression():
+        left = term()
+        while peek() in (("op", "|"), ("op", "+")):
+            take()
+            left = ("or", left, term())
+        return left
+
+    def term():
+        left = exclusive()
+        while peek() in (("op", "&"), ("op", "*")) or peek()[0] in ("name", "const") or peek() == ("op", "!") \
+                or peek() == ("op", "("):
+            if peek()[0] == "op" and peek()[1] in "&*":
+                take()
+            left = ("and", left, exclusive())
+        return left
+
+    def exclusive():
+        left = factor()
+        while peek() == ("op", "^"):
+            take()
+            left = ("xor", left, factor())
+        return left
+
+    def factor():
+        kind, value = take() if position < len(tokens) else ("end", None)
+        if kind == "op" and value == "!":
+            node = ("not", factor())
+        elif kind == "op" and value == "(":
+            node = expression()
+            if peek() != ("op", ")"):
+                raise LogicError(f"unbalanced parentheses in {text!r}")
+            take()
+        elif kind == "name":
+            node = value
+        elif kind == "const":
+            node = value
+        else:
+            raise LogicError(f"cannot read the function {text!r}")
+        while peek() == ("op", "'"):
+            take()
+            node = ("not", node)
+        return node
+
+    if not tokens:
+        raise LogicError("empty function")
+    tree = expression()
+    if position != len(tokens):
+        raise LogicError(f"cannot read the function {text!r}")
+    return tree
+
+
+def names(tree):
+    if isinstance(tree, str):
+        return {tree}
+    if isinstance(tree, int):
+        return set()
+    return set().union(*(names(part) for part in tree[1:]))
+
+
+def evaluate(tree, levels):
+    if isinstance(tree, int):
+        return tree
+    if isinstance(tree, str):
+        if tree not in levels:
+            raise LogicError(f"the function reads {tree}, which has no level")
+        return levels[tree]
+    operator, *parts = tree
+    values = [evaluate(part, levels) for part in parts]
+    if operator == "not":
+        return 1 - values[0]
+    if operator == "and":
+        return values[0] & values[1]
+    if operator == "or":
+        return values[0] | values[1]
+    return values[0] ^ values[1]
+
+
+@dataclass
+class Model:
+    """Inputs, outputs and an optional state node set by a state table of L, H, '-' and N entries."""
+    name: str
+    inputs: list
+    outputs: dict
+    node: str = ""
+    table: list = field(default_factory=list)
+
+    def __post_init__(self):
+        self.trees = {pin: parse(text) for pin, text in self.outputs.items()}
+        allowed = set(self.inputs) | ({self.node} if self.node else set())
+        for pin, tree in self.trees.items():
+            unknown = names(tree) - allowed
+            if unknown:
+                raise LogicError(f"{self.name}: output {pin} reads {', '.join(sorted(unknown))}")
+        self.rows = []
+        for row in self.table:
+            parts = [part.split() for part in row.split(":")]
+            if len(parts) != 3 or len(parts[0]) != len(self.inputs) or len(parts[1]) != 1 or len(parts[2]) != 1:
+                raise LogicError(f"{self.name}: cannot read the state table row {row!r}")
+            if any(word not in ("L", "H", "-") for word in parts[0] + parts[1]) or parts[2][0] not in ("L", "H", "N"):
+                raise LogicError(f"{self.name}: the state table row {row!r} has an unknown entry")
+            self.rows.append((parts[0], parts[1][0], parts[2][0]))
+        if bool(self.node) != bool(self.rows):
+            raise LogicError(f"{self.name}: a state node needs a state table, and a table needs a node")
+
+    @property
+    def sequential(self):
+        return bool(self.node)
+
+    def next_state(self, vector, state):
+        """The state node after the inputs settle at vector, from state (None: unknown)."""
+        if not self.sequential:
+            return None
+        for inputs, current, after in self.rows:
+            if all(word == "-" or (word == "H") == bool(level) for word, level in zip(inputs, vector)) and \
+                    (current == "-" or (state is not None and (current == "H") == bool(state))):
+                return state if after == "N" else int(after == "H")
+        raise LogicError(f"{self.name}: no state table row covers inputs {vector} in state {state}")
+
+    def levels(self, vector, state):
+        known = dict(zip(self.inputs, vector))
+        if self.sequential:
+            if state is None:
+                return None
+            known[self.node] = state
+        return {pin: evaluate(tree, known) for pin, tree in self.trees.items()}
+
+    def start(self):
+        """Inputs all low, and the state they set; an error where they set none."""
+        vector = (0,) * len(self.inputs)
+        state = self.next_state(vector, None)
+        if self.sequential and state is None:
+            raise LogicError(f"{self.name}: all inputs low do not set the state")
+        return vector, state
+
+    def reachable(self):
+        """Every stable (inputs, state) with the shortest input sequence that reaches it from the start."""
+        start = self.start()
+        paths = {start: [start[0]]}
+        frontier = [start]
+        while frontier:
+            following = []
+            for vector, state in frontier:
+                for index in range(len(self.inputs)):
+                    flipped = tuple(1 - level if i == index else level for i, level in enumerate(vector))
+                    reached = (flipped, self.next_state(flipped, state))
+                    if reached not in paths:
+                        paths[reached] = paths[(vector, state)] + [flipped]
+                        following.append(reached)
+            frontier = following
+        return paths
+
+    def arcs(self):
+        """Single input edges that move an output: (input, output, rises, from (vector, state), path)."""
+        found = []
+        for (vector, state), path in sorted(self.reachable().items(), key=lambda item: (len(item[1]), item[0])):
+            before = self.levels(vector, state)
+            for index, pin in enumerate(self.inputs):
+                flipped = tuple(1 - level if i == index else level for i, level in enumerate(vector))
+                after = self.levels(flipped, self.next_state(flipped, state))
+                for output in self.outputs:
+                    if before[output] != after[output]:
+                        found.append(Arc(pin, output, bool(vector[index] == 0), bool(after[output]),
+                                         vector, state, path))
+        return found
+
+
+@dataclass(frozen=True)
+class Arc:
+    pin: str
+    output: str
+    input_rises: bool
+    output_rises: bool
+    vector: tuple
+    state: object
+    path: list
+
+    @property
+    def unate(self):
+        return "positive_unate" if self.input_rises == self.output_rises else "negative_unate"
+
+
+def load(path, name):
+    """A cell's function file: inputs, outputs and, for a cell with state, its node and state table."""
+    try:
+        data = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise LogicError(f"{name}: cannot read {path}: {error}") from error
+    try:
+        state = data.get("state", {})
+        return Model(name, list(data["inputs"]), dict(data["outputs"]), state.get("node", ""),
+                     list(state.get("table", [])))
+    except (KeyError, TypeError) as error:
+        raise LogicError(f"{name}: {path} needs inputs and outputs ({error})") from error
+
+
+def every_vector(count):
+    return list(itertools.product((0, 1), repeat=count))
