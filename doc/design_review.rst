@@ -17,7 +17,7 @@ First review
    * - A C-element Liberty with ``function : "IQ"`` stops the flow's ``read_liberty -unit_delay -wb -ignore_miss_func`` with "Can't resolve wire name IQ".
      - high
      - Write ``internal_node`` and ``state_function`` without ``function``.
-     - Open: issue 3, a unit test of both ``read_liberty`` lines and OpenSTA on every Liberty file, and the routed block of issue 4.
+     - ``tests/test_liberty.py`` runs both ``read_liberty`` lines and OpenSTA on every Liberty file, and shows that a copy with ``function`` added fails the synthesis line. The liberty and logic checks of ``signoff run`` pass on wu_c2_1 at every corner. The routed block stays open as wutrack:routed.
    * - One patch that swaps A and B of wu_ac2_1 in both layout and schematic leaves LVS passing, so a fault that must fail LVS is never caught.
      - high
      - Two faults: a layout-only swap that must fail lvs, and a swap of both views that must fail logic.
@@ -25,11 +25,11 @@ First review
    * - One sg13g2_o21ai_1 and one sg13g2_nand2_1 hold no state, so the planned kit C-element was not a C-element.
      - medium
      - Compare with nand2(nand2(A, B), o21ai(A, B, Y)), 23.59 um². The area goals stay as the specification's bounds.
-     - Open: issue 3, a datasheet test that simulates the kit build over every input sequence.
+     - ``tests/test_datasheet.py`` simulates the kit build on the extracted kit cells at tt through every ordered pair of input vectors and checks that it holds state. doc/datasheets/wu_c2_1.md sets wu_c2_1 beside it.
    * - Characterisation at the kit's 7 by 7 grid and a 2 ps step costs several times the CI budget.
      - medium
      - A 5 by 5 grid from the kit's indices, a 10 ps largest step, stop times set by the settled output.
-     - Open: issue 3, measured in doc/ci_budget.md.
+     - doc/ci_budget.md, from a stage-by-stage run of a fresh clone.
    * - The technology LEF has no SITE, so the site width could not be found there.
      - medium
      - Read CoreSite from sg13g2_stdcell.lef and check it against the prBoundary of sg13g2_inv_1 and the platform's copy.
@@ -61,7 +61,7 @@ First review
    * - CI did not fit in 60 minutes through Release 3, and pooled ngspice sessions oversubscribed the cores.
      - high
      - Faults redraw and re-extract one cell, ``num_threads=1`` in the copied .spiceinit, and a measured budget.
-     - ``wutrack/spice.py`` copies the .spiceinit with one thread. The budget is open: issue 3, doc/ci_budget.md.
+     - ``wutrack/spice.py`` copies the .spiceinit with one thread. doc/ci_budget.md gives each stage's measured time and the projection through Release 3.
    * - A mean of 0.975 over 20 samples tolerates no failing sample, so a ring at the 2.5% target passes 20 fixed seeds only 60% of the time.
      - high
      - Size the STFB stages for about 3.4 sigma on each single-track wire, and start ``make mc`` with the seeds that signoff used.

@@ -88,3 +88,20 @@ def test_committed_datasheet_quotes_the_results(root):
     own = datasheet.figures(json.loads((root / "build/char/tt/wu_c2_1.json").read_text()))
     row = [line for line in text.splitlines() if line.startswith("| wu_c2_1 |")][0]
     assert f"| {own['rise'] * 1000:.1f} |" in row and f"| {own['fall'] * 1000:.1f} |" in row
+
+
+@pytest.mark.parametrize("order", [(0.2, 0.4), (0.4, 0.2)])
+def test_figures_take_the_slowest_arc_and_largest_capacitance_in_either_order(order):
+    made = result("own", [0.01, 0.1], [0.001, 0.02], 0.1)
+    first, second = order
+    made["arcs"] = [{"output_rises": True, "delay": [[0, 0], [0, first]], "transition": [[0, 0], [0, second]],
+                     "energy": [[0, 0], [0, 1.0]]},
+                    {"output_rises": True, "delay": [[0, 0], [0, second]], "transition": [[0, 0], [0, first]],
+                     "energy": [[0, 0], [0, 3.0]]},
+                    {"output_rises": False, "delay": [[0, 0], [0, 0.1]], "transition": [[0, 0], [0, 0.1]],
+                     "energy": [[0, 0], [0, 2.0]]}]
+    made["capacitance"] = {"A": {"rise": first / 100, "fall": 0.001}, "B": {"rise": 0.001, "fall": second / 100}}
+    figures = datasheet.figures(made)
+    assert figures["rise"] == 0.4 and figures["rise_transition"] == 0.4 and figures["fall"] == 0.1
+    assert figures["capacitance"] == pytest.approx(0.004)
+    assert figures["energy"] == pytest.approx(2.0)

@@ -6,11 +6,11 @@ Each cell is built from source. A hand-written CDL schematic states the circuit,
 
 ## Cells
 
-| Cell | Function | Sites | Area (um²) | State |
+| Cell | Function | Sites | Area (um²) | Views |
 |---|---|---|---|---|
-| wu_c2_1 | Muller C-element with a weak keeper, drive 1 | 6 | 10.886 | drawn, LEF; no Liberty or Verilog yet |
+| wu_c2_1 | Muller C-element with a weak keeper, drive 1 | 6 | 10.886 | CDL, layout, LEF, Liberty at tt, ss and ff, Verilog, datasheet |
 
-The area is the lvs figure `wu_c2_1.area_um2` of `signoff run signoff/wutrack.toml`, run on 2026-12-22. Every other cell of the plan (wu_c2_2, wu_ac2_1, wu_wchb_buf, wu_srst, the STFB stages and the cells of later releases) is not drawn yet and has its row in signoff/pending.
+The area is the lvs figure `wu_c2_1.area_um2` of `signoff run signoff/wutrack.toml`. Every other cell of the plan (wu_c2_2, wu_ac2_1, wu_wchb_buf, wu_srst, the STFB stages and the cells of later releases) is not drawn yet and has its row in signoff/pending.
 
 ### wu_c2_1
 
@@ -20,7 +20,25 @@ The area is the lvs figure `wu_c2_1.area_um2` of `signoff run signoff/wutrack.to
 | Y | output | rises when A and B are high, falls when both are low, holds otherwise |
 | VDD, VSS | supply | Metal1 rails |
 
-The keeper is 0.15 um wide and 0.59 um long. doc/margins.md gives its current ratio against each stack.
+The keeper is 0.15 um wide and 0.59 um long. doc/margins.md gives its current ratio against each stack, and doc/datasheets/wu_c2_1.md sets its delays, transitions, input capacitance, energy and leakage beside sg13g2_nand2_1, sg13g2_nor2_1 and the C-element built from kit cells.
+
+At the typical corner, with the datasheet's input transition of 96.6 ps and load of 23.4 fF, wu_c2_1 rises in 171.2 ps and falls in 198.8 ps. The C-element of kit cells, nand2(nand2(A, B), o21ai(A, B, Y)), rises in 166.5 ps and falls in 262.4 ps on 23.59 um². These figures are from the `make` run of 2026-12-22 that wrote the committed datasheet.
+
+## Timing views
+
+The Liberty files in lib/ are characterised by `python -m wutrack.characterise` with ngspice 45 on the netlist that `signoff extract` writes, never on the schematic.
+
+| File | Corner | Process | VDD | Temperature |
+|---|---|---|---|---|
+| lib/wutrack_typ_1p20V_25C.lib | tt | mos_tt | 1.20 V | 25 °C |
+| lib/wutrack_slow_1p08V_125C.lib | ss | mos_ss | 1.08 V | 125 °C |
+| lib/wutrack_fast_1p32V_m40C.lib | ff | mos_ff | 1.32 V | −40 °C |
+
+The units and thresholds are the kit's (ns, pF, 50% delay, 20% and 80% slew). The tables are 5 by 5, on points 1, 2, 4, 6 and 7 of the kit's seven input transitions and loads, so every entry is also a point of the kit's tables. Each deck drives the input with a straight ramp whose 20% to 80% time is the table's transition, with a largest step of 10 ps. A delay of a cell that holds state is taken from the side state that gives the slowest response. A C-element is written with a `statetable` and an output pin with `internal_node` and `state_function`, because `function` on a state node stops the flow's synthesis step.
+
+verilog/CELL.v is written from the typical Liberty. A UDP holds the state, and each `specify` delay is the table entry at the second input transition (96.6 ps) and the second load (23.4 fF), the point that the datasheets quote.
+
+The kit cells sg13g2_inv_1, sg13g2_nand2_1, sg13g2_nor2_1 and sg13g2_o21ai_1 are characterised by the same code into build/kitref (never committed), on all seven of the kit's points and two more loads. `signoff run signoff/kitref.toml` compares those tables with the kit's own.
 
 ## Setting up
 
@@ -28,24 +46,27 @@ You need the IHP SG13G2 kit under `PDK_ROOT`, OpenROAD-flow-scripts under `FLOW_
 
 | Command | What it does |
 |---|---|
-| `make` | Installs the `wutrack` package into `.venv`, draws every cell into build/gds and writes its LEF into build/lef |
-| `make test` | Runs `make`, the unit tests and `signoff run signoff/wutrack.toml`, then prints signoff/pending |
+| `make` | Installs the `wutrack` package into `.venv`, draws every cell into build/gds, writes its LEF, extracts it with `signoff extract`, characterises it at three corners, writes Liberty, Verilog and datasheets into build/, and characterises the kit reference cells into build/kitref |
+| `make update` | Runs `make` and copies the LEF, Liberty, Verilog and datasheets just built over the committed ones |
+| `make test` | Runs `make`, the unit tests, `signoff run signoff/wutrack.toml` and `signoff run signoff/kitref.toml`, then prints signoff/pending |
 | `make keeper` | Runs the keeper fight bench of wu_c2_1 at tt and at the skewed corners |
 
-Pins sit on the Metal2 tracks of the technology LEF (every 0.48 um), each with a Via1 landing. Committed LEF files in lef/ must equal the ones just built, and `signoff run` checks that.
+Pins sit on the Metal2 tracks of the technology LEF (every 0.48 um), each with a Via1 landing. Committed LEF, Liberty, Verilog and datasheets must equal the ones just built (Liberty figures within 1% or 0.5 ps), and `signoff run` checks that. After you change a cell, run `make update` and commit the views with the source.
 
 ## Sign-off
 
-The library is signed off by `signoff`, a command installed on the machine and not part of this repository. `signoff run signoff/wutrack.toml` checks the kit's DRC on each cell and on abutted cells, LVS against the schematic, extraction, the LEF against the layout, that no cell equals a kit cell, and the locked specification in signoff/wutrack.limits.toml. Only a last line of `SIGNOFF PASS` means signed off. While anything is still open the verdict is `SIGNOFF OPEN`, and every open item stands in signoff/pending with its reason and the release that closes it. `make test` fails when the verdict is `SIGNOFF FAIL`.
+The library is signed off by `signoff`, a command installed on the machine and not part of this repository. `signoff run signoff/wutrack.toml` checks the kit's DRC on each cell and on abutted cells, LVS against the schematic, extraction, the LEF against the layout, that no cell equals a kit cell, the logic, Liberty and timing arcs against its own ngspice runs on the extracted netlist at tt and ss, and the locked specification in signoff/wutrack.limits.toml. `signoff run signoff/kitref.toml` holds the characteriser to the kit's own Liberty tables: on the run of 2026-12-22 the median error of the kit reference cells' delays and transitions was 4.6% at tt, 3.8% at ss and 4.7% at ff, against a limit of 10%. Only a last line of `SIGNOFF PASS` means signed off. While anything is still open the verdict is `SIGNOFF OPEN`, and every open item stands in signoff/pending with its reason and the release that closes it. `make test` fails when either verdict is `SIGNOFF FAIL`.
 
 ## Repository
 
 | Path | Contents |
 |---|---|
 | cells/CELL/ | the CDL schematic and stick description of each cell |
-| wutrack/ | the generator: kit files, template, rule table, drawing, LEF, ngspice runs |
+| wutrack/ | the generator: kit files, template, rule table, drawing, LEF, ngspice runs, characterisation, Liberty, Verilog and datasheets |
 | lef/ | committed LEF abstracts |
+| lib/ | committed Liberty at three corners |
+| verilog/ | committed Verilog models |
 | benches/ | ngspice benches |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | the design review and the keeper margins |
+| doc/ | the design review, the keeper margins, the CI budget (doc/ci_budget.md) and the datasheets (doc/datasheets) |
 | tests/ | unit tests, with inputs written here in tests/cases and files from elsewhere in tests/fixtures |
