@@ -19,6 +19,9 @@ KIT_EXTRACTED := $(KIT_CELLS:%=build/extracted/%.spice)
 VERILOG := $(CELLS:%=build/verilog/%.v)
 DATASHEETS := $(CELLS:%=build/datasheets/%.md) $(CELLS:%=build/datasheets/%.png)
 
+# Write no bytecode, so that no cache keyed by time stamp stands in for an edited source
+export PYTHONDONTWRITEBYTECODE := 1
+
 .PHONY: all views models kitref datasheets test unit signoff update keeper clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
@@ -35,7 +38,7 @@ $(VENV)/installed: pyproject.toml
 build/gds/%.gds: cells/%/layout.py cells/$$*/$$*.cdl $(SOURCES) $(VENV)/installed
 	$(PYTHON) -m wutrack.draw $*
 
-build/lef/%.lef: build/gds/%.gds cells/$$*/$$*.cdl wutrack/lef.py $(VENV)/installed
+build/lef/%.lef: build/gds/%.gds cells/$$*/$$*.cdl $(SOURCES) $(VENV)/installed
 	$(PYTHON) -m wutrack.lef $*
 
 views: $(GDS) $(LEF)
@@ -48,7 +51,7 @@ build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.cdl signoff/wutrack.toml
 	signoff extract signoff/wutrack.toml $*
 
 # Characterisation, Liberty and Verilog
-build/char/done: $(EXTRACTED) $(LEF) $(CELLS:%=cells/%/function.toml) $(SOURCES)
+build/char/done: $(EXTRACTED) $(LEF) $(CELLS:%=cells/%/function.toml) signoff/wutrack.limits.toml $(SOURCES)
 	$(PYTHON) -m wutrack.characterise $(CELLS) --limits signoff/wutrack.limits.toml --out build/char
 	touch $@
 
@@ -56,13 +59,13 @@ build/lib/wutrack_%.lib: build/char/done
 	corner=$$(for pair in $(CORNERS); do [ "$${pair%%:*}" = "$*" ] && echo "$${pair#*:}"; done); \
 	  $(PYTHON) -m wutrack.liberty wutrack_$* $@ $(CELLS:%=build/char/$$corner/%.json)
 
-build/verilog/%.v: build/lib/wutrack_typ_1p20V_25C.lib
+build/verilog/%.v: build/lib/wutrack_typ_1p20V_25C.lib $(SOURCES)
 	$(PYTHON) -m wutrack.verilog $< $* --out build/verilog
 
 models: $(LIBRARIES) $(VERILOG)
 
 # Kit cells by the same code, for the reference check and the datasheets
-build/kitref/char/done: $(KIT_EXTRACTED) $(SOURCES)
+build/kitref/char/done: $(KIT_EXTRACTED) signoff/kitref.limits.toml $(SOURCES)
 	$(PYTHON) -m wutrack.characterise --kit-cells $(KIT_CELLS) --limits signoff/kitref.limits.toml \
 	  --out build/kitref/char --runs build/runs/kitref $(KIT_GRID)
 	touch $@
@@ -71,10 +74,10 @@ build/kitref/kitref_%.lib: build/kitref/char/done
 	corner=$$(for pair in $(CORNERS); do [ "$${pair%%:*}" = "$*" ] && echo "$${pair#*:}"; done); \
 	  $(PYTHON) -m wutrack.liberty kitref_$* $@ $(KIT_CELLS:%=build/kitref/char/$$corner/%.json)
 
-build/kitref/kitbuild_c2.spice: build/extracted/sg13g2_nand2_1.spice build/extracted/sg13g2_o21ai_1.spice
+build/kitref/kitbuild_c2.spice: build/extracted/sg13g2_nand2_1.spice build/extracted/sg13g2_o21ai_1.spice $(SOURCES)
 	$(PYTHON) -m wutrack.datasheet wu_c2_1 --netlist $@
 
-build/kitref/char/tt/kitbuild_c2.json: build/kitref/kitbuild_c2.spice cells/wu_c2_1/function.toml $(SOURCES)
+build/kitref/char/tt/kitbuild_c2.json: build/kitref/kitbuild_c2.spice cells/wu_c2_1/function.toml signoff/kitref.limits.toml $(SOURCES)
 	$(PYTHON) -m wutrack.characterise kitbuild_c2 --function cells/wu_c2_1/function.toml \
 	  --area-of sg13g2_nand2_1+sg13g2_nand2_1+sg13g2_o21ai_1 \
 	  --netlists build/kitref --limits signoff/kitref.limits.toml --corners tt --out build/kitref/char \
@@ -83,10 +86,11 @@ build/kitref/char/tt/kitbuild_c2.json: build/kitref/kitbuild_c2.spice cells/wu_c
 kitref: $(KIT_LIBRARIES) build/kitref/char/tt/kitbuild_c2.json
 
 # Datasheets
-build/datasheets/%.md: build/char/done build/kitref/char/done build/kitref/char/tt/kitbuild_c2.json cells/$$*/datasheet.md
+build/datasheets/%.md: build/char/done build/kitref/char/done build/kitref/char/tt/kitbuild_c2.json cells/$$*/datasheet.md \
+  cells/$$*/$$*.cdl $(SOURCES)
 	$(PYTHON) -m wutrack.datasheet $* --out build/datasheets
 
-build/datasheets/%.png: build/gds/%.gds
+build/datasheets/%.png: build/gds/%.gds $(SOURCES)
 	$(PYTHON) -m wutrack.picture $< $@
 
 datasheets: $(DATASHEETS)
@@ -122,3 +126,4 @@ keeper: $(VENV)/installed
 
 clean:
 	rm -rf build
+	find . -name __pycache__ -not -path './.venv/*' -prune -exec rm -rf {} +

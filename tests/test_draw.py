@@ -1,5 +1,6 @@
 # Stick descriptions: a good cell, and bad input that must stop the build
 
+import os
 import shutil
 import subprocess
 import sys
@@ -71,6 +72,24 @@ def test_pin_one_grid_step_off_the_track_fails_and_on_the_track_passes(root, tmp
         build("wu_c2_1", tmp_path, tmp_path / "gds")
     edit(cell / "layout.py", 'cell.track(1) - 5', 'cell.track(1) - 0')
     build("wu_c2_1", tmp_path, tmp_path / "gds")
+
+
+def test_second_edit_of_equal_length_in_the_same_second_is_drawn(root, tmp_path, monkeypatch):
+    # Two edits of the same size with the same time stamp: a loader that trusts bytecode caches draws the first.
+    # Bytecode writing is switched on because PYTHONDONTWRITEBYTECODE would hide the fault.
+    monkeypatch.setattr(sys, "dont_write_bytecode", False)
+    cell = copy_cell(root, tmp_path)
+    description = cell / "layout.py"
+    edit(description, 'cell.pin("A", cell.track(1)', 'cell.pin("A", cell.track(1) - 5')
+    stamp = description.stat().st_mtime_ns
+    with pytest.raises(LayoutError, match="off the routing grid"):
+        build("wu_c2_1", tmp_path, tmp_path / "gds")
+    size = description.stat().st_size
+    edit(description, "cell.track(1) - 5", "cell.track(1) - 0")
+    os.utime(description, ns=(stamp, stamp))
+    assert description.stat().st_size == size
+    build("wu_c2_1", tmp_path, tmp_path / "gds")
+    assert not (cell / "__pycache__").exists(), "the build wrote bytecode beside the description"
 
 
 def test_unknown_net_in_a_wire_names_the_net(root, tmp_path):

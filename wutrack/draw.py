@@ -1,9 +1,9 @@
 # Row-cell layout from a stick description
 
 import argparse
-import importlib.util
 import re
 import sys
+import types
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -390,10 +390,12 @@ LAYERS = {
 def load_description(path):
     if not path.is_file():
         raise LayoutError(f"no stick description {path}")
-    spec = importlib.util.spec_from_file_location(f"stick_{path.parent.name}", path)
-    module = importlib.util.module_from_spec(spec)
+    # Compile from the source text every time; an import would trust __pycache__, whose key is the
+    # file's size and whole-second time stamp, and could draw an earlier edit
+    module = types.ModuleType(f"stick_{path.parent.name}")
+    module.__file__ = str(path)
     try:
-        spec.loader.exec_module(module)
+        exec(compile(path.read_bytes(), str(path), "exec"), module.__dict__)
     except Exception as error:
         raise LayoutError(f"stick description {path} cannot be read: {error}") from error
     if not hasattr(module, "SITES") or not callable(getattr(module, "draw", None)):
