@@ -18,15 +18,16 @@ EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 KIT_EXTRACTED := $(KIT_CELLS:%=build/extracted/%.spice)
 VERILOG := $(CELLS:%=build/verilog/%.v)
 DATASHEETS := $(CELLS:%=build/datasheets/%.md) $(CELLS:%=build/datasheets/%.png)
+BLOCK_RESULTS := build/block/results/ihp-sg13g2/wutrack_block/base
 
 # Write no bytecode, so that no cache keyed by time stamp stands in for an edited source
 export PYTHONDONTWRITEBYTECODE := 1
 
-.PHONY: all views models kitref datasheets test unit signoff update keeper clean
+.PHONY: all views models kitref datasheets block test unit signoff update keeper clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
-all: views models kitref datasheets
+all: views models kitref datasheets block
 
 $(VENV)/installed: pyproject.toml
 	python3 -m venv $(VENV)
@@ -94,6 +95,16 @@ build/datasheets/%.png: build/gds/%.gds $(SOURCES)
 	$(PYTHON) -m wutrack.picture $< $@
 
 datasheets: $(DATASHEETS)
+
+# Routed block, from the committed LEF and Liberty and the GDS just drawn. The flow's own
+# dependencies do not cover every input (the GDS enters only at the last step), so it starts afresh.
+$(BLOCK_RESULTS)/6_final.gds: block/config.mk block/wutrack_block.v block/wutrack_block.sdc $(GDS) \
+  $(CELLS:%=lef/%.lef) $(wildcard lib/*.lib)
+	rm -rf build/block
+	$(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk WORK_HOME=$(CURDIR)/build/block \
+	  NUM_CORES=$(shell nproc)
+
+block: $(BLOCK_RESULTS)/6_final.gds
 
 # Copy the views just built over the committed ones
 update: all

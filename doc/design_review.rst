@@ -17,7 +17,7 @@ First review
    * - A C-element Liberty with ``function : "IQ"`` stops the flow's ``read_liberty -unit_delay -wb -ignore_miss_func`` with "Can't resolve wire name IQ".
      - high
      - Write ``internal_node`` and ``state_function`` without ``function``.
-     - ``tests/test_liberty.py`` runs both ``read_liberty`` lines and OpenSTA on every Liberty file, and shows that a copy with ``function`` added fails the synthesis line. The liberty and logic checks of ``signoff run`` pass on wu_c2_1 at every corner. The routed block stays open as wutrack:routed.
+     - ``tests/test_liberty.py`` runs both ``read_liberty`` lines and OpenSTA on every Liberty file, and shows that a copy with ``function`` added fails the synthesis line. The liberty and logic checks of ``signoff run`` pass on wu_c2_1 at every corner. The routed block (``make block``) runs the flow's synthesis on the library's Liberty files, and ``signoff run`` checks it in routed.
    * - One patch that swaps A and B of wu_ac2_1 in both layout and schematic leaves LVS passing, so a fault that must fail LVS is never caught.
      - high
      - Two faults: a layout-only swap that must fail lvs, and a swap of both views that must fail logic.

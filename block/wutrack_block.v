@@ -1,0 +1,33 @@
+// Wutrack routed block: a six-stage four-phase Muller pipeline
+
+module wutrack_block (req_in, enable, ack_in, ack_out, req_out);
+  input req_in, enable, ack_in;
+  output ack_out, req_out;
+
+  wire gated_n, request;
+  wire [5:0] stage;
+  wire [5:0] acknowledge_n;
+
+  // Input request, passed while enable is high
+  sg13g2_nand2_1 gate (.Y(gated_n), .A(req_in), .B(enable));
+  sg13g2_inv_1 gate_inv (.Y(request), .A(gated_n));
+
+  // Stages: each C-element joins its request with the inverted acknowledge of the next stage
+  wu_c2_1 stage0 (.Y(stage[0]), .A(request), .B(acknowledge_n[0]));
+  wu_c2_1 stage1 (.Y(stage[1]), .A(stage[0]), .B(acknowledge_n[1]));
+  wu_c2_1 stage2 (.Y(stage[2]), .A(stage[1]), .B(acknowledge_n[2]));
+  wu_c2_1 stage3 (.Y(stage[3]), .A(stage[2]), .B(acknowledge_n[3]));
+  wu_c2_1 stage4 (.Y(stage[4]), .A(stage[3]), .B(acknowledge_n[4]));
+  wu_c2_1 stage5 (.Y(stage[5]), .A(stage[4]), .B(acknowledge_n[5]));
+
+  // Acknowledges from the right
+  sg13g2_inv_1 ack_inv0 (.Y(acknowledge_n[0]), .A(stage[1]));
+  sg13g2_inv_1 ack_inv1 (.Y(acknowledge_n[1]), .A(stage[2]));
+  sg13g2_inv_1 ack_inv2 (.Y(acknowledge_n[2]), .A(stage[3]));
+  sg13g2_inv_1 ack_inv3 (.Y(acknowledge_n[3]), .A(stage[4]));
+  sg13g2_inv_1 ack_inv4 (.Y(acknowledge_n[4]), .A(stage[5]));
+  sg13g2_inv_1 ack_inv5 (.Y(acknowledge_n[5]), .A(ack_in));
+
+  assign ack_out = stage[0];
+  assign req_out = stage[5];
+endmodule

@@ -46,22 +46,45 @@ You need the IHP SG13G2 kit under `PDK_ROOT`, OpenROAD-flow-scripts under `FLOW_
 
 | Command | What it does |
 |---|---|
-| `make` | Installs the `wutrack` package into `.venv`, draws every cell into build/gds, writes its LEF, extracts it with `signoff extract`, characterises it at three corners, writes Liberty, Verilog and datasheets into build/, and characterises the kit reference cells into build/kitref |
+| `make` | Installs the `wutrack` package into `.venv`, draws every cell into build/gds, writes its LEF, extracts it with `signoff extract`, characterises it at three corners, writes Liberty, Verilog and datasheets into build/, characterises the kit reference cells into build/kitref, and routes the block |
+| `make block` | Places and routes the block of block/ with OpenROAD-flow-scripts into build/block |
 | `make update` | Runs `make` and copies the LEF, Liberty, Verilog and datasheets just built over the committed ones |
 | `make test` | Runs `make`, the unit tests, `signoff run signoff/wutrack.toml` and `signoff run signoff/kitref.toml`, then prints signoff/pending |
 | `make keeper` | Runs the keeper fight bench of wu_c2_1 at tt and at the skewed corners |
 
 Pins sit on the Metal2 tracks of the technology LEF (every 0.48 um), each with a Via1 landing. Committed LEF, Liberty, Verilog and datasheets must equal the ones just built (Liberty figures within 1% or 0.5 ps), and `signoff run` checks that. After you change a cell, run `make update` and commit the views with the source.
 
+## Using the library in OpenROAD-flow-scripts
+
+The cells place and route with the kit's own on the ihp-sg13g2 platform. Run `make` first, so that build/gds holds the layouts, then add the library's views to your design's config.mk:
+
+| Variable | Value |
+|---|---|
+| ADDITIONAL_LEFS | lef/CELL.lef of every cell that you use |
+| ADDITIONAL_GDS | build/gds/CELL.gds of the same cells |
+| ADDITIONAL_TYP_LIBS | lib/wutrack_typ_1p20V_25C.lib |
+| ADDITIONAL_SLOW_LIBS | lib/wutrack_slow_1p08V_125C.lib |
+| ADDITIONAL_FAST_LIBS | lib/wutrack_fast_1p32V_m40C.lib |
+| FILL_CELLS | sg13g2_fill_1 sg13g2_fill_2 |
+
+Set FILL_CELLS to the fill cells alone, because the platform's default list adds the decap cells, which break M1.b. On this platform, ADDITIONAL_LIBS does not reach the flow's LIB_FILES, so use the three corner variables instead. Instantiate the cells by name in your Verilog. Synthesis keeps them as instances, because the flow reads every Liberty cell as a black box.
+
+block/config.mk does exactly this for the library's own routed block, a six-stage four-phase Muller pipeline of wu_c2_1 with sg13g2_inv_1 and sg13g2_nand2_1 (block/wutrack_block.v). It sizes the die at 150 um square with a 110 um core 20 um inside it, because the platform's power ring needs that margin. `make block` runs the flow into build/block, never into the flow's own folders:
+
+    make -f $FLOW_HOME/Makefile DESIGN_CONFIG=$PWD/block/config.mk WORK_HOME=$PWD/build/block
+
+The block has no clock. Its SDC gives the ports a virtual clock, and OpenSTA breaks the loops through the C-elements. The flow's own `make lvs` fails as installed, so the block's DRC and LVS are left to the routed check of `signoff run`, which passed on the run of 2026-12-22 with zero KLayout DRC violations and 86 devices matched.
+
 ## Sign-off
 
-The library is signed off by `signoff`, a command installed on the machine and not part of this repository. `signoff run signoff/wutrack.toml` checks the kit's DRC on each cell and on abutted cells, LVS against the schematic, extraction, the LEF against the layout, that no cell equals a kit cell, the logic, Liberty and timing arcs against its own ngspice runs on the extracted netlist at tt and ss, and the locked specification in signoff/wutrack.limits.toml. `signoff run signoff/kitref.toml` holds the characteriser to the kit's own Liberty tables: on the run of 2026-12-22 the median error of the kit reference cells' delays and transitions was 4.6% at tt, 3.8% at ss and 4.7% at ff, against a limit of 10%. Only a last line of `SIGNOFF PASS` means signed off. While anything is still open the verdict is `SIGNOFF OPEN`, and every open item stands in signoff/pending with its reason and the release that closes it. `make test` fails when either verdict is `SIGNOFF FAIL`.
+The library is signed off by `signoff`, a command installed on the machine and not part of this repository. `signoff run signoff/wutrack.toml` checks the kit's DRC on each cell and on abutted cells, LVS against the schematic, extraction, the LEF against the layout, that no cell equals a kit cell, the logic, Liberty and timing arcs against its own ngspice runs on the extracted netlist at tt and ss, DRC and LVS of the routed block, and the locked specification in signoff/wutrack.limits.toml. `signoff run signoff/kitref.toml` holds the characteriser to the kit's own Liberty tables: on the run of 2026-12-22 the median error of the kit reference cells' delays and transitions was 4.6% at tt, 3.8% at ss and 4.7% at ff, against a limit of 10%. Only a last line of `SIGNOFF PASS` means signed off. While anything is still open the verdict is `SIGNOFF OPEN`, and every open item stands in signoff/pending with its reason and the release that closes it. `make test` fails when either verdict is `SIGNOFF FAIL`.
 
 ## Repository
 
 | Path | Contents |
 |---|---|
-| cells/CELL/ | the CDL schematic and stick description of each cell |
+| cells/CELL/ | the CDL schematic, stick description, function and datasheet text of each cell |
+| block/ | the routed block: netlist, SDC and the flow's config.mk |
 | wutrack/ | the generator: kit files, template, rule table, drawing, LEF, ngspice runs, characterisation, Liberty, Verilog and datasheets |
 | lef/ | committed LEF abstracts |
 | lib/ | committed Liberty at three corners |

@@ -19,7 +19,16 @@ Both runs below were made on 2026-12-22 on a fresh clone of commit 3fa3c20 (wu_c
 | Sign-off of the kit reference | `signoff run signoff/kitref.toml` | 17.9 | 3.9 | 8.4 |
 | Total | | 712.9 | 335.4 | 425.8 |
 
-The CPU column is from the eight-core run; the two-core run used 672 CPU seconds. The whole of CI takes about 7 minutes on two cores today. `.ci/run` adds the apt-get update and install of make, which took about 10 s on this machine.
+The CPU column is from the eight-core run; the two-core run used 672 CPU seconds.
+
+The routed block was added after these runs and timed on its own later the same day, once with the flow's NUM_CORES at 8 and once at 2, pinned with `taskset -c 6,7`. The routed check is part of the library's sign-off run once the block exists, and was timed alone with `--only routed` on eight cores.
+
+| Stage | Command | CPU (s) | Wall, 8 cores (s) | Wall, 2 cores (s) |
+|---|---|---|---|---|
+| Routed block | `make block` | 73.8 | 51.3 | 47.2 |
+| Routed check | `signoff run signoff/wutrack.toml --only routed` | 30.7 | 16.4 | not run |
+
+The two-core flow used 50.5 CPU seconds. The whole of CI takes about 8 minutes on two cores today, the routed block included. `.ci/run` adds the apt-get update and install of make, which took about 10 s on this machine.
 
 One ngspice session of wu_c2_1 (4 arc copies on the 5 by 5 grid, one corner) takes 17 to 19 CPU seconds on one core. The kit reference cells run on all seven of the kit's points and two more loads (63 points), so a session of sg13g2_o21ai_1, with 10 arc copies, takes 74 CPU seconds at tt and ff. At ss it took 199 CPU seconds, because the first attempt did not settle within its hold time at the greatest load and the session ran again with the holds doubled. sg13g2_nor2_1 at ss ran twice for the same reason. That o21ai session at ss is the long pole of the kit reference on two cores.
 
@@ -32,14 +41,14 @@ The projection scales the measured wu_c2_1 session by arc copies and transistor 
 | Install, draw, LEF, extract | 0.3 | 1 | about 14 cells and 6 kit cells at a second each |
 | Characterisation of the library | 1.0 | 66 | C-elements (wu_c2_1, wu_c2_2, wu_ac2_1) at 1 minute each, wu_c3_1 and wu_mutex2 at 2, wu_srst at 5, the WCHB buffers at 9 each, wu_stfb_buf and wu_stfb_init at 7 each, wu_stfb_fork at 10 and wu_stfb_xor2 at 13, all three corners |
 | Kit reference and kit builds | 9.5 | 11 | the measured figure, with sg13g2_nand2_2 and the asymmetric kit build added |
-| Routed block | 0 | 6 | the plan's estimate, to be replaced by issue 4's measurement |
+| Routed block | 1.7 | 4 | the measured flow and routed check, for a block about three times larger |
 | Sign-off runs, both configurations | 0.9 | 12 | the arcs check grows with the cells, about 9 times today |
 | Ring, idle-hold and charge-sharing benches, 20 Monte Carlo samples | 0 | 15 | the plan's estimate |
 | Fault entries | 0 | 4 | 7 entries, each a redraw and re-extraction of one cell, plus a bench run for the spec faults |
 | Unit tests and margins | 0.2 | 6 | the plan's estimate |
-| Total | 11.9 | 121 | |
+| Total | 13.6 | 119 | |
 
-121 CPU minutes is 61 minutes on two cores only if every stage keeps both cores busy, so Release 3 does not fit as projected. These levers are measured or can be measured before Release 2 starts:
+119 CPU minutes is 60 minutes on two cores only if every stage keeps both cores busy, so Release 3 does not fit as projected. These levers are measured or can be measured before Release 2 starts:
 
 - The kit reference grid. Its 63 points could go to the library's 25 plus the two added loads (35 points), which would cut about 4 CPU minutes, if the reference check still holds its 10% median.
 - The retry at ss. A session that does not settle runs again whole. Hold times scaled to the corner's drive would save about 2 CPU minutes on the kit cells today and about a third of the ss cost of every cell later.
