@@ -5,6 +5,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 CELLS := $(shell python3 -c 'import tomllib; print(*tomllib.load(open("signoff/wutrack.toml", "rb"))["library"]["cells"])')
 KIT_CELLS := $(shell python3 -c 'import tomllib; print(*tomllib.load(open("signoff/kitref.toml", "rb"))["library"]["cells"])')
+KIT_BUILDS := $(shell python3 -c 'import tomllib; print(*tomllib.load(open("kitbuild/datasheets.toml", "rb"))["build"])')
 SOURCES := $(wildcard wutrack/*.py)
 CORNERS := typ_1p20V_25C:tt slow_1p08V_125C:ss fast_1p32V_m40C:ff
 LIBRARIES := $(foreach corner,$(CORNERS),build/lib/wutrack_$(word 1,$(subst :, ,$(corner))).lib)
@@ -75,20 +76,22 @@ build/kitref/kitref_%.lib: build/kitref/char/done
 	corner=$$(for pair in $(CORNERS); do [ "$${pair%%:*}" = "$*" ] && echo "$${pair#*:}"; done); \
 	  $(PYTHON) -m wutrack.liberty kitref_$* $@ $(KIT_CELLS:%=build/kitref/char/$$corner/%.json)
 
-build/kitref/kitbuild_c2.spice: build/extracted/sg13g2_nand2_1.spice build/extracted/sg13g2_o21ai_1.spice $(SOURCES)
-	$(PYTHON) -m wutrack.datasheet wu_c2_1 --netlist $@
+# Kit builds of the library's functions, at tt only
+build/kitref/kitbuild_%.spice: kitbuild/kitbuild_%.cdl kitbuild/datasheets.toml $(KIT_EXTRACTED) $(SOURCES)
+	$(PYTHON) -m wutrack.datasheet kitbuild_$* --netlist $@
 
-build/kitref/char/tt/kitbuild_c2.json: build/kitref/kitbuild_c2.spice cells/wu_c2_1/function.toml signoff/kitref.limits.toml $(SOURCES)
-	$(PYTHON) -m wutrack.characterise kitbuild_c2 --function cells/wu_c2_1/function.toml \
-	  --area-of sg13g2_nand2_1+sg13g2_nand2_1+sg13g2_o21ai_1 \
+build/kitref/builds/done: $(KIT_BUILDS:%=build/kitref/%.spice) kitbuild/datasheets.toml \
+  $(wildcard cells/*/function.toml) signoff/kitref.limits.toml $(SOURCES)
+	$(PYTHON) -m wutrack.characterise $(KIT_BUILDS) --kit-builds kitbuild/datasheets.toml \
 	  --netlists build/kitref --limits signoff/kitref.limits.toml --corners tt --out build/kitref/char \
 	  --runs build/runs/kitref $(KIT_GRID)
+	mkdir -p $(@D) && touch $@
 
-kitref: $(KIT_LIBRARIES) build/kitref/char/tt/kitbuild_c2.json
+kitref: $(KIT_LIBRARIES) build/kitref/builds/done
 
 # Datasheets
-build/datasheets/%.md: build/char/done build/kitref/char/done build/kitref/char/tt/kitbuild_c2.json cells/$$*/datasheet.md \
-  cells/$$*/$$*.cdl $(SOURCES)
+build/datasheets/%.md: build/char/done build/kitref/char/done build/kitref/builds/done cells/$$*/datasheet.md \
+  cells/$$*/$$*.cdl kitbuild/datasheets.toml $(SOURCES)
 	$(PYTHON) -m wutrack.datasheet $* --out build/datasheets
 
 build/datasheets/%.png: build/gds/%.gds $(SOURCES)
@@ -96,10 +99,10 @@ build/datasheets/%.png: build/gds/%.gds $(SOURCES)
 
 datasheets: $(DATASHEETS)
 
-# Routed block, from the committed LEF and Liberty and the GDS just drawn. The flow's own
-# dependencies do not cover every input (the GDS enters only at the last step), so it starts afresh.
-$(BLOCK_RESULTS)/6_final.gds: block/config.mk block/wutrack_block.v block/wutrack_block.sdc $(GDS) \
-  $(CELLS:%=lef/%.lef) $(wildcard lib/*.lib)
+# Routed block, from the views just built. The flow's own dependencies do not cover every
+# input (the GDS enters only at the last step), so it starts afresh.
+$(BLOCK_RESULTS)/6_final.gds: block/config.mk block/wutrack_block.v block/wutrack_block.sdc $(GDS) $(LEF) \
+  $(LIBRARIES)
 	rm -rf build/block
 	$(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk WORK_HOME=$(CURDIR)/build/block \
 	  NUM_CORES=$(shell nproc)

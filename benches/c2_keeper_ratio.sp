@@ -1,4 +1,4 @@
-wu_c2_1 keeper fights, stack current over keeper current with the state node at mid-rail
+wu_c2_1 and wu_ac2_1 keeper fights, stack current over keeper current with the state node at mid-rail
 .lib cornerMOSlv.lib mos_tt
 .param supply=1.2 half={supply/2}
 .temp 25

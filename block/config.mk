@@ -9,12 +9,12 @@ WUTRACK_CELLS := $(shell python3 -c 'import tomllib; print(*tomllib.load(open("$
 export VERILOG_FILES = $(WUTRACK_ROOT)/block/wutrack_block.v
 export SDC_FILE = $(WUTRACK_ROOT)/block/wutrack_block.sdc
 
-# Library views
-export ADDITIONAL_LEFS = $(WUTRACK_CELLS:%=$(WUTRACK_ROOT)/lef/%.lef)
+# Library views as just built; the committed lef/ and lib/ must equal them
+export ADDITIONAL_LEFS = $(WUTRACK_CELLS:%=$(WUTRACK_ROOT)/build/lef/%.lef)
 export ADDITIONAL_GDS = $(WUTRACK_CELLS:%=$(WUTRACK_ROOT)/build/gds/%.gds)
-export ADDITIONAL_TYP_LIBS = $(WUTRACK_ROOT)/lib/wutrack_typ_1p20V_25C.lib
-export ADDITIONAL_SLOW_LIBS = $(WUTRACK_ROOT)/lib/wutrack_slow_1p08V_125C.lib
-export ADDITIONAL_FAST_LIBS = $(WUTRACK_ROOT)/lib/wutrack_fast_1p32V_m40C.lib
+export ADDITIONAL_TYP_LIBS = $(WUTRACK_ROOT)/build/lib/wutrack_typ_1p20V_25C.lib
+export ADDITIONAL_SLOW_LIBS = $(WUTRACK_ROOT)/build/lib/wutrack_slow_1p08V_125C.lib
+export ADDITIONAL_FAST_LIBS = $(WUTRACK_ROOT)/build/lib/wutrack_fast_1p32V_m40C.lib
 
 # The platform's power ring sits 4.5 um outside the core and is 12 um wide, so the core is
 # 110 um square, 20 um inside a 150 um die

@@ -1,8 +1,8 @@
-// Wutrack routed block: a six-stage four-phase Muller pipeline
+// Wutrack routed block: a six-stage four-phase Muller pipeline with a done flag
 
-module wutrack_block (req_in, enable, ack_in, ack_out, req_out);
+module wutrack_block (req_in, enable, ack_in, ack_out, req_out, done);
   input req_in, enable, ack_in;
-  output ack_out, req_out;
+  output ack_out, req_out, done;
 
   wire gated_n, request;
   wire [5:0] stage;
@@ -27,6 +27,9 @@ module wutrack_block (req_in, enable, ack_in, ack_out, req_out);
   sg13g2_inv_1 ack_inv3 (.Y(acknowledge_n[3]), .A(stage[4]));
   sg13g2_inv_1 ack_inv4 (.Y(acknowledge_n[4]), .A(stage[5]));
   sg13g2_inv_1 ack_inv5 (.Y(acknowledge_n[5]), .A(ack_in));
+
+  // Done flag: set by a request leaving the last stage, cleared when enable falls
+  wu_ac2_1 flag (.Y(done), .A(stage[5]), .B(enable));
 
   assign ack_out = stage[0];
   assign req_out = stage[5];

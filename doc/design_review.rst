@@ -21,7 +21,7 @@ First review
    * - One patch that swaps A and B of wu_ac2_1 in both layout and schematic leaves LVS passing, so a fault that must fail LVS is never caught.
      - high
      - Two faults: a layout-only swap that must fail lvs, and a swap of both views that must fail logic.
-     - Open: pending rows fault:ac2_swap_ab_layout and fault:ac2_swap_ab, with wu_ac2_1.
+     - The ``[[fault]]`` entries ac2_swap_ab_layout (tests/faults/ac2_swap_ab_layout.patch, must fail lvs) and ac2_swap_ab (tests/faults/ac2_swap_ab.patch, must fail logic) in signoff/wutrack.toml, each redrawing and re-extracting wu_ac2_1 alone, caught by the faults check of ``signoff run``.
    * - One sg13g2_o21ai_1 and one sg13g2_nand2_1 hold no state, so the planned kit C-element was not a C-element.
      - medium
      - Compare with nand2(nand2(A, B), o21ai(A, B, Y)), 23.59 um². The area goals stay as the specification's bounds.
@@ -73,7 +73,7 @@ First review
    * - Eight sites of o21ai_1 and inv_1 take 14.5152 um², over the locked bound of 14.51 um².
      - medium
      - The wu_ac2_1 goal is seven sites.
-     - Open: pending row wutrack:goals:wu_ac2_1.area_um2, with wu_ac2_1.
+     - The goal wu_ac2_1.area_um2 of ``signoff run``: wu_ac2_1 is six sites, 10.886 um².
 
 Second review
 -------------

@@ -246,4 +246,166 @@ library (wutrack_fast_1p32V_m40C) {
       }
     }
   }
+  cell (wu_ac2_1) {
+    area : 10.8864;
+    cell_leakage_power : 324.005;
+    leakage_power () {
+      value : 307.569;
+      when : "!A&!B&!Y";
+    }
+    leakage_power () {
+      value : 192.42;
+      when : "!A&B&!Y";
+    }
+    leakage_power () {
+      value : 404.267;
+      when : "!A&B&Y";
+    }
+    leakage_power () {
+      value : 311.5;
+      when : "A&!B&!Y";
+    }
+    leakage_power () {
+      value : 404.268;
+      when : "A&B&Y";
+    }
+    pin (A) {
+      direction : input;
+      capacitance : 0.00141249;
+      rise_capacitance : 0.00156742;
+      fall_capacitance : 0.00125757;
+    }
+    pin (B) {
+      direction : input;
+      capacitance : 0.00456155;
+      rise_capacitance : 0.00456466;
+      fall_capacitance : 0.00455844;
+    }
+    statetable ("A B", "IQ") {
+      table : "H H : - : H, \
+                 - L : - : L, \
+                 L H : - : N";
+    }
+    pin (Y) {
+      direction : output;
+      max_capacitance : 0.3;
+      internal_node : "IQ";
+      state_function : "IQ";
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.0479391, 0.0918791, 0.166921, 0.374059, 0.58957", \
+            "0.0706937, 0.114918, 0.190086, 0.397305, 0.61285", \
+            "0.102597, 0.150185, 0.225766, 0.433189, 0.648775", \
+            "0.111377, 0.176089, 0.255091, 0.46517, 0.682578", \
+            "0.0550639, 0.137218, 0.226549, 0.4415, 0.66181" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.0204972, 0.0758635, 0.182753, 0.481677, 0.793154", \
+            "0.0218706, 0.0760047, 0.182776, 0.481692, 0.793142", \
+            "0.0304771, 0.0792509, 0.183835, 0.481874, 0.793155", \
+            "0.0524836, 0.0969571, 0.190829, 0.48551, 0.796234", \
+            "0.0688831, 0.118815, 0.203809, 0.489663, 0.800265" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.0093459, 0.0106464, 0.011677, 0.0140817, 0.0165138", \
+            "0.0094179, 0.0105002, 0.0115878, 0.0140355, 0.0164783", \
+            "0.0103277, 0.0110709, 0.0122191, 0.01478, 0.0172627", \
+            "0.0139244, 0.0139695, 0.0149124, 0.0174976, 0.0200589", \
+            "0.0184061, 0.0179709, 0.0186624, 0.021081, 0.0236356" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.0503832, 0.0946234, 0.169557, 0.376642, 0.592131", \
+            "0.0766568, 0.120948, 0.19606, 0.403299, 0.618831", \
+            "0.1197, 0.16665, 0.242357, 0.449972, 0.665549", \
+            "0.200296, 0.2609, 0.338794, 0.549036, 0.766509", \
+            "0.262183, 0.33704, 0.422186, 0.638017, 0.858437" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.0200788, 0.0758945, 0.182919, 0.481772, 0.793241", \
+            "0.0218511, 0.0760655, 0.182905, 0.481774, 0.793231", \
+            "0.0315611, 0.0791525, 0.184542, 0.482181, 0.793203", \
+            "0.049953, 0.0933995, 0.190026, 0.486122, 0.796854", \
+            "0.0637246, 0.110145, 0.200225, 0.491905, 0.801809" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.0679576, 0.114287, 0.186856, 0.384777, 0.590308", \
+            "0.104367, 0.150442, 0.223236, 0.421192, 0.626691", \
+            "0.200545, 0.252064, 0.326681, 0.525208, 0.730868", \
+            "0.495866, 0.566273, 0.653814, 0.868808, 1.08234", \
+            "0.846254, 0.933514, 1.03517, 1.26897, 1.49588" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.0232053, 0.0695917, 0.158616, 0.408628, 0.66932", \
+            "0.0230942, 0.0697032, 0.158581, 0.408542, 0.669218", \
+            "0.031966, 0.0745389, 0.16009, 0.408532, 0.669195", \
+            "0.0473685, 0.0893392, 0.172136, 0.418778, 0.676113", \
+            "0.0561892, 0.100097, 0.181292, 0.428016, 0.688688" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "B";
+        rise_power (energy_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.00673544, 0.00812555, 0.00910573, 0.0114592, 0.0138754", \
+            "0.00652821, 0.00763561, 0.00874333, 0.0111913, 0.01363", \
+            "0.0084678, 0.00924875, 0.0103801, 0.0129548, 0.0154439", \
+            "0.0170724, 0.0171915, 0.0181581, 0.0207515, 0.0233126", \
+            "0.0283371, 0.0279969, 0.0287744, 0.0312856, 0.033868" \
+          );
+        }
+        fall_power (energy_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.0177924, 0.0207217, 0.0242287, 0.0333952, 0.0428605", \
+            "0.0182105, 0.0210149, 0.0246839, 0.0339174, 0.0433871", \
+            "0.0226349, 0.0253356, 0.0292088, 0.0386866, 0.0482357", \
+            "0.0390682, 0.0420068, 0.0463193, 0.0567386, 0.0668713", \
+            "0.0588422, 0.0623418, 0.0671417, 0.0783755, 0.0891792" \
+          );
+        }
+      }
+    }
+  }
 }

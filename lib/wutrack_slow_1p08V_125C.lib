@@ -246,4 +246,166 @@ library (wutrack_slow_1p08V_125C) {
       }
     }
   }
+  cell (wu_ac2_1) {
+    area : 10.8864;
+    cell_leakage_power : 692.409;
+    leakage_power () {
+      value : 820.438;
+      when : "!A&!B&!Y";
+    }
+    leakage_power () {
+      value : 892.691;
+      when : "!A&B&!Y";
+    }
+    leakage_power () {
+      value : 416.651;
+      when : "!A&B&Y";
+    }
+    leakage_power () {
+      value : 915.627;
+      when : "A&!B&!Y";
+    }
+    leakage_power () {
+      value : 416.638;
+      when : "A&B&Y";
+    }
+    pin (A) {
+      direction : input;
+      capacitance : 0.00129595;
+      rise_capacitance : 0.00144309;
+      fall_capacitance : 0.00114881;
+    }
+    pin (B) {
+      direction : input;
+      capacitance : 0.00421378;
+      rise_capacitance : 0.00421816;
+      fall_capacitance : 0.0042094;
+    }
+    statetable ("A B", "IQ") {
+      table : "H H : - : H, \
+                 - L : - : L, \
+                 L H : - : N";
+    }
+    pin (Y) {
+      direction : output;
+      max_capacitance : 0.3;
+      internal_node : "IQ";
+      state_function : "IQ";
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.105136, 0.210699, 0.393796, 0.900348, 1.42755", \
+            "0.137728, 0.243332, 0.426564, 0.933242, 1.46048", \
+            "0.216052, 0.3229, 0.506327, 1.01325, 1.54058", \
+            "0.381736, 0.50338, 0.688307, 1.19652, 1.72421", \
+            "0.489466, 0.637633, 0.826535, 1.33838, 1.8686" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.0429882, 0.178233, 0.435292, 1.15167, 1.89803", \
+            "0.043111, 0.178308, 0.43531, 1.15168, 1.89803", \
+            "0.0484014, 0.179047, 0.435301, 1.15168, 1.89803", \
+            "0.0796934, 0.19108, 0.439927, 1.15317, 1.89841", \
+            "0.111848, 0.212919, 0.447946, 1.15802, 1.90221" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.00593854, 0.00655959, 0.00696878, 0.00655729, 0.00488276", \
+            "0.00594375, 0.00657241, 0.00701126, 0.00667053, 0.00503792", \
+            "0.00603385, 0.00662661, 0.00714803, 0.00706551, 0.00561069", \
+            "0.00670668, 0.00721561, 0.00781829, 0.00863499, 0.00814178", \
+            "0.00767896, 0.00811329, 0.00871724, 0.00995299, 0.0104588" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.111805, 0.218026, 0.400955, 0.907373, 1.43454", \
+            "0.141531, 0.247344, 0.430627, 0.93717, 1.46435", \
+            "0.223696, 0.330725, 0.514126, 1.02099, 1.54827", \
+            "0.401359, 0.522523, 0.707405, 1.2167, 1.7443", \
+            "0.541115, 0.687539, 0.875548, 1.38822, 1.91934" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.0431867, 0.178551, 0.435596, 1.15198, 1.89833", \
+            "0.0430217, 0.178466, 0.435503, 1.15195, 1.8983", \
+            "0.0503191, 0.179673, 0.435438, 1.15189, 1.89826", \
+            "0.0850325, 0.191945, 0.44163, 1.15475, 1.89919", \
+            "0.115283, 0.212301, 0.448511, 1.16037, 1.90435" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.15463, 0.263928, 0.438427, 0.916699, 1.41369", \
+            "0.190373, 0.299706, 0.474248, 0.952336, 1.44923", \
+            "0.309829, 0.419137, 0.594393, 1.07275, 1.5696", \
+            "0.704497, 0.837237, 1.02216, 1.50511, 2.00308", \
+            "1.14538, 1.30652, 1.50726, 2.0126, 2.51864" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.0493774, 0.161168, 0.372405, 0.964802, 1.58235", \
+            "0.0491938, 0.161014, 0.372265, 0.964701, 1.58228", \
+            "0.0509583, 0.1611, 0.372083, 0.964466, 1.58204", \
+            "0.0792145, 0.17787, 0.380785, 0.965015, 1.58189", \
+            "0.100166, 0.19523, 0.394394, 0.977951, 1.58809" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "B";
+        rise_power (energy_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.00450591, 0.00518754, 0.00555637, 0.00508722, 0.0033846", \
+            "0.00418765, 0.00484092, 0.00527888, 0.00490255, 0.00325073", \
+            "0.00423404, 0.00481562, 0.00535034, 0.00525453, 0.0037809", \
+            "0.00556968, 0.00606593, 0.00666384, 0.00746575, 0.00694066", \
+            "0.00747811, 0.00791019, 0.00851541, 0.00974008, 0.0102022" \
+          );
+        }
+        fall_power (energy_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.0110287, 0.0126029, 0.0143265, 0.0188329, 0.0234796", \
+            "0.0108483, 0.0124304, 0.014174, 0.0186673, 0.0233056", \
+            "0.011406, 0.0129014, 0.0147582, 0.0193198, 0.0239671", \
+            "0.014999, 0.0166181, 0.0186641, 0.0234677, 0.0282014", \
+            "0.019473, 0.0213067, 0.0235452, 0.0286752, 0.0335989" \
+          );
+        }
+      }
+    }
+  }
 }

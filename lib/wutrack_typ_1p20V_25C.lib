@@ -246,4 +246,166 @@ library (wutrack_typ_1p20V_25C) {
       }
     }
   }
+  cell (wu_ac2_1) {
+    area : 10.8864;
+    cell_leakage_power : 155.106;
+    leakage_power () {
+      value : 169.124;
+      when : "!A&!B&!Y";
+    }
+    leakage_power () {
+      value : 144.976;
+      when : "!A&B&!Y";
+    }
+    leakage_power () {
+      value : 138.823;
+      when : "!A&B&Y";
+    }
+    leakage_power () {
+      value : 183.786;
+      when : "A&!B&!Y";
+    }
+    leakage_power () {
+      value : 138.823;
+      when : "A&B&Y";
+    }
+    pin (A) {
+      direction : input;
+      capacitance : 0.00134835;
+      rise_capacitance : 0.00149937;
+      fall_capacitance : 0.00119733;
+    }
+    pin (B) {
+      direction : input;
+      capacitance : 0.00436826;
+      rise_capacitance : 0.00437303;
+      fall_capacitance : 0.0043635;
+    }
+    statetable ("A B", "IQ") {
+      table : "H H : - : H, \
+                 - L : - : L, \
+                 L H : - : N";
+    }
+    pin (Y) {
+      direction : output;
+      max_capacitance : 0.3;
+      internal_node : "IQ";
+      state_function : "IQ";
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.067943, 0.135693, 0.252959, 0.577317, 0.91487", \
+            "0.0968205, 0.164563, 0.282023, 0.606485, 0.944074", \
+            "0.15395, 0.224078, 0.341715, 0.666319, 1.00398", \
+            "0.247038, 0.333819, 0.453451, 0.780428, 1.1193", \
+            "0.284651, 0.394703, 0.520811, 0.851778, 1.19354" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.0286708, 0.115748, 0.282428, 0.746875, 1.23081", \
+            "0.0289973, 0.115909, 0.282425, 0.746898, 1.23081", \
+            "0.0366401, 0.11764, 0.282812, 0.746885, 1.23082", \
+            "0.0636227, 0.131358, 0.287946, 0.749681, 1.23246", \
+            "0.0861987, 0.153533, 0.296809, 0.753852, 1.23665" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.00752736, 0.00839125, 0.00910925, 0.0107758, 0.0123806", \
+            "0.00747603, 0.00830124, 0.00906582, 0.0107656, 0.0123839", \
+            "0.00779271, 0.00858657, 0.00943702, 0.0112307, 0.0128926", \
+            "0.00938271, 0.00994966, 0.0108094, 0.012752, 0.0145555", \
+            "0.011503, 0.0118783, 0.0127108, 0.0146865, 0.0165737" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.0714775, 0.139572, 0.256768, 0.580988, 0.918506", \
+            "0.101335, 0.169055, 0.28654, 0.610974, 0.948526", \
+            "0.1637, 0.233554, 0.351499, 0.676052, 1.01367", \
+            "0.286817, 0.371554, 0.490655, 0.81807, 1.15735", \
+            "0.383935, 0.488668, 0.612789, 0.943865, 1.28571" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.0288148, 0.11601, 0.282566, 0.747028, 1.23095", \
+            "0.0288567, 0.115883, 0.282512, 0.747001, 1.23095", \
+            "0.0384544, 0.118437, 0.283376, 0.746979, 1.23093", \
+            "0.0648152, 0.130619, 0.288177, 0.750876, 1.23344", \
+            "0.0843286, 0.149042, 0.295424, 0.75474, 1.23775" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.102666, 0.17184, 0.280093, 0.575451, 0.882148", \
+            "0.138856, 0.208008, 0.316432, 0.611706, 0.918329", \
+            "0.25362, 0.325451, 0.434537, 0.730221, 1.0369", \
+            "0.612764, 0.707923, 0.830159, 1.13824, 1.44818", \
+            "1.02962, 1.14841, 1.28672, 1.61666, 1.94149" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.0330488, 0.101271, 0.230112, 0.59226, 0.969856", \
+            "0.0329099, 0.101203, 0.229969, 0.592134, 0.969758", \
+            "0.0386444, 0.102477, 0.230091, 0.592027, 0.96966", \
+            "0.0594769, 0.119319, 0.241941, 0.597498, 0.970984", \
+            "0.0720178, 0.132602, 0.252255, 0.610057, 0.984153" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "B";
+        rise_power (energy_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.00556516, 0.00650178, 0.00717464, 0.00879612, 0.0103858", \
+            "0.00515109, 0.00599462, 0.00677936, 0.0084667, 0.0100757", \
+            "0.0057154, 0.00645428, 0.00731375, 0.00912336, 0.0107871", \
+            "0.00890881, 0.00946856, 0.0103197, 0.0122555, 0.0140593", \
+            "0.0132228, 0.0136107, 0.0144468, 0.0164213, 0.018303" \
+          );
+        }
+        fall_power (energy_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.0141531, 0.0164251, 0.018955, 0.0255461, 0.0323428", \
+            "0.0140614, 0.0162964, 0.0188979, 0.0254977, 0.0322884", \
+            "0.0160308, 0.0181976, 0.0209636, 0.0277074, 0.0345299", \
+            "0.0243318, 0.0267816, 0.0299256, 0.0372472, 0.0443299", \
+            "0.0342741, 0.0371358, 0.0406614, 0.048603, 0.056144" \
+          );
+        }
+      }
+    }
+  }
 }

@@ -181,3 +181,32 @@ def test_inverter_capacitance_matches_a_small_signal_average(root, tmp_path):
     mean = (figure["rise"] + figure["fall"]) / 2
     print(f"charge over swing {mean:.5f} pF, small-signal mean {second:.5f} pF")
     assert mean == pytest.approx(second, rel=0.3)
+
+
+ASYMMETRIC = logic.Model("acel", ["A", "B"], {"Y": "IQ"}, "IQ", ["H H : - : H", "- L : - : L", "L H : - : N"])
+
+
+def test_an_edge_that_moves_no_output_still_gives_a_capacitance(tmp_path):
+    netlist = tmp_path / "acel.spice"
+    netlist.write_text(".subckt acel Y A B VDD VSS\n.ends\n")
+    made = Bench("acel", netlist, ASYMMETRIC, TT, [0.02, 0.1], [0.001, 0.01])
+    made.deck()
+    assert [(quiet.pin, quiet.input_rises) for quiet in made.quiet] == [("A", False)]
+    quiet = made.quiet[0]
+    assert quiet.vector[0] == 1, "A can fall only from a state with A high"
+    lines = [f"leak_{number} = -1e-10" for number in range(len(made.states))]
+    for copy, item in enumerate(made.copies):
+        for i in range(2):
+            for j in range(2):
+                if item in made.quiet:
+                    lines.append(f"pin_{copy}_{i}_{j} = {-6e-15 if (i, j) == (1, 1) else -1e-15}")
+                    continue
+                begin, end = (0.0, 1.2) if item.output_rises else (1.2, 0.0)
+                values = {"dly": 2e-11, "slw": 3e-11, "chg": -1e-15, "pin": 3e-15, "before": -1e-10,
+                          "after": -1e-10, "first": begin, "final": end}
+                lines += [f"{name}_{copy}_{i}_{j} = {value}" for name, value in values.items()]
+    tables = made.collect("\n".join(lines) + "\n")
+    assert tables["capacitance"]["A"]["fall"] == pytest.approx(6e-15 / 1.2 * 1e12)
+    assert tables["capacitance"]["A"]["rise"] == pytest.approx(3e-15 / 1.2 * 1e12)
+    with pytest.raises(spice.SpiceError, match="pin_"):
+        made.collect("\n".join(line for line in lines if not line.startswith(f"pin_{len(made.arcs)}_")))

@@ -45,7 +45,7 @@ def test_kit_build_holds_state_over_every_input_sequence(root, tmp_path):
     for first, second in itertools.product(itertools.product((0, 1), repeat=2), repeat=2):
         vectors += [first, second]
     netlist = tmp_path / "kitbuild_c2.spice"
-    datasheet.kit_build_netlist(root / "build/extracted", netlist)
+    datasheet.kit_build_netlist("kitbuild_c2", root / "build/extracted", netlist, root / "kitbuild")
     step = 2.0
     samples = "\n".join(f"meas tran y{index} find v(y) at={(index + 1) * step - 0.1:.2f}n"
                         for index in range(len(vectors)))
@@ -105,3 +105,33 @@ def test_figures_take_the_slowest_arc_and_largest_capacitance_in_either_order(or
     assert figures["rise"] == 0.4 and figures["rise_transition"] == 0.4 and figures["fall"] == 0.1
     assert figures["capacitance"] == pytest.approx(0.004)
     assert figures["energy"] == pytest.approx(2.0)
+
+
+def test_every_datasheet_reference_is_a_kit_cell_or_a_build(root):
+    builds, sheets = datasheet.settings(root / "kitbuild/datasheets.toml")
+    kit_cells = set(__import__("tomllib").loads((root / "signoff/kitref.toml").read_text())["library"]["cells"])
+    for cell, sheet in sheets.items():
+        assert (root / "cells" / cell).is_dir(), f"{cell} is not a library cell"
+        for name in sheet["beside"]:
+            assert name in builds or name in kit_cells, f"{cell} is set beside {name}, which is not characterised"
+    for name, build in builds.items():
+        assert (root / "kitbuild" / f"{name}.cdl").is_file()
+        assert set(build["parts"]) <= kit_cells
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "cannot read"),
+    ("[build.b]\nfunction = 'f'\nparts = []\nabout = 'x'\n[datasheet]\n", "needs parts"),
+    ("[build]\n[datasheet.c]\nbeside = []\n", "beside nothing"),
+    ("[build.b\n", "cannot read"),
+])
+def test_garbled_datasheet_settings_fail(tmp_path, text, message):
+    path = tmp_path / "datasheets.toml"
+    path.write_text(text)
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        datasheet.settings(path)
+
+
+def test_kit_build_without_its_part_netlist_fails(root, tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="no extracted netlist"):
+        datasheet.kit_build_netlist("kitbuild_ac2", tmp_path, tmp_path / "out.spice", root / "kitbuild")

@@ -9,9 +9,13 @@ from wutrack.verilog import ENTRY
 
 
 def specify(path):
+    """Each path's (rise, fall) delays; a path with one delay gives (delay, None)."""
     text = path.read_text()
-    return {(pin, output): (float(rise), float(fall)) for pin, output, rise, fall in
-            re.findall(r"\((\w+) => (\w+)\) = \(([\d.]+), ([\d.]+)\);", text)}
+    found = {(pin, output): (float(rise), float(fall)) for pin, output, rise, fall in
+             re.findall(r"\((\w+) => (\w+)\) = \(([\d.]+), ([\d.]+)\);", text)}
+    found |= {(pin, output): (float(value), None) for pin, output, value in
+              re.findall(r"\((\w+) => (\w+)\) = ([\d.]+);", text)}
+    return found
 
 
 def test_each_specify_delay_is_its_named_table_entry(root):
@@ -21,10 +25,18 @@ def test_each_specify_delay_is_its_named_table_entry(root):
         cell = top.one("cell", path.stem)
         delays = specify(path)
         assert delays, f"{path} has no specify delays"
-        for (pin, output), (rise, fall) in delays.items():
+        for (pin, output), (first, second) in delays.items():
             timing = [group for group in cell.one("pin", output).all("timing") if group.get("related_pin") == pin]
             assert len(timing) == 1
-            for edge, value in (("rise", rise), ("fall", fall)):
+            tables = {edge: timing[0].all(f"cell_{edge}") for edge in ("rise", "fall")}
+            if second is None:
+                # One delay: the arc has exactly one table, and the delay is its entry
+                present = [edge for edge, found in tables.items() if found]
+                assert len(present) == 1, f"{path.name} {pin}->{output} gives one delay for two tables"
+                pairs = [(present[0], first)]
+            else:
+                pairs = [("rise", first), ("fall", second)]
+            for edge, value in pairs:
                 entry = liberty.table_values(timing[0].one(f"cell_{edge}"))[ENTRY[0]][ENTRY[1]]
                 assert value == pytest.approx(entry, abs=5e-5), f"{path.name} {pin}->{output} {edge}"
                 checked += 1

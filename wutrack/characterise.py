@@ -102,6 +102,16 @@ def slowest(candidates):
     return delays, transitions, chosen
 
 
+@dataclass(frozen=True)
+class Quiet:
+    """An input edge that moves no output, simulated only for the pin's capacitance."""
+    pin: str
+    input_rises: bool
+    vector: tuple
+    state: object
+    path: list
+
+
 class Bench:
     """One session's deck: a copy of the cell for each arc and each stable state, swept over the grid."""
 
@@ -119,6 +129,22 @@ class Bench:
             raise CharacteriseError(f"{name}: the function has no arc")
         self.states = sorted(model.reachable())
         self.presets = max(len(path) for path in model.reachable().values()) - 1
+        self.quiet = self._quiet_edges()
+
+    def _quiet_edges(self):
+        # An input edge that no arc has (A falling in an asymmetric C-element) still needs a capacitance
+        found = []
+        for index, pin in enumerate(self.model.inputs):
+            for rises in (True, False):
+                if any(arc.pin == pin and arc.input_rises == rises for arc in self.arcs):
+                    continue
+                starts = [(len(path), vector, state, path) for (vector, state), path in self.model.reachable().items()
+                          if vector[index] == (0 if rises else 1)]
+                if not starts:
+                    raise CharacteriseError(f"{self.name}: no stable state lets {pin} {'rise' if rises else 'fall'}")
+                _, vector, state, path = min(starts, key=lambda start: start[:3])
+                found.append(Quiet(pin, rises, vector, state, path))
+        return found
 
     def _end(self, arc):
         index = self.model.inputs.index(arc.pin)
@@ -168,7 +194,7 @@ class Bench:
                  f".temp {self.corner.temp:g}",
                  f".param load={self.loads[0]}p"]
         # Sources are written for the first grid point; each run rewrites them with alter
-        self.copies = list(self.arcs)
+        self.copies = list(self.arcs) + self.quiet
         settle, ramp, start, stop = self.times(self.slews[0], self.loads[0])
         for copy, arc in enumerate(self.copies):
             lines += self._sources(copy, arc.path, arc.pin, arc.input_rises, settle, ramp, start)
@@ -217,6 +243,10 @@ class Bench:
         for copy, item in enumerate(self.copies):
             supply = f"i(vsupply{copy})"
             tag = f"{copy}_{i}_{j}"
+            if isinstance(item, Quiet):
+                lines += [f"meas tran pin_{copy} integ i(v{copy}_{item.pin}) from={start:.6e} to={stop:.6e}",
+                          f'echo "pin_{tag} = $&pin_{copy}"']
+                continue
             pin, output = item.pin.lower(), item.output.lower()
             rise_in, rise_out = ("rise" if item.input_rises else "fall"), ("rise" if item.output_rises else "fall")
             first, last = (low, high) if item.output_rises else (high, low)
@@ -239,16 +269,21 @@ class Bench:
     def collect(self, output):
         """Tables from the session's output; any missing or unsettled value fails the cell."""
         wanted = [f"leak_{number}" for number in range(len(self.states))]
-        for copy in range(len(self.copies)):
+        for copy, item in enumerate(self.copies):
+            names = ("pin",) if isinstance(item, Quiet) else MEASURED
             for i in range(len(self.slews)):
                 for j in range(len(self.loads)):
-                    wanted += [f"{name}_{copy}_{i}_{j}" for name in MEASURED]
+                    wanted += [f"{name}_{copy}_{i}_{j}" for name in names]
         values = spice.measurements(output, wanted)
         vdd = self.corner.vdd
         arcs = {}
         capacitance = {pin: {"rise": [], "fall": []} for pin in self.model.inputs}
         middle = (len(self.slews) // 2, len(self.loads) // 2)
         for copy, item in enumerate(self.copies):
+            if isinstance(item, Quiet):
+                edge = "rise" if item.input_rises else "fall"
+                capacitance[item.pin][edge].append(abs(values[f"pin_{copy}_{middle[0]}_{middle[1]}"]) / vdd * 1e12)
+                continue
             delays, transitions, energies = [], [], []
             for i, slew in enumerate(self.slews):
                 delay_row, transition_row, energy_row = [], [], []
@@ -358,8 +393,8 @@ def main(argv=None):
     parser.add_argument("cells", nargs="+")
     parser.add_argument("--kit-cells", action="store_true",
                         help="the cells are the kit's: function and area come from its typical Liberty")
-    parser.add_argument("--function", type=Path, help="function file for every cell, instead of cells/CELL/function.toml")
-    parser.add_argument("--area-of", help="the area is the sum of these kit cells' areas, joined by '+'")
+    parser.add_argument("--kit-builds", type=Path,
+                        help="the cells are kit builds of this file: function and parts come from it")
     parser.add_argument("--limits", type=Path, required=True)
     parser.add_argument("--netlists", type=Path, default=Path("build/extracted"))
     parser.add_argument("--lef", type=Path, default=Path("build/lef"))
@@ -386,10 +421,13 @@ def main(argv=None):
         for name in arguments.cells:
             if arguments.kit_cells:
                 model, area = kit_model(process_kit, name), kit_area(process_kit, name)
+            elif arguments.kit_builds:
+                build = kit_build(arguments.kit_builds, name)
+                model = logic.load(build["function"], name)
+                area = sum(kit_area(process_kit, part) for part in build["parts"])
             else:
-                model = logic.load(arguments.function or Path("cells") / name / "function.toml", name)
-                area = sum(kit_area(process_kit, part) for part in arguments.area_of.split("+")) \
-                    if arguments.area_of else lef_area(arguments.lef / f"{name}.lef")
+                model = logic.load(Path("cells") / name / "function.toml", name)
+                area = lef_area(arguments.lef / f"{name}.lef")
             chosen = [corner for corner in corners(arguments.limits)
                       if not arguments.corners or corner.name in arguments.corners.split(",")]
             if not chosen:
@@ -410,6 +448,17 @@ def main(argv=None):
             else:
                 print(f"characterise: {name} at {corner}")
     return 1 if failed else 0
+
+
+def kit_build(path, name):
+    """Function file and parts of a kit build."""
+    try:
+        build = tomllib.loads(Path(path).read_text())["build"][name]
+        if not build["parts"] or not build["function"]:
+            raise CharacteriseError(f"kit build {name} in {path} has no parts or function")
+        return build
+    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError) as error:
+        raise CharacteriseError(f"cannot read kit build {name} from {path}: {error}") from error
 
 
 def kit_area(process_kit, name):

@@ -3,39 +3,52 @@
 import argparse
 import json
 import sys
+import tomllib
 from pathlib import Path
 
 from wutrack import netlist
 from wutrack.verilog import ENTRY
 
-KIT_GATES = ("sg13g2_nand2_1", "sg13g2_nor2_1")
-KIT_BUILD = "kitbuild_c2"
-
-# The smallest C-element of kit cells: Y = nand2(nand2(A, B), o21ai(A, B, Y))
-KIT_BUILD_WRAPPER = """* kitbuild_c2: C-element of kit cells, written by python -m wutrack.datasheet
-.subckt kitbuild_c2 Y A B VDD VSS
-xfirst both A B VDD VSS sg13g2_nand2_1
-xhold held A B Y VDD VSS sg13g2_o21ai_1
-xlast Y both held VDD VSS sg13g2_nand2_1
-.ends
-"""
-KIT_BUILD_CELLS = ("sg13g2_nand2_1", "sg13g2_o21ai_1")
+DATASHEETS = Path("kitbuild/datasheets.toml")
 
 
 class DatasheetError(Exception):
     pass
 
 
-def kit_build_netlist(extracted, target):
-    """The kit-built C-element on the kit cells' extracted netlists, in one file."""
-    parts = [KIT_BUILD_WRAPPER]
-    for name in KIT_BUILD_CELLS:
-        path = Path(extracted) / f"{name}.spice"
+def settings(path=DATASHEETS):
+    """Kit builds and the references of each datasheet."""
+    try:
+        data = tomllib.loads(Path(path).read_text())
+        builds, sheets = data["build"], data["datasheet"]
+        for name, build in builds.items():
+            if not build["parts"] or not isinstance(build["about"], str) or not build["function"]:
+                raise DatasheetError(f"kit build {name} in {path} needs parts, about and function")
+        for cell, sheet in sheets.items():
+            if not sheet["beside"]:
+                raise DatasheetError(f"the datasheet of {cell} in {path} sets the cell beside nothing")
+        return builds, sheets
+    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError) as error:
+        raise DatasheetError(f"cannot read {path}: {error}") from error
+
+
+def kit_build_netlist(name, extracted, target, folder=DATASHEETS.parent):
+    """A kit build's wrapper with the extracted netlists of its parts, in one file."""
+    builds, _ = settings(Path(folder) / DATASHEETS.name)
+    if name not in builds:
+        raise DatasheetError(f"no kit build {name} in {Path(folder) / DATASHEETS.name}")
+    wrapper = Path(folder) / f"{name}.cdl"
+    try:
+        parts = [wrapper.read_text()]
+    except OSError as error:
+        raise DatasheetError(f"cannot read {wrapper}: {error}") from error
+    for part in dict.fromkeys(builds[name]["parts"]):
+        path = Path(extracted) / f"{part}.spice"
         if not path.is_file():
             raise DatasheetError(f"no extracted netlist {path}")
         parts.append(path.read_text())
     Path(target).parent.mkdir(parents=True, exist_ok=True)
-    Path(target).write_text("\n".join(parts))
+    Path(target).write_text(f"* {name}: written by python -m wutrack.datasheet from {wrapper}\n" + "\n".join(parts))
 
 
 def figures(result, slew=None, load=None):
@@ -70,7 +83,7 @@ def _ps(value):
     return f"{value * 1000:.1f}"
 
 
-def page(cell, result, references, picture, function_text, sources):
+def page(cell, result, references, picture, function_text, sources, builds):
     schematic = netlist.read(Path("cells") / cell / f"{cell}.cdl", cell)
     own = figures(result)
     rows = [(cell, own)] + [(name, figures(item, own["slew"], own["load"])) for name, item in references]
@@ -93,34 +106,38 @@ def page(cell, result, references, picture, function_text, sources):
         lines.append(f"| {name} | {item['area']:.2f} | {_ps(item['rise'])} | {_ps(item['fall'])} | "
                      f"{_ps(item['rise_transition'])} | {_ps(item['fall_transition'])} | "
                      f"{item['capacitance'] * 1000:.2f} | {item['energy'] * 1000:.2f} | {item['leakage']:.1f} |")
-    lines += ["", f"{KIT_BUILD} is nand2(nand2(A, B), o21ai(A, B, Y)) of sg13g2_nand2_1 and sg13g2_o21ai_1, the "
-              "smallest C-element of kit cells.", "",
-              "These figures come from `make`, which extracts every cell with `signoff extract`, characterises it "
+    lines.append("")
+    lines += [f"{name} is {builds[name]['about']}." for name, _ in references if name in builds]
+    lines += ["", "These figures come from `make`, which extracts every cell with `signoff extract`, characterises it "
               "with `python -m wutrack.characterise` and writes this page from the results named above.", ""]
     return "\n".join(lines)
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Write a cell's datasheet, or the kit-built C-element's netlist.")
-    parser.add_argument("cell")
+    parser = argparse.ArgumentParser(description="Write a cell's datasheet, or a kit build's netlist.")
+    parser.add_argument("cell", help="a library cell, or with --netlist a kit build")
     parser.add_argument("--results", type=Path, default=Path("build/char/tt"))
     parser.add_argument("--kit-results", type=Path, default=Path("build/kitref/char/tt"))
     parser.add_argument("--extracted", type=Path, default=Path("build/extracted"))
     parser.add_argument("--out", type=Path, default=Path("doc/datasheets"))
-    parser.add_argument("--netlist", type=Path, help="write the kit-built C-element's netlist here and stop")
+    parser.add_argument("--netlist", type=Path, help="write the kit build's netlist here and stop")
     arguments = parser.parse_args(argv)
     try:
         if arguments.netlist:
-            kit_build_netlist(arguments.extracted, arguments.netlist)
+            kit_build_netlist(arguments.cell, arguments.extracted, arguments.netlist)
             print(f"datasheet: {arguments.netlist}")
             return 0
+        builds, sheets = settings()
+        if arguments.cell not in sheets:
+            raise DatasheetError(f"{DATASHEETS} has no datasheet entry for {arguments.cell}")
+        beside = sheets[arguments.cell]["beside"]
         sources = [arguments.results / f"{arguments.cell}.json"]
-        sources += [arguments.kit_results / f"{name}.json" for name in KIT_GATES + (KIT_BUILD,)]
+        sources += [arguments.kit_results / f"{name}.json" for name in beside]
         loaded = [json.loads(path.read_text()) for path in sources]
         description = (Path("cells") / arguments.cell / "datasheet.md").read_text().strip()
         picture = f"{arguments.cell}.png"
-        text = page(arguments.cell, loaded[0], list(zip(KIT_GATES + (KIT_BUILD,), loaded[1:])), picture,
-                    description, [str(path) for path in sources])
+        text = page(arguments.cell, loaded[0], list(zip(beside, loaded[1:])), picture,
+                    description, [str(path) for path in sources], builds)
     except (OSError, ValueError, KeyError, DatasheetError, netlist.NetlistError) as error:
         print(f"datasheet: error: {arguments.cell}: {error}", file=sys.stderr)
         return 1

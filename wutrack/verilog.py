@@ -50,9 +50,13 @@ def module(cell, library_name):
     lines += ["  // Timing", "  specify"]
     for pin in inputs:
         found = delays(cell, pin, output)
-        if set(found) != {"rise", "fall"}:
-            raise liberty.LibertyError(f"{name}: arc {pin} to {output} lacks a rise or fall delay")
-        lines.append(f"    ({pin} => {output}) = ({found['rise']:.4f}, {found['fall']:.4f});")
+        if set(found) == {"rise", "fall"}:
+            lines.append(f"    ({pin} => {output}) = ({found['rise']:.4f}, {found['fall']:.4f});")
+        elif len(found) == 1:
+            # The input moves the output one way only (A of an asymmetric C-element), so one delay serves
+            lines.append(f"    ({pin} => {output}) = {next(iter(found.values())):.4f};")
+        else:
+            raise liberty.LibertyError(f"{name}: arc {pin} to {output} has no delay")
     lines += ["  endspecify", "endmodule", "`endcelldefine", ""]
     if tables:
         lines += _primitive(name, inputs, tables[0])

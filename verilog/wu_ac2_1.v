@@ -1,0 +1,29 @@
+// wu_ac2_1: written by python -m wutrack.verilog from wutrack_typ_1p20V_25C.lib
+`timescale 1ns/1ps
+`celldefine
+module wu_ac2_1 (Y, A, B);
+  output Y;
+  input A, B;
+
+  // State
+  wu_ac2_1_state state (Y, A, B);
+
+  // Timing
+  specify
+    (A => Y) = 0.1646;
+    (B => Y) = (0.1691, 0.2080);
+  endspecify
+endmodule
+`endcelldefine
+
+primitive wu_ac2_1_state (q, a, b);
+  output q;
+  reg q;
+  input a, b;
+  initial q = 1'b0;
+  table
+    1 1 : ? : 1;
+    ? 0 : ? : 0;
+    0 1 : ? : -;
+  endtable
+endprimitive

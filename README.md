@@ -9,8 +9,9 @@ Each cell is built from source. A hand-written CDL schematic states the circuit,
 | Cell | Function | Sites | Area (um²) | Views |
 |---|---|---|---|---|
 | wu_c2_1 | Muller C-element with a weak keeper, drive 1 | 6 | 10.886 | CDL, layout, LEF, Liberty at tt, ss and ff, Verilog, datasheet |
+| wu_ac2_1 | Asymmetric C-element, plus input on A only, drive 1 | 6 | 10.886 | CDL, layout, LEF, Liberty at tt, ss and ff, Verilog, datasheet |
 
-The area is the lvs figure `wu_c2_1.area_um2` of `signoff run signoff/wutrack.toml`. Every other cell of the plan (wu_c2_2, wu_ac2_1, wu_wchb_buf, wu_srst, the STFB stages and the cells of later releases) is not drawn yet and has its row in signoff/pending.
+The areas are the lvs figures `wu_c2_1.area_um2` and `wu_ac2_1.area_um2` of `signoff run signoff/wutrack.toml`, run on 2026-12-22. Every other cell of the plan (wu_c2_2, wu_wchb_buf, wu_srst, the STFB stages and the cells of later releases) is not drawn yet and has its row in signoff/pending.
 
 ### wu_c2_1
 
@@ -23,6 +24,19 @@ The area is the lvs figure `wu_c2_1.area_um2` of `signoff run signoff/wutrack.to
 The keeper is 0.15 um wide and 0.59 um long. doc/margins.md gives its current ratio against each stack, and doc/datasheets/wu_c2_1.md sets its delays, transitions, input capacitance, energy and leakage beside sg13g2_nand2_1, sg13g2_nor2_1 and the C-element built from kit cells.
 
 At the typical corner, with the datasheet's input transition of 96.6 ps and load of 23.4 fF, wu_c2_1 rises in 171.2 ps and falls in 198.8 ps. The C-element of kit cells, nand2(nand2(A, B), o21ai(A, B, Y)), rises in 166.5 ps and falls in 262.4 ps on 23.59 um². These figures are from the `make` run of 2026-12-22 that wrote the committed datasheet.
+
+### wu_ac2_1
+
+| Port | Direction | Function |
+|---|---|---|
+| A | input | plus input, needed for Y to rise and ignored for Y to fall |
+| B | input | Y rises when A and B are high, falls when B is low |
+| Y | output | holds otherwise |
+| VDD, VSS | supply | Metal1 rails |
+
+The N stack holds A and B in series, and B alone pulls the state node up through two series devices, so each side fights the same keeper as in wu_c2_1. Because A is missing from the pull-up, swapping A and B changes both the transistor netlist and the function. Two faults in signoff/wutrack.toml show this: a swap in the stick description alone fails lvs, and a swap in both the stick description and the schematic fails logic.
+
+At the datasheet's point, wu_ac2_1 rises in 169.1 ps and falls in 208.0 ps on 10.89 um². The asymmetric C-element of kit cells, inv(o21ai(A, Y, B)), rises in 178.0 ps and falls in 145.1 ps on 14.52 um². These figures are from the same `make` run, in doc/datasheets/wu_ac2_1.md.
 
 ## Timing views
 
@@ -69,11 +83,11 @@ The cells place and route with the kit's own on the ihp-sg13g2 platform. Run `ma
 
 Set FILL_CELLS to the fill cells alone, because the platform's default list adds the decap cells, which break M1.b. On this platform, ADDITIONAL_LIBS does not reach the flow's LIB_FILES, so use the three corner variables instead. Instantiate the cells by name in your Verilog. Synthesis keeps them as instances, because the flow reads every Liberty cell as a black box.
 
-block/config.mk does exactly this for the library's own routed block, a six-stage four-phase Muller pipeline of wu_c2_1 with sg13g2_inv_1 and sg13g2_nand2_1 (block/wutrack_block.v). It sizes the die at 150 um square with a 110 um core 20 um inside it, because the platform's power ring needs that margin. `make block` runs the flow into build/block, never into the flow's own folders:
+block/config.mk does this for the library's own routed block, a six-stage four-phase Muller pipeline of wu_c2_1 with sg13g2_inv_1 and sg13g2_nand2_1, and a done flag of wu_ac2_1 (block/wutrack_block.v). It takes the LEF, Liberty and GDS just built in build/, which the rebuilt check holds equal to the committed views. It sizes the die at 150 um square with a 110 um core 20 um inside it, because the platform's power ring needs that margin. `make block` runs the flow into build/block, never into the flow's own folders:
 
     make -f $FLOW_HOME/Makefile DESIGN_CONFIG=$PWD/block/config.mk WORK_HOME=$PWD/build/block
 
-The block has no clock. Its SDC gives the ports a virtual clock, and OpenSTA breaks the loops through the C-elements. The flow's own `make lvs` fails as installed, so the block's DRC and LVS are left to the routed check of `signoff run`, which passed on the run of 2026-12-22 with zero KLayout DRC violations and 86 devices matched.
+The block has no clock. Its SDC gives the ports a virtual clock, and OpenSTA breaks the loops through the C-elements. The flow's own `make lvs` fails as installed, so the block's DRC and LVS are left to the routed check of `signoff run`, which passed on the run of 2026-12-22 with zero KLayout DRC violations and all 98 devices matched in LVS.
 
 ## Sign-off
 
