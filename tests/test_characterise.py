@@ -210,3 +210,13 @@ def test_an_edge_that_moves_no_output_still_gives_a_capacitance(tmp_path):
     assert tables["capacitance"]["A"]["rise"] == pytest.approx(3e-15 / 1.2 * 1e12)
     with pytest.raises(spice.SpiceError, match="pin_"):
         made.collect("\n".join(line for line in lines if not line.startswith(f"pin_{len(made.arcs)}_")))
+
+
+def test_kit_build_is_read_from_the_datasheets_table(root, tmp_path):
+    build = characterise.kit_build(root / "kitbuild/datasheets.toml", "kitbuild_ac2")
+    assert build["parts"] == ["sg13g2_o21ai_1", "sg13g2_inv_1"]
+    with pytest.raises(CharacteriseError, match="no kit build"):
+        characterise.kit_build(root / "kitbuild/datasheets.toml", "nokit_build")
+    (tmp_path / "bad.toml").write_text("[build.x\n")
+    with pytest.raises(CharacteriseError, match="cannot read"):
+        characterise.kit_build(tmp_path / "bad.toml", "x")

@@ -10,7 +10,7 @@ from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from wutrack import liberty, logic, spice
+from wutrack import datasheet, liberty, logic, spice
 from wutrack.kit import KitError, kit as find_kit
 
 # Five of the kit's seven index points, ends included
@@ -451,14 +451,14 @@ def main(argv=None):
 
 
 def kit_build(path, name):
-    """Function file and parts of a kit build."""
+    """Function file and parts of a kit build, from the datasheets' table."""
     try:
-        build = tomllib.loads(Path(path).read_text())["build"][name]
-        if not build["parts"] or not build["function"]:
-            raise CharacteriseError(f"kit build {name} in {path} has no parts or function")
-        return build
-    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError) as error:
-        raise CharacteriseError(f"cannot read kit build {name} from {path}: {error}") from error
+        builds, _ = datasheet.settings(path)
+    except datasheet.DatasheetError as error:
+        raise CharacteriseError(str(error)) from error
+    if name not in builds:
+        raise CharacteriseError(f"no kit build {name} in {path}")
+    return builds[name]
 
 
 def kit_area(process_kit, name):
