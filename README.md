@@ -52,7 +52,7 @@ The units and thresholds are the kit's (ns, pF, 50% delay, 20% and 80% slew). Th
 
 verilog/CELL.v is written from the typical Liberty. A UDP holds the state, and each `specify` delay is the table entry at the second input transition (96.6 ps) and the second load (23.4 fF), the point that the datasheets quote.
 
-The kit cells sg13g2_inv_1, sg13g2_nand2_1, sg13g2_nor2_1 and sg13g2_o21ai_1 are characterised by the same code into build/kitref (never committed), on all seven of the kit's points and two more loads. `signoff run signoff/kitref.toml` compares those tables with the kit's own.
+The kit cells sg13g2_inv_1, sg13g2_nand2_1, sg13g2_nor2_1 and sg13g2_o21ai_1 are characterised by the same code into build/kitref (never committed), on all seven of the kit's points and two more loads. `signoff run signoff/kitref.toml` compares those tables with the kit's own. The same functions built from kit cells, which the datasheets quote, are wrapped in kitbuild/ and characterised at tt by the same code. kitbuild/datasheets.toml lists their parts and what each datasheet sets its cell beside.
 
 ## Setting up
 
@@ -64,7 +64,7 @@ You need the IHP SG13G2 kit under `PDK_ROOT`, OpenROAD-flow-scripts under `FLOW_
 | `make block` | Places and routes the block of block/ with OpenROAD-flow-scripts into build/block |
 | `make update` | Runs `make` and copies the LEF, Liberty, Verilog and datasheets just built over the committed ones |
 | `make test` | Runs `make`, the unit tests, `signoff run signoff/wutrack.toml` and `signoff run signoff/kitref.toml`, then prints signoff/pending |
-| `make keeper` | Runs the keeper fight bench of wu_c2_1 at tt and at the skewed corners |
+| `make keeper` | Runs the keeper fight bench of wu_c2_1 and wu_ac2_1 at tt and at the skewed corners |
 
 Pins sit on the Metal2 tracks of the technology LEF (every 0.48 um), each with a Via1 landing. Committed LEF, Liberty, Verilog and datasheets must equal the ones just built (Liberty figures within 1% or 0.5 ps), and `signoff run` checks that. After you change a cell, run `make update` and commit the views with the source.
 
@@ -91,7 +91,7 @@ The block has no clock. Its SDC gives the ports a virtual clock, and OpenSTA bre
 
 ## Sign-off
 
-The library is signed off by `signoff`, a command installed on the machine and not part of this repository. `signoff run signoff/wutrack.toml` checks the kit's DRC on each cell and on abutted cells, LVS against the schematic, extraction, the LEF against the layout, that no cell equals a kit cell, the logic, Liberty and timing arcs against its own ngspice runs on the extracted netlist at tt and ss, DRC and LVS of the routed block, and the locked specification in signoff/wutrack.limits.toml. `signoff run signoff/kitref.toml` holds the characteriser to the kit's own Liberty tables: on the run of 2026-12-22 the median error of the kit reference cells' delays and transitions was 4.6% at tt, 3.8% at ss and 4.7% at ff, against a limit of 10%. Only a last line of `SIGNOFF PASS` means signed off. While anything is still open the verdict is `SIGNOFF OPEN`, and every open item stands in signoff/pending with its reason and the release that closes it. `make test` fails when either verdict is `SIGNOFF FAIL`.
+The library is signed off by `signoff`, a command installed on the machine and not part of this repository. `signoff run signoff/wutrack.toml` checks the kit's DRC on each cell and on abutted cells, LVS against the schematic, extraction, the LEF against the layout, that no cell equals a kit cell, the logic, Liberty and timing arcs against its own ngspice runs on the extracted netlist at the corners of the limits file, DRC and LVS of the routed block, and the locked specification in signoff/wutrack.limits.toml. `signoff run signoff/kitref.toml` holds the characteriser to the kit's own Liberty tables: on the run of 2026-12-22 the median error of the kit reference cells' delays and transitions was 4.6% at tt, 3.8% at ss and 4.7% at ff, against a limit of 10%. Only a last line of `SIGNOFF PASS` means signed off. While anything is still open the verdict is `SIGNOFF OPEN`, and every open item stands in signoff/pending with its reason and the release that closes it. `make test` fails when either verdict is `SIGNOFF FAIL`.
 
 ## Repository
 
@@ -99,6 +99,7 @@ The library is signed off by `signoff`, a command installed on the machine and n
 |---|---|
 | cells/CELL/ | the CDL schematic, stick description, function and datasheet text of each cell |
 | block/ | the routed block: netlist, SDC and the flow's config.mk |
+| kitbuild/ | the kit-cell builds of the library's functions, and the references of each datasheet |
 | wutrack/ | the generator: kit files, template, rule table, drawing, LEF, ngspice runs, characterisation, Liberty, Verilog and datasheets |
 | lef/ | committed LEF abstracts |
 | lib/ | committed Liberty at three corners |
@@ -106,4 +107,4 @@ The library is signed off by `signoff`, a command installed on the machine and n
 | benches/ | ngspice benches |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | the design review, the keeper margins, the CI budget (doc/ci_budget.md) and the datasheets (doc/datasheets) |
-| tests/ | unit tests, with inputs written here in tests/cases and files from elsewhere in tests/fixtures |
+| tests/ | unit tests, with inputs written here in tests/cases, files from elsewhere in tests/fixtures, and the patches of the fault entries (deliberate test bugs) in tests/faults |
