@@ -25,7 +25,7 @@ First review
    * - One sg13g2_o21ai_1 and one sg13g2_nand2_1 hold no state, so the planned kit C-element was not a C-element.
      - medium
      - Compare with nand2(nand2(A, B), o21ai(A, B, Y)), 23.59 um². The area goals stay as the specification's bounds.
-     - ``tests/test_datasheet.py`` simulates the kit build on the extracted kit cells at tt through every ordered pair of input vectors and checks that it holds state. doc/datasheets/wu_c2_1.md sets wu_c2_1 beside it.
+     - ``tests/test_sequences.py`` simulates the kit build on the extracted kit cells at tt through every sequence of four input vectors from each stable state and checks Y after each. doc/datasheets/wu_c2_1.md sets wu_c2_1 beside it.
    * - Characterisation at the kit's 7 by 7 grid and a 2 ps step costs several times the CI budget.
      - medium
      - A 5 by 5 grid from the kit's indices, a 10 ps largest step, stop times set by the settled output.

@@ -1,62 +1,11 @@
-# Datasheets and the kit-built C-element
+# Datasheets, their figures and their settings
 
 import json
-import itertools
+import tomllib
 
 import pytest
 
-from wutrack import datasheet, spice
-
-SEQUENCE_DECK = """kit-built C-element over every input sequence
-.lib cornerMOSlv.lib mos_tt
-.include {netlist}
-.temp 25
-vdd vdd 0 1.2
-va a 0 pwl({a})
-vb b 0 pwl({b})
-x1 y a b vdd 0 kitbuild_c2
-.tran 5p {stop}n
-.control
-run
-{samples}
-.endc
-.end
-"""
-
-
-def c_element(vectors):
-    state, seen = 0, []
-    for a, b in vectors:
-        state = a if a == b else state
-        seen.append(state)
-    return seen
-
-
-def waveform(levels, step):
-    points = [f"0 {levels[0] * 1.2}"]
-    for index, (before, after) in enumerate(zip(levels, levels[1:]), 1):
-        points += [f"{index * step - 0.05:.2f}n {before * 1.2}", f"{index * step:.2f}n {after * 1.2}"]
-    return " ".join(points)
-
-
-def test_kit_build_holds_state_over_every_input_sequence(root, tmp_path):
-    # Every ordered pair of the four input vectors, visited one after the other
-    vectors = [(0, 0)]
-    for first, second in itertools.product(itertools.product((0, 1), repeat=2), repeat=2):
-        vectors += [first, second]
-    netlist = tmp_path / "kitbuild_c2.spice"
-    datasheet.kit_build_netlist("kitbuild_c2", root / "build/extracted", netlist, root / "kitbuild")
-    step = 2.0
-    samples = "\n".join(f"meas tran y{index} find v(y) at={(index + 1) * step - 0.1:.2f}n"
-                        for index in range(len(vectors)))
-    deck = SEQUENCE_DECK.format(netlist=netlist, a=waveform([v[0] for v in vectors], step),
-                                b=waveform([v[1] for v in vectors], step), stop=len(vectors) * step, samples=samples)
-    values = spice.measurements(spice.run(deck, tmp_path / "run"), [f"y{index}" for index in range(len(vectors))])
-    expected = c_element(vectors)
-    seen = [1 if values[f"y{index}"] > 0.6 else 0 for index in range(len(vectors))]
-    print(f"{len(vectors)} vectors, held states: {sum(a != b for a, b in vectors)}")
-    assert seen == expected
-    assert all(abs(values[f"y{index}"] - 1.2 * level) < 0.12 for index, level in enumerate(expected))
+from wutrack import datasheet
 
 
 def result(cell, slews, loads, delay):
@@ -109,7 +58,7 @@ def test_figures_take_the_slowest_arc_and_largest_capacitance_in_either_order(or
 
 def test_every_datasheet_reference_is_a_kit_cell_or_a_build(root):
     builds, sheets = datasheet.settings(root / "kitbuild/datasheets.toml")
-    kit_cells = set(__import__("tomllib").loads((root / "signoff/kitref.toml").read_text())["library"]["cells"])
+    kit_cells = set(tomllib.loads((root / "signoff/kitref.toml").read_text())["library"]["cells"])
     for cell, sheet in sheets.items():
         assert (root / "cells" / cell).is_dir(), f"{cell} is not a library cell"
         for name in sheet["beside"]:

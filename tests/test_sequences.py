@@ -123,7 +123,8 @@ def run_sequences(model, name, netlist, folder):
     return wrong, count
 
 
-CASES = [("wu_ac2_1", "cells/wu_ac2_1/function.toml", None), ("kitbuild_ac2", "cells/wu_ac2_1/function.toml", True)]
+CASES = [("wu_c2_1", "cells/wu_c2_1/function.toml", False), ("kitbuild_c2", "cells/wu_c2_1/function.toml", True),
+         ("wu_ac2_1", "cells/wu_ac2_1/function.toml", False), ("kitbuild_ac2", "cells/wu_ac2_1/function.toml", True)]
 
 
 @pytest.mark.parametrize("name, function, kit", CASES, ids=[case[0] for case in CASES])

@@ -4,7 +4,7 @@ import re
 
 import pytest
 
-from wutrack import liberty
+from wutrack import liberty, verilog
 from wutrack.verilog import ENTRY
 
 
@@ -48,3 +48,13 @@ def test_swapped_rise_and_fall_would_be_caught(root):
     path = root / "verilog/wu_c2_1.v"
     (rise, fall), = [value for key, value in specify(path).items() if key == ("A", "Y")]
     assert abs(rise - fall) > 5e-5, "rise and fall must differ for the test above to catch a swap"
+
+
+@pytest.mark.parametrize("row", ["L L : - : X", "L L : L", "L L L : - : H"])
+def test_garbled_state_table_row_fails_cleanly(root, tmp_path, row):
+    text = (root / "lib/wutrack_typ_1p20V_25C.lib").read_text().replace('"L L : - : L', f'"{row}', 1)
+    bad = tmp_path / "bad.lib"
+    bad.write_text(text)
+    with pytest.raises(liberty.LibertyError, match="state table row"):
+        verilog.write(bad, "wu_c2_1", tmp_path / "wu_c2_1.v")
+    assert not (tmp_path / "wu_c2_1.v").exists()

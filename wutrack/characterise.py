@@ -54,10 +54,14 @@ def corners(limits_path):
         raise CharacteriseError(f"cannot read the corners of {limits_path}: {error}") from error
 
 
+def kit_typical(process_kit):
+    """The kit's typical Liberty, parsed."""
+    return liberty.read(process_kit.file(process_kit.stdcell / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib"))
+
+
 def kit_indices(process_kit):
     """The kit's 7 by 7 delay indices (ns, pF), from its typical Liberty."""
-    path = process_kit.file(process_kit.stdcell / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib")
-    template = liberty.read(path).one("lu_table_template", "TIMING_DELAY_7x7ds1")
+    template = kit_typical(process_kit).one("lu_table_template", "TIMING_DELAY_7x7ds1")
     return liberty.numbers(template.get("index_1")[0][0]), liberty.numbers(template.get("index_2")[0][0])
 
 
@@ -462,19 +466,17 @@ def kit_build(path, name):
 
 
 def kit_area(process_kit, name):
-    path = process_kit.file(process_kit.stdcell / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib")
-    return float(liberty.read(path).one("cell", name).get("area"))
+    return float(kit_typical(process_kit).one("cell", name).get("area"))
 
 
 def kit_model(process_kit, name):
     """The function of a kit cell, from the kit's typical Liberty."""
-    path = process_kit.file(process_kit.stdcell / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib")
-    cell = liberty.read(path).one("cell", name)
+    cell = kit_typical(process_kit).one("cell", name)
     pins = cell.all("pin")
     inputs = [pin.names[0] for pin in pins if pin.get("direction") == "input"]
     outputs = {pin.names[0]: pin.get("function") for pin in pins if pin.get("direction") == "output"}
     if not inputs or not outputs or None in outputs.values():
-        raise CharacteriseError(f"kit cell {name} has no plain function in {path}")
+        raise CharacteriseError(f"kit cell {name} has no plain function in the kit's typical Liberty")
     return logic.Model(name, inputs, outputs)
 
 

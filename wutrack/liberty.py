@@ -3,7 +3,10 @@
 import argparse
 import json
 import re
+import shutil
+import subprocess
 import sys
+import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -276,16 +279,8 @@ def main(argv=None):
     return 0
 
 
-if __name__ == "__main__":
-    sys.exit(main())
-
-
 def flow_problems(path):
     """What the flow's two Yosys read_liberty lines and OpenSTA say about a Liberty file; empty when clean."""
-    import shutil
-    import subprocess
-    import tempfile
-
     problems = []
     for tool in ("yosys", "sta"):
         if shutil.which(tool) is None:
@@ -310,3 +305,7 @@ def flow_problems(path):
     if result.returncode or said:
         problems.append(f"OpenSTA: exit {result.returncode}: {said[:300]}")
     return problems
+
+
+if __name__ == "__main__":
+    sys.exit(main())

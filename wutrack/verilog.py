@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from wutrack import liberty
+from wutrack import liberty, logic
 
 # The specify delays are this entry of each table: the second transition and the second load
 ENTRY = (1, 1)
@@ -68,14 +68,15 @@ def _expression(function):
 
 
 def _primitive(name, inputs, table):
+    rows = [row.strip() for row in table.get("table", "").split(",")]
+    try:
+        model = logic.Model(name, inputs, {"Q": table.names[1]}, table.names[1], rows)
+    except logic.LogicError as error:
+        raise liberty.LibertyError(str(error)) from error
     lines = [f"primitive {name}_state (q, {', '.join(word.lower() for word in inputs)});", "  output q;", "  reg q;",
              f"  input {', '.join(word.lower() for word in inputs)};", "  initial q = 1'b0;", "  table"]
-    for row in table.get("table").split(","):
-        parts = [part.split() for part in row.split(":")]
-        if len(parts) != 3:
-            raise liberty.LibertyError(f"{name}: cannot read the state table row {row.strip()!r}")
-        values, current, after = parts
-        lines.append(f"    {' '.join(LEVEL[word] for word in values)} : {LEVEL[current[0]]} : {LEVEL[after[0]]};")
+    for values, current, after in model.rows:
+        lines.append(f"    {' '.join(LEVEL[word] for word in values)} : {LEVEL[current]} : {LEVEL[after]};")
     lines += ["  endtable", "endprimitive", ""]
     return lines
 
