@@ -5,6 +5,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 CELLS := $(shell python3 -c 'import tomllib; print(*tomllib.load(open("signoff/wutrack.toml", "rb"))["library"]["cells"])')
 KIT_CELLS := $(shell python3 -c 'import tomllib; print(*tomllib.load(open("signoff/kitref.toml", "rb"))["library"]["cells"])')
+MARGIN_CELLS := $(shell python3 -c 'import tomllib; print(*tomllib.load(open("benches/margins.toml", "rb")))')
 KIT_BUILDS := $(shell python3 -c 'import tomllib; print(*tomllib.load(open("kitbuild/datasheets.toml", "rb"))["build"])')
 SOURCES := $(wildcard wutrack/*.py)
 CORNERS := typ_1p20V_25C:tt slow_1p08V_125C:ss fast_1p32V_m40C:ff
@@ -24,11 +25,11 @@ BLOCK_RESULTS := build/block/results/ihp-sg13g2/wutrack_block/base
 # Write no bytecode, so that no cache keyed by time stamp stands in for an edited source
 export PYTHONDONTWRITEBYTECODE := 1
 
-.PHONY: all views models kitref datasheets block test unit signoff update keeper clean
+.PHONY: all views models kitref datasheets block margins test unit signoff update keeper clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
-all: views models kitref datasheets block
+all: views models kitref datasheets block margins
 
 $(VENV)/installed: pyproject.toml
 	python3 -m venv $(VENV)
@@ -109,12 +110,20 @@ $(BLOCK_RESULTS)/6_final.gds: block/config.mk block/wutrack_block.v block/wutrac
 
 block: $(BLOCK_RESULTS)/6_final.gds
 
+# Keeper margins of the extracted C-elements at the skewed corners
+build/margins/margins.md: $(EXTRACTED) benches/margins.toml $(MARGIN_CELLS:%=cells/%/function.toml) \
+  $(foreach cell,$(MARGIN_CELLS),cells/$(cell)/$(cell).cdl) signoff/pending $(SOURCES)
+	$(PYTHON) -m wutrack.margins $(MARGIN_CELLS) --pending signoff/pending --runs build/runs/margins --out build/margins
+
+margins: build/margins/margins.md
+
 # Copy the views just built over the committed ones
 update: all
 	cp build/lef/*.lef lef/
 	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
 	cp build/datasheets/* doc/datasheets/
+	cp build/margins/margins.md doc/margins.md
 
 unit: all
 	$(PYTHON) -m pytest -q tests

@@ -12,13 +12,14 @@ module wutrack_block (req_in, enable, ack_in, ack_out, req_out, done);
   sg13g2_nand2_1 gate (.Y(gated_n), .A(req_in), .B(enable));
   sg13g2_inv_1 gate_inv (.Y(request), .A(gated_n));
 
-  // Stages: each C-element joins its request with the inverted acknowledge of the next stage
+  // Stages: each C-element joins its request with the inverted acknowledge of the next stage; the
+  // last one drives the outputs and the flag, so it has drive 2
   wu_c2_1 stage0 (.Y(stage[0]), .A(request), .B(acknowledge_n[0]));
   wu_c2_1 stage1 (.Y(stage[1]), .A(stage[0]), .B(acknowledge_n[1]));
   wu_c2_1 stage2 (.Y(stage[2]), .A(stage[1]), .B(acknowledge_n[2]));
   wu_c2_1 stage3 (.Y(stage[3]), .A(stage[2]), .B(acknowledge_n[3]));
   wu_c2_1 stage4 (.Y(stage[4]), .A(stage[3]), .B(acknowledge_n[4]));
-  wu_c2_1 stage5 (.Y(stage[5]), .A(stage[4]), .B(acknowledge_n[5]));
+  wu_c2_2 stage5 (.Y(stage[5]), .A(stage[4]), .B(acknowledge_n[5]));
 
   // Acknowledges from the right
   sg13g2_inv_1 ack_inv0 (.Y(acknowledge_n[0]), .A(stage[1]));

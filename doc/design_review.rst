@@ -41,7 +41,7 @@ First review
    * - An idle single-track rail floats to mid-rail within about a microsecond at a skewed hot corner.
      - high
      - A weak keeper on every single-track rail, and the locked idle_hold row.
-     - Open: pending rows wutrack:spec:idle_hold and library:margins.
+     - Open: pending row wutrack:spec:idle_hold. The rail keepers join the margins run with wu_srst and the STFB stages (their pending rows say so).
    * - The STFB acknowledge stayed on while the output was full, so a stage fought its sender and acted as a half buffer.
      - high
      - The acknowledge is a pulse of about three gate delays, restored when the output rises.
@@ -53,7 +53,7 @@ First review
    * - Ratioed fights were judged only at tt, ss and ff, where the PMOS to NMOS ratio stays within 6%; at fs it is 20% lower.
      - medium
      - Run every keeper and hand-over at mos_fs and mos_sf, hot and cold.
-     - doc/margins.md gives the wu_c2_1 keeper ratios at fs and sf from ``make keeper``. The run on extracted cells stays open as library:margins.
+     - ``make margins`` (wutrack/margins.py) runs every keeper fight of wu_c2_1, wu_c2_2 and wu_ac2_1 on the extracted netlists at both skewed corners, hot and cold, and writes doc/margins.md. Hand-overs and staticizers join it with wu_srst and the STFB stages.
    * - Removing the mismatch sections stopped the Monte Carlo run instead of showing no spread.
      - low
      - Neutralise the sections with mm_ok = 0 for the no-spread case, and stop with an error only when they are not found by name.
@@ -69,7 +69,7 @@ First review
    * - Five sites leave a keeper of 0.18 um at most, with a stack to keeper ratio near 2.5.
      - medium
      - wu_c2_1 takes six sites with its keeper length and ratio stated.
-     - The lvs area figure of ``signoff run`` (10.886 um², six sites) and doc/margins.md (0.59 um keeper, rise ratio 3.47 at tt and 2.79 at its worst skewed corner, from ``make keeper``).
+     - The lvs area figure of ``signoff run`` (10.886 um², six sites) and doc/margins.md (0.59 um keeper, rise ratio 3.47 at tt and 2.78 at its worst skewed corner, from ``make margins``).
    * - Eight sites of o21ai_1 and inv_1 take 14.5152 um², over the locked bound of 14.51 um².
      - medium
      - The wu_ac2_1 goal is seven sites.
@@ -101,4 +101,4 @@ Second review
    * - The skewed-corner margin run only records ratios, so a keeper with 0.94 of its stack's current at sf passes CI.
      - medium
      - Each fight gets a least current ratio and a longest switching time, and ``make test`` fails when either is missed or the node does not switch.
-     - Still open, listed as library:margins. For wu_c2_1 the shortest run (``make keeper``) gives a least ratio of 2.79, at fs, 1.32 V and −40 °C.
+     - tests/test_margins.py: a ratio of 1.99 and a time of 2.01 times tt fail, 2.0 passes; a stack cut in the extracted wu_c2_1 never switches and fails the run unless each miss is listed; the worst corner is picked in both orders; garbled, truncated and missing output fail; the ratio agrees with the schematic bench within 10%. ``make margins`` is part of ``make``, so ``make test`` fails on an unlisted miss. On the run of 2026-12-22 the least ratio was 2.78 (wu_c2_1 and wu_ac2_1, rise, fs, 1.32 V, −40 °C) and the greatest time over tt 1.27 (wu_c2_2, fall, sf, 1.08 V, 125 °C).

@@ -246,6 +246,206 @@ library (wutrack_fast_1p32V_m40C) {
       }
     }
   }
+  cell (wu_c2_2) {
+    area : 16.3296;
+    cell_leakage_power : 498.931;
+    leakage_power () {
+      value : 525.73;
+      when : "!A&!B&!Y";
+    }
+    leakage_power () {
+      value : 442.737;
+      when : "!A&B&!Y";
+    }
+    leakage_power () {
+      value : 504.682;
+      when : "!A&B&Y";
+    }
+    leakage_power () {
+      value : 439.926;
+      when : "A&!B&!Y";
+    }
+    leakage_power () {
+      value : 605.675;
+      when : "A&!B&Y";
+    }
+    leakage_power () {
+      value : 474.833;
+      when : "A&B&Y";
+    }
+    pin (A) {
+      direction : input;
+      capacitance : 0.00608793;
+      rise_capacitance : 0.00609632;
+      fall_capacitance : 0.00607954;
+    }
+    pin (B) {
+      direction : input;
+      capacitance : 0.00507616;
+      rise_capacitance : 0.00513483;
+      fall_capacitance : 0.00501748;
+    }
+    statetable ("A B", "IQ") {
+      table : "L L : - : L, \
+                 H H : - : H, \
+                 L H : - : N, \
+                 H L : - : N";
+    }
+    pin (Y) {
+      direction : output;
+      max_capacitance : 0.3;
+      internal_node : "IQ";
+      state_function : "IQ";
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.0418195, 0.0652397, 0.102741, 0.205449, 0.312181", \
+            "0.0670899, 0.0911028, 0.128806, 0.231618, 0.338367", \
+            "0.0932594, 0.121298, 0.159335, 0.262826, 0.369729", \
+            "0.0583182, 0.101178, 0.14678, 0.2502, 0.35751", \
+            "-0.0686313, -0.0146114, 0.0445119, 0.155291, 0.263432" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.0148323, 0.0409252, 0.0936432, 0.242711, 0.398166", \
+            "0.0170564, 0.041733, 0.093725, 0.242647, 0.398119", \
+            "0.0256984, 0.0473252, 0.0961136, 0.243926, 0.398897", \
+            "0.048421, 0.0732654, 0.110974, 0.247551, 0.401797", \
+            "0.0673653, 0.0981423, 0.136106, 0.257375, 0.405731" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.0588124, 0.0848326, 0.120831, 0.21497, 0.312052", \
+            "0.0873479, 0.11318, 0.149355, 0.243546, 0.340628", \
+            "0.137898, 0.169018, 0.207684, 0.303996, 0.401283", \
+            "0.228057, 0.275005, 0.325676, 0.431412, 0.534116", \
+            "0.294884, 0.354316, 0.419074, 0.540635, 0.650621" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.0178738, 0.0406752, 0.0827849, 0.204406, 0.332127", \
+            "0.0184932, 0.0407206, 0.0827607, 0.204256, 0.332029", \
+            "0.0280417, 0.0484404, 0.0876717, 0.206425, 0.33285", \
+            "0.0487565, 0.0714098, 0.10515, 0.215814, 0.341304", \
+            "0.0612376, 0.0888417, 0.123136, 0.227025, 0.349187" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.0125613, 0.0139211, 0.0147411, 0.0160261, 0.0172368", \
+            "0.0125153, 0.0132244, 0.0141951, 0.0156725, 0.0169253", \
+            "0.0133441, 0.0136145, 0.0143917, 0.0159907, 0.0173651", \
+            "0.0188791, 0.0171623, 0.0171392, 0.0182538, 0.0195661", \
+            "0.025396, 0.022663, 0.0217929, 0.0221641, 0.0231978" \
+          );
+        }
+        fall_power (energy_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.0242291, 0.0264582, 0.0285667, 0.033103, 0.0376097", \
+            "0.0247963, 0.0267703, 0.0290073, 0.0337208, 0.0382624", \
+            "0.0293723, 0.0303397, 0.0324847, 0.0374583, 0.042156", \
+            "0.0449443, 0.0450847, 0.0468733, 0.0518008, 0.0567073", \
+            "0.0628878, 0.0630406, 0.064831, 0.0698063, 0.0748111" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.0399568, 0.0635468, 0.101049, 0.203886, 0.310664", \
+            "0.0611633, 0.0853377, 0.123079, 0.225926, 0.332753", \
+            "0.0846584, 0.11318, 0.151579, 0.254807, 0.361678", \
+            "0.0503102, 0.0937734, 0.140423, 0.244902, 0.352323", \
+            "-0.0752301, -0.0203896, 0.0399961, 0.152471, 0.260867" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.014955, 0.0409862, 0.0936154, 0.242669, 0.398165", \
+            "0.0172606, 0.0416841, 0.0936171, 0.24259, 0.398151", \
+            "0.0243996, 0.046809, 0.0958592, 0.243383, 0.39849", \
+            "0.045798, 0.0721582, 0.111245, 0.247542, 0.401304", \
+            "0.0643063, 0.097089, 0.136414, 0.257959, 0.40578" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.0554059, 0.0812864, 0.117331, 0.211516, 0.30864", \
+            "0.0782386, 0.104359, 0.140577, 0.234829, 0.33197", \
+            "0.116595, 0.147509, 0.186323, 0.282315, 0.379688", \
+            "0.175117, 0.219299, 0.26832, 0.3733, 0.475664", \
+            "0.201798, 0.257151, 0.317872, 0.435538, 0.543918" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.0187627, 0.0403196, 0.0825916, 0.204288, 0.332054", \
+            "0.0186496, 0.0406145, 0.082751, 0.204226, 0.332028", \
+            "0.0260983, 0.0473382, 0.0870776, 0.205991, 0.332656", \
+            "0.0438634, 0.0675065, 0.103253, 0.215886, 0.341358", \
+            "0.055864, 0.0836411, 0.119784, 0.226845, 0.349932" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "B";
+        rise_power (energy_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.0105303, 0.0118277, 0.0126649, 0.0140308, 0.0152786", \
+            "0.0107382, 0.0111512, 0.0120677, 0.0135105, 0.0147807", \
+            "0.0114309, 0.0116995, 0.0124873, 0.0140481, 0.0153952", \
+            "0.0165013, 0.0151079, 0.0151737, 0.0163686, 0.0176944", \
+            "0.0227477, 0.0202055, 0.0194842, 0.0199945, 0.0210803" \
+          );
+        }
+        fall_power (energy_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.0238587, 0.0260489, 0.0281767, 0.0328132, 0.0373661", \
+            "0.0245033, 0.0264754, 0.0286968, 0.0334283, 0.0380063", \
+            "0.027952, 0.0292537, 0.0314847, 0.036464, 0.04116", \
+            "0.0408251, 0.0411715, 0.0431121, 0.0482001, 0.0531601", \
+            "0.0555769, 0.0557156, 0.0575719, 0.0626923, 0.0677749" \
+          );
+        }
+      }
+    }
+  }
   cell (wu_ac2_1) {
     area : 10.8864;
     cell_leakage_power : 324.005;

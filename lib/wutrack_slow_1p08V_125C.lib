@@ -246,6 +246,206 @@ library (wutrack_slow_1p08V_125C) {
       }
     }
   }
+  cell (wu_c2_2) {
+    area : 16.3296;
+    cell_leakage_power : 1231.83;
+    leakage_power () {
+      value : 1332.67;
+      when : "!A&!B&!Y";
+    }
+    leakage_power () {
+      value : 1515.36;
+      when : "!A&B&!Y";
+    }
+    leakage_power () {
+      value : 1296.55;
+      when : "!A&B&Y";
+    }
+    leakage_power () {
+      value : 1490.21;
+      when : "A&!B&!Y";
+    }
+    leakage_power () {
+      value : 1065.77;
+      when : "A&!B&Y";
+    }
+    leakage_power () {
+      value : 690.44;
+      when : "A&B&Y";
+    }
+    pin (A) {
+      direction : input;
+      capacitance : 0.00561713;
+      rise_capacitance : 0.00562918;
+      fall_capacitance : 0.00560509;
+    }
+    pin (B) {
+      direction : input;
+      capacitance : 0.00465577;
+      rise_capacitance : 0.0047157;
+      fall_capacitance : 0.00459584;
+    }
+    statetable ("A B", "IQ") {
+      table : "L L : - : L, \
+                 H H : - : H, \
+                 L H : - : N, \
+                 H L : - : N";
+    }
+    pin (Y) {
+      direction : output;
+      max_capacitance : 0.3;
+      internal_node : "IQ";
+      state_function : "IQ";
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.0887494, 0.144854, 0.236495, 0.488195, 0.749946", \
+            "0.121828, 0.17751, 0.26943, 0.52126, 0.782989", \
+            "0.197596, 0.255767, 0.348046, 0.600113, 0.861942", \
+            "0.314123, 0.39299, 0.48681, 0.739653, 1.00265", \
+            "0.342901, 0.449981, 0.555025, 0.808234, 1.07144" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.0294356, 0.0947876, 0.222313, 0.579968, 0.952672", \
+            "0.0290659, 0.0947449, 0.222193, 0.579877, 0.952602", \
+            "0.0377853, 0.0977802, 0.223117, 0.579766, 0.95247", \
+            "0.0737198, 0.120626, 0.231871, 0.584681, 0.955919", \
+            "0.108675, 0.159811, 0.252091, 0.589253, 0.960043" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.135189, 0.197106, 0.284111, 0.514004, 0.751646", \
+            "0.165718, 0.227334, 0.314419, 0.544224, 0.781784", \
+            "0.25778, 0.321189, 0.408709, 0.638862, 0.876466", \
+            "0.47838, 0.564722, 0.661878, 0.899601, 1.14065", \
+            "0.67217, 0.784815, 0.897807, 1.14679, 1.39393" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.038482, 0.0927428, 0.194303, 0.484577, 0.788734", \
+            "0.037915, 0.0925908, 0.194052, 0.4844, 0.78857", \
+            "0.0435875, 0.0945749, 0.194392, 0.484201, 0.788312", \
+            "0.0768242, 0.12116, 0.210674, 0.49325, 0.793833", \
+            "0.103878, 0.150817, 0.230823, 0.502891, 0.804022" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.00774201, 0.00854292, 0.00890773, 0.00948533, 0.0100466", \
+            "0.00773399, 0.0084732, 0.00894421, 0.00958251, 0.0101461", \
+            "0.00774738, 0.00828692, 0.00880958, 0.0096061, 0.0102266", \
+            "0.00845661, 0.00867758, 0.0091096, 0.00996546, 0.0106737", \
+            "0.00969789, 0.00958098, 0.009921, 0.0107321, 0.0114508" \
+          );
+        }
+        fall_power (energy_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.0151143, 0.0164278, 0.0175146, 0.0197864, 0.0220292", \
+            "0.0150278, 0.0162933, 0.017428, 0.0197121, 0.021948", \
+            "0.015639, 0.0167008, 0.0179005, 0.0203249, 0.0225995", \
+            "0.019007, 0.0198352, 0.021045, 0.0236753, 0.0260949", \
+            "0.0232945, 0.0240266, 0.0252751, 0.0280214, 0.0305445" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.0862769, 0.142127, 0.233879, 0.485835, 0.747711", \
+            "0.118686, 0.174344, 0.266207, 0.518249, 0.780141", \
+            "0.190837, 0.249197, 0.341368, 0.593595, 0.855579", \
+            "0.318575, 0.39637, 0.491493, 0.744585, 1.00712", \
+            "0.365502, 0.469593, 0.575392, 0.829954, 1.09321" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.0288796, 0.0947652, 0.222242, 0.579906, 0.952633", \
+            "0.0289397, 0.0946779, 0.222202, 0.579796, 0.952538", \
+            "0.0359486, 0.097271, 0.222702, 0.579775, 0.952498", \
+            "0.0668715, 0.117927, 0.231078, 0.582947, 0.954374", \
+            "0.0988451, 0.152822, 0.249657, 0.587989, 0.958255" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.12788, 0.189651, 0.276789, 0.506905, 0.744657", \
+            "0.158528, 0.220203, 0.30739, 0.537508, 0.775235", \
+            "0.237736, 0.301583, 0.389266, 0.61962, 0.857404", \
+            "0.43186, 0.514981, 0.612168, 0.849218, 1.08953", \
+            "0.600841, 0.705912, 0.816318, 1.06403, 1.31022" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.038267, 0.092688, 0.194117, 0.484417, 0.788593", \
+            "0.0381851, 0.0925456, 0.19401, 0.48424, 0.788396", \
+            "0.0430184, 0.0947256, 0.194482, 0.484214, 0.788329", \
+            "0.068753, 0.117558, 0.209702, 0.491537, 0.792493", \
+            "0.0929312, 0.143164, 0.228559, 0.502565, 0.802745" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "B";
+        rise_power (energy_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.00672641, 0.00745651, 0.00783429, 0.00846016, 0.00904014", \
+            "0.00662936, 0.00734409, 0.0077677, 0.00842416, 0.00901204", \
+            "0.00664748, 0.0071939, 0.00768473, 0.00843504, 0.00905428", \
+            "0.00733594, 0.00761794, 0.0080652, 0.00890766, 0.00959653", \
+            "0.0084569, 0.00845484, 0.00882928, 0.00965444, 0.0103675" \
+          );
+        }
+        fall_power (energy_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.0148888, 0.0161707, 0.0172938, 0.0196385, 0.021915", \
+            "0.01488, 0.0161136, 0.0172427, 0.0195865, 0.0218597", \
+            "0.0154318, 0.0165163, 0.0177122, 0.020136, 0.0224311", \
+            "0.018102, 0.0190238, 0.0202822, 0.0229252, 0.0253389", \
+            "0.0216345, 0.022474, 0.0237732, 0.0265446, 0.0290693" \
+          );
+        }
+      }
+    }
+  }
   cell (wu_ac2_1) {
     area : 10.8864;
     cell_leakage_power : 692.409;

@@ -246,6 +246,206 @@ library (wutrack_typ_1p20V_25C) {
       }
     }
   }
+  cell (wu_c2_2) {
+    area : 16.3296;
+    cell_leakage_power : 253.099;
+    leakage_power () {
+      value : 272.197;
+      when : "!A&!B&!Y";
+    }
+    leakage_power () {
+      value : 273.214;
+      when : "!A&B&!Y";
+    }
+    leakage_power () {
+      value : 237.899;
+      when : "!A&B&Y";
+    }
+    leakage_power () {
+      value : 268.789;
+      when : "A&!B&!Y";
+    }
+    leakage_power () {
+      value : 280.667;
+      when : "A&!B&Y";
+    }
+    leakage_power () {
+      value : 185.83;
+      when : "A&B&Y";
+    }
+    pin (A) {
+      direction : input;
+      capacitance : 0.00583615;
+      rise_capacitance : 0.00584709;
+      fall_capacitance : 0.0058252;
+    }
+    pin (B) {
+      direction : input;
+      capacitance : 0.00484536;
+      rise_capacitance : 0.00490354;
+      fall_capacitance : 0.00478718;
+    }
+    statetable ("A B", "IQ") {
+      table : "L L : - : L, \
+                 H H : - : H, \
+                 L H : - : N, \
+                 H L : - : N";
+    }
+    pin (Y) {
+      direction : output;
+      max_capacitance : 0.3;
+      internal_node : "IQ";
+      state_function : "IQ";
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.0577043, 0.0936471, 0.152309, 0.313355, 0.480803", \
+            "0.0888386, 0.124555, 0.183462, 0.34468, 0.512154", \
+            "0.140646, 0.179699, 0.239021, 0.400691, 0.568216", \
+            "0.185631, 0.244323, 0.307211, 0.468799, 0.637125", \
+            "0.147799, 0.225613, 0.30275, 0.467115, 0.636063" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.019952, 0.0616755, 0.144293, 0.376134, 0.617809", \
+            "0.0207896, 0.061831, 0.144102, 0.376053, 0.617725", \
+            "0.0305174, 0.0659809, 0.146092, 0.376604, 0.617692", \
+            "0.0585223, 0.0911678, 0.156099, 0.380244, 0.621428", \
+            "0.0838052, 0.123515, 0.179276, 0.385835, 0.62444" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.0890312, 0.128173, 0.181988, 0.32251, 0.467435", \
+            "0.119305, 0.158156, 0.212083, 0.352602, 0.497468", \
+            "0.195872, 0.239104, 0.295113, 0.436163, 0.581132", \
+            "0.365789, 0.429434, 0.496342, 0.646917, 0.796822", \
+            "0.521543, 0.604196, 0.687253, 0.852183, 1.00879" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.0255698, 0.0587692, 0.120422, 0.296771, 0.481978", \
+            "0.0254251, 0.0588071, 0.120141, 0.296627, 0.481777", \
+            "0.0341324, 0.0643919, 0.12315, 0.296851, 0.48173", \
+            "0.05921, 0.0888076, 0.139397, 0.306862, 0.490432", \
+            "0.0762957, 0.110996, 0.158384, 0.316602, 0.497812" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.00977283, 0.0109468, 0.0115022, 0.0123901, 0.0132524", \
+            "0.00955357, 0.0104756, 0.0111846, 0.0122149, 0.0130987", \
+            "0.00998752, 0.0105517, 0.0112406, 0.012462, 0.0134431", \
+            "0.0119003, 0.0117662, 0.0122389, 0.0134073, 0.0144603", \
+            "0.0147851, 0.013971, 0.0141978, 0.015202, 0.0162202" \
+          );
+        }
+        fall_power (energy_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.0192961, 0.0210827, 0.0226536, 0.0259297, 0.029164", \
+            "0.0193186, 0.0209586, 0.0226215, 0.025966, 0.0292051", \
+            "0.0212384, 0.0225356, 0.0242649, 0.0278418, 0.0311666", \
+            "0.0289493, 0.0299334, 0.0316558, 0.0355026, 0.0390782", \
+            "0.0382266, 0.0391789, 0.0410135, 0.0450829, 0.0488332" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.0562396, 0.0919441, 0.150642, 0.311854, 0.479388", \
+            "0.0843175, 0.12024, 0.179047, 0.340336, 0.507889", \
+            "0.1337, 0.173291, 0.232571, 0.394073, 0.561675", \
+            "0.185966, 0.244294, 0.308292, 0.470538, 0.638807", \
+            "0.158096, 0.235318, 0.312987, 0.47859, 0.647659" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.0202402, 0.0617018, 0.144198, 0.376097, 0.617762", \
+            "0.0197776, 0.0616899, 0.14422, 0.376015, 0.617727", \
+            "0.0284825, 0.0655812, 0.145517, 0.376274, 0.617718", \
+            "0.0543503, 0.0888416, 0.155643, 0.379574, 0.620325", \
+            "0.0779511, 0.119658, 0.177825, 0.385488, 0.623686" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.0843666, 0.123378, 0.177231, 0.317851, 0.462819", \
+            "0.111825, 0.15072, 0.204656, 0.34533, 0.490303", \
+            "0.174379, 0.21754, 0.273385, 0.414618, 0.559661", \
+            "0.313671, 0.373577, 0.439387, 0.589545, 0.738967", \
+            "0.434085, 0.510037, 0.588814, 0.750865, 0.906313" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.0254142, 0.058799, 0.120155, 0.296669, 0.481825", \
+            "0.0254175, 0.0588966, 0.120215, 0.296591, 0.48174", \
+            "0.0322979, 0.0637906, 0.122829, 0.296911, 0.481755", \
+            "0.0529735, 0.084526, 0.138365, 0.306515, 0.489423", \
+            "0.0688908, 0.104329, 0.155312, 0.316952, 0.498311" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "B";
+        rise_power (energy_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.00835142, 0.00946196, 0.0100257, 0.0109743, 0.0118631", \
+            "0.00810059, 0.00901176, 0.00964502, 0.0106608, 0.0115677", \
+            "0.00854957, 0.00914274, 0.00981697, 0.0109766, 0.0119402", \
+            "0.010375, 0.0103666, 0.0108807, 0.0120659, 0.0131075", \
+            "0.0129889, 0.0123659, 0.0126705, 0.0137298, 0.01476" \
+          );
+        }
+        fall_power (energy_5x5) {
+          index_1 ("0.0186, 0.0966, 0.3294, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.0648, 0.18, 0.3");
+          values ( \
+            "0.0190236, 0.0207729, 0.0223673, 0.0257226, 0.0289941", \
+            "0.0191832, 0.0208401, 0.0224675, 0.0258525, 0.0291283", \
+            "0.0206665, 0.0221145, 0.0238431, 0.0273978, 0.0307307", \
+            "0.0268864, 0.028008, 0.0297846, 0.0336653, 0.0372367", \
+            "0.0344903, 0.0355062, 0.0373631, 0.04145, 0.0452004" \
+          );
+        }
+      }
+    }
+  }
   cell (wu_ac2_1) {
     area : 10.8864;
     cell_leakage_power : 155.106;

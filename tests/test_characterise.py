@@ -85,10 +85,19 @@ def test_unsettled_output_fails(tmp_path):
         made.collect(fake_output(made, **{"final_0_1_1": end}))
 
 
-def test_negative_delay_fails(tmp_path):
+def test_delay_before_the_input_edge_begins_fails(tmp_path):
     made = bench(tmp_path)
+    ramp = made.times(made.slews[0], made.loads[0])[1]
     with pytest.raises(CharacteriseError, match="delay of"):
-        made.collect(fake_output(made, **{"dly_0_0_0": -1e-12}))
+        made.collect(fake_output(made, **{"dly_0_0_0": -ramp / 2 - 1e-13}))
+
+
+def test_output_crossing_before_the_input_mid_point_is_kept(tmp_path):
+    made = bench(tmp_path)
+    ramp = made.times(made.slews[0], made.loads[0])[1]
+    result = made.collect(fake_output(made, **{"dly_0_0_0": -ramp / 2 + 1e-13}))
+    print(f"ramp {ramp:.3e} s, first delay kept")
+    assert result["arcs"]
 
 
 def test_failed_run_writes_no_table(tmp_path):

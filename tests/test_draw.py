@@ -107,3 +107,51 @@ def test_command_exits_non_zero_on_bad_input(root, tmp_path):
     print(result.stderr.strip())
     assert result.returncode == 1
     assert "wu_c2_1" in result.stderr and "sites" in result.stderr
+
+
+BRIDGES = [
+    ("wrong net", 'cell.bridge("B", 4, 5, "n")', 'cell.bridge("B", 3, 5, "n")', "bridge of B ends on gate A"),
+    ("out of order", 'cell.bridge("B", 4, 5, "n")', 'cell.bridge("B", 5, 4, "n")', "two gate columns in order"),
+    ("unknown side", 'cell.bridge("B", 4, 5, "n")', 'cell.bridge("B", 4, 5, "w")', "unknown bridge side"),
+    ("over the B end caps", "0.89)", "0.895)", "bridge of A has no room above the rows"),
+]
+
+
+@pytest.mark.parametrize("case, old, new, message", BRIDGES, ids=[case[0] for case in BRIDGES])
+def test_bad_bridge_stops_the_build(root, tmp_path, case, old, new, message):
+    cell = copy_cell(root, tmp_path, "wu_c2_2")
+    layout = cell / "layout.py"
+    if case == "over the B end caps":
+        # Every PMOS stack finger 5 nm wider, one grid step past the room that the bridge needs
+        layout.write_text(layout.read_text().replace(old, new))
+    else:
+        edit(layout, old, new)
+    with pytest.raises(LayoutError) as raised:
+        build("wu_c2_2", tmp_path, tmp_path / "gds")
+    print(f"{case}: {raised.value}")
+    assert message in str(raised.value)
+
+
+def test_bridges_lie_outside_the_rows_and_join_their_gates(root, tmp_path):
+    copy_cell(root, tmp_path, "wu_c2_2")
+    cell = build("wu_c2_2", tmp_path, tmp_path / "gds")
+    poly = [shape for layer, shape, net in cell.shapes if layer == "GatPoly"]
+    below = [shape for shape in poly if shape[3] <= cell.n_floor - 70 and shape[2] - shape[0] > 130]
+    above = [shape for shape in poly if shape[1] >= cell.p_ceiling + 70 and shape[2] - shape[0] > 130]
+    print(f"bridges below {below}, above {above}")
+    b_left, b_right = cell.gate(4)[0], cell.gate(5)[1]
+    a_left, a_right = cell.gate(3)[0], cell.gate(6)[1]
+    assert (b_left, b_right) in [(x0, x1) for x0, _, x1, _ in below]
+    assert [(x0, x1) for x0, _, x1, _ in above] == [(a_left, a_right)]
+    assert min(y0 for _, y0, _, _ in below) == cell.template.substrate_ties.activ.top + 70
+    assert max(y1 for _, _, _, y1 in above) == cell.template.well_ties.activ.bottom - 70
+
+
+def test_upright_poly_contact_puts_the_line_ends_above_and_below(root, tmp_path):
+    copy_cell(root, tmp_path, "wu_c2_2")
+    cell = build("wu_c2_2", tmp_path, tmp_path / "gds")
+    contacts = [shape for layer, shape, net in cell.shapes if layer == "Cont" and net == "A"]
+    metal = [shape for layer, shape, net in cell.shapes if layer == "Metal1" and net == "A"]
+    assert len(contacts) == 1
+    x0, y0, x1, y1 = contacts[0]
+    assert (x0, y0 - 50, x1, y1 + 50) in metal

@@ -124,6 +124,7 @@ def run_sequences(model, name, netlist, folder):
 
 
 CASES = [("wu_c2_1", "cells/wu_c2_1/function.toml", False), ("kitbuild_c2", "cells/wu_c2_1/function.toml", True),
+         ("wu_c2_2", "cells/wu_c2_2/function.toml", False),
          ("wu_ac2_1", "cells/wu_ac2_1/function.toml", False), ("kitbuild_ac2", "cells/wu_ac2_1/function.toml", True)]
 
 

@@ -294,10 +294,12 @@ class Bench:
                 for j, load in enumerate(self.loads):
                     value = {name: values[f"{name}_{copy}_{i}_{j}"] for name in MEASURED}
                     self._check_settled(item, value, i, j)
-                    if value["dly"] <= 0 or value["slw"] <= 0:
+                    settle, ramp, start, stop = self.times(slew, load)
+                    # A strong cell with a light load can cross before its slow input does, as the kit's own
+                    # tables show, but never before the input edge begins
+                    if value["dly"] <= -ramp / 2 or value["slw"] <= 0:
                         raise CharacteriseError(f"{self.name}: {self._label(item)} at point {i},{j} has a "
                                                 f"delay of {value['dly']:.3e} s and a transition of {value['slw']:.3e} s")
-                    settle, ramp, start, stop = self.times(slew, load)
                     leak = (value["before"] + value["after"]) / 2 * (stop - start)
                     supplied = -(value["chg"] - leak) * vdd
                     stored = load * 1e-12 * vdd * vdd if item.output_rises else 0.0

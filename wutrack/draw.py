@@ -285,8 +285,9 @@ class Cell:
         return index * self.pitch
 
     # Poly contacts, wires and pins
-    def poly_contact(self, net, x, y):
-        """A gate contact with its lower left corner at (x, y), joined to the gate of that net below it."""
+    def poly_contact(self, net, x, y, upright=False):
+        """A gate contact with its lower left corner at (x, y), joined to the gate of that net beside it.
+        Its Metal1 has the line-end extension left and right, or above and below when upright."""
         self.net(net)
         size = nm("Cnt.a")
         pad = nm("Cnt.d")
@@ -300,7 +301,51 @@ class Cell:
         left, right = gates[0]
         self.box("Cont", x, y, x + size, y + size, net)
         self.box("GatPoly", min(x - pad, left), y - pad, max(x + size + pad, right), y + size + pad, net)
-        self.box("Metal1", x - nm("M1.c1"), y, x + size + nm("M1.c1"), y + size, net)
+        if upright:
+            self.box("Metal1", x, y - nm("M1.c1"), x + size, y + size + nm("M1.c1"), net)
+        else:
+            self.box("Metal1", x - nm("M1.c1"), y, x + size + nm("M1.c1"), y + size, net)
+
+    def bridge(self, net, first, last, side):
+        """Poly outside the rows joining gate columns first and last (gate indices) of one net:
+        below the NMOS row (side "n") or above the PMOS row (side "p")."""
+        self.net(net)
+        if self.columns is None:
+            raise LayoutError("place the rows first")
+        gates = [(index, left, right) for index, (kind, left, right) in enumerate(self.columns) if kind is Gate]
+        if not 0 <= first < last < len(gates):
+            raise LayoutError(f"bridge of {net} needs two gate columns in order, not {first} and {last}")
+        row = {"n": self.nmos, "p": self.pmos}.get(side)
+        if row is None:
+            raise LayoutError(f"unknown bridge side {side!r}")
+        ends = [gates[first], gates[last]]
+        for index, _, _ in ends:
+            if row[index].net != net:
+                raise LayoutError(f"bridge of {net} ends on gate {row[index].net}")
+        x0, x1 = ends[0][1], ends[1][2]
+        spanned = [index for index, (kind, left, right) in enumerate(self.columns) if left < x1 and right > x0]
+        bands = {index: self._band(side, self._row_width(row, index)) for index in spanned}
+        inner = [index for index, _, _ in gates[first + 1:last]]
+
+        # Activ of every spanned column by Gat.d, and the end caps of other gates by Gat.b
+        if side == "n":
+            bottom = self.template.substrate_ties.activ.top + nm("Gat.d")
+            top = bottom + nm("Gat.a")
+            clear = (all(top + nm("Gat.d") <= bands[i][0] for i in spanned)
+                     and all(top + nm("Gat.b") <= bands[i][0] - nm("Gat.c") for i in inner))
+        else:
+            top = self.template.well_ties.activ.bottom - nm("Gat.d")
+            bottom = top - nm("Gat.a")
+            clear = (all(bottom - nm("Gat.d") >= bands[i][1] for i in spanned)
+                     and all(bottom - nm("Gat.b") >= bands[i][1] + nm("Gat.c") for i in inner))
+        if not clear:
+            raise LayoutError(f"bridge of {net} has no room {'below' if side == 'n' else 'above'} the rows")
+        self.box("GatPoly", x0, bottom, x1, top, net)
+        for index, left, right in ends:
+            if side == "n":
+                self.box("GatPoly", left, bottom, right, bands[index][0] - nm("Gat.c"), net)
+            else:
+                self.box("GatPoly", left, bands[index][1] + nm("Gat.c"), right, top, net)
 
     def wire(self, net, *points, width=None):
         """A Metal1 path through points; each segment is extended by half its width at both ends."""

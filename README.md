@@ -9,9 +9,10 @@ Each cell is built from source. A hand-written CDL schematic states the circuit,
 | Cell | Function | Sites | Area (um²) | Views |
 |---|---|---|---|---|
 | wu_c2_1 | Muller C-element with a weak keeper, drive 1 | 6 | 10.886 | CDL, layout, LEF, Liberty at tt, ss and ff, Verilog, datasheet |
+| wu_c2_2 | Muller C-element with a weak keeper, drive 2 | 9 | 16.330 | CDL, layout, LEF, Liberty at tt, ss and ff, Verilog, datasheet |
 | wu_ac2_1 | Asymmetric C-element, plus input on A only, drive 1 | 6 | 10.886 | CDL, layout, LEF, Liberty at tt, ss and ff, Verilog, datasheet |
 
-The areas are the lvs figures `wu_c2_1.area_um2` and `wu_ac2_1.area_um2` of `signoff run signoff/wutrack.toml`, run on 2026-12-22. Every other cell of the plan (wu_c2_2, wu_wchb_buf, wu_srst, the STFB stages and the cells of later releases) is not drawn yet and has its row in signoff/pending.
+The areas are the lvs figures `CELL.area_um2` of `signoff run signoff/wutrack.toml`, run on 2026-12-22. Every other cell of the plan (wu_wchb_buf, wu_srst, the STFB stages and the cells of later releases) is not drawn yet and has its row in signoff/pending.
 
 ### wu_c2_1
 
@@ -21,9 +22,17 @@ The areas are the lvs figures `wu_c2_1.area_um2` and `wu_ac2_1.area_um2` of `sig
 | Y | output | rises when A and B are high, falls when both are low, holds otherwise |
 | VDD, VSS | supply | Metal1 rails |
 
-The keeper is 0.15 um wide and 0.59 um long. doc/margins.md gives its current ratio against each stack, and doc/datasheets/wu_c2_1.md sets its delays, transitions, input capacitance, energy and leakage beside sg13g2_nand2_1, sg13g2_nor2_1 and the C-element built from kit cells.
+The keeper is 0.15 um wide and 0.59 um long. doc/margins.md gives its current ratio against each stack and the switching times at the skewed corners, and doc/datasheets/wu_c2_1.md sets its delays, transitions, input capacitance, energy and leakage beside sg13g2_nand2_1, sg13g2_nor2_1 and the C-element built from kit cells.
 
 At the typical corner, with the datasheet's input transition of 96.6 ps and load of 23.4 fF, wu_c2_1 rises in 171.2 ps and falls in 198.8 ps. The C-element of kit cells, nand2(nand2(A, B), o21ai(A, B, Y)), rises in 166.5 ps and falls in 262.4 ps on 23.59 um². These figures are from the `make` run of 2026-12-22 that wrote the committed datasheet.
+
+### wu_c2_2
+
+wu_c2_2 has the ports and function of wu_c2_1 with twice its drive. The output inverter is sized like sg13g2_inv_2 (two fingers of 1.12 and 0.74 um), and each stack is two fingers in parallel of 0.89 um PMOS and 0.74 um NMOS devices. The keeper is that of wu_c2_1. The stacks are sized so that, at the kit's middle input transition (329.4 ps), wu_c2_2 with twice the middle load (129.6 fF) is no slower on any arc than wu_c2_1 with the middle load. tests/test_drive.py checks this on the extracted cells at tt. On the run of 2026-12-22 the ratios were 0.992 (A falling), 0.966 (A rising), 0.876 (B falling) and 0.918 (B rising).
+
+The cell is nine sites wide, not the seven that the plan aimed at. Two stack fingers, the keeper and a two-finger inverter need six contact columns in each row, which come to 4.21 um with the 0.59 um keeper. Folding the stacks also leaves three nets to cross the channel between the rows, and the channel has room for only two rows of Metal1. So the A gates are joined by poly above the PMOS row and the B gates below the NMOS row, where the rows leave room for a 0.13 um poly line. That poly limits the PMOS fingers to 0.89 um. doc/datasheets/wu_c2_2.md sets the cell beside sg13g2_nand2_2 and the C-element of kit cells.
+
+At the datasheet's point, wu_c2_2 rises in 124.6 ps and falls in 158.2 ps on 16.33 um², against 171.2 ps and 198.8 ps for wu_c2_1. sg13g2_nand2_2 rises in 87.7 ps and falls in 105.7 ps on 10.89 um². These figures are from the same `make` run, in doc/datasheets/wu_c2_2.md.
 
 ### wu_ac2_1
 
@@ -60,13 +69,14 @@ You need the IHP SG13G2 kit under `PDK_ROOT`, OpenROAD-flow-scripts under `FLOW_
 
 | Command | What it does |
 |---|---|
-| `make` | Installs the `wutrack` package into `.venv`, draws every cell into build/gds, writes its LEF, extracts it with `signoff extract`, characterises it at three corners, writes Liberty, Verilog and datasheets into build/, characterises the kit reference cells into build/kitref, and routes the block |
+| `make` | Installs the `wutrack` package into `.venv`, draws every cell into build/gds, writes its LEF, extracts it with `signoff extract`, characterises it at three corners, writes Liberty, Verilog and datasheets into build/, characterises the kit reference cells into build/kitref, routes the block and runs the keeper margins |
 | `make block` | Places and routes the block of block/ with OpenROAD-flow-scripts into build/block |
-| `make update` | Runs `make` and copies the LEF, Liberty, Verilog and datasheets just built over the committed ones |
+| `make update` | Runs `make` and copies the LEF, Liberty, Verilog, datasheets and keeper margins just built over the committed ones |
 | `make test` | Runs `make`, the unit tests, `signoff run signoff/wutrack.toml` and `signoff run signoff/kitref.toml`, then prints signoff/pending |
-| `make keeper` | Runs the keeper fight bench of wu_c2_1 and wu_ac2_1 at tt and at the skewed corners |
+| `make margins` | Runs every keeper fight of the extracted C-elements at tt and at the skewed corners and writes build/margins/margins.md; part of `make` |
+| `make keeper` | Runs the keeper fights of wu_c2_1 and wu_ac2_1 on the schematic's devices alone, the second simulation of the margins tests |
 
-Pins sit on the Metal2 tracks of the technology LEF (every 0.48 um), each with a Via1 landing. Committed LEF, Liberty, Verilog and datasheets must equal the ones just built (Liberty figures within 1% or 0.5 ps), and `signoff run` checks that. After you change a cell, run `make update` and commit the views with the source.
+Pins sit on the Metal2 tracks of the technology LEF (every 0.48 um), each with a Via1 landing. Committed LEF, Liberty, Verilog, datasheets and doc/margins.md must equal the ones just built (Liberty figures within 1% or 0.5 ps), and `signoff run` checks that. After you change a cell, run `make update` and commit the views with the source.
 
 ## Using the library in OpenROAD-flow-scripts
 
@@ -83,7 +93,7 @@ The cells place and route with the kit's own on the ihp-sg13g2 platform. Run `ma
 
 Set FILL_CELLS to the fill cells alone, because the platform's default list adds the decap cells, which break M1.b. On this platform, ADDITIONAL_LIBS does not reach the flow's LIB_FILES, so use the three corner variables instead. Instantiate the cells by name in your Verilog. Synthesis keeps them as instances, because the flow reads every Liberty cell as a black box.
 
-block/config.mk does this for the library's own routed block, a six-stage four-phase Muller pipeline of wu_c2_1 with sg13g2_inv_1 and sg13g2_nand2_1, and a done flag of wu_ac2_1 (block/wutrack_block.v). It takes the LEF, Liberty and GDS just built in build/, which the rebuilt check holds equal to the committed views. It sizes the die at 150 um square with a 110 um core 20 um inside it, because the platform's power ring needs that margin. `make block` runs the flow into build/block, never into the flow's own folders:
+block/config.mk does this for the library's own routed block, a six-stage four-phase Muller pipeline of wu_c2_1 whose last stage, which drives the outputs and the flag, is wu_c2_2, with sg13g2_inv_1 and sg13g2_nand2_1 and a done flag of wu_ac2_1 (block/wutrack_block.v). It takes the LEF, Liberty and GDS just built in build/, which the rebuilt check holds equal to the committed views. It sizes the die at 150 um square with a 110 um core 20 um inside it, because the platform's power ring needs that margin. `make block` runs the flow into build/block, never into the flow's own folders:
 
     make -f $FLOW_HOME/Makefile DESIGN_CONFIG=$PWD/block/config.mk WORK_HOME=$PWD/build/block
 
@@ -91,7 +101,7 @@ The block has no clock. Its SDC gives the ports a virtual clock, and OpenSTA bre
 
 ## Sign-off
 
-The library is signed off by `signoff`, a command installed on the machine and not part of this repository. `signoff run signoff/wutrack.toml` checks the kit's DRC on each cell and on abutted cells, LVS against the schematic, extraction, the LEF against the layout, that no cell equals a kit cell, the logic, Liberty and timing arcs against its own ngspice runs on the extracted netlist at the corners of the limits file, DRC and LVS of the routed block, and the locked specification in signoff/wutrack.limits.toml. `signoff run signoff/kitref.toml` holds the characteriser to the kit's own Liberty tables: on the run of 2026-12-22 the median error of the kit reference cells' delays and transitions was 4.6% at tt, 3.8% at ss and 4.7% at ff, against a limit of 10%. Only a last line of `SIGNOFF PASS` means signed off. While anything is still open the verdict is `SIGNOFF OPEN`, and every open item stands in signoff/pending with its reason and the release that closes it. `make test` fails when either verdict is `SIGNOFF FAIL`.
+The library is signed off by `signoff`, a command installed on the machine and not part of this repository. `signoff run signoff/wutrack.toml` checks the kit's DRC on each cell and on abutted cells, LVS against the schematic, extraction, the LEF against the layout, that no cell equals a kit cell, the logic, Liberty and timing arcs against its own ngspice runs on the extracted netlist at the corners of the limits file, DRC and LVS of the routed block, and the locked specification in signoff/wutrack.limits.toml. `signoff run signoff/kitref.toml` holds the characteriser to the kit's own Liberty tables: on the run of 2026-12-22 the median error of the kit reference cells' delays and transitions was 4.8% at tt, 4.0% at ss and 4.9% at ff, against a limit of 10%. Only a last line of `SIGNOFF PASS` means signed off. While anything is still open the verdict is `SIGNOFF OPEN`, and every open item stands in signoff/pending with its reason and the release that closes it. `make test` fails when either verdict is `SIGNOFF FAIL`.
 
 ## Repository
 

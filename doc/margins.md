@@ -1,28 +1,79 @@
+<!-- Written by wutrack/margins.py with `make margins`. Do not edit by hand. -->
+
 # Keeper margins
 
-The C-elements hold their state node X with a weak keeper, an inverter from the output Y back onto X. When both inputs agree, one stack must pull X through the keeper, so the keeper is made narrow and long. In wu_c2_1 both keeper devices are 0.15 um wide and 0.59 um long. The length is the longest that six sites leave: the two rows fill the cell to its 0.11 um edge margins, and each side of the keeper gate keeps 0.14 um to its contact column because its narrow Activ steps out there (Cnt.c plus Gat.d).
+A C-element holds its state node X with a weak keeper, an inverter from the output Y back onto X. When the inputs agree, one stack must overpower the keeper to move X, so the keeper is made weak by length. In wu_c2_1, wu_c2_2 and wu_ac2_1 both keeper devices are 0.15 um wide and 0.59 um long. In wu_c2_1 that length is the longest that six sites leave: the two rows fill the cell to its 0.11 um edge margins, and each side of the keeper gate keeps 0.14 um to its contact column because its narrow Activ steps out there (Cnt.c plus Gat.d).
 
-wu_ac2_1 has the same keeper and the same devices in each fight. Its N stack is A and B in series, 0.74/0.13 um each, as in wu_c2_1. Its pull-up is B alone, drawn as two 1.12/0.13 um devices in series, so it fights the NMOS keeper exactly as the P stack of wu_c2_1 does with both inputs low.
+In the fall fight the N stack pulls X down against the PMOS keeper while Y is still low. In the rise fight the P stack pulls X up against the NMOS keeper while Y is still high. wu_ac2_1 has the N stack of wu_c2_1 (A and B in series, 0.74/0.13 um each), but its pull-up is B alone, drawn as two 1.12/0.13 um devices in series. It therefore fights the NMOS keeper as the P stack of wu_c2_1 does, from either level of A.
 
-## Stack to keeper current
+The PMOS to NMOS current ratio of the kit moves little between tt, ss and ff but far at fs and sf, so the fights are judged at mos_fs and mos_sf, each at 1.08 V and 125 °C and at 1.32 V and −40 °C. At each of these corners the specification requires that the stack carries at least 2.0 times the keeper current with X at mid-rail, and that X crosses mid-rail within 2.0 times its time at tt after the same input edge. A node that does not switch misses both limits, and a figure exactly at its limit passes.
 
-The table gives the current of the pulling stack over the current of the keeper that fights it, with X held at half the supply. The fall fight is the N stack (two 0.74/0.13 um devices in series, gates at the supply) against the PMOS keeper. The rise fight is the P stack (two 1.12/0.13 um devices in series, gates at ground) against the NMOS keeper.
+## Method
 
-| Fight | Corner | Supply and temperature | Ratio |
-|---|---|---|---|
-| fall | tt | 1.2 V, 25 °C | 16.24 |
-| fall | fs | 1.08 V, 125 °C | 21.27 |
-| fall | fs | 1.32 V, −40 °C | 15.97 |
-| fall | sf | 1.08 V, 125 °C | 14.91 |
-| fall | sf | 1.32 V, −40 °C | 12.58 |
-| rise | tt | 1.2 V, 25 °C | 3.473 |
-| rise | fs | 1.08 V, 125 °C | 3.394 |
-| rise | fs | 1.32 V, −40 °C | 2.786 |
-| rise | sf | 1.08 V, 125 °C | 5.301 |
-| rise | sf | 1.32 V, −40 °C | 4.253 |
+Each figure comes from the extracted netlist, with X added to the subcircuit's ports. The ratio is taken from two operating points with X held at half the supply and Y held at its old level. At a vector that flips the cell, the source on X carries the stack current less the keeper current. At a vector that holds the state, with both stacks off, it carries the keeper current alone, and the larger of these is used. The ratio is the stack current over the keeper current, and the table gives the least over the flipping vectors (named in the Vector column).
 
-The table holds for both cells, because the bench's devices are those of both schematics. These figures come from `make keeper`, run on 2026-12-22: the ngspice 45 operating point of benches/c2_keeper_ratio.sp, with the schematic's device sizes and no parasitics. The rise fight is the weaker one. It is weakest at fs and 1.32 V, −40 °C, where the stack still carries 2.8 times the keeper current. The unit test that reruns the typical point also checks that a second keeper in parallel halves each ratio.
+The time is taken from a transient run that walks the cell from all inputs low to a held state and then applies one input edge. The edge has the kit's middle slew (0.3294 ns, 20% to 80%) and Y carries the kit's middle load (0.0648 pF). The time runs from the input's mid-rail crossing to the mid-rail crossing of X. Each fight has one such edge from every held state that it can leave, and the table gives the edge that is slowest against its own time at tt.
 
-## Not measured yet
+## Weakest corners
 
-The skewed-corner run of the extracted cells (`wutrack/margins.py`) is not written yet, so no switching time is measured and no limit is applied to the figures above. That run must state, for each fight, a least current ratio and a longest switching time, and `make test` must fail when either is missed or the node does not switch. It stays open as the row library:margins in signoff/pending.
+| Cell | Fight | Least ratio | At | Greatest time over tt | At |
+|---|---|---|---|---|---|
+| wu_c2_1 | rise | 2.782 | fs_1p32V_m40C | 1.170 | fs_1p08V_125C |
+| wu_c2_1 | fall | 12.522 | sf_1p32V_m40C | 1.262 | sf_1p08V_125C |
+| wu_c2_2 | rise | 4.432 | fs_1p32V_m40C | 1.198 | fs_1p08V_125C |
+| wu_c2_2 | fall | 24.913 | sf_1p32V_m40C | 1.274 | sf_1p08V_125C |
+| wu_ac2_1 | rise | 2.782 | fs_1p32V_m40C | 1.126 | fs_1p08V_125C |
+| wu_ac2_1 | fall | 12.522 | sf_1p32V_m40C | 1.266 | sf_1p08V_125C |
+
+## wu_c2_1
+
+| Fight | Corner | Supply and temperature | Ratio | Vector | Edge | Time at tt (ps) | Time (ps) | Time over tt | Result |
+|---|---|---|---|---|---|---|---|---|---|
+| rise | tt_1p20V_25C | 1.20 V, 25 °C | 3.468 | LL | B fall from LH | 159.8 | 159.8 | 1.000 | reference |
+| rise | fs_1p08V_125C | 1.08 V, 125 °C | 3.391 | LL | A fall from HL | 137.2 | 160.6 | 1.170 | met |
+| rise | fs_1p32V_m40C | 1.32 V, −40 °C | 2.782 | LL | B fall from LH | 159.8 | 171.7 | 1.074 | met |
+| rise | sf_1p08V_125C | 1.08 V, 125 °C | 5.293 | LL | B fall from LH | 159.8 | 127.7 | 0.799 | met |
+| rise | sf_1p32V_m40C | 1.32 V, −40 °C | 4.241 | LL | B fall from LH | 159.8 | 122.8 | 0.769 | met |
+| fall | tt_1p20V_25C | 1.20 V, 25 °C | 16.168 | HH | B rise from HL | 114.5 | 114.5 | 1.000 | reference |
+| fall | fs_1p08V_125C | 1.08 V, 125 °C | 21.224 | HH | B rise from HL | 114.5 | 107.2 | 0.937 | met |
+| fall | fs_1p32V_m40C | 1.32 V, −40 °C | 15.873 | HH | B rise from HL | 114.5 | 87.5 | 0.764 | met |
+| fall | sf_1p08V_125C | 1.08 V, 125 °C | 14.858 | HH | B rise from HL | 114.5 | 144.5 | 1.262 | met |
+| fall | sf_1p32V_m40C | 1.32 V, −40 °C | 12.522 | HH | A rise from LH | 106.2 | 106.7 | 1.004 | met |
+
+## wu_c2_2
+
+| Fight | Corner | Supply and temperature | Ratio | Vector | Edge | Time at tt (ps) | Time (ps) | Time over tt | Result |
+|---|---|---|---|---|---|---|---|---|---|
+| rise | tt_1p20V_25C | 1.20 V, 25 °C | 5.527 | LL | A fall from HL | 148.7 | 148.7 | 1.000 | reference |
+| rise | fs_1p08V_125C | 1.08 V, 125 °C | 5.406 | LL | B fall from LH | 130.1 | 155.9 | 1.198 | met |
+| rise | fs_1p32V_m40C | 1.32 V, −40 °C | 4.432 | LL | A fall from HL | 148.7 | 153.1 | 1.029 | met |
+| rise | sf_1p08V_125C | 1.08 V, 125 °C | 8.443 | LL | A fall from HL | 148.7 | 125.5 | 0.844 | met |
+| rise | sf_1p32V_m40C | 1.32 V, −40 °C | 6.757 | LL | A fall from HL | 148.7 | 111.6 | 0.750 | met |
+| fall | tt_1p20V_25C | 1.20 V, 25 °C | 32.186 | HH | A rise from LH | 102.1 | 102.1 | 1.000 | reference |
+| fall | fs_1p08V_125C | 1.08 V, 125 °C | 42.297 | HH | A rise from LH | 102.1 | 93.3 | 0.914 | met |
+| fall | fs_1p32V_m40C | 1.32 V, −40 °C | 31.555 | HH | A rise from LH | 102.1 | 75.3 | 0.738 | met |
+| fall | sf_1p08V_125C | 1.08 V, 125 °C | 29.608 | HH | A rise from LH | 102.1 | 130.1 | 1.274 | met |
+| fall | sf_1p32V_m40C | 1.32 V, −40 °C | 24.913 | HH | A rise from LH | 102.1 | 101.9 | 0.998 | met |
+
+## wu_ac2_1
+
+| Fight | Corner | Supply and temperature | Ratio | Vector | Edge | Time at tt (ps) | Time (ps) | Time over tt | Result |
+|---|---|---|---|---|---|---|---|---|---|
+| rise | tt_1p20V_25C | 1.20 V, 25 °C | 3.468 | LL | B fall from LH | 195.5 | 195.5 | 1.000 | reference |
+| rise | fs_1p08V_125C | 1.08 V, 125 °C | 3.391 | HL | B fall from LH | 195.5 | 220.2 | 1.126 | met |
+| rise | fs_1p32V_m40C | 1.32 V, −40 °C | 2.782 | LL | B fall from HH | 194.8 | 203.5 | 1.045 | met |
+| rise | sf_1p08V_125C | 1.08 V, 125 °C | 5.292 | HL | B fall from LH | 195.5 | 170.3 | 0.871 | met |
+| rise | sf_1p32V_m40C | 1.32 V, −40 °C | 4.241 | LL | B fall from HH | 194.8 | 159.8 | 0.820 | met |
+| fall | tt_1p20V_25C | 1.20 V, 25 °C | 16.168 | HH | B rise from HL | 112.8 | 112.8 | 1.000 | reference |
+| fall | fs_1p08V_125C | 1.08 V, 125 °C | 21.226 | HH | B rise from HL | 112.8 | 105.8 | 0.937 | met |
+| fall | fs_1p32V_m40C | 1.32 V, −40 °C | 15.873 | HH | B rise from HL | 112.8 | 87.3 | 0.774 | met |
+| fall | sf_1p08V_125C | 1.08 V, 125 °C | 14.864 | HH | B rise from HL | 112.8 | 142.8 | 1.266 | met |
+| fall | sf_1p32V_m40C | 1.32 V, −40 °C | 12.522 | HH | B rise from HL | 112.8 | 114.2 | 1.013 | met |
+
+## Misses
+
+Every fight meets both limits at every skewed corner, and every node switches at tt.
+
+## Run
+
+These figures were made by `python -m wutrack.margins wu_c2_1 wu_c2_2 wu_ac2_1` with ngspice-45, one session per cell and corner, on `build/extracted/wu_c2_1.spice` and `build/extracted/wu_c2_2.spice` and `build/extracted/wu_ac2_1.spice` as written by `signoff extract`. `make keeper` runs the same fights on the schematic's devices alone (benches/c2_keeper_ratio.sp, no parasitics), and the unit tests check that its ratios for wu_c2_1 agree with these within 10% at tt and at fs, 1.32 V, −40 °C.
