@@ -32,6 +32,8 @@ The two-core flow used 50.5 CPU seconds. The whole of CI takes about 8 minutes o
 
 A whole `.ci/run` of commit c339756, which added wu_ac2_1, the kit builds, the sequence tests and the two fault entries, took 7 min 46 s of wall time and 19.6 CPU minutes on the eight cores of this machine, from a fresh clone with an empty HOME. It was not timed stage by stage, and not on two cores.
 
+A whole `.ci/run` of commit 527721d, which added wu_c2_2, sg13g2_nand2_2 in the kit reference, the margins run (about 30 CPU seconds for three cells) and the drive test, took 8 min 51 s of wall time and 27.2 CPU minutes on eight cores, from a fresh clone with an empty HOME. Its unit tests took 103 s of wall time on eight cores, most of it the sequence test of five netlists.
+
 One ngspice session of wu_c2_1 (4 arc copies on the 5 by 5 grid, one corner) takes 17 to 19 CPU seconds on one core. The kit reference cells run on all seven of the kit's points and two more loads (63 points), so a session of sg13g2_o21ai_1, with 10 arc copies, takes 74 CPU seconds at tt and ff. At ss it took 199 CPU seconds, because the first attempt did not settle within its hold time at the greatest load and the session ran again with the holds doubled. sg13g2_nor2_1 at ss ran twice for the same reason. That o21ai session at ss is the long pole of the kit reference on two cores.
 
 ## Projection through Release 3
