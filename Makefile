@@ -25,7 +25,7 @@ BLOCK_RESULTS := build/block/results/ihp-sg13g2/wutrack_block/base
 # Write no bytecode, so that no cache keyed by time stamp stands in for an edited source
 export PYTHONDONTWRITEBYTECODE := 1
 
-.PHONY: all views models kitref datasheets block margins test unit signoff update keeper clean
+.PHONY: all views models kitref datasheets block margins stfb-sizing test unit signoff update keeper clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -117,6 +117,17 @@ build/margins/margins.md: $(EXTRACTED) benches/margins.toml $(MARGIN_CELLS:%=cel
 
 margins: build/margins/margins.md
 
+# STFB sizing on the schematics: hand-over at every corner and pairing of loads, and the ring
+STFB_SCHEMATICS := cells/wu_stfb_buf/wu_stfb_buf.cdl cells/wu_stfb_init/wu_stfb_init.cdl
+
+build/stfb/handover.md: $(STFB_SCHEMATICS) $(SOURCES) $(VENV)/installed
+	$(PYTHON) -m wutrack.handover --runs build/runs/stfb/handover --out build/stfb
+
+build/stfb/ring.md: $(STFB_SCHEMATICS) $(SOURCES) $(VENV)/installed
+	$(PYTHON) -m wutrack.ring --runs build/runs/stfb/ring --out build/stfb
+
+stfb-sizing: build/stfb/handover.md build/stfb/ring.md
+
 # Copy the views just built over the committed ones
 update: all
 	cp build/lef/*.lef lef/
@@ -135,6 +146,7 @@ signoff: all
 # Sign-off fails the target only on SIGNOFF FAIL; the open items are printed either way
 test: all
 	$(MAKE) unit
+	$(MAKE) stfb-sizing
 	@status=0; signoff run signoff/wutrack.toml || status=$$?; \
 	  signoff run signoff/kitref.toml || status=$$?; \
 	  echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status

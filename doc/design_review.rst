@@ -102,3 +102,41 @@ Second review
      - medium
      - Each fight gets a least current ratio and a longest switching time, and ``make test`` fails when either is missed or the node does not switch.
      - tests/test_margins.py: a ratio of 1.99 and a time of 2.01 times tt fail, 2.0 passes; a stack cut in the extracted wu_c2_1 never switches and fails the run unless each miss is listed; the worst corner is picked in both orders; garbled, truncated and missing output fail; the ratio agrees with the schematic bench within 10%. ``make margins`` is part of ``make``, so ``make test`` fails on an unlisted miss. On the run of 2026-12-22 the least ratio was 2.78 (wu_c2_1 and wu_ac2_1, rise, fs, 1.32 V, −40 °C) and the greatest time over tt 1.27 (wu_c2_2, fall, sf, 1.08 V, 125 °C).
+
+STFB review
+-----------
+
+One reviewer was given the requirements, the architecture, the schematics of wu_stfb_buf and wu_stfb_init and the sizing document, before its measured tables were added. Each finding came with ngspice runs of the schematics. The schematics were then changed as below, and ``make stfb-sizing`` was run again on the changed schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 8 34 26
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - With a 0.6 um acknowledge pull-down, an init stage with 20 fF on its input and 2 fF on its output left the input rail at 0.47 V against a trip point of 0.465 V at fs, 1.08 V, 125 °C. The ring then fired one token three times.
+     - high
+     - The pull-down is 1.0 um, the driver three fingers, and the acknowledge pull-up of wu_stfb_init is widened for its series reset device. The hand-over now needs the rail a tenth of the supply below the trip point.
+     - ``make stfb-sizing``: the hand-over of every load pairing at seven corners (least margin 305 mV) and the ring at seven corners (no token error); tests/test_handover.py for the limit.
+   * - The flag that stops the set of wu_stfb_init latched too weakly, so at fs, 1.32 V, −40 °C a receiver released 0.3 ns early took the token and the stage set it again.
+     - high
+     - The flag is now disarmed by an NMOS stack gated by the rail itself, with a latch the stack overpowers, and it is armed only after the inverted RESET_B has cut the set stack.
+     - A one-off rerun of the reviewer's early-release case at tt showed one set and one token. The ring bench releases every receiver 0.3 ns early and kept its tokens at seven corners.
+   * - A supply that comes up with RESET_B held low leaves the token of wu_stfb_init out at several corners and ramps.
+     - high
+     - Not fixed. The sizing document states that RESET_B must be high for a few nanoseconds after the supply is up, before the loading reset. A flag with a certain power-up state is still needed.
+     - Open: pending row library:wu_stfb_init.
+   * - Cutting the staticizer's feedback gives a false token only at fs, 1.08 V, 125 °C, because the S restore device holds S whenever B is low.
+     - medium
+     - The charge-sharing bench and its fault must run at that corner.
+     - Open: pending rows wutrack:spec:charge_share and fault:staticizer_cut.
+   * - The drive ratio of two driver fingers over the stack was 2.7 to 4.5, below the method's 4 to 5.
+     - low
+     - Three fingers: 4.83 at tt, 4.10 to 6.74 over the corners.
+     - The device ratios of ``make stfb-sizing``, reported without a limit.
+   * - The sizing document gave the reset inverter's PMOS as 0.30/0.15 um; the schematic has 0.30/0.13 um.
+     - low
+     - Corrected.
+     - doc/stfb_sizing.md, read against the schematic.

@@ -1,0 +1,291 @@
+# STFB ring bench tests
+
+import re
+import shutil
+
+import pytest
+
+from wutrack import ring, stfb
+from wutrack.ring import PATTERN, TAP, RingError
+
+CASES = "tests/cases/ring"
+NAMES = ["r0_8", "r1_8", "vdd"]
+
+
+def rows_for(values, period=0.6, first=2.0, stop=None, vdd=1.2):
+    """Tap samples every 10 ps with one rail pulse of 0.2 ns for each token value, in order."""
+    edges = [(first + number * period, value) for number, value in enumerate(values)]
+    stop = stop if stop is not None else first + len(values) * period + 1.0
+    rows = []
+    for step in range(int(round(stop / 0.01)) + 1):
+        time = step * 0.01
+        levels = [0.0, 0.0]
+        for edge, value in edges:
+            if edge <= time < edge + 0.2:
+                levels[value] = vdd
+        rows.append([time * 1e-9] + levels)
+    return rows
+
+
+def figures(values, least_rounds=ring.LEAST_ROUNDS, pattern=PATTERN, tap=TAP):
+    found = ring.tokens(rows_for(values), 0.6, 0.55e-9)
+    edges = {"sequence": "".join(str(value) for _, value in found),
+             "edges_ns": [time * 1e9 for time, _ in found]}
+    result = ring.ring_figures(edges, pattern, tap, least_rounds)
+    print(f"{edges['sequence'][:24]}...: {result['rounds']} rounds, {result['errors']} errors, {result['reasons']}")
+    return result
+
+
+# Patterns and token counting
+
+def test_expected_sequence_follows_the_ring():
+    assert ring.expected(PATTERN, TAP) == [1, 0, 1, 1]
+    assert ring.expected((1, None, None), 2) == [1]
+    with pytest.raises(RingError, match="holds a token"):
+        ring.expected(PATTERN, 0)
+    with pytest.raises(RingError, match="no token"):
+        ring.expected((None, None, None), 1)
+
+
+@pytest.mark.parametrize("size", range(1, 9))
+def test_spread_patterns_repeat_only_after_a_round(size):
+    pattern = ring.spread(size)
+    wanted = ring.expected(pattern, ring.empty_tap(pattern))
+    print(size, ring.pattern_text(pattern), wanted)
+    assert len(wanted) == size
+    assert all(wanted[shift:] + wanted[:shift] != wanted for shift in range(1, size))
+    assert size == 1 or set(wanted) == {0, 1}
+
+
+def test_spread_refuses_a_full_or_empty_ring():
+    for size in (0, 9):
+        with pytest.raises(RingError, match="holds 1 to 8"):
+            ring.spread(size)
+
+
+def test_ring_that_keeps_its_tokens_passes():
+    result = figures([1, 0, 1, 1] * 12)
+    assert (result["rounds"], result["errors"], result["reasons"]) == (12, 0, [])
+    assert result["round_ns"] == pytest.approx(4 * 0.6, abs=0.02)
+
+
+@pytest.mark.parametrize("change", ["missing", "extra"])
+def test_one_token_off_fails(change):
+    # A ring with one token too few or too many carries a round of 3 or 5 tokens
+    one_round = [1, 0, 1] if change == "missing" else [1, 0, 1, 1, 0]
+    result = figures(one_round * 14)
+    assert result["errors"] > 0 and result["reasons"]
+
+
+@pytest.mark.parametrize("values", [
+    [1, 0, 1, 1] * 5 + [1, 0, 1] * 8,
+    [1, 0, 1, 1] * 5 + [1, 0, 1, 1, 1] * 6,
+    [1, 0, 1, 1] * 5 + [1, 0, 0, 1] * 6,
+], ids=["lost", "duplicated", "flipped"])
+def test_lost_duplicated_or_flipped_token_shows_as_errors(values):
+    result = figures(values)
+    assert result["errors"] > 0 and result["reasons"]
+
+
+def test_ring_that_stops_fails():
+    result = figures([1, 0, 1, 1] * 9 + [1, 0])
+    assert result["rounds"] == 9 and result["errors"] == 0
+    assert result["reasons"] == ["9 complete rounds, fewer than 10"]
+    result = figures([])
+    assert result["rounds"] == 0 and result["reasons"] == ["no token reached the tap"]
+
+
+def test_edges_before_reset_and_falling_edges_do_not_count():
+    rows = rows_for([1, 0], first=0.3)
+    found = ring.tokens(rows, 0.6, 0.55e-9)
+    print(found)
+    assert [value for _, value in found] == [0]
+
+
+def test_round_time_leaves_out_the_first_round():
+    times = [0.0, 1.0, 2.0, 3.0, 5.0, 6.0, 7.0, 8.0, 10.0]
+    assert ring.round_time(times, 4) == pytest.approx(5.0)
+    assert ring.round_time(times[:8], 4) is None
+
+
+# Limits
+
+def corner_found(current_ua):
+    rows = rows_for([1, 0, 1, 1] * 11)
+    found = ring.tokens(rows, 0.6, 0.55e-9)
+    return {"sequence": "".join(str(value) for _, value in found), "edges_ns": [time * 1e9 for time, _ in found],
+            "reset_current_ua": current_ua}
+
+
+@pytest.mark.parametrize("current, weakest, missed", [
+    (1.999, 5.0, False), (2.001, 5.0, True), (-2.001, 5.0, True), (0.5, 2.0, True), (0.5, 2.01, False),
+])
+def test_reset_current_limit(current, weakest, missed):
+    result = ring.judge_corner(corner_found(current), weakest)
+    print(current, weakest, result["reasons"])
+    assert bool(result["reasons"]) == missed
+
+
+def test_mean_supply_current_is_time_weighted():
+    rows = [[0.0, 0.0, 0.0, -1e-6], [1e-9, 0.0, 0.0, -1e-6], [1.5e-9, 0.0, 0.0, -3e-6], [4e-9, 0.0, 0.0, -3e-6]]
+    assert ring.mean_current(rows, 3, 0.0, 1e-9) == pytest.approx(1e-6)
+    assert ring.mean_current(rows, 3, 2e-9, 3e-9) == pytest.approx(3e-6)
+    assert ring.mean_current(rows, 3, 0.5e-9, 1.5e-9) == pytest.approx((0.5 * 1 + 0.5 * 2) * 1e-6)
+    with pytest.raises(RingError, match="do not cover"):
+        ring.mean_current(rows, 3, 3e-9, 5e-9)
+
+
+@pytest.mark.parametrize("round_ns, passed", [(1.2, True), (1.2 * 1.19, True), (1.2 * 1.21, False),
+                                              (2.4, False), (0.6, False)])
+def test_hand_count(round_ns, passed):
+    found = {"latency_ns": {"1": [0.14, 0.14, 0.14], "2": [0.126, 0.126]}}
+    result = ring.hand_count(found, round_ns)
+    print(round_ns, result["ratio"], result["reasons"])
+    assert (not result["reasons"]) == passed
+
+
+def test_hand_count_needs_latencies_and_a_round():
+    with pytest.raises(RingError, match="forwarded the token 1 times"):
+        ring.hand_count({"latency_ns": {"1": [0.14], "2": [0.13, 0.13]}}, 1.2)
+    with pytest.raises(RingError, match="no round time"):
+        ring.hand_count({"latency_ns": {"1": [0.14, 0.14], "2": [0.13, 0.13]}}, None)
+
+
+def test_latency_pairs_each_output_with_the_input_before_it():
+    # Source rises at 0.25 (before the start), 0.95 and 2.95 ns, target at 0.35, 1.15 and 3.125 ns
+    levels = [(0.0, 0, 0), (0.2, 0, 0), (0.3, 1, 0), (0.4, 1, 1), (0.45, 0, 0), (0.9, 0, 0), (1.0, 1, 0),
+              (1.1, 1, 0), (1.2, 1, 1), (1.5, 0, 0), (2.9, 0, 0), (3.0, 1, 0), (3.1, 1, 0), (3.15, 1, 1)]
+    rows = [[time * 1e-9, 0.0, 0.0, float(source), float(target)] for time, source, target in levels]
+    found = ring.latencies(rows, 3, 4, 0.5, 0.5e-9)
+    print(found)
+    assert found == pytest.approx([0.2e-9, 0.175e-9])
+
+
+def test_throughput_only_where_the_tokens_are_kept():
+    pattern = ring.spread(3)
+    tap = ring.empty_tap(pattern)
+    wanted = ring.expected(pattern, tap)
+    rows = rows_for(wanted * 5, period=0.6)
+    found = ring.tokens(rows, 0.6, 0.55e-9)
+    edges = {"sequence": "".join(str(value) for _, value in found), "edges_ns": [time * 1e9 for time, _ in found]}
+    assert ring.judge_throughput(edges, pattern, tap)["throughput"] == pytest.approx(3 / 1.8, rel=0.01)
+    edges["sequence"] = edges["sequence"][:4] + str(1 - int(edges["sequence"][4])) + edges["sequence"][5:]
+    result = ring.judge_throughput(edges, pattern, tap)
+    assert result["throughput"] is None and result["reasons"] == ["1 token error"]
+
+
+# Worst and longest picks
+
+def test_worst_corner_either_order():
+    assert ring.least({"tt": 12, "ss": 11}) == ("ss", 11)
+    assert ring.least({"ss": 11, "tt": 12}) == ("ss", 11)
+    assert ring.greatest({"tt": 0.2, "sf_1p08V_125C": 0.6}) == ("sf_1p08V_125C", 0.6)
+    assert ring.greatest({"sf_1p08V_125C": 0.6, "tt": 0.2}) == ("sf_1p08V_125C", 0.6)
+    with pytest.raises(RingError):
+        ring.least({})
+
+
+def test_longest_wire_either_order():
+    grid = (100, 200, 500, 1000)
+    for first, second in (({100: True, 200: True, 500: False}, {100: True, 200: False}),
+                          ({100: True, 200: False}, {100: True, 200: True, 500: False})):
+        per_corner, overall = ring.longest({"tt": first, "ss": second}, grid)
+        print(per_corner, overall)
+        assert overall == 100 and sorted(per_corner.values()) == [100, 200]
+    per_corner, overall = ring.longest({"tt": {100: True, 200: False, 500: True}, "ss": {100: False}}, grid)
+    assert per_corner == {"tt": 100, "ss": None} and overall is None
+    with pytest.raises(RingError):
+        ring.longest({}, grid)
+
+
+def test_stop_times_count_rounds():
+    fast = ring.stop_time(PATTERN, ring.RESET_RELEASE_NS, ring.AIMED_ROUNDS, ring.ROUND_NS["ff"])
+    slow = ring.stop_time(PATTERN, ring.RESET_RELEASE_NS, ring.AIMED_ROUNDS, ring.ROUND_NS["ss"])
+    last = max(stfb.release_times(list(PATTERN), ring.RESET_RELEASE_NS))
+    print(fast, slow, last)
+    assert slow - last >= ring.AIMED_ROUNDS * ring.ROUND_NS["ss"] > fast - last >= ring.AIMED_ROUNDS * 1.64
+    assert ring.slowdown(100, (2.5, 0.169)) == 1.0
+    assert ring.slowdown(1000, (2.5, 0.169)) == pytest.approx(1 + ring.WIRE_STRETCH * 7.45)
+
+
+# Probe files and schematics
+
+def test_good_probe_file_is_read(root, tmp_path):
+    shutil.copy(root / CASES / "good.txt", tmp_path / "probes.txt")
+    rows = ring.samples(tmp_path, NAMES, 0.02)
+    print(rows)
+    assert rows == [[0.0, 0.0, 1.2, -1e-7], [1e-11, 1e-2, 1.2, -1e-7], [2e-11, 2e-2, 1.2, -1e-7]]
+
+
+@pytest.mark.parametrize("name, message", [
+    ("garbled.txt", "not numeric"),
+    ("truncated.txt", "columns"),
+    ("short.txt", "runs from"),
+    ("not_finite.txt", "not finite"),
+    ("backwards.txt", "back in time"),
+    (None, "wrote no"),
+])
+def test_bad_probe_file_fails(root, tmp_path, name, message):
+    if name:
+        shutil.copy(root / CASES / name, tmp_path / "probes.txt")
+    print(name, message)
+    with pytest.raises((RingError, stfb.StfbError), match=message):
+        ring.samples(tmp_path, NAMES, 0.02)
+
+
+def test_weakest_devices_come_from_the_schematics(tmp_path):
+    pmos, nmos = ring.weakest_devices(stfb.STAGES.values())
+    print(pmos, nmos)
+    assert pmos == ("sg13_lv_pmos", 0.15, 0.5) and nmos == ("sg13_lv_nmos", 0.15, 0.5)
+    garbled = tmp_path / "cell.cdl"
+    garbled.write_text(".SUBCKT a x y\nM1 x y 0 0 sg13_lv_nmos w=1u\n.ENDS\n")
+    with pytest.raises(RingError, match="cannot read the device line"):
+        ring.weakest_devices([garbled])
+    with pytest.raises(RingError, match="cannot read"):
+        ring.weakest_devices([tmp_path / "nowhere.cdl"])
+
+
+def test_command_fails_when_the_wire_study_cannot_run(tmp_path, monkeypatch):
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path / "noflow"))
+    assert ring.main(["--corners", "tt", "--runs", str(tmp_path / "runs"), "--out", str(tmp_path / "out")]) == 1
+    assert not (tmp_path / "out").exists()
+
+
+# One short ring
+
+def test_short_ring_at_tt(tmp_path):
+    stop = ring.stop_time(PATTERN, ring.RESET_RELEASE_NS, 3, ring.ROUND_NS["tt"])
+    job = ring.Job("short", "corner", "tt", PATTERN, TAP, stop, release_ns=ring.RESET_RELEASE_NS,
+                   folder=str(tmp_path / "short"))
+    name, found, problem = ring.simulate(job)
+    print(f"{stop} ns: {problem or found['sequence']}, {found and found['reset_current_ua']:.3f} uA in reset")
+    assert problem is None
+    assert found["sequence"][:8] == "10111011"
+    assert abs(found["reset_current_ua"]) < ring.GREATEST_RESET_UA
+
+
+# Report
+
+def results(wire_kept):
+    corner = ring.judge_corner(corner_found(0.3), 5.0)
+    hand = ring.hand_count({"latency_ns": {"1": [0.15, 0.15], "2": [0.125, 0.125]}}, 1.2)
+    throughput = {"1": {"pattern": "1--------", "tap": 8, "rounds": 4, "errors": 0, "round_ns": 1.2,
+                        "throughput": 1 / 1.2}}
+    table = {"tt": {"100": {"kept": True, "rounds": 5, "errors": 0}},
+             "ss": {"100": {"kept": wire_kept, "rounds": 5 if wire_kept else 0, "errors": 0}}}
+    reach, overall = ring.longest({name: {100: row["100"]["kept"]} for name, row in table.items()}, ring.WIRE_UM)
+    return {"ngspice": "ngspice-45", "corners": {"tt": corner, "ss": corner}, "throughput": throughput,
+            "hand_count": hand, "misses": [] if wire_kept else ["a listed miss"],
+            "wire": {"lengths_um": list(ring.WIRE_UM), "ohm_per_um": 2.5, "ff_per_um": 0.169, "table": table,
+                     "longest": reach, "overall_um": overall}}
+
+
+@pytest.mark.parametrize("wire_kept", [True, False])
+def test_report_is_the_same_for_the_same_figures(wire_kept):
+    first, second = ring.document(results(wire_kept)), ring.document(results(wire_kept))
+    print(first.splitlines()[-2])
+    assert first == second
+    assert not re.search(r"/work|/tmp|build/|\.cdl|\d{4}-\d\d-\d\d|\d+:\d\d", first)
+    assert "at 2 of the seven corners (tt, ss)" in first
+    assert ("keeps its tokens with 100 um" in first) == wire_kept
+    assert ("a listed miss" in first) != wire_kept

@@ -47,6 +47,10 @@ The N stack holds A and B in series, and B alone pulls the state node up through
 
 At the datasheet's point, wu_ac2_1 rises in 169.1 ps and falls in 208.0 ps on 10.89 um². The asymmetric C-element of kit cells, inv(o21ai(A, Y, B)), rises in 178.0 ps and falls in 145.1 ps on 14.52 um². These figures are from the same `make` run, in doc/datasheets/wu_ac2_1.md.
 
+### STFB stages
+
+wu_stfb_buf and wu_stfb_init exist as schematics only (cells/wu_stfb_buf and cells/wu_stfb_init), with no layout yet. doc/stfb_sizing.md gives their circuit, every device size with its reason, the two rail loads, the acknowledge pulse at every corner and the ring's throughput, from `make stfb-sizing`.
+
 ## Timing views
 
 The Liberty files in lib/ are characterised by `python -m wutrack.characterise` with ngspice 45 on the netlist that `signoff extract` writes, never on the schematic.
@@ -74,6 +78,7 @@ You need the IHP SG13G2 kit under `PDK_ROOT`, OpenROAD-flow-scripts under `FLOW_
 | `make update` | Runs `make` and copies the LEF, Liberty, Verilog, datasheets and keeper margins just built over the committed ones |
 | `make test` | Runs `make`, the unit tests, `signoff run signoff/wutrack.toml` and `signoff run signoff/kitref.toml`, then prints signoff/pending |
 | `make margins` | Runs every keeper fight of the extracted C-elements at tt and at the skewed corners and writes build/margins/margins.md; part of `make` |
+| `make stfb-sizing` | Runs the STFB schematic benches at tt, ss, ff and the four skewed corners: the hand-over of every pairing of rail loads and the 9-stage ring with its wire study, into build/stfb; part of `make test` |
 | `make keeper` | Runs the keeper fights of wu_c2_1 and wu_ac2_1 on the schematic's devices alone, the second simulation of the margins tests |
 
 Pins sit on the Metal2 tracks of the technology LEF (every 0.48 um), each with a Via1 landing. Committed LEF, Liberty, Verilog, datasheets and doc/margins.md must equal the ones just built (Liberty figures within 1% or 0.5 ps), and `signoff run` checks that. After you change a cell, run `make update` and commit the views with the source.
