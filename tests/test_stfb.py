@@ -54,6 +54,7 @@ def test_metal2_rc_is_read_in_ohm_and_femtofarad(tmp_path):
     ("0 0 0 0\n1e-12 0 1e-12\n", "3 columns"),
     ("0 0 0 0\n1e-12 0 1e-12 x\n", "not numeric"),
     ("0 0 0 0\n", "1 samples"),
+    ("0 0 0 0\n1e-12 0 2e-12 1\n", "unequal time columns"),
     (None, "wrote no"),
 ])
 def test_probe_file_is_read_strictly(tmp_path, text, message):

@@ -165,6 +165,8 @@ def read_probes(path, count):
             values = [float(word) for word in words]
         except ValueError:
             raise StfbError(f"{path.name} line {number} is not numeric: {line.strip()}") from None
+        if any(time != values[0] for time in values[0::2]):
+            raise StfbError(f"{path.name} line {number} has unequal time columns: {line.strip()}")
         rows.append([values[0]] + values[1::2])
     if len(rows) < 2:
         raise StfbError(f"{path.name} holds {len(rows)} samples")

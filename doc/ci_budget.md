@@ -36,6 +36,8 @@ A whole `.ci/run` of commit 527721d, which added wu_c2_2, sg13g2_nand2_2 in the 
 
 `make stfb-sizing`, which `make test` runs after the unit tests, adds the STFB schematic benches. On 2026-12-22, on eight cores, the hand-over bench took 121 s of wall time and 8.5 CPU minutes, and the ring bench with its throughput and wire study 124 s and 12.7 CPU minutes (both timed with GNU time on their own). That is about 21 CPU minutes, where the projection below allowed 15 for all the ring, idle-hold and charge-sharing benches of Release 2, so the bench stop times and the wire grid are now levers too.
 
+A whole `.ci/run` of commit 8ee3f78, the first with `make stfb-sizing` in `make test`, took 12 min 2 s of wall time and 49.7 CPU minutes on eight cores, from a fresh clone with an empty HOME. It was not run on two cores; at that CPU time it would take about 25 minutes there if both cores stayed busy.
+
 One ngspice session of wu_c2_1 (4 arc copies on the 5 by 5 grid, one corner) takes 17 to 19 CPU seconds on one core. The kit reference cells run on all seven of the kit's points and two more loads (63 points), so a session of sg13g2_o21ai_1, with 10 arc copies, takes 74 CPU seconds at tt and ff. At ss it took 199 CPU seconds, because the first attempt did not settle within its hold time at the greatest load and the session ran again with the holds doubled. sg13g2_nor2_1 at ss ran twice for the same reason. That o21ai session at ss is the long pole of the kit reference on two cores.
 
 ## Projection through Release 3

@@ -55,7 +55,7 @@ The pin figures are the charge into each pin over a full 1.2 V swing at tt, from
 
 ## Hand-over
 
-The hand-over is measured in a ring of nine schematic stages that holds eight tokens, so the sender of the stage under test always has its next token ready. For each pairing of the least and greatest input load (the rail that the sender drives into the stage) and output load (the rail that the stage drives), two limits apply at every corner. The input rail must fall at least a tenth of the supply below the trip point of the sender's rail keeper while A is high, so that the keeper flips and finishes the discharge. A must fall through mid-rail before the sender's state node turns its driver on for the next token. The table gives the pulse length, the first margin and the second (the sender gap), from `make stfb-sizing` (python -m wutrack.handover) run on 2026-12-22 on the schematics as committed. build/stfb/handover.md holds every figure of that run.
+The hand-over is measured in a ring of nine schematic stages that holds eight tokens, so the sender of the stage under test always has its next token ready. For each pairing of the least and greatest input load (the rail that the sender drives into the stage) and output load (the rail that the stage drives), two limits apply at every corner. The input rail must fall at least a tenth of the supply below the trip point of the sender's rail keeper while A is high, so that the keeper flips and finishes the discharge. A must fall through mid-rail before the sender's state node turns its driver on for the next token. The table gives the pulse length, the first margin and the second (the sender gap), from `make stfb-sizing` (python -m wutrack.handover) run on 2026-12-22 on the schematics as committed. The command writes every figure of the run into build/stfb/handover.md.
 
 | Corner | Pulse (ps), least in | Pulse (ps), greatest in | Least margin below the trip point (mV) | Least sender gap (ps) |
 |---|---|---|---|---|
