@@ -327,7 +327,7 @@ def test_least_and_greatest_either_order():
     assert handover.least({"b": 2.4, "a": 2.5}) == ("b", 2.4)
     assert handover.greatest({"a": 1.1, "b": 1.3}) == ("b", 1.3)
     assert handover.greatest({"b": 1.3, "a": 1.1}) == ("b", 1.3)
-    with pytest.raises(HandoverError):
+    with pytest.raises(stfb.StfbError):
         handover.least({})
 
 

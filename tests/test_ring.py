@@ -181,7 +181,7 @@ def test_worst_corner_either_order():
     assert ring.least({"ss": 11, "tt": 12}) == ("ss", 11)
     assert ring.greatest({"tt": 0.2, "sf_1p08V_125C": 0.6}) == ("sf_1p08V_125C", 0.6)
     assert ring.greatest({"sf_1p08V_125C": 0.6, "tt": 0.2}) == ("sf_1p08V_125C", 0.6)
-    with pytest.raises(RingError):
+    with pytest.raises(stfb.StfbError):
         ring.least({})
 
 

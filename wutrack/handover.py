@@ -11,6 +11,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from wutrack import spice, stfb
+from wutrack.stfb import greatest, least
 from wutrack.kit import KitError
 
 # Eight tokens and one hole, so the sender of the stage under test always has its next token ready.
@@ -414,21 +415,6 @@ def judge_handover(figure, trip, vdd):
 
 def judge_fight(value):
     return value >= LEAST_FIGHT
-
-
-def least(values):
-    """The key and value of the smallest value; the first one wins a tie."""
-    if not values:
-        raise HandoverError("nothing to choose from")
-    key = min(values, key=lambda name: values[name])
-    return key, values[key]
-
-
-def greatest(values):
-    if not values:
-        raise HandoverError("nothing to choose from")
-    key = max(values, key=lambda name: values[name])
-    return key, values[key]
 
 
 def label(into, out):

@@ -12,6 +12,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from wutrack import spice, stfb
+from wutrack.stfb import greatest, least
 from wutrack.kit import KitError
 
 # Four tokens of both values; at the tap they arrive as 1, 0, 1, 1, which repeats only every four tokens
@@ -180,21 +181,6 @@ def slowdown(wire_um, rc):
 
 
 # Worst and longest picks
-
-def least(values):
-    """Key and value of the smallest value; the first wins a tie."""
-    if not values:
-        raise RingError("nothing to choose from")
-    key = min(values, key=lambda name: values[name])
-    return key, values[key]
-
-
-def greatest(values):
-    if not values:
-        raise RingError("nothing to choose from")
-    key = max(values, key=lambda name: values[name])
-    return key, values[key]
-
 
 def longest(kept, grid):
     """Per corner the longest grid length up to which every length keeps its tokens (None if the shortest

@@ -15,6 +15,7 @@ STAGES = {"wu_stfb_buf": ROOT / "cells/wu_stfb_buf/wu_stfb_buf.cdl",
 WIRE_FF = {"least": 2.0, "greatest": 20.0}
 
 RING_STAGES = 9
+WIRE_SEGMENTS = 10
 # Power-up with RESET_B high, so that every stage leaves the state it powered up in, then reset
 RESET_NS = 0.5
 RELEASE_NS = 1.5
@@ -91,16 +92,16 @@ def release_times(pattern, release_ns=RELEASE_NS):
     return [release(index) for index in range(count)]
 
 
-def rail_load(index, loads, wire_um=0.0, rc=None, segments=10):
+def rail_load(index, loads, wire_um=0.0, rc=None):
     """Lines that load the rail pair of ring position index: a lumped wire capacitance, or a Metal2 wire."""
     lines = []
     for rail in (0, 1):
         node = f"r{rail}_{index}"
         if wire_um:
             ohm, farad = rc
-            piece_r, piece_c = ohm * wire_um / segments, farad * wire_um / segments
+            piece_r, piece_c = ohm * wire_um / WIRE_SEGMENTS, farad * wire_um / WIRE_SEGMENTS
             previous = node
-            for part in range(segments):
+            for part in range(WIRE_SEGMENTS):
                 following = f"{node}_w{part}"
                 lines.append(f"rw{rail}_{index}_{part} {previous} {following} {piece_r:.6g}")
                 lines.append(f"cw{rail}_{index}_{part} {following} 0 {piece_c:.6g}f")
@@ -115,7 +116,7 @@ def ring_deck(pattern, where, stop_ns, step_ps=10, loads=None, wire_um=0.0, rc=N
     """A ring of wu_stfb_buf and wu_stfb_init stages. pattern[i] is the token that stage i holds after
     reset (0, 1 or None for an empty stage); loads[i] is the wire on the rails that stage i drives.
     currents names voltage sources whose currents follow the probes in the file. With far_end, the
-    receiver of a wired rail sits at the wire's far end (node r0_i_w9) instead of beside the sender.
+    receiver of a wired rail sits at the wire's far end (the last section of the wire) instead of beside the sender.
     release_ns is when the first stages leave reset."""
     count = len(pattern)
     loads = loads or [WIRE_FF["greatest"] if index % 2 else WIRE_FF["least"] for index in range(count)]
@@ -138,7 +139,7 @@ def ring_deck(pattern, where, stop_ns, step_ps=10, loads=None, wire_um=0.0, rc=N
                      f"{RESET_NS + 0.05}n 0 {release}n 0 {release + 0.05:.3f}n {{supply}})")
         inputs = [f"r{rail}_{previous}" for rail in (0, 1)]
         if far_end and wire_um and previous % 2:
-            inputs = [f"{node}_w9" for node in inputs]
+            inputs = [f"{node}_w{WIRE_SEGMENTS - 1}" for node in inputs]
         ports = f"{' '.join(inputs)} r0_{index} r1_{index}"
         if value is None:
             lines.append(f"x{index} {ports} reset_b{index} vdd 0 wu_stfb_buf")
@@ -189,3 +190,19 @@ def rising(rows, column, level):
             share = (level - before[column]) / (after[column] - before[column])
             found.append(before[0] + share * (after[0] - before[0]))
     return found
+
+
+def least(values):
+    """Key and value of the smallest value; the first wins a tie."""
+    if not values:
+        raise StfbError("nothing to choose from")
+    key = min(values, key=lambda name: values[name])
+    return key, values[key]
+
+
+def greatest(values):
+    """Key and value of the greatest value; the first wins a tie."""
+    if not values:
+        raise StfbError("nothing to choose from")
+    key = max(values, key=lambda name: values[name])
+    return key, values[key]
