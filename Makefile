@@ -81,7 +81,7 @@ build/kitref/kitref_%.lib: build/kitref/char/done
 build/kitref/kitbuild_%.spice: kitbuild/kitbuild_%.cdl kitbuild/datasheets.toml $(KIT_EXTRACTED) $(SOURCES)
 	$(PYTHON) -m wutrack.datasheet kitbuild_$* --netlist $@
 
-build/kitref/builds/done: $(KIT_BUILDS:%=build/kitref/%.spice) kitbuild/datasheets.toml \
+build/kitref/builds/done: $(KIT_BUILDS:%=build/kitref/%.spice) $(wildcard kitbuild/*.toml) \
   $(wildcard cells/*/function.toml) signoff/kitref.limits.toml $(SOURCES)
 	$(PYTHON) -m wutrack.characterise $(KIT_BUILDS) --kit-builds kitbuild/datasheets.toml \
 	  --netlists build/kitref --limits signoff/kitref.limits.toml --corners tt --out build/kitref/char \
@@ -111,7 +111,7 @@ $(BLOCK_RESULTS)/6_final.gds: block/config.mk block/wutrack_block.v block/wutrac
 block: $(BLOCK_RESULTS)/6_final.gds
 
 # Keeper margins of the extracted C-elements at the skewed corners
-build/margins/margins.md: $(EXTRACTED) benches/margins.toml $(MARGIN_CELLS:%=cells/%/function.toml) \
+build/margins/margins.md: $(MARGIN_CELLS:%=build/extracted/%.spice) benches/margins.toml $(MARGIN_CELLS:%=cells/%/function.toml) \
   $(foreach cell,$(MARGIN_CELLS),cells/$(cell)/$(cell).cdl) signoff/pending $(SOURCES)
 	$(PYTHON) -m wutrack.margins $(MARGIN_CELLS) --pending signoff/pending --runs build/runs/margins --out build/margins
 
@@ -151,12 +151,14 @@ test: all
 	  signoff run signoff/kitref.toml || status=$$?; \
 	  echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
-# Keeper fights of wu_c2_1 at the skewed corners
+# Keeper fights of wu_c2_1 and of one rail of wu_wchb_buf at the skewed corners
 keeper: $(VENV)/installed
 	@for condition in "tt 1.2 25" "fs 1.08 125" "fs 1.32 -40" "sf 1.08 125" "sf 1.32 -40"; do \
 	  set -- $$condition; \
 	  $(PYTHON) -m wutrack.spice benches/c2_keeper_ratio.sp --corner $$1 --vdd $$2 --temp $$3 \
 	    --want fall_ratio rise_ratio || exit 1; \
+	  $(PYTHON) -m wutrack.spice benches/wchb_keeper_ratio.sp --corner $$1 --vdd $$2 --temp $$3 \
+	    --want fall_ratio rise_ratio clear_ratio || exit 1; \
 	done
 
 clean:

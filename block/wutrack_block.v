@@ -1,8 +1,12 @@
-// Wutrack routed block: a six-stage four-phase Muller pipeline with a done flag
+// Wutrack routed block: a six-stage four-phase Muller pipeline with a done flag, and a two-stage
+// dual-rail WCHB pipeline
 
-module wutrack_block (req_in, enable, ack_in, ack_out, req_out, done);
+module wutrack_block (req_in, enable, ack_in, ack_out, req_out, done, l0_in, l1_in, rack_b_in, reset_b,
+                      lack_b_out, r0_out, r1_out);
   input req_in, enable, ack_in;
   output ack_out, req_out, done;
+  input l0_in, l1_in, rack_b_in, reset_b;
+  output lack_b_out, r0_out, r1_out;
 
   wire gated_n, request;
   wire [5:0] stage;
@@ -31,6 +35,13 @@ module wutrack_block (req_in, enable, ack_in, ack_out, req_out, done);
 
   // Done flag: set by a request leaving the last stage, cleared when enable falls
   wu_ac2_1 flag (.Y(done), .A(stage[5]), .B(enable));
+
+  // Dual-rail pipeline of two half buffers, cleared together
+  wire middle0, middle1, middle_ack_b;
+  wu_wchb_buf buffer0 (.LACK_B(lack_b_out), .R0(middle0), .R1(middle1), .L0(l0_in), .L1(l1_in),
+                       .RACK_B(middle_ack_b), .RESET_B(reset_b));
+  wu_wchb_buf buffer1 (.LACK_B(middle_ack_b), .R0(r0_out), .R1(r1_out), .L0(middle0), .L1(middle1),
+                       .RACK_B(rack_b_in), .RESET_B(reset_b));
 
   assign ack_out = stage[0];
   assign req_out = stage[5];

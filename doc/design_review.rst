@@ -140,3 +140,29 @@ One reviewer was given the requirements, the architecture, the schematics of wu_
      - low
      - Corrected.
      - doc/stfb_sizing.md, read against the schematic.
+
+Metal2 in wu_wchb_buf
+---------------------
+
+The plan keeps Metal2 out of the cells. wu_wchb_buf breaks that rule for one wire, so the change went to one reviewer with the requirements and the plan. In one row of columns the buffer's connections form a ring: stack 0, X0, inverter and keeper 0, R0, the NOR, R1, inverter and keeper 1, X1, stack 1, and RACK_B and RESET_B back to stack 0. One link of the ring must therefore pass over all the others. With two Metal1 rows in the channel, no Metal1 or GatPoly path passes an inverter-and-keeper group (the X and R nets cross the channel there and fill both rows) or the NOR (LACK_B crosses the channel). The cell therefore carries R0 from its inverter to the NOR's R0 gate on one Metal2 wire over the PMOS row. It lies 0.105 um inside the cell's sides, and the LEF lists it and its Via1 as obstructions. RACK_B is joined by poly above the PMOS row over the 0.74 um reset PMOS, and RESET_B by poly below the NMOS row. The reviewer found no Metal1 and GatPoly layout of the cell, and noted that the kit's own sg13g2_sdfbbp_1 carries an internal Metal2 wire as an obstruction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 8 34 26
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - M2.a and M2.b are written once in the deck, as ``M#{met_no}.a`` with the value under ``Mn_a``. M2.c1 has no key in the values file at all, only its value in the deck's message. The rule-table test, which looks for each name and for the name with the dot changed to an underscore, fails on them.
+     - medium
+     - A rule entry may name its key in the values file (M2.a under Mn_a), the test matches the deck's ``#{...}`` templates, and a rule without a key takes its value from the deck's message (M2.c1, 0.05 um).
+     - tests/test_rules.py: every entry against the installed deck, and M2.b at 0.20 um, M2.c1 at 0.045 um and a made-up M2.zz, which must each fail.
+   * - A Via1 half off its Metal1 still connects, so LVS passes, and only V1.c1 of the deck's extra rules catches it.
+     - medium
+     - Each Via1 is drawn by one generator call with its own Metal1 landing of 0.21 by 0.29 um (V1.a, V1.c, V1.c1 from the table) and its Metal2 landing (M2.c, M2.c1).
+     - A one-off run of ``signoff run --only drc`` on a copy of the cell whose west Via1 was moved 0.1 um off its strap without a landing failed on V1.c1, so the cell's DRC runs those rules. The product cell passes drc.
+   * - The platform's make_tracks.tcl lays its Metal2 tracks every 0.42 um, not at the technology LEF's 0.48 um. From one site to the next the tracks move 0.06 um against a cell, so a pin landing on a 0.48 um track is on a routing track only at some sites, and a landing near the Metal2 wire could be left without access.
+     - low
+     - README states the 0.42 um routing grid. The pins of wu_wchb_buf keep their Via1 landings at least 0.27 um from the Metal2 wire, more than the 0.21 um that a router's Metal2 needs beside an obstruction, so an access point off the track still fits.
+     - The routed check of ``signoff run``, on the block with two wu_wchb_buf stages.

@@ -155,3 +155,47 @@ def test_upright_poly_contact_puts_the_line_ends_above_and_below(root, tmp_path)
     assert len(contacts) == 1
     x0, y0, x1, y1 = contacts[0]
     assert (x0, y0 - 50, x1, y1 + 50) in metal
+
+
+GAPS = [
+    ("gap beside a gate", "Gap(), Contact(", 'Gap(), Gate("R1", 0.5), Contact(',
+     "a diffusion gap must lie between two contacted columns"),
+    ("narrow Metal2", "half = nm(\"M2.a\") // 2", "half = nm(\"M2.a\") // 2 - 5", "narrower than M2.a"),
+    ("Metal2 at the side", "cell.metal2(\"R0\", (r0_drain[0] + r0_drain[1]) // 2 - half",
+     "cell.metal2(\"R0\", nm(\"M2.b\") // 2 - 5", "nearer than half of M2.b to the cell's side"),
+    ("Via1 off the grid", "cell.via1(\"R0\", east, via_row", "cell.via1(\"R0\", east + 2, via_row", "off the 5 nm grid"),
+]
+
+
+@pytest.mark.parametrize("case, old, new, message", GAPS, ids=[case[0] for case in GAPS])
+def test_bad_gap_or_metal2_stops_the_build(root, tmp_path, case, old, new, message):
+    cell = copy_cell(root, tmp_path, "wu_wchb_buf")
+    layout = cell / "layout.py"
+    if case == "gap beside a gate":
+        # A gate after every break in both rows, so that the columns still match
+        layout.write_text(layout.read_text().replace(old, new))
+    else:
+        edit(layout, old, new)
+    with pytest.raises(LayoutError) as raised:
+        build("wu_wchb_buf", tmp_path, tmp_path / "gds")
+    print(f"{case}: {raised.value}")
+    assert message in str(raised.value)
+
+
+def test_metal2_one_grid_step_from_the_side_passes(root, tmp_path):
+    cell = copy_cell(root, tmp_path, "wu_wchb_buf")
+    edit(cell / "layout.py", "cell.metal2(\"R0\", (r0_drain[0] + r0_drain[1]) // 2 - half",
+         "cell.metal2(\"R0\", nm(\"M2.b\") // 2 + 5")
+    build("wu_wchb_buf", tmp_path, tmp_path / "gds")
+
+
+def test_diffusion_gap_is_the_activ_spacing(root, tmp_path):
+    copy_cell(root, tmp_path, "wu_wchb_buf")
+    cell = build("wu_wchb_buf", tmp_path, tmp_path / "gds")
+    gaps = [(left, right) for kind, left, right in cell.columns if kind.__name__ == "Gap"]
+    print(f"gaps {gaps}")
+    assert len(gaps) == 2 and all(right - left == 210 for left, right in gaps)
+    activ = sorted((x0, x1) for layer, (x0, y0, x1, y1), _ in cell.shapes if layer == "Activ" and y0 >= cell.n_floor and y1 <= cell.p_ceiling)
+    for left, right in gaps:
+        assert not any(x0 < right and x1 > left for x0, x1 in activ)
+        assert any(x1 == left for x0, x1 in activ) and any(x0 == right for x0, x1 in activ)

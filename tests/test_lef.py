@@ -83,3 +83,22 @@ def test_garbled_gds_fails(process_kit, root, tmp_path):
     with pytest.raises(lef.LefError, match="cannot read"):
         lef.write(tmp_path / "case.gds", root / "tests/cases/wu_lefcase.cdl", tmp_path / "case.lef",
                   measure(process_kit), layers(process_kit))
+
+
+def test_metal2_and_via1_are_obstructions(process_kit, root, tmp_path):
+    numbers = layers(process_kit)
+    extra = {"Metal2.drawing": [(0.30, 2.80, 0.70, 3.00)], "Via1.drawing": [(0.405, 2.805, 0.595, 2.995)]}
+    SHAPES.update(extra)
+    try:
+        write_case(tmp_path / "case.gds", numbers)
+    finally:
+        for name in extra:
+            del SHAPES[name]
+    target = tmp_path / "case.lef"
+    lef.write(tmp_path / "case.gds", root / "tests/cases/wu_lefcase.cdl", target, measure(process_kit), numbers)
+    obstruction = target.read_text().split("  OBS\n", 1)[1].split("  END\n", 1)[0]
+    print(obstruction)
+    layers_listed = [line.split()[1] for line in obstruction.splitlines() if line.strip().startswith("LAYER")]
+    assert layers_listed == ["Metal1", "Via1", "Metal2"]
+    assert "RECT 0.300 2.800 0.700 3.000 ;" in obstruction.split("LAYER Metal2 ;")[1]
+    assert "RECT 0.405 2.805 0.595 2.995 ;" in obstruction.split("LAYER Via1 ;")[1].split("LAYER")[0]

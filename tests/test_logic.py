@@ -55,3 +55,54 @@ def test_missing_function_file_fails(tmp_path):
     (tmp_path / "bad.toml").write_text("inputs = [\"A\"]\n")
     with pytest.raises(logic.LogicError, match="needs inputs and outputs"):
         logic.load(tmp_path / "bad.toml", "c")
+
+
+# Two state nodes: wu_wchb_buf
+
+def test_two_node_model_keeps_a_state_for_each_node(root):
+    model = logic.load(root / "cells/wu_wchb_buf/function.toml", "wu_wchb_buf")
+    assert model.nodes == ["IQ0", "IQ1"] and model.rows == [] and len(model.tables) == 2
+    assert model.start() == ((0, 0, 0, 0), (0, 0))
+    assert model.next_state((1, 0, 1, 1), (0, 0)) == (1, 0)
+    assert model.next_state((0, 0, 1, 1), (1, 0)) == (1, 0), "R0 holds while RACK_B is high"
+    assert model.next_state((1, 1, 1, 0), (1, 1)) == (0, 0), "RESET_B low clears both rails"
+    assert model.levels((1, 0, 1, 1), (1, 0)) == {"R0": 1, "R1": 0, "LACK_B": 0}
+    assert model.next_state((1, 0, 1, 1), None) is None, "an unknown state stays unknown where a node holds"
+
+
+def test_two_node_arcs_include_the_reset(root):
+    model = logic.load(root / "cells/wu_wchb_buf/function.toml", "wu_wchb_buf")
+    arcs = model.arcs()
+    pairs = {(arc.pin, arc.output, arc.input_rises, arc.output_rises) for arc in arcs}
+    print(f"{len(arcs)} arcs over {len(model.reachable())} stable states, {len(pairs)} kinds")
+    assert ("RESET_B", "R0", False, False) in pairs and ("RESET_B", "LACK_B", False, True) in pairs
+    assert ("RESET_B", "R1", True, True) in pairs, "RESET_B rising sets R1 when L1 and RACK_B are high"
+    assert not any(arc.pin == "L0" and arc.output == "R1" for arc in arcs)
+    assert all(arc.unate == "negative_unate" for arc in arcs if arc.output == "LACK_B")
+    assert all(arc.unate == "positive_unate" for arc in arcs if arc.output != "LACK_B")
+    rise = [arc for arc in arcs if (arc.pin, arc.output, arc.input_rises) == ("RESET_B", "R0", True)]
+    assert {(arc.vector[0], arc.vector[2]) for arc in rise} == {(1, 1)}
+
+
+def test_single_node_model_keeps_its_old_form(root):
+    model = logic.load(root / "cells/wu_c2_1/function.toml", "wu_c2_1")
+    assert model.node == "IQ" and model.nodes == ["IQ"] and model.rows == model.tables[0]
+    assert model.start() == ((0, 0), 0)
+
+
+@pytest.mark.parametrize("nodes, tables, message", [
+    (("P", "Q"), (["L L : - : L"],), "each state node needs its own state table"),
+    (("P", "P"), (["L L : - : L"], ["L L : - : L"]), "must differ"),
+    (("P", "A"), (["L L : - : L"], ["L L : - : L"]), "must differ"),
+    (("P", "Q"), (["L L : - : L"], []), "needs a state table"),
+    (("P", "Q"), (["L L : - : L"], ["L L : - : X"]), "unknown entry"),
+])
+def test_garbled_two_node_model_fails(nodes, tables, message):
+    with pytest.raises(logic.LogicError, match=message):
+        logic.Model("pair", ["A", "B"], {"Y": "P", "Z": "Q"}, nodes, tables)
+
+
+def test_two_node_function_file_without_a_node_fails(tmp_path):
+    (tmp_path / "bad.toml").write_text('inputs = ["A"]\n[outputs]\nY = "P"\n[[state]]\ntable = ["L : - : L"]\n')
+    with pytest.raises(logic.LogicError, match="needs inputs and outputs"):
+        logic.load(tmp_path / "bad.toml", "c")

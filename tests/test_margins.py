@@ -1,6 +1,8 @@
 # Keeper margins: fights, limits, worst corners, bad output and checks against second simulations
 
 import json
+import re
+import shutil
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 
@@ -12,6 +14,8 @@ from wutrack.margins import REFERENCE, SKEWED, MarginsError
 CASES = "tests/cases/margins"
 COLD_FS = SKEWED[1]
 BENCH_RATIOS = ["fall_ratio", "rise_ratio"]
+WCHB_RATIOS = ["fall_ratio", "rise_ratio", "clear_ratio"]
+CLEAR_LINE = "MPR0 X0 RESET_B VDD VDD sg13_lv_pmos w=0.74u l=0.13u ng=1"
 
 
 def model(root, cell):
@@ -41,7 +45,10 @@ def test_every_c_element_has_its_state_nodes_listed(root):
 
 @pytest.mark.parametrize("text", ["[wu_c2_1]\nnode = 'X'\n", "[[wu_c2_1]]\nnode = 'X'\n",
                                   "[[wu_c2_1]]\nnode = 'X'\noutput = 'Y'\n[[wu_c2_1]]\nnode = 'x'\noutput = 'Y'\n",
-                                  "[[wu_c2_1]\nnode = 'X'\n"])
+                                  "[[wu_c2_1]\nnode = 'X'\n",
+                                  "[[wu_wchb_buf]]\nnode = 'X0'\noutput = 'R0'\nclear = ''\n",
+                                  "[[wu_wchb_buf]]\nnode = 'X0'\noutput = 'R0'\nclear = ['RESET_B']\n",
+                                  "[[wu_wchb_buf]]\nnode = 'X0'\noutput = 'R0'\nreset = 'RESET_B'\n"])
 def test_garbled_table_fails(tmp_path, text):
     (tmp_path / "margins.toml").write_text(text)
     with pytest.raises(MarginsError):
@@ -67,12 +74,147 @@ def test_fights_come_from_the_function(root):
     assert found[("wu_ac2_1", "rise")] == (["HL", "LL"], ["LH"], ["B fall from HH", "B fall from LH"])
 
 
+def test_wchb_fights_come_from_the_function(root):
+    fights = {fight.name: fight for fight in plan(root, "wu_wchb_buf")}
+    for fight in fights.values():
+        labels = [edge.label for edge in fight.edges]
+        print(fight.name, fight.direction, fight.puller, list(map(margins.word, fight.flipping)), labels)
+        assert len(set(labels)) == len(labels), f"{fight.name} runs an edge twice"
+    assert sorted(fights) == ["x0_clear", "x0_fall", "x0_rise", "x1_clear", "x1_fall", "x1_rise"]
+
+    # Vectors are L0 L1 RACK_B RESET_B
+    flipping = {name: sorted(map(margins.word, fight.flipping)) for name, fight in fights.items()}
+    assert flipping["x0_rise"] == ["LHLH", "LLLH"]
+    assert flipping["x0_fall"] == ["HHHH", "HLHH"]
+    assert flipping["x1_rise"] == ["HLLH", "LLLH"]
+    assert flipping["x0_clear"] == flipping["x1_clear"] == ["HHHL", "HHLL", "HLHL", "HLLL", "LHHL", "LHLL",
+                                                            "LLHL", "LLLL"]
+    holding = sorted(map(margins.word, fights["x0_rise"].holding))
+    assert holding == ["HHLH", "HLLH", "LHHH", "LLHH"]
+    assert sorted(map(margins.word, fights["x0_clear"].holding)) == holding
+
+    # LHHH holds X0 and moves X1
+    assert "LHHH" in holding and "LHHH" in flipping["x1_fall"]
+
+    # RESET_B falling belongs to the clear alone; rising, it ends a fall fight
+    clear = sorted(edge.label for edge in fights["x0_clear"].edges)
+    assert clear == ["RESET_B fall from HHHH", "RESET_B fall from HHLH", "RESET_B fall from HLHH",
+                     "RESET_B fall from HLLH", "RESET_B fall from LHHH", "RESET_B fall from LLHH"]
+    assert not [edge for edge in fights["x0_rise"].edges if edge.pin == "RESET_B"]
+    assert "RESET_B rise from HLHL" in [edge.label for edge in fights["x0_fall"].edges]
+    assert (fights["x0_clear"].direction, fights["x0_clear"].puller) == ("rise", "clear device")
+
+
+def test_clear_pin_must_be_an_input(root):
+    with pytest.raises(MarginsError, match="clear pin RESET of X0 is not an input"):
+        margins.fights(model(root, "wu_wchb_buf"), [margins.Element("X0", "R0", "RESET")])
+
+
+def test_clear_pin_that_does_not_clear_fails(root):
+    with pytest.raises(MarginsError, match="L1 low at LLHH does not clear R0"):
+        margins.fights(model(root, "wu_wchb_buf"), [margins.Element("X0", "R0", "L1")])
+
+
+def test_clear_devices_come_from_the_schematic(root):
+    table = margins.elements(root / "benches/margins.toml")
+    inputs = model(root, "wu_wchb_buf").inputs
+    found = [margins.clears(root / "cells/wu_wchb_buf/wu_wchb_buf.cdl", "wu_wchb_buf", element, inputs)
+             for element in table["wu_wchb_buf"]]
+    print(found)
+    assert found == [[("MPR0", "sg13_lv_pmos", "0.74u", "0.13u")], [("MPR1", "sg13_lv_pmos", "0.74u", "0.13u")]]
+    for cell in ("wu_c2_1", "wu_c2_2", "wu_ac2_1"):
+        for element in table[cell]:
+            assert margins.clears(root / "cells" / cell / f"{cell}.cdl", cell, element, ["A", "B"]) == []
+
+
+def broken_wchb(root, folder, line):
+    """A cells folder whose wu_wchb_buf has its X0 clear line replaced."""
+    cell = folder / "wu_wchb_buf"
+    cell.mkdir(parents=True)
+    shutil.copy(root / "cells/wu_wchb_buf/function.toml", cell)
+    text = (root / "cells/wu_wchb_buf/wu_wchb_buf.cdl").read_text()
+    assert CLEAR_LINE in text
+    (cell / "wu_wchb_buf.cdl").write_text(text.replace(CLEAR_LINE, line))
+    return cell / "wu_wchb_buf.cdl"
+
+
+@pytest.mark.parametrize("line, message", [
+    ("", "no clear device on X0"),
+    ("MPR0 X0 RESET_B pa0 VDD sg13_lv_pmos w=0.74u l=0.13u ng=1", "no clear device on X0"),
+    ("MPR0 X0 L0 VDD VDD sg13_lv_pmos w=0.74u l=0.13u ng=1", "MPR0 .* alone joins X0"),
+    ("MNR0 X0 RESET_B VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1", "MNR0 .* alone joins X0"),
+    ("MPR0 X0 RESET_B VDD VDD sg13_lv_pmos w=0.74u ng=1", "no w or l"),
+], ids=["removed", "not from VDD", "other gate", "NMOS", "no length"])
+def test_broken_clear_device_fails(root, tmp_path, line, message):
+    schematic = broken_wchb(root, tmp_path, line)
+    element = margins.elements(root / "benches/margins.toml")["wu_wchb_buf"][0]
+    with pytest.raises(MarginsError, match=message) as caught:
+        margins.clears(schematic, "wu_wchb_buf", element, model(root, "wu_wchb_buf").inputs)
+    print(caught.value)
+
+
+def test_clear_left_out_of_the_table_fails(root):
+    with pytest.raises(MarginsError, match="MPR0 .* names no clear for it"):
+        margins.clears(root / "cells/wu_wchb_buf/wu_wchb_buf.cdl", "wu_wchb_buf", margins.Element("X0", "R0"),
+                       model(root, "wu_wchb_buf").inputs)
+
+
+def plan_only(root, tmp_path, table, cells_folder):
+    """Run main on wu_wchb_buf where planning must fail, so that no ngspice run starts."""
+    (tmp_path / "empty").write_text("")
+    status = margins.main(["wu_wchb_buf", "--table", str(table), "--cells-folder", str(cells_folder),
+                           "--netlists", str(tmp_path / "netlists"), "--pending", str(tmp_path / "empty"),
+                           "--runs", str(tmp_path / "runs"), "--out", str(tmp_path / "out")])
+    assert status == 1 and not (tmp_path / "runs").exists() and not (tmp_path / "out").exists()
+
+
+def test_missing_or_garbled_wchb_entry_fails_before_any_run(root, tmp_path, capsys):
+    entries = (root / "benches/margins.toml").read_text().split("[[wu_wchb_buf]]")
+    assert len(entries) == 3
+
+    # No entry
+    (tmp_path / "none.toml").write_text(entries[0])
+    plan_only(root, tmp_path, tmp_path / "none.toml", root / "cells")
+    assert "names no state node of wu_wchb_buf" in capsys.readouterr().err
+
+    # Entries without their clear
+    (tmp_path / "unclear.toml").write_text(entries[0] + "".join(f"[[wu_wchb_buf]]{entry.replace('clear = ', '# ')}"
+                                                                for entry in entries[1:]))
+    plan_only(root, tmp_path, tmp_path / "unclear.toml", root / "cells")
+    assert "names no clear for it" in capsys.readouterr().err
+
+    # An output that the function lacks
+    (tmp_path / "wrong.toml").write_text((root / "benches/margins.toml").read_text().replace('"R1"', '"R2"'))
+    plan_only(root, tmp_path, tmp_path / "wrong.toml", root / "cells")
+    assert "R2 is not an output of the function" in capsys.readouterr().err
+
+
+def test_missing_clear_device_fails_before_any_run(root, tmp_path, capsys):
+    broken_wchb(root, tmp_path / "cells", "")
+    plan_only(root, tmp_path, root / "benches/margins.toml", tmp_path / "cells")
+    printed = capsys.readouterr().err
+    print(printed)
+    assert "has no clear device on X0: a PMOS from VDD to X0 with its gate on RESET_B" in printed
+
+
 # Limits, worst picks and the pending file
 
 def figures(ratio, times, tt_times=(100e-12, 100e-12), switched=(True, True)):
     edges = [{"edge": label, "switched": done, "time": time if done else None, "before": 0.0, "after": 1.2}
              for label, time, done in zip(("A fall from HL", "B fall from LH"), times, switched)]
-    return {"fights": {"rise": {"node": "X", "ratio": ratio, "vector": "LL", "edges": edges}}}
+    return {"fights": {"rise": {"node": "X", "puller": "stack", "ratio": ratio, "vector": "LL", "edges": edges}}}
+
+
+def clear_figures(ratio, times):
+    edges = [{"edge": label, "switched": True, "time": time, "before": 0.0, "after": 1.2}
+             for label, time in zip(("RESET_B fall from HLHH", "RESET_B fall from LLHH"), times)]
+    return {"fights": {"x0_clear": {"node": "X0", "puller": "clear device", "ratio": ratio, "vector": "HLHL",
+                                    "edges": edges}}}
+
+
+def clear_row(at_skewed):
+    found = {REFERENCE.name: clear_figures(4.0, (100e-12, 100e-12)), SKEWED[0].name: at_skewed}
+    return margins.judge("wu_wchb_buf", found, set())[1]
 
 
 def rows(at_skewed, listed=()):
@@ -92,6 +234,29 @@ def test_limits(ratio, times, result):
     row = rows(figures(ratio, times))[1]
     print(ratio, times, row["result"], row["reasons"])
     assert row["corner"] == SKEWED[0].name and row["result"] == result
+
+
+@pytest.mark.parametrize("ratio, times, result", [
+    (1.99, (100e-12, 100e-12), "missed"),
+    (2.0, (100e-12, 100e-12), "met"),
+    (4.0, (201e-12, 100e-12), "missed"),
+    (4.0, (100e-12, 201e-12), "missed"),
+    (4.0, (200e-12, 200e-12), "met"),
+])
+def test_clear_limits(ratio, times, result):
+    row = clear_row(clear_figures(ratio, times))
+    print(ratio, times, row["result"], row["reasons"])
+    assert row["key"] == f"margins:wu_wchb_buf:x0_clear:{SKEWED[0].name}" and row["result"] == result
+    if ratio < 2.0:
+        assert row["reasons"] == ["the clear device carries 1.990 times the keeper current at HLHL, less than 2.0"]
+    elif result == "missed":
+        assert row["reasons"][0].startswith("X0 crosses mid-rail on RESET_B fall from ")
+
+
+def test_slowest_clear_edge_either_order():
+    for times, edge in (((150e-12, 120e-12), "RESET_B fall from HLHH"), ((120e-12, 150e-12), "RESET_B fall from LLHH")):
+        row = clear_row(clear_figures(4.0, times))
+        assert row["edge"] == edge and row["slowdown"] == pytest.approx(1.5)
 
 
 def test_slowest_edge_either_order():
@@ -175,20 +340,32 @@ def session(root, process_kit):
                            plan(root, "wu_ac2_1"), REFERENCE, slew, load)
 
 
-def fake_output(made, dc=None, switched=None):
-    lines = ["** ngspice-45 : Circuit level simulation program"]
+def wchb_session(root, process_kit):
+    # The schematic serves here: a session reads its netlist only to add the state nodes to the ports
+    slew, load = middle(process_kit)
+    return margins.Session("wu_wchb_buf", root / "cells/wu_wchb_buf/wu_wchb_buf.cdl", model(root, "wu_wchb_buf"),
+                           plan(root, "wu_wchb_buf"), REFERENCE, slew, load)
+
+
+def fake_output(made, dc=None, switched=None, versions=("ngspice-45", "ngspice-45")):
+    operating = [f"** {versions[0]} : Circuit level simulation program"]
     for number, (fight, vector, kind) in enumerate(made.points):
         sense = 1 if fight.direction == "rise" else -1
         value = sense * (3e-5 if kind == "flip" else -1e-5)
-        lines.append(f"dc_{number} = {(dc or {}).get(number, value)}")
+        operating.append(f"dc_{number} = {(dc or {}).get(number, value)}")
+    transient = [f"** {versions[1]} : Circuit level simulation program"]
     for number, (fight, edge) in enumerate(made.edges):
         before, after = (0.0, 1.2) if fight.direction == "rise" else (1.2, 0.0)
         done = (switched or {}).get(number, 1)
-        lines += [f"before_{number}            =  {before:e}", f"after_{number} = {after if done else before:e}",
-                  f"switched_{number} = {done}"]
+        transient += [f"before_{number}            =  {before:e}", f"after_{number} = {after if done else before:e}",
+                      f"switched_{number} = {done}"]
         if done:
-            lines.append(f"time_{number}              =  1.0e-10 targ=  9.6e-09 trig=  9.5e-09")
-    return "\n".join(lines) + "\n"
+            transient.append(f"time_{number}              =  1.0e-10 targ=  9.6e-09 trig=  9.5e-09")
+    return {"op": "\n".join(operating) + "\n", "tran": "\n".join(transient) + "\n"}
+
+
+def numbers(made, name, kind):
+    return [number for number, (fight, _, found) in enumerate(made.points) if fight.name == name and found == kind]
 
 
 def test_complete_output_gives_figures(root, process_kit):
@@ -199,9 +376,32 @@ def test_complete_output_gives_figures(root, process_kit):
     assert all(edge["switched"] and edge["time"] == 1e-10 for edge in found["rise"]["edges"])
 
 
+def test_wchb_decks_hold_each_node_and_walk_each_edge(root, process_kit):
+    made = wchb_session(root, process_kit)
+    assert made.ports == ["LACK_B", "R0", "R1", "L0", "L1", "RACK_B", "RESET_B", "VDD", "VSS", "X0", "X1"]
+    operating, transient = made.deck("op"), made.deck("tran")
+    print(f"wu_wchb_buf: {len(made.points)} operating points, {len(made.edges)} edges")
+    assert (len(made.points), len(made.edges)) == (48, 32)
+    assert "tran " not in operating and ".include ../wu_wchb_buf.spice" in operating
+
+    # The first clear point has RESET_B low, R0 high and X0 at mid-rail
+    number = numbers(made, "x0_clear", "flip")[0]
+    assert made.points[number][1] == (0, 0, 0, 0)
+    for line in (f"vd{number}_RESET_B reset_b_d{number} 0 0", f"vd{number}_out r0_d{number} 0 1.2",
+                 f"vd{number}_node x0_d{number} 0 0.6"):
+        assert line in operating.splitlines()
+    assert "op" not in transient.splitlines() and "xd0 " not in transient
+    assert transient.count("\nxt") == 32 and made.stop > made.start > 0
+
+    found = made.collect(fake_output(made))["fights"]
+    assert {name: figure["ratio"] for name, figure in found.items()} == {
+        name: pytest.approx(4.0) for name in ("x0_rise", "x0_fall", "x0_clear", "x1_rise", "x1_fall", "x1_clear")}
+    assert found["x0_clear"]["puller"] == "clear device"
+
+
 def test_least_flipping_vector_either_order(root, process_kit):
     made = session(root, process_kit)
-    flips = [number for number, (fight, _, kind) in enumerate(made.points) if fight.name == "rise" and kind == "flip"]
+    flips = numbers(made, "rise", "flip")
     assert len(flips) == 2
     for weaker, stronger in (flips, flips[::-1]):
         found = made.collect(fake_output(made, dc={weaker: 1.5e-5, stronger: 2e-5}))["fights"]["rise"]
@@ -209,41 +409,88 @@ def test_least_flipping_vector_either_order(root, process_kit):
         assert (found["vector"], found["ratio"]) == (vector, pytest.approx(2.5))
 
 
+def test_least_clear_vector_either_order(root, process_kit):
+    made = wchb_session(root, process_kit)
+    flips = numbers(made, "x1_clear", "flip")
+    assert len(flips) == 8
+    for weaker, stronger in ((flips[0], flips[-1]), (flips[-1], flips[0])):
+        found = made.collect(fake_output(made, dc={weaker: 1.4e-5, stronger: 1.5e-5}))["fights"]
+        vector = margins.word(made.points[weaker][1])
+        print(weaker, vector, found["x1_clear"]["ratio"])
+        assert (found["x1_clear"]["vector"], found["x1_clear"]["ratio"]) == (vector, pytest.approx(2.4))
+        assert found["x0_clear"]["ratio"] == pytest.approx(4.0)
+
+
+def test_larger_clear_keeper_either_order(root, process_kit):
+    made = wchb_session(root, process_kit)
+    holds = numbers(made, "x0_clear", "hold")
+    assert len(holds) == 4
+    for larger, smaller in ((holds[0], holds[1]), (holds[1], holds[0])):
+        found = made.collect(fake_output(made, dc={larger: -2e-5, smaller: -1e-5}))["fights"]["x0_clear"]
+        print(found["keepers"], found["ratio"])
+        assert found["keeper"] == pytest.approx(2e-5) and found["ratio"] == pytest.approx(2.5)
+
+
 def test_truncated_output_fails(root, process_kit):
     made = session(root, process_kit)
-    text = fake_output(made)
-    with pytest.raises(spice.SpiceError, match="no value for"):
-        made.collect(text[: len(text) // 2])
+    for part in margins.PARTS:
+        outputs = fake_output(made)
+        outputs[part] = outputs[part][: len(outputs[part]) // 2]
+        with pytest.raises(spice.SpiceError, match="no value for"):
+            made.collect(outputs)
 
 
 def test_missing_output_fails(root, process_kit):
-    with pytest.raises(spice.SpiceError):
-        session(root, process_kit).collect("")
-
-
-@pytest.mark.parametrize("old, new", [("dc_2 = -1e-05", "dc_2 = -1e-0.5"), ("switched_2 = 1", "switched_2 = 0.5"),
-                                      ("switched_2 = 1", "switched_2 = yes"), ("** ngspice-45", "ngspice")])
-def test_garbled_output_fails(root, process_kit, old, new):
     made = session(root, process_kit)
-    text = fake_output(made)
-    assert old in text
     with pytest.raises(spice.SpiceError):
-        made.collect(text.replace(old, new))
+        made.collect({"op": "", "tran": ""})
+    for part in margins.PARTS:
+        outputs = fake_output(made)
+        del outputs[part]
+        with pytest.raises(spice.SpiceError, match=f"the {part} run printed 0 version lines"):
+            made.collect(outputs)
+
+
+def test_runs_of_two_versions_fail(root, process_kit):
+    made = session(root, process_kit)
+    with pytest.raises(spice.SpiceError, match="ngspice-44, ngspice-45"):
+        made.collect(fake_output(made, versions=("ngspice-45", "ngspice-44")))
+
+
+@pytest.mark.parametrize("part, old, new", [("op", "dc_2 = -1e-05", "dc_2 = -1e-0.5"),
+                                            ("tran", "switched_2 = 1", "switched_2 = 0.5"),
+                                            ("tran", "switched_2 = 1", "switched_2 = yes"),
+                                            ("op", "** ngspice-45", "ngspice"), ("tran", "** ngspice-45", "ngspice")])
+def test_garbled_output_fails(root, process_kit, part, old, new):
+    made = session(root, process_kit)
+    outputs = fake_output(made)
+    assert old in outputs[part]
+    outputs[part] = outputs[part].replace(old, new)
+    with pytest.raises(spice.SpiceError):
+        made.collect(outputs)
 
 
 def test_switched_edge_without_time_fails(root, process_kit):
     made = session(root, process_kit)
-    text = "\n".join(line for line in fake_output(made).splitlines() if not line.startswith("time_1 "))
+    outputs = fake_output(made)
+    outputs["tran"] = "\n".join(line for line in outputs["tran"].splitlines() if not line.startswith("time_1 "))
     with pytest.raises(spice.SpiceError, match="time_1"):
-        made.collect(text)
+        made.collect(outputs)
 
 
 def test_keeper_that_helps_the_stack_fails(root, process_kit):
     made = session(root, process_kit)
     hold, fight = next((number, fight) for number, (fight, _, kind) in enumerate(made.points) if kind == "hold")
     helping = 1e-5 if fight.direction == "rise" else -1e-5
-    with pytest.raises(MarginsError, match="does not oppose"):
+    with pytest.raises(MarginsError, match="does not oppose the stack"):
         made.collect(fake_output(made, dc={hold: helping}))
+
+
+def test_keeper_that_helps_the_clear_fails(root, process_kit):
+    made = wchb_session(root, process_kit)
+    hold = numbers(made, "x1_clear", "hold")[2]
+    with pytest.raises(MarginsError, match="x1_clear fight the keeper .* does not oppose the clear device"):
+        made.collect(fake_output(made, dc={hold: 1e-5}))
 
 
 # Netlists
@@ -260,13 +507,13 @@ def test_netlist_without_the_state_node_fails(root, process_kit, tmp_path):
     with pytest.raises(MarginsError, match="no net X"):
         margins.measure("wu_c2_1", root / CASES / "no_node/wu_c2_1.spice", model(root, "wu_c2_1"),
                         plan(root, "wu_c2_1"), REFERENCE, slew, load, tmp_path / "run")
-    assert not (tmp_path / "run" / "ngspice.out").exists()
+    assert not list((tmp_path / "run").rglob("ngspice.out"))
 
 
 def test_cut_stack_never_switches(root, tmp_path, capsys):
     # The N stack of this copy has no path to VSS, so X never falls and every row misses
     arguments = ["wu_c2_1", "--netlists", str(root / CASES / "cut"), "--table", str(root / "benches/margins.toml"),
-                 "--cells-folder", str(root / "cells"), "--runs", str(tmp_path / "runs")]
+                 "--cells-folder", str(root / "cells"), "--runs", str(tmp_path / "runs"), "--workers", "2"]
     (tmp_path / "empty").write_text("")
     status = margins.main(arguments + ["--pending", str(tmp_path / "empty"), "--out", str(tmp_path / "unlisted")])
     printed = capsys.readouterr()
@@ -329,9 +576,67 @@ def test_document_is_plain_and_repeatable(root, measured):
     made = margins.judge("wu_c2_1", found["wu_c2_1"], set())
     results = {"cells": ["wu_c2_1"], "slew": 0.3294, "load": 0.0648}
     sizes = {"wu_c2_1": margins.keepers(root / "cells/wu_c2_1/wu_c2_1.cdl", "wu_c2_1", margins.Element("X", "Y"))}
-    texts = [margins.document(results, made, sizes, "python -m wutrack.margins wu_c2_1",
+    texts = [margins.document(results, made, sizes, {}, "python -m wutrack.margins wu_c2_1",
                               ["build/extracted/wu_c2_1.spice"], "ngspice-45") for _ in range(2)]
     assert texts[0] == texts[1]
     assert texts[0].startswith("<!-- Written by wutrack/margins.py with `make margins`. Do not edit by hand. -->\n")
     assert str(root) not in texts[0]
-    assert "both keeper devices are 0.15 um wide and 0.59 um long" in texts[0]
+    assert "In wu_c2_1 every keeper device is 0.15 um wide and 0.59 um long." in texts[0]
+    assert "clear" not in texts[0] and "wu_wchb_buf" not in texts[0]
+
+
+# Second simulations of wu_wchb_buf on its schematic
+
+@pytest.fixture(scope="module")
+def wchb_measured(root, process_kit, tmp_path_factory):
+    # The kit's devices are subcircuits in ngspice, so each M line of the CDL becomes an X line
+    folder = tmp_path_factory.mktemp("wchb")
+    text, count = re.subn(r"(?m)^M", "X", (root / "cells/wu_wchb_buf/wu_wchb_buf.cdl").read_text())
+    assert count == 24
+    (folder / "wu_wchb_buf.spice").write_text(text)
+    slew, load = middle(process_kit)
+    return margins.measure("wu_wchb_buf", folder / "wu_wchb_buf.spice", model(root, "wu_wchb_buf"),
+                           plan(root, "wu_wchb_buf"), REFERENCE, slew, load, folder / "run")
+
+
+def test_wchb_ratios_agree_with_a_hand_written_bench(root, tmp_path, wchb_measured):
+    # The bench holds each pull and its keeper alone, with no other device of the cell. Both sides are
+    # the schematic, so 1% is loose; the clear is 1.33 times the rise, so taking one for the other shows.
+    deck = spice.at_corner((root / "benches/wchb_keeper_ratio.sp").read_text(), "tt", 1.2, 25)
+    bench = spice.measurements(spice.run(deck, tmp_path / "bench"), WCHB_RATIOS)
+    found = wchb_measured["fights"]
+    for name, figure in found.items():
+        kind = name.split("_")[1]
+        print(f"{name}: margins {figure['ratio']:.3f} at {figure['vector']}, bench {bench[f'{kind}_ratio']:.3f}")
+        assert figure["ratio"] == pytest.approx(bench[f"{kind}_ratio"], rel=0.01)
+    assert bench["clear_ratio"] > 1.2 * bench["rise_ratio"]
+
+
+def test_wchb_nodes_switch_on_every_edge(wchb_measured):
+    for name, figure in wchb_measured["fights"].items():
+        times = [edge["time"] for edge in figure["edges"] if edge["switched"]]
+        print(f"{name}: {len(times)} of {len(figure['edges'])} edges switch, "
+              f"{min(times) * 1e12:.1f} to {max(times) * 1e12:.1f} ps")
+        assert len(times) == len(figure["edges"]) and min(times) > 0
+
+
+def test_wchb_document(root, wchb_measured):
+    made = margins.judge("wu_wchb_buf", {REFERENCE.name: wchb_measured}, set())
+    table = margins.elements(root / "benches/margins.toml")["wu_wchb_buf"]
+    schematic = root / "cells/wu_wchb_buf/wu_wchb_buf.cdl"
+    inputs = model(root, "wu_wchb_buf").inputs
+    sizes = {"wu_wchb_buf": [device for element in table for device in margins.keepers(schematic, "wu_wchb_buf",
+                                                                                        element)]}
+    clearing = {"wu_wchb_buf": [(element, margins.clears(schematic, "wu_wchb_buf", element, inputs))
+                                for element in table]}
+    results = {"cells": ["wu_wchb_buf"], "slew": 0.3294, "load": 0.0648}
+    texts = [margins.document(results, made, sizes, clearing, "python -m wutrack.margins wu_wchb_buf",
+                              ["build/extracted/wu_wchb_buf.spice"], "ngspice-45") for _ in range(2)]
+    assert texts[0] == texts[1]
+    assert "In wu_wchb_buf every keeper device is 0.15 um wide and 0.59 um long." in texts[0]
+    assert "The clear devices are MPR0 on X0 and MPR1 on X1, each 0.74/0.13 um." in texts[0]
+    assert "stack or clear device carries at least 2.0 times" in texts[0]
+    assert "benches/wchb_keeper_ratio.sp" in texts[0]
+    rows = [line for line in texts[0].splitlines() if line.startswith("| x")]
+    assert [row.split(" | ")[0] for row in rows] == ["| x0_rise", "| x0_fall", "| x0_clear", "| x1_rise",
+                                                     "| x1_fall", "| x1_clear"]

@@ -53,3 +53,13 @@ def test_layer_numbers_match_the_deck(process_kit):
         checked += 1
     print(f"{checked} layers agree with the deck's layer definitions")
     assert checked == len(LAYERS) - 1
+
+
+def test_metal2_rules_are_read_from_the_generic_metal_rules(process_kit):
+    problems = rules.audit([replace(rules.rule("M2.b"), value=0.20), replace(rules.rule("M2.c1"), value=0.045),
+                            rules.Rule("M2.zz", 0.2, ("Metal2",), "space", key="Mn_zz")], process_kit)
+    print("\n".join(problems))
+    assert len(problems) == 4
+    assert "M2.b" in problems[0] and "0.2 um, the deck 0.21" in problems[0]
+    assert "M2.c1" in problems[1] and "the deck 0.05" in problems[1]
+    assert "M2.zz: the deck has no rule" in problems[2] and "no Mn_zz" in problems[3]

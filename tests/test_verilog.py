@@ -1,10 +1,13 @@
 # Verilog delays against the typical Liberty
 
+import json
 import re
+import shutil
+import subprocess
 
 import pytest
 
-from wutrack import liberty, verilog
+from wutrack import liberty, logic, verilog
 from wutrack.verilog import ENTRY
 
 
@@ -58,3 +61,101 @@ def test_garbled_state_table_row_fails_cleanly(root, tmp_path, row):
     with pytest.raises(liberty.LibertyError, match="state table row"):
         verilog.write(bad, "wu_c2_1", tmp_path / "wu_c2_1.v")
     assert not (tmp_path / "wu_c2_1.v").exists()
+
+
+# Cells with several outputs and state nodes, from a hand-made result
+
+CASE = "tests/cases/wchb_models/wu_wchb_buf_tt.json"
+
+
+def wchb_module(root, tmp_path, edit=None):
+    library = tmp_path / "wchb.lib"
+    liberty.write([json.loads((root / CASE).read_text())], "wchb", library, "tests/test_verilog.py")
+    if edit:
+        library.write_text(edit(library.read_text()))
+    target = tmp_path / "wu_wchb_buf.v"
+    verilog.write(library, "wu_wchb_buf", target)
+    return library, target
+
+
+def test_each_node_gets_a_primitive_and_outputs_come_first(root, tmp_path):
+    _, path = wchb_module(root, tmp_path)
+    text = path.read_text()
+    print(text)
+    assert "module wu_wchb_buf (R0, R1, LACK_B, L0, L1, RACK_B, RESET_B);" in text
+    assert "  wu_wchb_buf_iq0 iq0 (R0, L0, RACK_B, RESET_B);" in text
+    assert "  wu_wchb_buf_iq1 iq1 (R1, L1, RACK_B, RESET_B);" in text
+    assert "  assign LACK_B = !(R0 | R1);" in text
+    table = text.split("primitive wu_wchb_buf_iq0")[1].split("endtable")[0]
+    rows = [line.strip() for line in table.splitlines() if line.strip().endswith(";") and ":" in line]
+    assert rows == ["? ? 0 : ? : 0;", "0 0 1 : ? : 0;", "1 1 1 : ? : 1;", "0 1 1 : ? : -;", "1 0 1 : ? : -;"]
+
+
+def test_every_arc_has_its_specify_delay_and_no_other(root, tmp_path):
+    library, path = wchb_module(root, tmp_path)
+    cell = liberty.read(library).one("cell", "wu_wchb_buf")
+    found = specify(path)
+    expected = {("L0", "R0"), ("RACK_B", "R0"), ("RESET_B", "R0"), ("L1", "R1"), ("RACK_B", "R1"),
+                ("RESET_B", "R1"), ("L0", "LACK_B"), ("L1", "LACK_B"), ("RACK_B", "LACK_B"), ("RESET_B", "LACK_B")}
+    assert set(found) == expected
+    for (pin, output), (rise, fall) in found.items():
+        timing, = [group for group in cell.one("pin", output).all("timing") if group.get("related_pin") == pin]
+        for edge, value in (("rise", rise), ("fall", fall)):
+            entry = liberty.table_values(timing.one(f"cell_{edge}"))[ENTRY[0]][ENTRY[1]]
+            assert value == pytest.approx(entry, abs=5e-5), f"{pin}->{output} {edge}"
+    print(f"{len(found)} specify paths, each its table entry")
+
+
+HANDSHAKE = [
+    # Leave reset, pass a 0 token and a 1 token, then reset with a token on the rails
+    (0, 0, 0, 0), (0, 0, 1, 0), (0, 0, 1, 1), (1, 0, 1, 1), (0, 0, 1, 1), (0, 0, 0, 1), (0, 0, 1, 1),
+    (0, 1, 1, 1), (0, 1, 0, 1), (0, 0, 0, 1), (0, 0, 1, 1), (1, 0, 1, 1), (1, 0, 1, 0), (1, 0, 1, 1),
+    (0, 0, 1, 1),
+]
+
+
+def test_model_follows_the_function_through_a_handshake_and_a_reset(root, tmp_path):
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        pytest.fail("iverilog and vvp must be on PATH")
+    _, path = wchb_module(root, tmp_path)
+    model = logic.load(root / "cells/wu_wchb_buf/function.toml", "wu_wchb_buf")
+    steps = "\n".join(f"    {{L0, L1, RACK_B, RESET_B}} = 4'b{''.join(map(str, vector))}; #5 "
+                      f'$display("%b %b %b", R0, R1, LACK_B);' for vector in HANDSHAKE)
+    bench = tmp_path / "bench.v"
+    bench.write_text(f"""`timescale 1ns/1ps
+module bench;
+  reg L0, L1, RACK_B, RESET_B;
+  wire R0, R1, LACK_B;
+  wu_wchb_buf buffer (.R0(R0), .R1(R1), .LACK_B(LACK_B), .L0(L0), .L1(L1), .RACK_B(RACK_B), .RESET_B(RESET_B));
+  initial begin
+{steps}
+    $finish;
+  end
+endmodule
+""")
+    subprocess.run(["iverilog", "-gspecify", "-o", str(tmp_path / "bench.vvp"), str(bench), str(path)], check=True)
+    result = subprocess.run(["vvp", "-n", str(tmp_path / "bench.vvp")], capture_output=True, text=True, check=True)
+    seen = [line.split() for line in result.stdout.splitlines() if len(line.split()) == 3]
+    expected, state = [], model.start()[1]
+    for vector in HANDSHAKE:
+        state = model.next_state(vector, state)
+        levels = model.levels(vector, state)
+        expected.append([str(levels[pin]) for pin in ("R0", "R1", "LACK_B")])
+    print(f"{len(seen)} vectors simulated")
+    assert seen == expected
+    assert {"1 0 0", "0 1 0"} <= {" ".join(line) for line in seen}, "both tokens must reach the outputs"
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace("L H L H : - - : L N", "L H L H : - H : L N").replace(
+        "L L L H : - - : L L", "L L L H : - - : L L, \\\n L H L H : - L : H N"), "reads another state node"),
+    (lambda text: text.replace("H L H H : - - : H N, \\\n", ""), "leaves IQ0 open"),
+    (lambda text: text.replace('statetable ("L0 L1 RACK_B RESET_B"', 'statetable ("L1 L0 RACK_B RESET_B"'),
+     "must read the inputs"),
+    (lambda text: text.replace("L L L H : - - : L L", "L L L H : - - : L"), "cannot read the state table row"),
+    (lambda text: text.replace('state_function : "!(IQ0 | IQ1)"', 'state_function : "!(IQ0 | IQ9)"'), "reads IQ9"),
+])
+def test_garbled_two_node_statetable_fails_cleanly(root, tmp_path, edit, message):
+    with pytest.raises(liberty.LibertyError, match=message):
+        wchb_module(root, tmp_path, edit)
+    assert not (tmp_path / "wu_wchb_buf.v").exists()

@@ -79,8 +79,59 @@ def figures(result, slew=None, load=None):
     }
 
 
+def arc_figures(result, slew, load):
+    """Rise and fall delay and mean energy of each input and output pair at one grid point."""
+    slews, loads = result["grid"]["slew"], result["grid"]["load"]
+    if slew not in slews or load not in loads:
+        raise DatasheetError(f"{result['cell']} was not characterised at {slew} ns and {load} pF")
+    row, column = slews.index(slew), loads.index(load)
+    found = {}
+    for arc in result["arcs"]:
+        item = found.setdefault((arc["pin"], arc["output"]), {"energies": []})
+        edge = "rise" if arc["output_rises"] else "fall"
+        if edge in item:
+            raise DatasheetError(f"{result['cell']} has two {edge} tables from {arc['pin']} to {arc['output']}")
+        item[edge] = arc["delay"][row][column]
+        item["energies"].append(arc["energy"][row][column])
+    for item in found.values():
+        energies = item.pop("energies")
+        item["energy"] = sum(energies) / len(energies)
+    return found
+
+
 def _ps(value):
     return f"{value * 1000:.1f}"
+
+
+def _arcs(cell, result, builds, slew, load):
+    """A table of every arc of a cell with several outputs, beside the same arcs of its kit builds."""
+    own = arc_figures(result, slew, load)
+    theirs = [(name, arc_figures(item, slew, load)) for name, item in builds]
+    order = {pin: number for number, pin in enumerate(result["model"]["inputs"])}
+    outputs = {pin: number for number, pin in enumerate(result["model"]["outputs"])}
+    keys = sorted(own, key=lambda key: (outputs[key[1]], order[key[0]]))
+    lines = ["## Arcs", "",
+             f"Each arc of {cell} is given at the transition and load above: the delay of its slowest side state "
+             "for each output edge, and the mean energy of its edges."]
+    for name, figures_of in theirs:
+        missing = sorted({pin for pin, _ in own} - {pin for pin, _ in figures_of}, key=order.get)
+        if missing:
+            lines[-1] += (f" {name} has no {' or '.join(missing)}, so the arcs from "
+                          f"{'them' if len(missing) > 1 else 'it'} are shown for {cell} alone.")
+    header = "| From | To |" + "".join(f" {name} rise delay (ps) | {name} fall delay (ps) | {name} energy (fJ) |"
+                                      for name in [cell] + [name for name, _ in theirs])
+    lines += ["", header, "|" + "---|" * (2 + 3 * (1 + len(theirs)))]
+
+    def cells(item):
+        if item is None:
+            return " – | – | – |"
+        delays = [_ps(item[edge]) if edge in item else "–" for edge in ("rise", "fall")]
+        return f" {delays[0]} | {delays[1]} | {item['energy'] * 1000:.2f} |"
+
+    for key in keys:
+        lines.append(f"| {key[0]} | {key[1]} |" + cells(own[key]) +
+                     "".join(cells(figures_of.get(key)) for _, figures_of in theirs))
+    return lines
 
 
 def page(cell, result, references, picture, function_text, sources, builds):
@@ -108,6 +159,9 @@ def page(cell, result, references, picture, function_text, sources, builds):
                      f"{item['capacitance'] * 1000:.2f} | {item['energy'] * 1000:.2f} | {item['leakage']:.1f} |")
     lines.append("")
     lines += [f"{name} is {builds[name]['about']}." for name, _ in references if name in builds]
+    if len({arc["output"] for arc in result["arcs"]}) > 1:
+        lines += [""] + _arcs(cell, result, [(name, item) for name, item in references if name in builds],
+                              own["slew"], own["load"])
     lines += ["", "These figures come from `make`, which extracts every cell with `signoff extract`, characterises it "
               "with `python -m wutrack.characterise` and writes this page from the results named above.", ""]
     return "\n".join(lines)

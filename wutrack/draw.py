@@ -36,6 +36,12 @@ class Shared:
 
 
 @dataclass(frozen=True)
+class Gap:
+    """A break in the diffusion between two contacted columns."""
+    net: str = ""
+
+
+@dataclass(frozen=True)
 class Gate:
     net: str
     width: float
@@ -111,7 +117,7 @@ class Cell:
             raise LayoutError("the PMOS and NMOS rows must have the same number of columns")
         kinds = []
         for p, n in zip(pmos, nmos):
-            if type(p) is not type(n) or type(p) not in (Contact, Shared, Gate):
+            if type(p) is not type(n) or type(p) not in (Contact, Shared, Gate, Gap):
                 raise LayoutError(f"columns {p!r} and {n!r} do not match")
             if isinstance(p, Gate) and um(p.length) != um(n.length):
                 raise LayoutError(f"gates {p.net} and {n.net} in one column need one length")
@@ -120,9 +126,13 @@ class Cell:
             neighbours = kinds[max(index - 1, 0):index] + kinds[index + 1:index + 2]
             if kind is Shared and neighbours != [Gate, Gate]:
                 raise LayoutError("shared diffusion must lie between two gates")
+            if kind is Gap and neighbours != [Contact, Contact]:
+                raise LayoutError("a diffusion gap must lie between two contacted columns")
             if kind is Gate and index and kinds[index - 1] is Gate:
                 raise LayoutError("two gates need diffusion between them")
         for column in pmos + nmos:
+            if isinstance(column, Gap):
+                continue
             self.net(column.net)
             if isinstance(column, Gate):
                 if um(column.width) < nm("Act.a"):
@@ -156,6 +166,9 @@ class Cell:
                 x = right
                 if index + 1 < len(kinds) and kinds[index + 1] is Contact:
                     x += self._contact_to_gate(index + 1, index)
+            elif kind is Gap:
+                left, right = x + nm("Cnt.c"), x + nm("Cnt.c") + nm("Act.b")
+                x = right + nm("Cnt.c")
             else:
                 extras = {um(pmos[index].extra), um(nmos[index].extra)}
                 left, right = x, x + nm("Gat.b") + max(extras)
@@ -175,6 +188,8 @@ class Cell:
             return um(column.width)
         widths = [um(row[i].width) for i in (index - 1, index + 1)
                   if 0 <= i < len(row) and isinstance(row[i], Gate)]
+        if not widths:
+            raise LayoutError(f"diffusion {column.net} has no gate beside it")
         if isinstance(column, Shared) and len(set(widths)) != 1:
             raise LayoutError(f"gates on each side of shared diffusion {column.net} need one width")
         return max(widths)
@@ -196,6 +211,8 @@ class Cell:
     def _draw_rows(self):
         for row_name, row in (("p", self.pmos), ("n", self.nmos)):
             for index, (kind, left, right) in enumerate(self.columns):
+                if kind is Gap:
+                    continue
                 width = self._row_width(row, index)
                 bottom, top = self._band(row_name, width)
                 if kind is Contact:
@@ -323,7 +340,8 @@ class Cell:
             if row[index].net != net:
                 raise LayoutError(f"bridge of {net} ends on gate {row[index].net}")
         x0, x1 = ends[0][1], ends[1][2]
-        spanned = [index for index, (kind, left, right) in enumerate(self.columns) if left < x1 and right > x0]
+        spanned = [index for index, (kind, left, right) in enumerate(self.columns)
+                   if kind is not Gap and left < x1 and right > x0]
         bands = {index: self._band(side, self._row_width(row, index)) for index in spanned}
         inner = [index for index, _, _ in gates[first + 1:last]]
 
@@ -365,6 +383,32 @@ class Cell:
     def metal(self, net, x0, y0, x1, y1):
         self.net(net)
         self.box("Metal1", x0, y0, x1, y1, net)
+
+    def via1(self, net, x, y, upright=True):
+        """A Via1 centred at (x, y) with its Metal1 and Metal2 landings. The landings take their
+        endcaps above and below when upright, else left and right."""
+        self.net(net)
+        half = nm("V1.a") // 2
+        if (x - half) % GRID or (y - half) % GRID:
+            raise LayoutError(f"Via1 of {net} at ({x}, {y}) is off the {GRID} nm grid")
+        self.box("Via1", x - half, y - half, x + half, y + half, net)
+        for layer, side, end in (("Metal1", nm("V1.c"), nm("V1.c1")), ("Metal2", nm("M2.c"), nm("M2.c1"))):
+            across, along = (side, end) if upright else (end, side)
+            left, right = x - half - across, x + half + across
+            bottom, top = y - half - along, y + half + along
+            if layer == "Metal2" and right - left < nm("M2.a"):
+                grow = (nm("M2.a") - (right - left) + 1) // 2
+                left, right = left - snap_up(grow), right + snap_up(grow)
+            self.box(layer, left, bottom, right, top, net)
+
+    def metal2(self, net, x0, y0, x1, y1):
+        """A Metal2 wire inside the cell, which the LEF lists as an obstruction."""
+        self.net(net)
+        if min(x1 - x0, y1 - y0) < nm("M2.a"):
+            raise LayoutError(f"Metal2 of {net} is narrower than M2.a")
+        if x0 < nm("M2.b") // 2 or x1 > self.width - nm("M2.b") // 2:
+            raise LayoutError(f"Metal2 of {net} comes nearer than half of M2.b to the cell's side")
+        self.box("Metal2", x0, y0, x1, y1, net)
 
     def pin(self, net, x, bottom, top):
         """A pin with a Via1 landing centred on the Metal2 track at x, from bottom to top."""
@@ -428,7 +472,7 @@ class Cell:
 LAYERS = {
     "Activ": "Activ.drawing", "GatPoly": "GatPoly.drawing", "Cont": "Cont.drawing", "Metal1": "Metal1.drawing",
     "Metal1.pin": "Metal1.pin", "Metal1.text": "Metal1.text", "NWell": "NWell.drawing", "pSD": "pSD.drawing",
-    "prBoundary": "prBoundary.boundary",
+    "Via1": "Via1.drawing", "Metal2": "Metal2.drawing", "prBoundary": "prBoundary.boundary",
 }
 
 

@@ -136,7 +136,8 @@ def abstract(gds, schematic, template, lay):
         diff = diffusion.interacting(contact & piece).area() * dbu * dbu if port not in SUPPLIES else 0
         antenna[port] = (area, diff)
 
-    obstruction = (metal - used).merged()
+    obstruction = {"Metal1": (metal - used).merged(), "Via1": region("Via1.drawing"),
+                   "Metal2": region("Metal2.drawing")}
     size = (boundary.width() * dbu, boundary.height() * dbu)
     return size, pins, obstruction, antenna, dbu
 
@@ -172,8 +173,12 @@ def write(gds, cdl, lef_path, template, lay):
             lines.append(f"    ANTENNADIFFAREA {diffusion:.4f} LAYER Metal1 ;")
         lines += ["    PORT", "      LAYER Metal1 ;"] + _rects(pins[port], dbu, "        ")
         lines += ["    END", f"  END {port}"]
-    if not obstruction.is_empty():
-        lines += ["  OBS", "    LAYER Metal1 ;"] + _rects(obstruction, dbu, "      ") + ["  END"]
+    blocked = [(layer, region) for layer, region in obstruction.items() if not region.is_empty()]
+    if blocked:
+        lines.append("  OBS")
+        for layer, region in blocked:
+            lines += [f"    LAYER {layer} ;"] + _rects(region, dbu, "      ")
+        lines.append("  END")
     lines += [f"END {name}", "", "END LIBRARY", ""]
 
     lef_path.parent.mkdir(parents=True, exist_ok=True)

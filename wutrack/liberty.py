@@ -1,6 +1,7 @@
 # Liberty files: a reader for the kit's and our own, and the writer of our own
 
 import argparse
+import itertools
 import json
 import re
 import shutil
@@ -9,6 +10,8 @@ import sys
 import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
+
+from wutrack import logic
 
 
 class LibertyError(Exception):
@@ -178,6 +181,51 @@ def when_text(pins, levels):
     return "&".join(pin if levels[pin] else f"!{pin}" for pin in pins)
 
 
+def _model_of(result):
+    """The function of a characterised cell, with one node name and table or a list of each."""
+    data = result["model"]
+    node, table = data["node"], data["table"]
+    if not isinstance(node, str):
+        node, table = tuple(node), tuple(table)
+    try:
+        return logic.Model(result["cell"], list(data["inputs"]), dict(data["outputs"]), node, table)
+    except (logic.LogicError, TypeError, ValueError) as error:
+        raise LibertyError(f"{result['cell']}: {error}") from error
+
+
+def _resolved(next_level, current):
+    return current if next_level == "N" and current != "-" else next_level
+
+
+def _joined(levels):
+    """One level that all of levels allow, '-' where none is fixed, None where two clash."""
+    fixed = set(levels) - {"-"}
+    if len(fixed) > 1:
+        return None
+    return fixed.pop() if fixed else "-"
+
+
+def statetable_rows(function):
+    """Rows of one statetable over every state node of a model.
+
+    Each row joins one row of each node's table, and rows whose input levels clash are left out. Liberty reads
+    a table without order, so two rows of one node that can hold at once must give the same next state."""
+    for node, rows in zip(function.nodes, function.tables):
+        for first, second in itertools.combinations(rows, 2):
+            overlap = [_joined(pair) for pair in zip(first[0] + [first[1]], second[0] + [second[1]])]
+            if None not in overlap and _resolved(first[2], overlap[-1]) != _resolved(second[2], overlap[-1]):
+                raise LibertyError(f"{function.name}: rows {' '.join(first[0])} and {' '.join(second[0])} of "
+                                   f"{node} overlap with different next states")
+    joined = []
+    for combination in itertools.product(*function.tables):
+        inputs = [_joined(levels) for levels in zip(*(row[0] for row in combination))]
+        if None in inputs:
+            continue
+        joined.append(f"{' '.join(inputs)} : {' '.join(row[1] for row in combination)} : "
+                      f"{' '.join(row[2] for row in combination)}")
+    return joined
+
+
 def write(results, library_name, path, generator):
     """A Liberty library of the characterised cells of one corner."""
     if not results:
@@ -215,6 +263,7 @@ def write(results, library_name, path, generator):
 def _cell(result, template, power):
     slews, loads = result["grid"]["slew"], result["grid"]["load"]
     model = result["model"]
+    function = _model_of(result)
     pins = model["inputs"] + list(model["outputs"])
     leakage = result["leakage"]
     lines = [f"  cell ({result['cell']}) {{", f"    area : {result['area']:.4f};",
@@ -228,17 +277,20 @@ def _cell(result, template, power):
                   f"      capacitance : {(capacitance['rise'] + capacitance['fall']) / 2:.6g};",
                   f"      rise_capacitance : {capacitance['rise']:.6g};",
                   f"      fall_capacitance : {capacitance['fall']:.6g};", "    }"]
-    if model["node"]:
-        inputs = " ".join(model["inputs"])
-        rows = ", \\\n".join(f"                 {row}" for row in model["table"]).lstrip()
-        lines += [f'    statetable ("{inputs}", "{model["node"]}") {{', f'      table : "{rows}";', "    }"]
-    for output, function in model["outputs"].items():
+    if function.sequential:
+        rows = ", \\\n".join(f"                 {row}" for row in statetable_rows(function)).lstrip()
+        lines += [f'    statetable ("{" ".join(model["inputs"])}", "{" ".join(function.nodes)}") {{',
+                  f'      table : "{rows}";', "    }"]
+    for output, expression in model["outputs"].items():
         lines += [f"    pin ({output}) {{", "      direction : output;",
                   f"      max_capacitance : {loads[-1]:g};"]
-        if model["node"]:
-            lines += [f'      internal_node : "{model["node"]}";', f'      state_function : "{function}";']
+        if function.sequential:
+            read = [node for node in function.nodes if node in logic.names(function.trees[output])]
+            if len(read) == 1:
+                lines.append(f'      internal_node : "{read[0]}";')
+            lines.append(f'      state_function : "{expression}";')
         else:
-            lines.append(f'      function : "{function}";')
+            lines.append(f'      function : "{expression}";')
         for pin in model["inputs"]:
             arcs = [arc for arc in result["arcs"] if arc["pin"] == pin and arc["output"] == output]
             if not arcs:

@@ -113,51 +113,78 @@ def evaluate(tree, levels):
 
 @dataclass
 class Model:
-    """Inputs, outputs and an optional state node set by a state table of L, H, '-' and N entries."""
+    """Inputs, outputs and optional state nodes, each set by a state table of L, H, '-' and N entries.
+
+    A single node is given as a name and a list of rows, and its state is 0 or 1. Several nodes are given
+    as a tuple of names and a tuple of row lists, and the state is then a tuple of levels in that order.
+    Each node's table reads the inputs and that node alone."""
     name: str
     inputs: list
     outputs: dict
-    node: str = ""
-    table: list = field(default_factory=list)
+    node: object = ""
+    table: object = field(default_factory=list)
 
     def __post_init__(self):
+        if isinstance(self.node, str):
+            self.nodes = [self.node] if self.node else []
+            tables = [list(self.table)] if self.node or self.table else []
+        else:
+            self.nodes = list(self.node)
+            tables = [list(rows) for rows in self.table]
+            if not self.nodes or len(tables) != len(self.nodes):
+                raise LogicError(f"{self.name}: each state node needs its own state table")
+        if len(set(self.nodes)) != len(self.nodes) or set(self.nodes) & set(self.inputs):
+            raise LogicError(f"{self.name}: state nodes must differ from each other and from the inputs")
         self.trees = {pin: parse(text) for pin, text in self.outputs.items()}
-        allowed = set(self.inputs) | ({self.node} if self.node else set())
+        allowed = set(self.inputs) | set(self.nodes)
         for pin, tree in self.trees.items():
             unknown = names(tree) - allowed
             if unknown:
                 raise LogicError(f"{self.name}: output {pin} reads {', '.join(sorted(unknown))}")
-        self.rows = []
-        for row in self.table:
+        self.tables = [self._read_table(rows) for rows in tables]
+        if any(not rows for rows in self.tables) or len(self.tables) != len(self.nodes):
+            raise LogicError(f"{self.name}: a state node needs a state table, and a table needs a node")
+        self.rows = self.tables[0] if len(self.nodes) == 1 else []
+
+    def _read_table(self, table):
+        rows = []
+        for row in table:
             parts = [part.split() for part in row.split(":")]
             if len(parts) != 3 or len(parts[0]) != len(self.inputs) or len(parts[1]) != 1 or len(parts[2]) != 1:
                 raise LogicError(f"{self.name}: cannot read the state table row {row!r}")
             if any(word not in ("L", "H", "-") for word in parts[0] + parts[1]) or parts[2][0] not in ("L", "H", "N"):
                 raise LogicError(f"{self.name}: the state table row {row!r} has an unknown entry")
-            self.rows.append((parts[0], parts[1][0], parts[2][0]))
-        if bool(self.node) != bool(self.rows):
-            raise LogicError(f"{self.name}: a state node needs a state table, and a table needs a node")
+            rows.append((parts[0], parts[1][0], parts[2][0]))
+        return rows
 
     @property
     def sequential(self):
-        return bool(self.node)
+        return bool(self.nodes)
 
     def next_state(self, vector, state):
-        """The state node after the inputs settle at vector, from state (None: unknown)."""
+        """The state after the inputs settle at vector, from state (None: unknown)."""
         if not self.sequential:
             return None
-        for inputs, current, after in self.rows:
+        if len(self.nodes) == 1:
+            return self._next(self.tables[0], vector, state, self.node)
+        levels = (None,) * len(self.nodes) if state is None else state
+        after = tuple(self._next(rows, vector, level, node)
+                      for rows, level, node in zip(self.tables, levels, self.nodes))
+        return None if None in after else after
+
+    def _next(self, rows, vector, state, node):
+        for inputs, current, after in rows:
             if all(word == "-" or (word == "H") == bool(level) for word, level in zip(inputs, vector)) and \
                     (current == "-" or (state is not None and (current == "H") == bool(state))):
                 return state if after == "N" else int(after == "H")
-        raise LogicError(f"{self.name}: no state table row covers inputs {vector} in state {state}")
+        raise LogicError(f"{self.name}: no state table row of {node} covers inputs {vector} in state {state}")
 
     def levels(self, vector, state):
         known = dict(zip(self.inputs, vector))
         if self.sequential:
             if state is None:
                 return None
-            known[self.node] = state
+            known.update(zip(self.nodes, (state,) if len(self.nodes) == 1 else state))
         return {pin: evaluate(tree, known) for pin, tree in self.trees.items()}
 
     def start(self):
@@ -216,13 +243,17 @@ class Arc:
 
 
 def load(path, name):
-    """A cell's function file: inputs, outputs and, for a cell with state, its node and state table."""
+    """A cell's function file: inputs, outputs and, for a cell with state, its node and state table
+    ([state]), or one [[state]] entry for each of several nodes."""
     try:
         data = tomllib.loads(Path(path).read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise LogicError(f"{name}: cannot read {path}: {error}") from error
     try:
         state = data.get("state", {})
+        if isinstance(state, list):
+            return Model(name, list(data["inputs"]), dict(data["outputs"]),
+                         tuple(entry["node"] for entry in state), tuple(list(entry["table"]) for entry in state))
         return Model(name, list(data["inputs"]), dict(data["outputs"]), state.get("node", ""),
                      list(state.get("table", [])))
     except (KeyError, TypeError) as error:

@@ -25,6 +25,7 @@ SKEWED = (
 )
 CORNERS = (REFERENCE,) + SKEWED
 DIRECTIONS = ("rise", "fall")
+PARTS = ("op", "tran")
 VERSION = re.compile(r"(?m)^\*\* (ngspice-\S+) : Circuit level simulation program")
 
 
@@ -36,6 +37,7 @@ class MarginsError(Exception):
 class Element:
     node: str
     output: str
+    clear: str = ""
 
 
 @dataclass(frozen=True)
@@ -58,6 +60,7 @@ class Fight:
     flipping: tuple
     holding: tuple
     edges: tuple
+    puller: str = "stack"
 
 
 def word(vector):
@@ -76,10 +79,10 @@ def elements(path):
             raise MarginsError(f"{path}: {cell} needs one [[{cell}]] entry for each state node")
         found = []
         for entry in entries:
-            if not isinstance(entry, dict) or set(entry) != {"node", "output"} or \
-                    not all(isinstance(value, str) and value for value in entry.values()):
-                raise MarginsError(f"{path}: each entry of {cell} needs a node and an output, and nothing else")
-            found.append(Element(entry["node"], entry["output"]))
+            if not isinstance(entry, dict) or not {"node", "output"} <= set(entry) <= {"node", "output", "clear"} \
+                    or not all(isinstance(value, str) and value for value in entry.values()):
+                raise MarginsError(f"{path}: each entry of {cell} needs a node and an output, and at most a clear")
+            found.append(Element(entry["node"], entry["output"], entry.get("clear", "")))
         nodes = [element.node.lower() for element in found]
         if len(set(nodes)) != len(nodes):
             raise MarginsError(f"{path}: {cell} names a state node twice")
@@ -88,34 +91,73 @@ def elements(path):
 
 
 def fights(model, cell_elements):
-    """Both fights of each state node: the vectors that flip it, the vectors that hold it, and the edges
-    from a stable state that make it switch."""
+    """The fights of each state node: the vectors that flip it, the vectors that hold it, and the edges
+    from a stable state that make it switch. A node with a clear pin has a third fight, the clear."""
     if not model.sequential:
         raise MarginsError(f"{model.name}: the function has no state table")
     reachable = model.reachable()
     states = sorted({state for _, state in reachable})
     vectors = logic.every_vector(len(model.inputs))
-    holding = tuple(vector for vector in vectors if all(model.next_state(vector, state) == state for state in states))
     arcs = model.arcs()
     found = []
     for element in cell_elements:
-        if element.output not in model.outputs:
-            raise MarginsError(f"{model.name}: {element.output} is not an output of the function")
+        output = element.output
+        if output not in model.outputs:
+            raise MarginsError(f"{model.name}: {output} is not an output of the function")
+        if element.clear and element.clear not in model.inputs:
+            raise MarginsError(f"{model.name}: the clear pin {element.clear} of {element.node} is not an input")
+        clear = model.inputs.index(element.clear) if element.clear else None
+
+        # Judge holding by this node's output alone, so a vector that holds it may move another node
+        holding = tuple(vector for vector in vectors if all(
+            model.levels(vector, model.next_state(vector, state))[output] == model.levels(vector, state)[output]
+            for state in states))
+
         for direction in DIRECTIONS:
             # The node drives the output through an inverter, so a rising node starts from a high output
             old = 1 if direction == "rise" else 0
-            held = sorted({state for vector, state in reachable if model.levels(vector, state)[element.output] == old})
+            held = sorted({state for vector, state in reachable if model.levels(vector, state)[output] == old})
             flipping = tuple(vector for vector in vectors if any(
-                model.levels(vector, model.next_state(vector, state))[element.output] != old for state in held))
-            edges = tuple(Edge(arc.pin, arc.input_rises, arc.vector, tuple(arc.path)) for arc in arcs
-                          if arc.output == element.output and arc.output_rises == (old == 0))
-            name = direction if len(cell_elements) == 1 else f"{element.node.lower()}_{direction}"
-            for what, items in (("input vector flips", flipping), ("input vector holds", holding),
-                                ("single input edge moves", edges)):
-                if not items:
-                    raise MarginsError(f"{model.name}: no {what} {element.node} in its {direction} fight")
-            found.append(Fight(name, direction, element, flipping, holding, edges))
+                model.levels(vector, model.next_state(vector, state))[output] != old for state in held))
+            candidates = [arc for arc in arcs if arc.output == output and arc.output_rises == (old == 0)]
+
+            # Leave the clear pin's vectors and falling edges to the clear fight
+            if clear is not None and direction == "rise":
+                flipping = tuple(vector for vector in flipping if vector[clear])
+                candidates = [arc for arc in candidates if not (arc.pin == element.clear and not arc.input_rises)]
+            found.append(build_fight(model, element, direction, direction, flipping, holding, candidates, "stack",
+                               len(cell_elements)))
+
+        if clear is None:
+            continue
+
+        # Clear the node with its output high, against the keeper that holds it there
+        held = sorted({state for vector, state in reachable if model.levels(vector, state)[output] == 1})
+        flipping = tuple(vector for vector in vectors if not vector[clear])
+        for vector in flipping:
+            if any(model.levels(vector, model.next_state(vector, state))[output] != 0 for state in held):
+                raise MarginsError(f"{model.name}: {element.clear} low at {word(vector)} does not clear {output}")
+        candidates = [arc for arc in arcs if arc.output == output and not arc.output_rises
+                      and arc.pin == element.clear and not arc.input_rises]
+        found.append(build_fight(model, element, "clear", "rise", flipping, holding, candidates, "clear device",
+                           len(cell_elements)))
     return found
+
+
+def build_fight(model, element, kind, direction, flipping, holding, arcs, puller, count):
+    """One fight, named for its node where the cell has several, with one edge for each pin, sense and vector.
+    The edges from the same vector differ only in the states of other nodes, which share no device
+    with this one, so the first (shortest) walk stands for them all."""
+    name = kind if count == 1 else f"{element.node.lower()}_{kind}"
+    edges = {}
+    for arc in arcs:
+        edges.setdefault((arc.pin, arc.input_rises, arc.vector), Edge(arc.pin, arc.input_rises, arc.vector,
+                                                                      tuple(arc.path)))
+    for what, items in (("input vector flips", flipping), ("input vector holds", holding),
+                        ("single input edge moves", edges)):
+        if not items:
+            raise MarginsError(f"{model.name}: no {what} {element.node} in its {name} fight")
+    return Fight(name, direction, element, flipping, holding, tuple(edges.values()), puller)
 
 
 def expose(text, cell, nodes):
@@ -149,7 +191,8 @@ def expose(text, cell, nodes):
 
 
 class Session:
-    """One ngspice session of a cell at a corner: the held operating points, then every triggering edge."""
+    """The two ngspice runs of a cell at a corner: one of the held operating points and one of every
+    triggering edge."""
 
     def __init__(self, cell, netlist_path, model, cell_fights, corner, slew, load):
         self.cell, self.model, self.fights, self.corner = cell, model, cell_fights, corner
@@ -189,23 +232,29 @@ class Session:
             points += [(self.start, points[-1][1]), (self.start + self.ramp, vdd if edge.rises else 0.0)]
         return " ".join(f"{time:.6e} {level:.6g}" for time, level in points)
 
-    def deck(self):
+    def deck(self, part):
         vdd, half = self.corner.vdd, self.corner.vdd / 2
-        lines = [f"{self.cell} keeper margins at {self.corner.name}",
+        lines = [f"{self.cell} keeper margins at {self.corner.name}, {part}",
                  f".lib cornerMOSlv.lib mos_{self.corner.process}",
-                 f".include {self.cell}.spice",
+                 f".include ../{self.cell}.spice",
                  f".temp {self.corner.temp:g}",
                  f"vsupply vdd 0 {vdd:g}"]
 
         # Hold the node at mid-rail and the output at its old level
-        for number, (fight, vector, kind) in enumerate(self.points):
-            tag = f"d{number}"
-            old = vdd if fight.direction == "rise" else 0.0
-            lines.append(self._instance(tag))
-            lines += [f"v{tag}_{pin} {pin.lower()}_{tag} 0 {level * vdd:g}"
-                      for pin, level in zip(self.model.inputs, vector)]
-            lines.append(f"v{tag}_out {fight.element.output.lower()}_{tag} 0 {old:g}")
-            lines.append(f"v{tag}_node {fight.element.node.lower()}_{tag} 0 {half:g}")
+        if part == "op":
+            for number, (fight, vector, kind) in enumerate(self.points):
+                tag = f"d{number}"
+                old = vdd if fight.direction == "rise" else 0.0
+                lines.append(self._instance(tag))
+                lines += [f"v{tag}_{pin} {pin.lower()}_{tag} 0 {level * vdd:g}"
+                          for pin, level in zip(self.model.inputs, vector)]
+                lines.append(f"v{tag}_out {fight.element.output.lower()}_{tag} 0 {old:g}")
+                lines.append(f"v{tag}_node {fight.element.node.lower()}_{tag} 0 {half:g}")
+            lines += [".control", "set noaskquit", "version", "op"]
+            for number in range(len(self.points)):
+                lines += [f"let dc_{number} = i(vd{number}_node)", f'echo "dc_{number} = $&dc_{number}"']
+            lines += [".endc", ".end", ""]
+            return "\n".join(lines)
 
         # Walk each copy to its held state, then apply the edge
         for number, (fight, edge) in enumerate(self.edges):
@@ -214,11 +263,8 @@ class Session:
             lines += [f"v{tag}_{pin} {pin.lower()}_{tag} 0 pwl({self._waveform(index, edge)})"
                       for index, pin in enumerate(self.model.inputs)]
             lines.append(f"c{tag} {fight.element.output.lower()}_{tag} 0 {self.load:g}p")
-
-        lines += [".control", "set noaskquit", "version", "op"]
-        for number in range(len(self.points)):
-            lines += [f"let dc_{number} = i(vd{number}_node)", f'echo "dc_{number} = $&dc_{number}"']
-        lines.append(f"tran 1p {self.stop:.6e} 0 {characterise.LARGEST_STEP:.0e}")
+        lines += [".control", "set noaskquit", "version",
+                  f"tran 1p {self.stop:.6e} 0 {characterise.LARGEST_STEP:.0e}"]
 
         # A node that never crosses mid-rail would fail the crossing measurement, so it is tested first
         for number, (fight, edge) in enumerate(self.edges):
@@ -239,21 +285,27 @@ class Session:
         lines += [".endc", ".end", ""]
         return "\n".join(lines)
 
-    def collect(self, output):
-        """Figures of every fight from the session's output; anything missing or garbled fails."""
-        versions = VERSION.findall(output)
+    def collect(self, outputs):
+        """Figures of every fight from the output of each part; anything missing or garbled fails."""
+        versions = set()
+        for part in PARTS:
+            found = VERSION.findall(outputs.get(part, ""))
+            if len(found) != 1:
+                raise spice.SpiceError(f"{self.cell} at {self.corner.name}: the {part} run printed {len(found)} "
+                                       "version lines")
+            versions.update(found)
         if len(versions) != 1:
-            raise spice.SpiceError(f"{self.cell} at {self.corner.name}: ngspice printed {len(versions)} version lines")
-        wanted = [f"dc_{number}" for number in range(len(self.points))]
-        wanted += [f"{name}_{number}" for number in range(len(self.edges)) for name in ("before", "after", "switched")]
-        values = spice.measurements(output, wanted)
+            raise spice.SpiceError(f"{self.cell} at {self.corner.name}: the runs used {', '.join(sorted(versions))}")
+        values = spice.measurements(outputs["op"], [f"dc_{number}" for number in range(len(self.points))])
+        values.update(spice.measurements(outputs["tran"], [f"{name}_{number}" for number in range(len(self.edges))
+                                                           for name in ("before", "after", "switched")]))
         switched = {}
         for number in range(len(self.edges)):
             flag = values[f"switched_{number}"]
             if flag not in (0.0, 1.0):
                 raise spice.SpiceError(f"{self.cell} at {self.corner.name}: switched_{number} is {flag:g}")
             switched[number] = flag == 1.0
-        times = spice.measurements(output, [f"time_{number}" for number, done in switched.items() if done])
+        times = spice.measurements(outputs["tran"], [f"time_{number}" for number, done in switched.items() if done])
 
         figures = {}
         for fight in self.fights:
@@ -266,7 +318,7 @@ class Session:
             for vector, current in keepers.items():
                 if current <= 0:
                     raise MarginsError(f"{self.cell} at {self.corner.name}: in the {fight.name} fight the keeper "
-                                       f"carries {current:.3e} A at {vector}, so it does not oppose the stack")
+                                       f"carries {current:.3e} A at {vector}, so it does not oppose the {fight.puller}")
             keeper = max(keepers.values())
             stacks = {vector: sense * current + keeper
                       for (kind, vector), current in currents.items() if kind == "flip"}
@@ -279,10 +331,11 @@ class Session:
                 edges.append({"edge": edge.label, "switched": switched[number],
                               "time": times.get(f"time_{number}"), "before": values[f"before_{number}"],
                               "after": values[f"after_{number}"]})
-            figures[fight.name] = {"node": fight.element.node, "direction": fight.direction, "keeper": keeper,
+            figures[fight.name] = {"node": fight.element.node, "direction": fight.direction,
+                                   "puller": fight.puller, "keeper": keeper,
                                    "keepers": keepers, "stacks": stacks, "ratios": ratios, "ratio": ratio,
                                    "vector": vector, "edges": edges}
-        return {"cell": self.cell, "corner": self.corner.as_dict(), "ngspice": versions[0], "slew": self.slew,
+        return {"cell": self.cell, "corner": self.corner.as_dict(), "ngspice": versions.pop(), "slew": self.slew,
                 "load": self.load, "fights": figures}
 
 
@@ -302,12 +355,12 @@ def greatest(values):
 
 
 def measure(cell, netlist_path, model, cell_fights, corner, slew, load, folder, process_kit=None):
-    """One session of a cell at a corner, run in its own folder."""
+    """Both runs of a cell at a corner, each in its own folder beside the netlist."""
     session = Session(cell, netlist_path, model, cell_fights, corner, slew, load)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{cell}.spice").write_text(session.netlist)
-    return session.collect(spice.run(session.deck(), folder, process_kit))
+    return session.collect({part: spice.run(session.deck(part), folder / part, process_kit) for part in PARTS})
 
 
 def judge(cell, figures, listed):
@@ -349,7 +402,7 @@ def judge(cell, figures, listed):
                     row.update(edge=label, time_tt=base, time=base, slowdown=1.0)
             else:
                 if found["ratio"] < LEAST_RATIO:
-                    reasons.append(f"the stack carries {found['ratio']:.3f} times the keeper current at "
+                    reasons.append(f"the {found['puller']} carries {found['ratio']:.3f} times the keeper current at "
                                    f"{found['vector']}, less than {LEAST_RATIO}")
                 if slowdowns:
                     label, slowdown = greatest(slowdowns)
@@ -424,8 +477,8 @@ def worst(rows):
     return summary
 
 
-def keepers(cdl_path, cell, element):
-    """(model, width, length) of each device whose gate is the output and whose drain or source is the node."""
+def devices(cdl_path):
+    """Each MOS device of a CDL file as (name, drain, gate, source, model, sizes), nets in lower case."""
     try:
         text = re.sub(r"\n\+", " ", Path(cdl_path).read_text())
     except OSError as error:
@@ -437,12 +490,44 @@ def keepers(cdl_path, cell, element):
             continue
         drain, gate, source = (name.lower() for name in words[1:4])
         sizes = dict(part.lower().split("=", 1) for part in words[6:] if "=" in part)
-        if gate == element.output.lower() and element.node.lower() in (drain, source):
-            if "w" not in sizes or "l" not in sizes:
-                raise MarginsError(f"{cdl_path}: the keeper device {words[0]} has no w or l")
-            found.append((words[5], sizes["w"], sizes["l"]))
+        if "w" not in sizes or "l" not in sizes:
+            raise MarginsError(f"{cdl_path}: the device {words[0]} has no w or l")
+        found.append((words[0], drain, gate, source, words[5], sizes))
+    return found
+
+
+def keepers(cdl_path, cell, element):
+    """(model, width, length) of each device whose gate is the output and whose drain or source is the node."""
+    found = [(model, sizes["w"], sizes["l"]) for _, drain, gate, source, model, sizes in devices(cdl_path)
+             if gate == element.output.lower() and element.node.lower() in (drain, source)]
     if not found:
         raise MarginsError(f"{cdl_path}: {cell} has no keeper on {element.node}")
+    return sorted(found)
+
+
+def clears(cdl_path, cell, element, inputs):
+    """(name, model, width, length) of each clear device of the node: a PMOS from VDD to the node with its
+    gate on the clear pin. Any other device that alone joins the node to a supply from an input fails,
+    so that a clear left out of the margins table cannot pass as a stack."""
+    node, pins = element.node.lower(), {pin.lower() for pin in inputs}
+    found, strays = [], []
+    for name, drain, gate, source, model, sizes in devices(cdl_path):
+        if node not in (drain, source):
+            continue
+        other = source if drain == node else drain
+        if other not in ("vdd", "vss") or gate not in pins:
+            continue
+        if gate == element.clear.lower() and other == "vdd" and model.lower().endswith("pmos"):
+            found.append((name, model, sizes["w"], sizes["l"]))
+        else:
+            strays.append(f"{name} ({model}, gate {gate}, to {other})")
+    if strays:
+        named = f"names {element.clear} as its only clear" if element.clear else "names no clear for it"
+        raise MarginsError(f"{cdl_path}: {', '.join(strays)} alone joins {element.node} of {cell} to a supply "
+                           f"from an input, but the margins table {named}")
+    if element.clear and not found:
+        raise MarginsError(f"{cdl_path}: {cell} has no clear device on {element.node}: a PMOS from VDD to "
+                           f"{element.node} with its gate on {element.clear}")
     return sorted(found)
 
 
@@ -455,26 +540,66 @@ def condition(corner):
     return f"{corner.vdd:.2f} V, {temperature} °C"
 
 
-def document(results, rows, sizes, command, netlists, version):
-    """The margins document, the same for the same figures."""
+def joined(names):
+    names = list(names)
+    return " and ".join(names) if len(names) < 3 else ", ".join(names[:-1]) + " and " + names[-1]
+
+
+def rails_text(sizes, clearing):
+    """The paragraphs on the two-rail buffer and on the clear fights, each where the run has them."""
+    lines = []
+    if "wu_wchb_buf" in sizes:
+        lines += [
+            "wu_wchb_buf has such a C-element on each rail. X0 drives R0 and X1 drives R1, each through an "
+            "inverter and each with a keeper of its own, and each fight carries its node's name, as in x0_rise. "
+            "A rail's P stack is RACK_B and the rail's input in series, and its N stack adds RESET_B in series "
+            "to those two. Each node is judged on its own output, so a vector that holds one node may move the "
+            "other, and edges that differ only in the other rail's state are run once.",
+            "",
+        ]
+    if not clearing:
+        return lines
+    cells = joined(clearing)
+    pins = joined(sorted({element.clear for found in clearing.values() for element, _ in found}))
+    placed = [f"{joined(name for name, _, _, _ in parts)} on {element.node}"
+              for found in clearing.values() for element, parts in found]
+    shapes = {(width, length) for found in clearing.values() for _, parts in found for _, _, width, length in parts}
+    if len(shapes) == 1:
+        width, length = shapes.pop()
+        shown = f"{joined(placed)}, each {micrometres(width)}/{micrometres(length)} um"
+    else:
+        shown = joined(f"{name} on {element.node} ({micrometres(width)}/{micrometres(length)} um)"
+                       for found in clearing.values() for element, parts in found
+                       for name, _, width, length in parts)
+    return lines + [
+        f"The clear is a third fight of each node of {cells}. While {pins} is low, a PMOS from VDD pulls the "
+        "node high against the NMOS keeper, whose gate is still high, and the N stack is cut. The clear devices "
+        f"are {shown}.",
+        "",
+    ]
+
+
+def document(results, rows, sizes, clearing, command, netlists, version):
+    """The margins document, the same for the same figures. clearing maps a cell to its elements with a
+    clear, each with its clear devices."""
     corners = {corner.name: corner for corner in CORNERS}
     lines = ["<!-- Written by wutrack/margins.py with `make margins`. Do not edit by hand. -->", "",
              "# Keeper margins", ""]
 
     # Design
     groups = {}
-    for cell, devices in sizes.items():
-        groups.setdefault(tuple(devices), []).append(cell)
+    for cell, keeper_sizes in sizes.items():
+        groups.setdefault(tuple(sorted(set(keeper_sizes))), []).append(cell)
     described = []
-    for devices, cells in groups.items():
-        names = " and ".join(cells) if len(cells) < 3 else ", ".join(cells[:-1]) + " and " + cells[-1]
-        if len({(width, length) for _, width, length in devices}) == 1:
-            _, width, length = devices[0]
-            described.append(f"In {names} {'both' if len(devices) == 2 else 'all'} keeper devices are "
-                             f"{micrometres(width)} um wide and {micrometres(length)} um long.")
+    for shapes, cells in groups.items():
+        names = joined(cells)
+        if len({(width, length) for _, width, length in shapes}) == 1:
+            _, width, length = shapes[0]
+            described.append(f"In {names} every keeper device is {micrometres(width)} um wide and "
+                             f"{micrometres(length)} um long.")
         else:
             parts = ", ".join(f"{model} {micrometres(width)}/{micrometres(length)} um"
-                              for model, width, length in devices)
+                              for model, width, length in shapes)
             described.append(f"The keeper devices of {names} are {parts}.")
     lines += [
         "A C-element holds its state node X with a weak keeper, an inverter from the output Y back onto X. "
@@ -489,21 +614,25 @@ def document(results, rows, sizes, command, netlists, version):
         "devices in series. It therefore fights the NMOS keeper as the P stack of wu_c2_1 does, from either "
         "level of A.",
         "",
+    ] + rails_text(sizes, clearing) + [
         "The PMOS to NMOS current ratio of the kit moves little between tt, ss and ff but far at fs and sf, so "
         "the fights are judged at mos_fs and mos_sf, each at 1.08 V and 125 °C and at 1.32 V and −40 °C. At each "
-        f"of these corners the specification requires that the stack carries at least {LEAST_RATIO:.1f} times the "
-        "keeper current with X at mid-rail, and that X crosses mid-rail within "
+        f"of these corners the specification requires that the stack{' or clear device' if clearing else ''} "
+        f"carries at least {LEAST_RATIO:.1f} times the keeper current with X at mid-rail, and that X crosses "
+        "mid-rail within "
         f"{GREATEST_SLOWDOWN:.1f} times its time at tt after the same input edge. A node that does not switch "
         "misses both limits, and a figure exactly at its limit passes.",
         "",
         "## Method",
         "",
-        "Each figure comes from the extracted netlist, with X added to the subcircuit's ports. The ratio is "
-        "taken from two operating points with X held at half the supply and Y held at its old level. At a "
-        "vector that flips the cell, the source on X carries the stack current less the keeper current. At a "
-        "vector that holds the state, with both stacks off, it carries the keeper current alone, and the larger "
-        "of these is used. The ratio is the stack current over the keeper current, and the table gives the "
-        "least over the flipping vectors (named in the Vector column).",
+        "Each figure comes from the extracted netlist, with the state nodes added to the subcircuit's ports. "
+        "The ratio is taken from two operating points with X held at half the supply and Y held at its old level. "
+        "At a vector that flips the node, the source on X carries the stack current less the keeper current. At "
+        "a vector that holds it, with both stacks off, it carries the keeper current alone, and the larger of "
+        "these is used. The ratio is the stack current over the keeper current, and the table gives the least "
+        "over the flipping vectors (named in the Vector column)."
+        + (" In a clear fight the flipping vectors are those with the clear pin low, the clear device takes "
+           "the place of the stack, and the edge is the clear pin falling." if clearing else ""),
         "",
         "The time is taken from a transient run that walks the cell from all inputs low to a held state and then "
         "applies one input edge. The edge has the kit's middle slew "
@@ -558,11 +687,15 @@ def document(results, rows, sizes, command, netlists, version):
     lines += [
         "## Run",
         "",
-        f"These figures were made by `{command}` with {version}, one session per cell and corner, on "
+        f"These figures were made by `{command}` with {version}, in two runs per cell and corner (the operating "
+        "points and the edges), on "
         + " and ".join(f"`{path}`" for path in netlists) + " as written by `signoff extract`. `make keeper` runs "
         "the same fights on the schematic's devices alone (benches/c2_keeper_ratio.sp, no parasitics), and "
         "the unit tests check that its ratios for wu_c2_1 agree with these within 10% at tt and at fs, 1.32 V, "
-        "−40 °C.",
+        "−40 °C."
+        + (" benches/wchb_keeper_ratio.sp holds the rise, fall and clear fights of wu_wchb_buf in the same way, "
+           "and the unit tests check that its ratios at tt agree within 1% with those that this method gives "
+           "on the schematic of wu_wchb_buf." if "wu_wchb_buf" in sizes else ""),
         "",
     ]
     return "\n".join(lines)
@@ -605,14 +738,18 @@ def main(argv=None):
         listed = pending(arguments.pending)
         slews, loads = characterise.kit_indices(find_kit())
         slew, load = slews[len(slews) // 2], loads[len(loads) // 2]
-        jobs, plans, sizes = [], {}, {}
+        jobs, plans, sizes, clearing = [], {}, {}, {}
         for cell in arguments.cells:
             if cell not in table:
                 raise MarginsError(f"{arguments.table} names no state node of {cell}")
             model = logic.load(arguments.cells_folder / cell / "function.toml", cell)
             plans[cell] = fights(model, table[cell])
-            sizes[cell] = [device for element in table[cell]
-                           for device in keepers(arguments.cells_folder / cell / f"{cell}.cdl", cell, element)]
+            schematic = arguments.cells_folder / cell / f"{cell}.cdl"
+            sizes[cell] = [device for element in table[cell] for device in keepers(schematic, cell, element)]
+            for element in table[cell]:
+                found = clears(schematic, cell, element, model.inputs)
+                if found:
+                    clearing.setdefault(cell, []).append((element, found))
             for corner in CORNERS:
                 jobs.append((cell, arguments.netlists / f"{cell}.spice", model, plans[cell], corner, slew, load,
                              arguments.runs / cell / corner.name))
@@ -654,7 +791,8 @@ def main(argv=None):
     netlists = [shown(arguments.netlists / f"{cell}.spice") for cell in arguments.cells]
     arguments.out.mkdir(parents=True, exist_ok=True)
     (arguments.out / "margins.json").write_text(json.dumps(results, indent=1) + "\n")
-    (arguments.out / "margins.md").write_text(document(results, rows, sizes, command, netlists, results["ngspice"]))
+    (arguments.out / "margins.md").write_text(document(results, rows, sizes, clearing, command, netlists,
+                                                            results["ngspice"]))
     return 1 if verdict(rows, listed, arguments.cells) else 0
 
 

@@ -14,6 +14,12 @@ class Rule:
     value: float
     layers: tuple
     kind: str
+    key: str = ""
+
+    @property
+    def value_key(self):
+        """The rule's key in the deck's values file."""
+        return self.key or self.name.replace(".", "_")
 
     @property
     def nm(self):
@@ -42,7 +48,13 @@ TABLE = [
     Rule("M1.d", 0.09, ("Metal1",), "area"),
     Rule("V1.a", 0.19, ("Via1",), "width"),
     Rule("V1.c", 0.01, ("Metal1", "Via1"), "enclosure"),
+    Rule("V1.b", 0.22, ("Via1",), "space"),
     Rule("V1.c1", 0.05, ("Metal1", "Via1"), "endcap"),
+    Rule("M2.a", 0.20, ("Metal2",), "width", key="Mn_a"),
+    Rule("M2.b", 0.21, ("Metal2",), "space", key="Mn_b"),
+    Rule("M2.c", 0.005, ("Metal2", "Via1"), "enclosure", key="Mn_c"),
+    Rule("M2.c1", 0.05, ("Metal2", "Via1"), "endcap"),
+    Rule("M2.d", 0.144, ("Metal2",), "area", key="Mn_d"),
     Rule("NW.c", 0.31, ("NWell", "Activ"), "enclosure"),
     Rule("NW.d", 0.31, ("NWell", "Activ"), "space"),
     Rule("pSD.c", 0.18, ("pSD", "Activ"), "enclosure"),
@@ -73,20 +85,31 @@ def audit(table, process_kit):
     decks = sorted(process_kit.drc_decks.rglob("*.drc"))
     if not decks:
         raise FileNotFoundError(f"no rule files under {process_kit.drc_decks}")
-    outputs = set()
+    outputs, stated = set(), {}
     for deck in decks:
-        outputs.update(re.findall(r"\.output\(\s*['\"]([^'\"]+)['\"]", deck.read_text()))
+        text = deck.read_text()
+        outputs.update(re.findall(r"\.output\(\s*['\"]([^'\"]+)['\"]", text))
+        for name, value in re.findall(r"\.output\(\s*\"([^\"]+)\"\s*,\s*\"[^\"]*=\s*([\d.]+)\"\)", text):
+            stated[name] = float(value)
+    # A rule of every metal from Metal2 up is written once, as M#{met_no}.a, with its value under Mn_a
+    generic = [re.compile(r"\d+".join(re.escape(part) for part in re.split(r"#\{\w+\}", name)) + "$")
+               for name in outputs if "#{" in name]
     values = json.loads(process_kit.file(process_kit.drc_values).read_text())["drc_rules"]
 
     problems = []
     for entry in table:
-        if entry.name not in outputs:
+        if entry.name not in outputs and not any(pattern.match(entry.name) for pattern in generic):
             problems.append(f"{entry.name}: the deck has no rule of that name")
-        key = entry.name.replace(".", "_")
-        if key not in values:
+        key = entry.value_key
+        if key in values:
+            value = float(values[key])
+        elif not entry.key and entry.name in stated:
+            value = stated[entry.name]
+        else:
             problems.append(f"{entry.name}: the deck's rule values have no {key}")
-        elif abs(float(values[key]) - entry.value) > 1e-9:
-            problems.append(f"{entry.name}: the table says {entry.value} um, the deck {values[key]} um")
+            continue
+        if abs(value - entry.value) > 1e-9:
+            problems.append(f"{entry.name}: the table says {entry.value} um, the deck {value} um")
     return problems
 
 

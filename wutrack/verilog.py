@@ -1,6 +1,8 @@
 # Verilog models with delays from the typical Liberty
 
 import argparse
+import itertools
+import re
 import sys
 from pathlib import Path
 
@@ -31,51 +33,178 @@ def module(cell, library_name):
     inputs = [pin.names[0] for pin in pins if pin.get("direction") == "input"]
     outputs = [pin.names[0] for pin in pins if pin.get("direction") == "output"]
     tables = cell.all("statetable")
-    if len(outputs) != 1:
-        raise liberty.LibertyError(f"{name}: one output is supported, found {len(outputs)}")
-    output = outputs[0]
+    if not outputs:
+        raise liberty.LibertyError(f"{name}: no output pin")
+    if len(tables) > 1:
+        raise liberty.LibertyError(f"{name}: one statetable is supported, found {len(tables)}")
     lines = [f"// {name}: written by python -m wutrack.verilog from {library_name}",
-             "`timescale 1ns/1ps", "`celldefine", f"module {name} ({', '.join([output] + inputs)});",
-             f"  output {output};", f"  input {', '.join(inputs)};", ""]
+             "`timescale 1ns/1ps", "`celldefine", f"module {name} ({', '.join(outputs + inputs)});",
+             f"  output {', '.join(outputs)};", f"  input {', '.join(inputs)};", ""]
+
+    # Drive each state node from a primitive of its own, straight onto the output that is that node
+    primitives, carriers = [], {}
     if tables:
-        table = tables[0]
-        node = table.names[1]
-        pin = cell.one("pin", output)
-        if pin.get("internal_node") != node or pin.get("state_function") != node:
-            raise liberty.LibertyError(f"{name}: output {output} must be the state node {node}")
-        lines += ["  // State", f"  {name}_state state ({output}, {', '.join(inputs)});", ""]
-    else:
-        function = cell.one("pin", output).get("function")
-        lines += ["  // Function", f"  assign {output} = {_expression(function)};", ""]
+        states = node_tables(name, inputs, tables[0])
+        for output in outputs:
+            pin = cell.one("pin", output)
+            node = pin.get("internal_node")
+            if node in states and pin.get("state_function") == node:
+                carriers.setdefault(node, output)
+        wires = [node for node in states if node not in carriers]
+        lines.append("  // State")
+        if wires:
+            lines.append(f"  wire {', '.join(wires)};")
+        for node, (columns, rows) in states.items():
+            primitive, instance = (f"{name}_state", "state") if len(states) == 1 else \
+                (f"{name}_{node.lower()}", node.lower())
+            lines.append(f"  {primitive} {instance} ({', '.join([carriers.get(node, node)] + columns)});")
+            primitives += _primitive(primitive, columns, rows)
+        lines.append("")
+
+    # Assign the outputs that are functions of inputs and nodes
+    assigned = [output for output in outputs if output not in carriers.values()]
+    if assigned:
+        lines.append("  // Function")
+        for output in assigned:
+            lines.append(f"  assign {output} = {_function(cell, output, inputs, carriers)};")
+        lines.append("")
+
     lines += ["  // Timing", "  specify"]
-    for pin in inputs:
-        found = delays(cell, pin, output)
-        if set(found) == {"rise", "fall"}:
-            lines.append(f"    ({pin} => {output}) = ({found['rise']:.4f}, {found['fall']:.4f});")
-        elif len(found) == 1:
-            # The input moves the output one way only (A of an asymmetric C-element), so one delay serves
-            lines.append(f"    ({pin} => {output}) = {next(iter(found.values())):.4f};")
-        else:
-            raise liberty.LibertyError(f"{name}: arc {pin} to {output} has no delay")
+    moved = set()
+    for output in outputs:
+        driven = False
+        for pin in inputs:
+            found = delays(cell, pin, output)
+            if set(found) == {"rise", "fall"}:
+                lines.append(f"    ({pin} => {output}) = ({found['rise']:.4f}, {found['fall']:.4f});")
+            elif len(found) == 1:
+                # The input moves the output one way only (A of an asymmetric C-element), so one delay serves
+                lines.append(f"    ({pin} => {output}) = {next(iter(found.values())):.4f};")
+            elif len(outputs) == 1:
+                raise liberty.LibertyError(f"{name}: arc {pin} to {output} has no delay")
+            else:
+                continue
+            driven = True
+            moved.add(pin)
+        if not driven:
+            raise liberty.LibertyError(f"{name}: output {output} has no delay from any input")
+    unmoved = [pin for pin in inputs if pin not in moved]
+    if unmoved:
+        raise liberty.LibertyError(f"{name}: input {', '.join(unmoved)} has no delay to any output")
     lines += ["  endspecify", "endmodule", "`endcelldefine", ""]
-    if tables:
-        lines += _primitive(name, inputs, tables[0])
-    return "\n".join(lines)
+    return "\n".join(lines + primitives)
+
+
+def _function(cell, output, inputs, carriers):
+    """An output's function in Verilog, reading each node from the output that carries it."""
+    pin = cell.one("pin", output)
+    text = pin.get("state_function") or pin.get("function")
+    if not text:
+        raise liberty.LibertyError(f"{cell.names[0]}: output {output} has no function")
+    try:
+        unknown = logic.names(logic.parse(text)) - set(inputs) - set(_nodes(cell))
+    except logic.LogicError as error:
+        raise liberty.LibertyError(f"{cell.names[0]}: output {output}: {error}") from error
+    if unknown:
+        raise liberty.LibertyError(f"{cell.names[0]}: output {output} reads {', '.join(sorted(unknown))}")
+    for node, carrier in carriers.items():
+        text = re.sub(rf"\b{re.escape(node)}\b", carrier, text)
+    return _expression(text)
+
+
+def _nodes(cell):
+    tables = cell.all("statetable")
+    return tables[0].names[1].split() if tables and len(tables[0].names) == 2 else []
 
 
 def _expression(function):
     return function.replace("*", "&").replace("+", "|")
 
 
-def _primitive(name, inputs, table):
+def node_tables(name, inputs, table):
+    """Each state node's inputs and rows (inputs, current, next) from a statetable.
+
+    A table over several nodes is split into one table for each node, rows that differ in one level only are
+    merged back, and inputs that a node does not read are dropped, so that each node gets a primitive of its own.
+    The next state of a node may read the inputs and that node only."""
+    if len(table.names) != 2 or table.names[0].split() != inputs:
+        raise liberty.LibertyError(f"{name}: the statetable must read the inputs {' '.join(inputs)} in order")
+    nodes = table.names[1].split()
     rows = [row.strip() for row in table.get("table", "").split(",")]
-    try:
-        model = logic.Model(name, inputs, {"Q": table.names[1]}, table.names[1], rows)
-    except logic.LogicError as error:
-        raise liberty.LibertyError(str(error)) from error
-    lines = [f"primitive {name}_state (q, {', '.join(word.lower() for word in inputs)});", "  output q;", "  reg q;",
+    if len(nodes) == 1:
+        try:
+            model = logic.Model(name, inputs, {"Q": nodes[0]}, nodes[0], rows)
+        except logic.LogicError as error:
+            raise liberty.LibertyError(str(error)) from error
+        return {nodes[0]: (inputs, model.rows)}
+    if not nodes or len(set(nodes)) != len(nodes):
+        raise liberty.LibertyError(f"{name}: the statetable names no state node, or one twice")
+
+    # Read the joined rows
+    joined = []
+    for row in rows:
+        parts = [part.split() for part in row.split(":")]
+        if len(parts) != 3 or [len(part) for part in parts] != [len(inputs), len(nodes), len(nodes)]:
+            raise liberty.LibertyError(f"{name}: cannot read the state table row {row!r}")
+        if any(word not in "LH-" for word in parts[0] + parts[1]) or any(word not in "LHN" for word in parts[2]):
+            raise liberty.LibertyError(f"{name}: the state table row {row!r} has an unknown entry")
+        joined.append(parts)
+
+    # Split them node by node
+    found = {}
+    for index, node in enumerate(nodes):
+        projected = list(dict.fromkeys((tuple(levels + [current[index]]), after[index])
+                                       for levels, current, after in joined))
+        for (first, first_next), (second, second_next) in itertools.combinations(projected, 2):
+            current = second[-1] if first[-1] == "-" else first[-1]
+            if _overlap(first, second) and _settled(first_next, current) != _settled(second_next, current):
+                raise liberty.LibertyError(f"{name}: the next state of {node} reads another state node")
+        projected = _merged(projected)
+        for vector in itertools.product("LH", repeat=len(inputs) + 1):
+            if not any(all(level in ("-", wanted) for level, wanted in zip(levels, vector)) for levels, _ in projected):
+                raise liberty.LibertyError(f"{name}: the statetable leaves {node} open at "
+                                           f"{' '.join(vector[:-1])} with {node} {vector[-1]}")
+        read = [column for column in range(len(inputs)) if any(levels[column] != "-" for levels, _ in projected)]
+        if not read:
+            raise liberty.LibertyError(f"{name}: state node {node} reads no input")
+        found[node] = ([inputs[column] for column in read],
+                       [([levels[column] for column in read], levels[-1], after) for levels, after in projected])
+    return found
+
+
+def _overlap(first, second):
+    return all("-" in (one, other) or one == other for one, other in zip(first, second))
+
+
+def _settled(after, current):
+    return current if after == "N" and current != "-" else after
+
+
+def _merged(rows):
+    """Rows with equal next states that differ in one level, L against H, joined until none are left; then rows
+    that another row covers are dropped."""
+    rows = list(rows)
+    joined = True
+    while joined:
+        joined = False
+        for first, second in itertools.combinations(range(len(rows)), 2):
+            (one, after), (other, other_after) = rows[first], rows[second]
+            differ = [column for column in range(len(one)) if one[column] != other[column]]
+            if after == other_after and len(differ) == 1 and {one[differ[0]], other[differ[0]]} == {"L", "H"}:
+                rows[first] = (one[:differ[0]] + ("-",) + one[differ[0] + 1:], after)
+                del rows[second]
+                joined = True
+                break
+    return [(levels, after) for number, (levels, after) in enumerate(rows)
+            if not any(other != number and covering_after == after and levels != covering and
+                       all(level in ("-", mine) for level, mine in zip(covering, levels))
+                       for other, (covering, covering_after) in enumerate(rows))]
+
+
+def _primitive(name, inputs, rows):
+    lines = [f"primitive {name} (q, {', '.join(word.lower() for word in inputs)});", "  output q;", "  reg q;",
              f"  input {', '.join(word.lower() for word in inputs)};", "  initial q = 1'b0;", "  table"]
-    for values, current, after in model.rows:
+    for values, current, after in rows:
         lines.append(f"    {' '.join(LEVEL[word] for word in values)} : {LEVEL[current]} : {LEVEL[after]};")
     lines += ["  endtable", "endprimitive", ""]
     return lines

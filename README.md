@@ -11,8 +11,9 @@ Each cell is built from source. A hand-written CDL schematic states the circuit,
 | wu_c2_1 | Muller C-element with a weak keeper, drive 1 | 6 | 10.886 | CDL, layout, LEF, Liberty at tt, ss and ff, Verilog, datasheet |
 | wu_c2_2 | Muller C-element with a weak keeper, drive 2 | 9 | 16.330 | CDL, layout, LEF, Liberty at tt, ss and ff, Verilog, datasheet |
 | wu_ac2_1 | Asymmetric C-element, plus input on A only, drive 1 | 6 | 10.886 | CDL, layout, LEF, Liberty at tt, ss and ff, Verilog, datasheet |
+| wu_wchb_buf | Dual-rail weak-condition half buffer with an active-low clear, drive 1 | 19 | 34.474 | CDL, layout, LEF, Liberty at tt, ss and ff, Verilog, datasheet |
 
-The areas are the lvs figures `CELL.area_um2` of `signoff run signoff/wutrack.toml`, run on 2026-12-22. Every other cell of the plan (wu_wchb_buf, wu_srst, the STFB stages and the cells of later releases) is not drawn yet and has its row in signoff/pending.
+The areas are the lvs figures `CELL.area_um2` of `signoff run signoff/wutrack.toml`, run on 2026-12-23. Every other cell of the plan (wu_srst, wu_wchb_init, the STFB stages and the cells of later releases) is not drawn yet and has its row in signoff/pending.
 
 ### wu_c2_1
 
@@ -47,6 +48,25 @@ The N stack holds A and B in series, and B alone pulls the state node up through
 
 At the datasheet's point, wu_ac2_1 rises in 169.1 ps and falls in 208.0 ps on 10.89 um². The asymmetric C-element of kit cells, inv(o21ai(A, Y, B)), rises in 178.0 ps and falls in 145.1 ps on 14.52 um². These figures are from the same `make` run, in doc/datasheets/wu_ac2_1.md.
 
+### wu_wchb_buf
+
+| Port | Direction | Function |
+|---|---|---|
+| L0, L1 | input | dual-rail data in |
+| RACK_B | input | acknowledge from the receiver, low when it has taken the data |
+| RESET_B | input | clears the buffer while low |
+| R0, R1 | output | dual-rail data out: Ri rises when Li and RACK_B are high, falls when both are low, holds otherwise |
+| LACK_B | output | acknowledge to the sender, the NOR of R0 and R1 |
+| VDD, VSS | supply | Metal1 rails |
+
+Each rail is an inverting C-element of its input rail and RACK_B, with the keeper of wu_c2_1, followed by an inverter sized like sg13g2_inv_1. LACK_B is a NOR sized like sg13g2_nor2_1. While RESET_B is low, a series device in each NMOS stack cuts the stack and a 0.74 um PMOS pulls each state node high, so the buffer is empty with R0 and R1 low and LACK_B high, and only the keeper resists the clear. The cell does not require L0 and L1 to be exclusive: each rail works on its own.
+
+The cell is 19 sites (34.47 um²), inside the specification's bound of 39.92 um² but three sites above the 16 that the plan aimed at. Its 24 devices need twelve gate columns, two of them 0.59 um keepers, and two breaks in the diffusion. In one row of columns the cell's connections form a ring (stack 0, X0, inverter 0, R0, NOR, R1, inverter 1, X1, stack 1, and RACK_B and RESET_B back to stack 0), and no Metal1 or GatPoly path passes an inverter-and-keeper group or the NOR. So R0 runs from its inverter to the NOR on one Metal2 wire over the PMOS row, which the LEF lists as an obstruction. It is the only Metal2 in the library. RACK_B is joined by poly above the PMOS row and RESET_B by poly below the NMOS row. doc/design_review.rst records the review of this change.
+
+doc/margins.md gives the keeper fights of both state nodes and the clear: the least current ratio is 2.782 (rise, fs, 1.32 V, −40 °C), and the clear PMOS carries at least 3.711 times the keeper's current. tests/test_wchb.py runs the extracted cell at tt through seventeen four-phase hand-overs from a behavioural sender and receiver, with three resets in the middle of hand-overs. It checks that no token is lost or doubled, that LACK_B follows the rails within 150 ps, that the clear settles within 400 ps, and that the cell draws at most 10 uA while RESET_B is low with an input rail and RACK_B high, which a copy with a stack's reset device tied on exceeds at about 100 uA.
+
+At the datasheet's point the slowest arc into R0 or R1 takes 211.7 ps rising (L0) and 218.9 ps falling (L0), and LACK_B rises in 434.5 ps (from RACK_B) and falls in 348.0 ps. The mean energy of an output transition is 9.77 fJ and the mean leakage 434.4 pW. The same buffer of kit cells without reset, two C-elements nand2(nand2(A, B), o21ai(A, B, Y)) and sg13g2_nor2_1, takes 172.3 and 272.8 ps from L0 to R0, 530.7 and 307.8 ps to LACK_B and 11.13 fJ on 54.43 um². These figures are from the `make update` run of 2026-12-23 that wrote doc/datasheets/wu_wchb_buf.md, which lists every arc.
+
 ### STFB stages
 
 wu_stfb_buf and wu_stfb_init exist as schematics only (cells/wu_stfb_buf and cells/wu_stfb_init), with no layout yet. doc/stfb_sizing.md gives their circuit, every device size with its reason, the two rail loads, the acknowledge pulse at every corner and the ring's throughput, from `make stfb-sizing`.
@@ -61,9 +81,9 @@ The Liberty files in lib/ are characterised by `python -m wutrack.characterise` 
 | lib/wutrack_slow_1p08V_125C.lib | ss | mos_ss | 1.08 V | 125 °C |
 | lib/wutrack_fast_1p32V_m40C.lib | ff | mos_ff | 1.32 V | −40 °C |
 
-The units and thresholds are the kit's (ns, pF, 50% delay, 20% and 80% slew). The tables are 5 by 5, on points 1, 2, 4, 6 and 7 of the kit's seven input transitions and loads, so every entry is also a point of the kit's tables. Each deck drives the input with a straight ramp whose 20% to 80% time is the table's transition, with a largest step of 10 ps. A delay of a cell that holds state is taken from the side state that gives the slowest response. A C-element is written with a `statetable` and an output pin with `internal_node` and `state_function`, because `function` on a state node stops the flow's synthesis step.
+The units and thresholds are the kit's (ns, pF, 50% delay, 20% and 80% slew). The tables are 5 by 5, on points 1, 2, 4, 6 and 7 of the kit's seven input transitions and loads, so every entry is also a point of the kit's tables. Each deck drives the input with a straight ramp whose 20% to 80% time is the table's transition, with a largest step of 10 ps. A delay of a cell that holds state is taken from the side state that gives the slowest response. A C-element is written with a `statetable` and an output pin with `internal_node` and `state_function`, because `function` on a state node stops the flow's synthesis step. A cell with two state nodes (wu_wchb_buf) has one `statetable` over both, joined from the two nodes' tables, and an output that reads both nodes (LACK_B) has `state_function` alone.
 
-verilog/CELL.v is written from the typical Liberty. A UDP holds the state, and each `specify` delay is the table entry at the second input transition (96.6 ps) and the second load (23.4 fF), the point that the datasheets quote.
+verilog/CELL.v is written from the typical Liberty. A UDP holds each state node, and each `specify` delay is the table entry at the second input transition (96.6 ps) and the second load (23.4 fF), the point that the datasheets quote.
 
 The kit cells sg13g2_inv_1, sg13g2_nand2_1, sg13g2_nor2_1 and sg13g2_o21ai_1 are characterised by the same code into build/kitref (never committed), on all seven of the kit's points and two more loads. `signoff run signoff/kitref.toml` compares those tables with the kit's own. The same functions built from kit cells, which the datasheets quote, are wrapped in kitbuild/ and characterised at tt by the same code. kitbuild/datasheets.toml lists their parts and what each datasheet sets its cell beside.
 
@@ -79,9 +99,9 @@ You need the IHP SG13G2 kit under `PDK_ROOT`, OpenROAD-flow-scripts under `FLOW_
 | `make test` | Runs `make`, the unit tests, `signoff run signoff/wutrack.toml` and `signoff run signoff/kitref.toml`, then prints signoff/pending |
 | `make margins` | Runs every keeper fight of the extracted C-elements at tt and at the skewed corners and writes build/margins/margins.md; part of `make` |
 | `make stfb-sizing` | Runs the STFB schematic benches at tt, ss, ff and the four skewed corners: the hand-over of every pairing of rail loads and the 9-stage ring with its wire study, into build/stfb; part of `make test` |
-| `make keeper` | Runs the keeper fights of wu_c2_1 and wu_ac2_1 on the schematic's devices alone, the second simulation of the margins tests |
+| `make keeper` | Runs the keeper fights of wu_c2_1 and wu_ac2_1, and of one rail of wu_wchb_buf with its clear, on the schematic's devices alone, the second simulation of the margins tests |
 
-Pins sit on the Metal2 tracks of the technology LEF (every 0.48 um), each with a Via1 landing. Committed LEF, Liberty, Verilog, datasheets and doc/margins.md must equal the ones just built (Liberty figures within 1% or 0.5 ps), and `signoff run` checks that. After you change a cell, run `make update` and commit the views with the source.
+Pins sit on the Metal2 tracks of the technology LEF (every 0.48 um), each with a Via1 landing. The platform's make_tracks.tcl lays its Metal2 routing tracks every 0.42 um instead, so at most sites the router reaches a pin off its own track. Committed LEF, Liberty, Verilog, datasheets and doc/margins.md must equal the ones just built (Liberty figures within 1% or 0.5 ps), and `signoff run` checks that. After you change a cell, run `make update` and commit the views with the source.
 
 ## Using the library in OpenROAD-flow-scripts
 
@@ -98,11 +118,11 @@ The cells place and route with the kit's own on the ihp-sg13g2 platform. Run `ma
 
 Set FILL_CELLS to the fill cells alone, because the platform's default list adds the decap cells, which break M1.b. On this platform, ADDITIONAL_LIBS does not reach the flow's LIB_FILES, so use the three corner variables instead. Instantiate the cells by name in your Verilog. Synthesis keeps them as instances, because the flow reads every Liberty cell as a black box.
 
-block/config.mk does this for the library's own routed block, a six-stage four-phase Muller pipeline of wu_c2_1 whose last stage, which drives the outputs and the flag, is wu_c2_2, with sg13g2_inv_1 and sg13g2_nand2_1 and a done flag of wu_ac2_1 (block/wutrack_block.v). It takes the LEF, Liberty and GDS just built in build/, which the rebuilt check holds equal to the committed views. It sizes the die at 150 um square with a 110 um core 20 um inside it, because the platform's power ring needs that margin. `make block` runs the flow into build/block, never into the flow's own folders:
+block/config.mk does this for the library's own routed block, a six-stage four-phase Muller pipeline of wu_c2_1 whose last stage, which drives the outputs and the flag, is wu_c2_2, with sg13g2_inv_1 and sg13g2_nand2_1 and a done flag of wu_ac2_1, beside a two-stage dual-rail pipeline of wu_wchb_buf (block/wutrack_block.v). It takes the LEF, Liberty and GDS just built in build/, which the rebuilt check holds equal to the committed views. It sizes the die at 150 um square with a 110 um core 20 um inside it, because the platform's power ring needs that margin. `make block` runs the flow into build/block, never into the flow's own folders:
 
     make -f $FLOW_HOME/Makefile DESIGN_CONFIG=$PWD/block/config.mk WORK_HOME=$PWD/build/block
 
-The block has no clock. Its SDC gives the ports a virtual clock, and OpenSTA breaks the loops through the C-elements. The flow's own `make lvs` fails as installed, so the block's DRC and LVS are left to the routed check of `signoff run`, which passed on the run of 2026-12-22 with zero KLayout DRC violations and all 98 devices matched in LVS.
+The block has no clock. Its SDC gives the ports a virtual clock, and OpenSTA breaks the loops through the C-elements. The flow's own `make lvs` fails as installed, so the block's DRC and LVS are left to the routed check of `signoff run`, which passed on the run of 2026-12-23 with zero KLayout DRC violations and all 180 devices matched in LVS.
 
 ## Sign-off
 
