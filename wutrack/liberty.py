@@ -193,16 +193,23 @@ def _model_of(result):
         raise LibertyError(f"{result['cell']}: {error}") from error
 
 
-def _resolved(next_level, current):
-    return current if next_level == "N" and current != "-" else next_level
-
-
 def _joined(levels):
     """One level that all of levels allow, '-' where none is fixed, None where two clash."""
     fixed = set(levels) - {"-"}
     if len(fixed) > 1:
         return None
     return fixed.pop() if fixed else "-"
+
+
+def clash(first, second):
+    """Whether two rows of one node's table, each (levels with the current state last, next state), can hold at
+    once and give different next states."""
+    overlap = [_joined(pair) for pair in zip(first[0], second[0])]
+    if None in overlap:
+        return False
+    current = overlap[-1]
+    settled = [current if after == "N" and current != "-" else after for after in (first[1], second[1])]
+    return settled[0] != settled[1]
 
 
 def statetable_rows(function):
@@ -212,8 +219,7 @@ def statetable_rows(function):
     a table without order, so two rows of one node that can hold at once must give the same next state."""
     for node, rows in zip(function.nodes, function.tables):
         for first, second in itertools.combinations(rows, 2):
-            overlap = [_joined(pair) for pair in zip(first[0] + [first[1]], second[0] + [second[1]])]
-            if None not in overlap and _resolved(first[2], overlap[-1]) != _resolved(second[2], overlap[-1]):
+            if clash((first[0] + [first[1]], first[2]), (second[0] + [second[1]], second[2])):
                 raise LibertyError(f"{function.name}: rows {' '.join(first[0])} and {' '.join(second[0])} of "
                                    f"{node} overlap with different next states")
     joined = []

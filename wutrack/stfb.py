@@ -182,14 +182,20 @@ def run(deck, folder, count):
     return read_probes(folder / "probes.txt", count)
 
 
-def rising(rows, column, level):
-    """Times at which a column rises through level, interpolated between samples."""
+def edges(rows, column, level):
+    """Times at which a column crosses level, interpolated between samples, each with True for a rise."""
     found = []
     for before, after in zip(rows, rows[1:]):
-        if before[column] < level <= after[column]:
+        rises = before[column] < level <= after[column]
+        if rises or before[column] > level >= after[column]:
             share = (level - before[column]) / (after[column] - before[column])
-            found.append(before[0] + share * (after[0] - before[0]))
+            found.append((before[0] + share * (after[0] - before[0]), rises))
     return found
+
+
+def rising(rows, column, level):
+    """Times at which a column rises through level."""
+    return [time for time, rises in edges(rows, column, level) if rises]
 
 
 def least(values):

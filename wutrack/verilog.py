@@ -155,9 +155,8 @@ def node_tables(name, inputs, table):
     for index, node in enumerate(nodes):
         projected = list(dict.fromkeys((tuple(levels + [current[index]]), after[index])
                                        for levels, current, after in joined))
-        for (first, first_next), (second, second_next) in itertools.combinations(projected, 2):
-            current = second[-1] if first[-1] == "-" else first[-1]
-            if _overlap(first, second) and _settled(first_next, current) != _settled(second_next, current):
+        for first, second in itertools.combinations(projected, 2):
+            if liberty.clash(first, second):
                 raise liberty.LibertyError(f"{name}: the next state of {node} reads another state node")
         projected = _merged(projected)
         for vector in itertools.product("LH", repeat=len(inputs) + 1):
@@ -170,14 +169,6 @@ def node_tables(name, inputs, table):
         found[node] = ([inputs[column] for column in read],
                        [([levels[column] for column in read], levels[-1], after) for levels, after in projected])
     return found
-
-
-def _overlap(first, second):
-    return all("-" in (one, other) or one == other for one, other in zip(first, second))
-
-
-def _settled(after, current):
-    return current if after == "N" and current != "-" else after
 
 
 def _merged(rows):

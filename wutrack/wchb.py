@@ -238,19 +238,8 @@ def ps(time):
     return f"{time * 1e12:.1f} ps"
 
 
-def edges(rows, column, level):
-    """Times at which a column crosses level, interpolated, each with True for a rise."""
-    found = []
-    for before, after in zip(rows, rows[1:]):
-        rises = before[column] < level <= after[column]
-        if rises or before[column] > level >= after[column]:
-            share = (level - before[column]) / (after[column] - before[column])
-            found.append((before[0] + share * (after[0] - before[0]), rises))
-    return found
-
-
 def crossings(rows, column, level, rises):
-    return [time for time, rising in edges(rows, column, level) if rising == rises]
+    return [time for time, rising in stfb.edges(rows, column, level) if rising == rises]
 
 
 def level_at(rows, column, time):
@@ -266,7 +255,7 @@ def spans(rows, column, level, start, above=True):
     """Spans after start in which a column is above level (or below it); an open span ends in None."""
     begin = start if (level_at(rows, column, start) > level) == above else None
     found = []
-    for time, rises in edges(rows, column, level):
+    for time, rises in stfb.edges(rows, column, level):
         if time <= start:
             continue
         if rises == above:
