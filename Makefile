@@ -7,12 +7,13 @@ CELLS := $(shell python3 -c 'import tomllib; print(*tomllib.load(open("signoff/w
 KIT_CELLS := $(shell python3 -c 'import tomllib; print(*tomllib.load(open("signoff/kitref.toml", "rb"))["library"]["cells"])')
 MARGIN_CELLS := $(shell python3 -c 'import tomllib; print(*tomllib.load(open("benches/margins.toml", "rb")))')
 KIT_BUILDS := $(shell python3 -c 'import tomllib; print(*tomllib.load(open("kitbuild/datasheets.toml", "rb"))["build"])')
-SOURCES := $(wildcard wutrack/*.py)
+# Each step depends on the rooms of wutrack/ that it runs: layout, timing views, benches
+LAYOUT_SOURCES := $(wildcard wutrack/*.py wutrack/layout/*.py)
+TIMING_SOURCES := $(wildcard wutrack/*.py wutrack/timing/*.py)
+BENCH_SOURCES := $(wildcard wutrack/*.py wutrack/timing/*.py wutrack/benches/*.py)
 CORNERS := typ_1p20V_25C:tt slow_1p08V_125C:ss fast_1p32V_m40C:ff
 LIBRARIES := $(foreach corner,$(CORNERS),build/lib/wutrack_$(word 1,$(subst :, ,$(corner))).lib)
 KIT_LIBRARIES := $(foreach corner,$(CORNERS),build/kitref/kitref_$(word 1,$(subst :, ,$(corner))).lib)
-# The kit's seven points of each index, and two more loads where its tables bend most
-KIT_GRID := --pick 0,1,2,3,4,5,6 --extra-loads 0.004,0.0122
 
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
@@ -21,11 +22,12 @@ KIT_EXTRACTED := $(KIT_CELLS:%=build/extracted/%.spice)
 VERILOG := $(CELLS:%=build/verilog/%.v)
 DATASHEETS := $(CELLS:%=build/datasheets/%.md) $(CELLS:%=build/datasheets/%.png)
 BLOCK_RESULTS := build/block/results/ihp-sg13g2/wutrack_block/base
+UNITS := $(patsubst tests/%.py,unit-%,$(wildcard tests/test_*.py))
 
 # Write no bytecode, so that no cache keyed by time stamp stands in for an edited source
 export PYTHONDONTWRITEBYTECODE := 1
 
-.PHONY: all views models kitref datasheets block margins stfb-sizing test unit signoff update keeper clean
+.PHONY: all views models kitref datasheets block margins stfb-sizing study test unit $(UNITS) signoff update keeper clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -38,11 +40,11 @@ $(VENV)/installed: pyproject.toml
 	touch $@
 
 # Layout and abstract
-build/gds/%.gds: cells/%/layout.py cells/$$*/$$*.cdl $(SOURCES) $(VENV)/installed
-	$(PYTHON) -m wutrack.draw $*
+build/gds/%.gds: cells/%/layout.py cells/$$*/$$*.cdl $(LAYOUT_SOURCES) $(VENV)/installed
+	$(PYTHON) -m wutrack.layout.draw $*
 
-build/lef/%.lef: build/gds/%.gds cells/$$*/$$*.cdl $(SOURCES) $(VENV)/installed
-	$(PYTHON) -m wutrack.lef $*
+build/lef/%.lef: build/gds/%.gds cells/$$*/$$*.cdl $(LAYOUT_SOURCES) $(VENV)/installed
+	$(PYTHON) -m wutrack.layout.lef $*
 
 views: $(GDS) $(LEF)
 
@@ -53,80 +55,77 @@ build/extracted/sg13g2_%.spice: signoff/kitref.toml
 build/extracted/%.spice: build/gds/%.gds cells/$$*/$$*.cdl signoff/wutrack.toml
 	signoff extract signoff/wutrack.toml $*
 
-# Characterisation, Liberty and Verilog
-build/char/done: $(EXTRACTED) $(LEF) $(CELLS:%=cells/%/function.toml) signoff/wutrack.limits.toml $(SOURCES)
-	$(PYTHON) -m wutrack.characterise $(CELLS) --limits signoff/wutrack.limits.toml --out build/char
+# Characterisation of the library, the kit reference cells and the kit builds, in one pool of workers
+build/kitref/kitbuild_%.spice: kitbuild/kitbuild_%.cdl kitbuild/datasheets.toml $(KIT_EXTRACTED) $(TIMING_SOURCES)
+	$(PYTHON) -m wutrack.timing.datasheet kitbuild_$* --netlist $@
+
+build/char/done: $(EXTRACTED) $(LEF) $(CELLS:%=cells/%/function.toml) $(KIT_EXTRACTED) \
+  $(KIT_BUILDS:%=build/kitref/%.spice) $(wildcard kitbuild/*.toml) signoff/wutrack.toml signoff/kitref.toml \
+  signoff/wutrack.limits.toml signoff/kitref.limits.toml $(TIMING_SOURCES)
+	$(PYTHON) -m wutrack.timing.characterise --project
 	touch $@
 
+# Liberty and Verilog
 build/lib/wutrack_%.lib: build/char/done
 	corner=$$(for pair in $(CORNERS); do [ "$${pair%%:*}" = "$*" ] && echo "$${pair#*:}"; done); \
-	  $(PYTHON) -m wutrack.liberty wutrack_$* $@ $(CELLS:%=build/char/$$corner/%.json)
+	  $(PYTHON) -m wutrack.timing.liberty wutrack_$* $@ $(CELLS:%=build/char/$$corner/%.json)
 
-build/verilog/%.v: build/lib/wutrack_typ_1p20V_25C.lib $(SOURCES)
-	$(PYTHON) -m wutrack.verilog $< $* --out build/verilog
+build/verilog/%.v: build/lib/wutrack_typ_1p20V_25C.lib $(TIMING_SOURCES)
+	$(PYTHON) -m wutrack.timing.verilog $< $* --out build/verilog
 
 models: $(LIBRARIES) $(VERILOG)
 
 # Kit cells by the same code, for the reference check and the datasheets
-build/kitref/char/done: $(KIT_EXTRACTED) signoff/kitref.limits.toml $(SOURCES)
-	$(PYTHON) -m wutrack.characterise --kit-cells $(KIT_CELLS) --limits signoff/kitref.limits.toml \
-	  --out build/kitref/char --runs build/runs/kitref $(KIT_GRID)
-	touch $@
-
-build/kitref/kitref_%.lib: build/kitref/char/done
+build/kitref/kitref_%.lib: build/char/done
 	corner=$$(for pair in $(CORNERS); do [ "$${pair%%:*}" = "$*" ] && echo "$${pair#*:}"; done); \
-	  $(PYTHON) -m wutrack.liberty kitref_$* $@ $(KIT_CELLS:%=build/kitref/char/$$corner/%.json)
+	  $(PYTHON) -m wutrack.timing.liberty kitref_$* $@ $(KIT_CELLS:%=build/kitref/char/$$corner/%.json)
 
-# Kit builds of the library's functions, at tt only
-build/kitref/kitbuild_%.spice: kitbuild/kitbuild_%.cdl kitbuild/datasheets.toml $(KIT_EXTRACTED) $(SOURCES)
-	$(PYTHON) -m wutrack.datasheet kitbuild_$* --netlist $@
-
-build/kitref/builds/done: $(KIT_BUILDS:%=build/kitref/%.spice) $(wildcard kitbuild/*.toml) \
-  $(wildcard cells/*/function.toml) signoff/kitref.limits.toml $(SOURCES)
-	$(PYTHON) -m wutrack.characterise $(KIT_BUILDS) --kit-builds kitbuild/datasheets.toml \
-	  --netlists build/kitref --limits signoff/kitref.limits.toml --corners tt --out build/kitref/char \
-	  --runs build/runs/kitref $(KIT_GRID)
-	mkdir -p $(@D) && touch $@
-
-kitref: $(KIT_LIBRARIES) build/kitref/builds/done
+kitref: $(KIT_LIBRARIES)
 
 # Datasheets
-build/datasheets/%.md: build/char/done build/kitref/char/done build/kitref/builds/done cells/$$*/datasheet.md \
-  cells/$$*/$$*.cdl kitbuild/datasheets.toml $(SOURCES)
-	$(PYTHON) -m wutrack.datasheet $* --out build/datasheets
+build/datasheets/%.md: build/char/done cells/$$*/datasheet.md \
+  cells/$$*/$$*.cdl kitbuild/datasheets.toml $(TIMING_SOURCES)
+	$(PYTHON) -m wutrack.timing.datasheet $* --out build/datasheets
 
-build/datasheets/%.png: build/gds/%.gds $(SOURCES)
-	$(PYTHON) -m wutrack.picture $< $@
+build/datasheets/%.png: build/gds/%.gds $(LAYOUT_SOURCES)
+	$(PYTHON) -m wutrack.layout.picture $< $@
 
 datasheets: $(DATASHEETS)
 
 # Routed block, from the views just built. The flow's own dependencies do not cover every
-# input (the GDS enters only at the last step), so it starts afresh.
+# input (the GDS enters only at the last step), so it starts afresh. The flow's steps run one
+# after another (-j1), since its Makefile races under a parallel make; OpenROAD takes the cores.
 $(BLOCK_RESULTS)/6_final.gds: block/config.mk block/wutrack_block.v block/wutrack_block.sdc $(GDS) $(LEF) \
   $(LIBRARIES)
 	rm -rf build/block
-	$(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk WORK_HOME=$(CURDIR)/build/block \
+	$(MAKE) -j1 -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk WORK_HOME=$(CURDIR)/build/block \
 	  NUM_CORES=$(shell nproc)
 
 block: $(BLOCK_RESULTS)/6_final.gds
 
 # Keeper margins of the extracted C-elements at the skewed corners
 build/margins/margins.md: $(MARGIN_CELLS:%=build/extracted/%.spice) benches/margins.toml $(MARGIN_CELLS:%=cells/%/function.toml) \
-  $(foreach cell,$(MARGIN_CELLS),cells/$(cell)/$(cell).cdl) signoff/pending $(SOURCES)
-	$(PYTHON) -m wutrack.margins $(MARGIN_CELLS) --pending signoff/pending --runs build/runs/margins --out build/margins
+  $(foreach cell,$(MARGIN_CELLS),cells/$(cell)/$(cell).cdl) signoff/pending $(BENCH_SOURCES)
+	$(PYTHON) -m wutrack.benches.margins $(MARGIN_CELLS) --pending signoff/pending --runs build/runs/margins --out build/margins
 
 margins: build/margins/margins.md
 
-# STFB sizing on the schematics: hand-over at every corner and pairing of loads, and the ring
+# STFB sizing on the schematics: hand-over at every corner and pairing of loads, and the ring's limits
 STFB_SCHEMATICS := cells/wu_stfb_buf/wu_stfb_buf.cdl cells/wu_stfb_init/wu_stfb_init.cdl
 
-build/stfb/handover.md: $(STFB_SCHEMATICS) $(SOURCES) $(VENV)/installed
-	$(PYTHON) -m wutrack.handover --runs build/runs/stfb/handover --out build/stfb
+build/stfb/handover.md: $(STFB_SCHEMATICS) $(BENCH_SOURCES) $(VENV)/installed
+	$(PYTHON) -m wutrack.benches.handover --runs build/runs/stfb/handover --out build/stfb
 
-build/stfb/ring.md: $(STFB_SCHEMATICS) $(SOURCES) $(VENV)/installed
-	$(PYTHON) -m wutrack.ring --runs build/runs/stfb/ring --out build/stfb
+build/stfb/ring.md: $(STFB_SCHEMATICS) $(BENCH_SOURCES) $(VENV)/installed
+	$(PYTHON) -m wutrack.benches.ring --part limits --runs build/runs/stfb/ring --out build/stfb
 
 stfb-sizing: build/stfb/handover.md build/stfb/ring.md
+
+# The ring's throughput curve and longest wire gate nothing, so `make test` leaves them to `make study`
+build/stfb/ring_study.md: $(STFB_SCHEMATICS) $(BENCH_SOURCES) $(VENV)/installed
+	$(PYTHON) -m wutrack.benches.ring --part study --runs build/runs/stfb/ring --out build/stfb
+
+study: build/stfb/ring_study.md
 
 # Copy the views just built over the committed ones
 update: all
@@ -136,19 +135,27 @@ update: all
 	cp build/datasheets/* doc/datasheets/
 	cp build/margins/margins.md doc/margins.md
 
+# The unit tests, a pytest run for each file, side by side over the cores
 unit: all
-	$(PYTHON) -m pytest -q tests
+	$(MAKE) --no-print-directory --output-sync=target -j$(shell nproc) $(UNITS)
+
+$(UNITS): unit-%:
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests/$*.py
 
 signoff: all
 	signoff run signoff/wutrack.toml
 	signoff run signoff/kitref.toml
 
-# Sign-off fails the target only on SIGNOFF FAIL; the open items are printed either way
+# Sign-off fails the target only on SIGNOFF FAIL; the open items are printed either way. The two
+# configurations run side by side, each into its own build/signoff folder, and print in turn.
 test: all
 	$(MAKE) unit
 	$(MAKE) stfb-sizing
-	@status=0; signoff run signoff/wutrack.toml || status=$$?; \
-	  signoff run signoff/kitref.toml || status=$$?; \
+	@mkdir -p build/test; status=0; \
+	  signoff run signoff/wutrack.toml >build/test/wutrack.txt 2>&1 & library=$$!; \
+	  signoff run signoff/kitref.toml >build/test/kitref.txt 2>&1 & reference=$$!; \
+	  wait $$library || status=$$?; wait $$reference || status=$$?; \
+	  cat build/test/wutrack.txt build/test/kitref.txt; \
 	  echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 # Keeper fights of wu_c2_1 and of one rail of wu_wchb_buf at the skewed corners

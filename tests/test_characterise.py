@@ -1,133 +1,590 @@
-# Characteriser: choice of side state, bad ngspice output, and checks against second simulations
+# Characteriser: decks, reading, side states, retries and second simulations
 
 import json
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
 
-from wutrack import characterise, logic, spice
-from wutrack.characterise import Bench, CharacteriseError, Corner, Quiet, Unsettled, slowest
+from wutrack import spice
+from wutrack.timing import characterise, logic, session, tables
+from wutrack.timing.deck import (HOLD_POINTS, LARGEST_STEP, OPTIONS, TRANSITION_POINTS, CharacteriseError, Cell,
+                                 Deck, Edge, Quiet, copies, hold, leakage_deck, subcircuit_ports)
 
-TT = Corner("tt", "tt", 1.2, 25)
+ROOT = Path(__file__).resolve().parent.parent
+TT = spice.Corner("tt", "tt", 1.2, 25)
+LEAK = -1e-10
 INVERTER = logic.Model("cinv", ["A"], {"Y": "!A"})
+ASYMMETRIC = logic.Model("acel", ["A", "B"], {"Y": "IQ"}, "IQ", ["H H : - : H", "- L : - : L", "L H : - : N"])
+WCHB = logic.load(ROOT / "cells/wu_wchb_buf/function.toml", "wu_wchb_buf")
+PORTS = {"cinv": "Y A VDD VSS", "acel": "Y A B VDD VSS", "wu_wchb_buf": "LACK_B R0 R1 L0 L1 RACK_B RESET_B VDD VSS"}
 
 
-def test_slowest_side_state_either_order():
-    slow = ([[3.0, 1.0]], [[30.0, 10.0]])
-    fast = ([[2.0, 4.0]], [[20.0, 40.0]])
-    for candidates, first in (([slow, fast], 0), ([fast, slow], 1)):
-        delays, transitions, picked = slowest(candidates)
-        assert delays == [[3.0, 4.0]]
-        assert transitions == [[30.0, 40.0]], "the transition must come with its own side state's delay"
-        assert picked == [[first, 1 - first]]
+def make_cell(tmp_path, model, loads=(0.001, 0.01)):
+    netlist = tmp_path / f"{model.name}.spice"
+    netlist.write_text(f".subckt {model.name} {PORTS[model.name]}\n.ends\n")
+    return Cell(model.name, netlist, model, TT, (0.02, 0.1), tuple(loads), 1.0, loads[0])
 
 
-def test_slowest_needs_a_candidate():
-    with pytest.raises(CharacteriseError):
-        slowest([])
+def every_point(cell):
+    return [(i, j) for i in range(len(cell.slews)) for j in range(len(cell.loads))]
 
 
-def bench(tmp_path):
-    netlist = tmp_path / "cinv.spice"
-    netlist.write_text(".subckt cinv Y A VDD VSS\n.ends\n")
-    made = Bench("cinv", netlist, INVERTER, TT, [0.02, 0.1], [0.001, 0.01])
-    made.deck()
-    return made
+def make_deck(tmp_path, model, presets=True, points=None, items=None, scale=1):
+    cell = make_cell(tmp_path, model)
+    return Deck(cell, items or copies(model), points or every_point(cell), presets, scale)
 
 
-def fake_output(made, quiet_pin=3e-15, **changes):
-    """Settled values for every measurement of a bench at its grid points, with some changed by name."""
-    lines = [f"leak_{number} = -1e-10" for number in range(len(made.states))]
-    for copy, item in enumerate(made.copies):
-        for i, j in made.points:
-            if isinstance(item, Quiet):
-                lines.append(f"pin_{copy}_{i}_{j} = {changes.get(f'pin_{copy}_{i}_{j}', quiet_pin)}")
-                continue
-            values = {f"{name}_{copy}_{i}_{j}": value for name, value in
-                      (("chg", -1e-15), ("pin", 3e-15), ("before", -1e-10), ("after", -1e-10))}
-            for number, arc in zip(made.numbers[copy], item.arcs):
-                begin, end = (0.0, 1.2) if arc.output_rises else (1.2, 0.0)
-                values |= {f"{name}_{number}_{i}_{j}": value for name, value in
-                           (("dly", 2e-11), ("slw", 3e-11), ("first", begin), ("final", end))}
+def fake_output(deck, **changes):
+    """Settled values for every measurement of a deck, with some changed by name."""
+    vdd = deck.corner.vdd
+    lines = []
+    for number, copy in enumerate(deck.copies):
+        for i, j in deck.points:
+            if isinstance(copy, Quiet):
+                values = {f"pin_{number}_{i}_{j}": 3e-15}
+            else:
+                values = {f"{name}_{number}_{i}_{j}": value for name, value in
+                          (("chg", -1e-15), ("pin", 3e-15), ("before", LEAK), ("after", LEAK))}
+                for label, arc in zip(deck.numbers[number], copy.arcs):
+                    begin, end = (0.0, vdd) if arc.output_rises else (vdd, 0.0)
+                    values |= {f"{name}_{label}_{i}_{j}": value for name, value in
+                               (("dly", 2e-11), ("slw", 3e-11), ("first", begin), ("final", end))}
             lines += [f"{name} = {changes.get(name, value)}" for name, value in values.items()]
     return "\n".join(lines) + "\n"
 
 
-def test_complete_output_gives_tables(tmp_path):
-    made = bench(tmp_path)
-    tables = made.collect(fake_output(made))
-    assert len(tables["arcs"]) == 2
-    assert tables["arcs"][0]["delay"][0][0] == pytest.approx(0.02)
-    assert tables["capacitance"]["A"]["rise"] == pytest.approx(3e-15 / 1.2 * 1e12)
-    assert len(tables["leakage"]) == 2 and tables["leakage"][0]["value"] == pytest.approx(120)
+def leaks(model):
+    return {state: LEAK for state in model.reachable()}
 
 
-def test_truncated_output_fails(tmp_path):
-    made = bench(tmp_path)
-    text = fake_output(made)
-    with pytest.raises(spice.SpiceError, match="no value for"):
-        made.collect(text[: len(text) // 2])
+# Decks
+
+def test_one_copy_measures_every_output_that_its_edge_moves(tmp_path):
+    deck = make_deck(tmp_path, WCHB)
+    text = deck.text()
+    arcs = WCHB.arcs()
+    driving = {(arc.pin, arc.input_rises, arc.vector, arc.state) for arc in arcs}
+    edges = [copy for copy in deck.copies if isinstance(copy, Edge)]
+    print(f"{len(arcs)} arcs on {len(edges)} copies, {len(deck.copies) - len(edges)} quiet")
+    assert len(edges) == len(driving) < len(arcs)
+    assert sorted(number for numbers in deck.numbers for number in numbers) == list(range(len(arcs)))
+    both = [number for number, copy in enumerate(deck.copies)
+            if isinstance(copy, Edge) and {arc.output for arc in copy.arcs} == {"R0", "LACK_B"}]
+    assert both, "L0 rising into an empty buffer moves R0 and LACK_B"
+    number = both[0]
+    assert text.count(f"\nx{number} ") == 1
+    for label, arc in zip(deck.numbers[number], deck.copies[number].arcs):
+        assert f"meas tran dly_{label} trig v({arc.pin.lower()}_{number})" in text
+        assert f"targ v({arc.output.lower()}_{number})" in text
+    assert all(f"c{number}_{output} " in text for output in ("R0", "R1", "LACK_B"))
 
 
-def test_garbled_value_fails(tmp_path):
-    made = bench(tmp_path)
-    text = fake_output(made).replace("dly_1_1_0 = 2e-11", "dly_1_1_0 = 2e-1x1")
-    with pytest.raises(spice.SpiceError, match="dly_1_1_0"):
-        made.collect(text)
+def test_dual_rail_code_drives_no_vector_with_both_rails_high(tmp_path):
+    deck = make_deck(tmp_path, WCHB)
+    for copy in deck.copies:
+        after = tables.end_state(WCHB, copy)[0] if isinstance(copy, Edge) else copy.vector
+        assert all(not (vector[0] and vector[1]) for vector in (*copy.path, copy.vector, after)), copy
 
 
-def test_missing_measurement_fails(tmp_path):
-    made = bench(tmp_path)
-    text = "\n".join(line for line in fake_output(made).splitlines() if not line.startswith("leak_1 "))
-    with pytest.raises(spice.SpiceError, match="leak_1"):
-        made.collect(text)
+def test_started_deck_sets_outputs_and_has_no_preset(tmp_path):
+    model_copies = copies(WCHB)
+    deep = max(model_copies, key=lambda copy: len(copy.path))
+    preset = make_deck(tmp_path, WCHB, True, [(1, 1)], [deep])
+    started = make_deck(tmp_path, WCHB, False, [(1, 1)], [deep])
+    levels = WCHB.levels(deep.vector, deep.state)
+    assert ".ic " not in preset.text()
+    for output, level in levels.items():
+        assert f".ic v({output.lower()}_0)={level * 1.2:g}" in started.text()
+    step, _, start, _, _ = preset.times(0.1, 0.01)
+    assert start == pytest.approx(len(deep.path) * step) and started.times(0.1, 0.01)[2] < step
+    print(f"preset edge at {start:.3e} s, started edge at {started.times(0.1, 0.01)[2]:.3e} s")
 
 
-def test_unsettled_output_fails(tmp_path):
-    made = bench(tmp_path)
-    arc = made.copies[0].arcs[0]
-    end = 0.9 if arc.output_rises else 0.3
-    with pytest.raises(Unsettled, match="final sample"):
-        made.collect(fake_output(made, **{"final_0_1_1": end}))
+def test_largest_step_grows_with_the_hold_past_the_fine_load(tmp_path):
+    deck = make_deck(tmp_path, INVERTER)
+    fine, heavy = deck.cell.loads
+    assert deck.largest_step(fine) == LARGEST_STEP
+    assert deck.largest_step(heavy) == pytest.approx(hold(heavy) / HOLD_POINTS)
+    assert hold(heavy) / HOLD_POINTS > LARGEST_STEP
+    assert f"tran 1p {deck.times(0.1, heavy)[4]:.6e} 0 {hold(heavy) / HOLD_POINTS:.6e}" in deck.text()
+    assert deck.text().count(f"\n{OPTIONS}\n") == 1
 
+
+@pytest.mark.parametrize("share, limited", [(0.99, True), (1.01, False)])
+def test_largest_step_keeps_points_in_the_fastest_transition(tmp_path, share, limited):
+    # A pace just under the hold's step shortens it; just over leaves it
+    cell = make_cell(tmp_path, INVERTER)
+    heavy = cell.loads[1]
+    pace = hold(heavy) / HOLD_POINTS * TRANSITION_POINTS / heavy * share
+    deck = Deck(replace(cell, pace=pace), copies(INVERTER), [(0, 1)])
+    expected = pace * heavy / TRANSITION_POINTS if limited else hold(heavy) / HOLD_POINTS
+    assert deck.largest_step(heavy) == pytest.approx(expected)
+    assert deck.largest_step(cell.loads[0]) == LARGEST_STEP
+    slow = Deck(replace(cell, pace=1e-12), copies(INVERTER), [(0, 1)])
+    assert slow.largest_step(heavy) == LARGEST_STEP, "never below the 10 ps floor"
+
+
+def test_pace_is_the_fastest_transition_over_the_load_in_either_order():
+    for transitions in ([40e-12, 25e-12], [25e-12, 40e-12]):
+        records = {(key, (0, 0)): {"arcs": [{"dly": 1e-11, "slw": slw}]} for key, slw in enumerate(transitions)}
+        assert tables.pace(one_arc_copies(2), records, (0, 0), 0.05) == pytest.approx(25e-12 / 0.05)
+    records = {(0, (0, 0)): {"arcs": [{"dly": 1e-11, "slw": 0.0}]}}
+    with pytest.raises(CharacteriseError, match="transition"):
+        tables.pace(one_arc_copies(1), records, (0, 0), 0.05)
+    with pytest.raises(CharacteriseError, match="no edge copy"):
+        tables.pace({}, {}, (0, 0), 0.05)
+    with pytest.raises(KeyError):
+        tables.pace(one_arc_copies(1), {}, (0, 0), 0.05)
+
+
+def test_only_the_hold_after_the_edge_grows_with_the_scale(tmp_path):
+    edge = copies(WCHB)[5]
+    once = make_deck(tmp_path, WCHB, True, [(1, 0)], [edge])
+    twice = make_deck(tmp_path, WCHB, True, [(1, 0)], [edge], scale=2)
+    first, second = once.times(0.1, 0.001), twice.times(0.1, 0.001)
+    assert second[:3] == first[:3], "the preset and the edge stay where they were"
+    assert second[3] == 2 * first[3]
+
+
+def test_deck_needs_ports_copies_and_points(tmp_path):
+    cell = make_cell(tmp_path, WCHB)
+    with pytest.raises(CharacteriseError, match="a copy and a grid point"):
+        Deck(cell, [], [(0, 0)])
+    with pytest.raises(CharacteriseError, match="a copy and a grid point"):
+        Deck(cell, copies(WCHB), [])
+    cell.netlist.write_text(".subckt wu_wchb_buf LACK_B R0 R1 L0 L1 RACK_B VDD VSS\n.ends\n")
+    with pytest.raises(CharacteriseError, match="no port RESET_B"):
+        Deck(cell, copies(WCHB), [(0, 0)])
+    with pytest.raises(CharacteriseError, match="no subcircuit"):
+        subcircuit_ports(cell.netlist, "wu_c2_1")
+    with pytest.raises(CharacteriseError, match="cannot read"):
+        subcircuit_ports(tmp_path / "none.spice", "wu_c2_1")
+
+
+def test_leakage_deck_sets_every_state(tmp_path):
+    cell = make_cell(tmp_path, WCHB)
+    states = sorted(WCHB.reachable())
+    text = leakage_deck(cell, states)
+    assert text.count("\nvleak") == len(states)
+    assert tables.leakage("".join(f"leak_{n} = -2e-10\n" for n in range(len(states))), len(states)) == \
+        [-2e-10] * len(states)
+    with pytest.raises(spice.SpiceError, match=f"leak_{len(states) - 1}"):
+        tables.leakage("".join(f"leak_{n} = -2e-10\n" for n in range(len(states) - 1)), len(states))
+    with pytest.raises(spice.SpiceError, match="leak_0"):
+        tables.leakage("leak_0 = -2e-1x0\n", 1)
+
+
+# Reading
+
+def test_complete_output_gives_a_record_for_every_copy_and_point(tmp_path):
+    deck = make_deck(tmp_path, INVERTER)
+    records, lacking = tables.read(deck, fake_output(deck))
+    assert lacking == set() and len(records) == len(deck.copies) * 4
+    record = records[(0, (1, 1))]
+    assert record["arcs"][0]["dly"] == 2e-11 and record["stop"] > record["start"] > 0
+
+
+@pytest.mark.parametrize("change", ["truncate", "garble", "drop"])
+def test_missing_or_garbled_values_leave_the_pair_lacking(tmp_path, change):
+    deck = make_deck(tmp_path, INVERTER)
+    text = fake_output(deck)
+    if change == "truncate":
+        text = text[: len(text) // 2]
+    elif change == "garble":
+        text = text.replace("dly_1_1_0 = 2e-11", "dly_1_1_0 = 2e-1x1")
+    else:
+        text = "\n".join(line for line in text.splitlines() if not line.startswith("after_1_1_0 "))
+    records, lacking = tables.read(deck, text)
+    print(f"{change}: lacking {sorted(lacking)}")
+    assert lacking and (1, (1, 0)) in lacking and (1, (1, 0)) not in records
+
+
+def test_a_value_printed_twice_fails(tmp_path):
+    deck = make_deck(tmp_path, INVERTER)
+    with pytest.raises(spice.SpiceError, match="printed twice"):
+        tables.read(deck, fake_output(deck) + "dly_0_0_0 = 1e-11\n")
+
+
+# Settling and quiet supply
+
+def settled_record(tmp_path, model=INVERTER, **changes):
+    deck = make_deck(tmp_path, model, points=[(1, 1)])
+    records, _ = tables.read(deck, fake_output(deck, **changes))
+    return deck, records
+
+
+@pytest.mark.parametrize("share, found", [(0.019, False), (0.021, True)])
+def test_output_off_its_rail_by_more_than_the_settled_share(tmp_path, share, found):
+    deck, _ = settled_record(tmp_path)
+    arc = deck.copies[0].arcs[0]
+    end = 1.2 * (1 - share) if arc.output_rises else 1.2 * share
+    _, records = settled_record(tmp_path, **{"final_0_1_1": end})
+    problems = tables.problems(deck.cell, deck.copies[0], records[(0, (1, 1))], leaks(INVERTER))
+    print(problems)
+    assert bool(problems) == found
+
+
+@pytest.mark.parametrize("extra, found", [(0.99, False), (1.01, True)])
+def test_supply_still_drawing_past_the_quiet_limit(tmp_path, extra, found):
+    limit = tables.QUIET_CURRENT + tables.QUIET_SHARE * abs(LEAK)
+    for sign in (1, -1):
+        deck, records = settled_record(tmp_path, **{"after_0_1_1": LEAK + sign * extra * limit})
+        problems = tables.problems(deck.cell, deck.copies[0], records[(0, (1, 1))], leaks(INVERTER))
+        assert bool(problems) == found, (sign, problems)
+
+
+def test_an_end_state_without_leakage_fails(tmp_path):
+    deck, records = settled_record(tmp_path)
+    with pytest.raises(CharacteriseError, match="no leakage"):
+        tables.problems(deck.cell, deck.copies[0], records[(0, (1, 1))], {})
+
+
+# Figures
 
 def test_delay_before_the_input_edge_begins_fails(tmp_path):
-    made = bench(tmp_path)
-    ramp = made.times(made.slews[0], made.loads[0])[1]
+    deck, records = settled_record(tmp_path)
+    ramp = records[(0, (1, 1))]["ramp"]
+    _, late = settled_record(tmp_path, **{"dly_0_1_1": -ramp / 2 + 1e-13})
+    assert tables.figures(deck.cell, deck.copies[0], late[(0, (1, 1))], (1, 1))[0]["delay"] < 0
+    _, early = settled_record(tmp_path, **{"dly_0_1_1": -ramp / 2 - 1e-13})
     with pytest.raises(CharacteriseError, match="delay of"):
-        made.collect(fake_output(made, **{"dly_0_0_0": -ramp / 2 - 1e-13}))
+        tables.figures(deck.cell, deck.copies[0], early[(0, (1, 1))], (1, 1))
+    _, flat = settled_record(tmp_path, **{"slw_0_1_1": 0})
+    with pytest.raises(CharacteriseError, match="transition of"):
+        tables.figures(deck.cell, deck.copies[0], flat[(0, (1, 1))], (1, 1))
 
 
-def test_output_crossing_before_the_input_mid_point_is_kept(tmp_path):
-    made = bench(tmp_path)
-    ramp = made.times(made.slews[0], made.loads[0])[1]
-    result = made.collect(fake_output(made, **{"dly_0_0_0": -ramp / 2 + 1e-13}))
-    print(f"ramp {ramp:.3e} s, first delay kept")
-    assert result["arcs"]
+def test_energy_takes_the_load_charge_from_a_rising_output_only(tmp_path):
+    # The inverter's two copies draw the same supply charge; only the one whose output rises has C V2 taken off
+    deck = make_deck(tmp_path, INVERTER, points=[(1, 1)])
+    records, _ = tables.read(deck, fake_output(deck, chg_0_1_1=-40e-15, chg_1_1_1=-40e-15))
+    load, vdd = deck.cell.loads[1], 1.2
+    found = {}
+    for number, copy in enumerate(deck.copies):
+        record = records[(number, (1, 1))]
+        leak = LEAK * (record["stop"] - record["start"])
+        supplied = -(-40e-15 - leak) * vdd
+        stored = load * 1e-12 * vdd * vdd if copy.arcs[0].output_rises else 0.0
+        found[copy.arcs[0].output_rises] = tables.energy(deck.cell, copy, record, load)
+        assert found[copy.arcs[0].output_rises] == pytest.approx((supplied - stored) * 1e12)
+    print(f"rising {found[True]:.5f} pJ, falling {found[False]:.5f} pJ")
+    assert found[False] - found[True] == pytest.approx(load * 1e-12 * vdd * vdd * 1e12)
 
 
-def test_failed_run_writes_no_table(tmp_path):
-    netlist = tmp_path / "cinv.spice"
-    netlist.write_text(".subckt cinv Y A VDD VSS\nx1 Y A VDD VDD no_such_model w=1u l=1u\n.ends\n")
-    target = tmp_path / "out" / "cinv.json"
-    target.parent.mkdir()
-    target.write_text("{}")
-    outcome = characterise._session(("cinv", netlist, INVERTER, TT, [0.02], [0.001], tmp_path / "run"))
-    problem = characterise.finish(target, ("cinv", INVERTER, TT, [0.02], [0.001], 1.0), [outcome])
-    print(problem)
-    assert problem and not target.exists()
+def test_energy_of_an_edge_is_split_over_the_outputs_it_moves(tmp_path):
+    deck = make_deck(tmp_path, WCHB, points=[(1, 1)])
+    number = next(number for number, copy in enumerate(deck.copies)
+                  if isinstance(copy, Edge) and {arc.output for arc in copy.arcs} == {"R0", "LACK_B"})
+    copy = deck.copies[number]
+    records, _ = tables.read(deck, fake_output(deck, **{f"chg_{number}_1_1": -40e-15}))
+    record = records[(number, (1, 1))]
+    load, vdd = deck.cell.loads[1], 1.2
+    supplied = -(-40e-15 - LEAK * (record["stop"] - record["start"])) * vdd
+    stored = load * 1e-12 * vdd * vdd * sum(arc.output_rises for arc in copy.arcs)
+    share = (supplied - stored) / 2 * 1e12
+    figures = tables.figures(deck.cell, copy, record, (1, 1))
+    assert [values["energy"] for values in figures] == pytest.approx([share, share])
+
+
+# Side states
+
+def records_with_delays(delays):
+    """Screening records of one-arc copies keyed 0, 1, ... with the given delays in seconds."""
+    return {(key, (0, 0)): {"arcs": [{"dly": delay, "slw": 1e-11}]} for key, delay in enumerate(delays)}
+
+
+def one_arc_copies(count):
+    arc = WCHB.arcs()[0]
+    return {key: Edge(arc.pin, arc.input_rises, arc.vector, arc.state, tuple(arc.path), (arc,))
+            for key in range(count)}
+
+
+@pytest.mark.parametrize("share, kept", [(0.019, True), (0.021, False)])
+def test_screening_sweeps_side_states_within_the_band_in_either_order(share, kept):
+    top = 100e-12
+    for delays in ([top, top * (1 - share), top / 2], [top / 2, top * (1 - share), top]):
+        found = tables.screened(one_arc_copies(3), records_with_delays(delays), (0, 0))
+        slowest = delays.index(top)
+        print(delays, found)
+        assert slowest in found and delays.index(top / 2) not in found
+        assert (1 in found) == kept
+
+
+@pytest.mark.parametrize("share, found", [(0.024, False), (0.026, True)])
+def test_a_started_deck_that_differs_from_the_preset_is_swept_again(share, found):
+    edges = one_arc_copies(1)
+    for sign in (1, -1):
+        preset = {(0, (0, 0)): {"arcs": [{"dly": 100e-12, "slw": 40e-12}]}}
+        started = {(0, (0, 0)): {"arcs": [{"dly": 100e-12, "slw": 40e-12 * (1 + sign * share)}]}}
+        assert bool(tables.disagreeing(edges, started, preset, (0, 0))) == found
+
+
+@pytest.mark.parametrize("gap, found", [(0.9e-12, False), (1.1e-12, True)])
+def test_small_delays_differ_by_a_picosecond_before_a_preset_sweep(gap, found):
+    preset = {(0, (0, 0)): {"arcs": [{"dly": 10e-12, "slw": 30e-12}]}}
+    started = {(0, (0, 0)): {"arcs": [{"dly": 10e-12 + gap, "slw": 30e-12}]}}
+    assert bool(tables.disagreeing(one_arc_copies(1), started, preset, (0, 0))) == found
+
+
+@pytest.mark.parametrize("share, picked", [(0.009, 0), (0.011, 1)])
+def test_choice_keeps_the_first_of_near_equal_side_states(share, picked):
+    # The first candidate trails the slowest by share; within 1% it is kept, so a small change cannot flip it
+    candidates = [[[1.0 - share]], [[1.0]]]
+    assert tables.choose(candidates, [(0, 0)]) == [[picked]]
+    assert tables.choose(candidates[::-1], [(0, 0)]) == [[0]]
+
+
+def test_choice_takes_the_slowest_in_either_order():
+    slow, fast = [[3.0, 1.0]], [[2.0, 4.0]]
+    assert tables.choose([slow, fast], [(0, 0), (0, 1)]) == [[0, 1]]
+    assert tables.choose([fast, slow], [(0, 0), (0, 1)]) == [[1, 0]]
+    with pytest.raises(CharacteriseError, match="no side state"):
+        tables.choose([], [(0, 0)])
+
+
+def wchb_tables(tmp_path, changes=None):
+    deck = make_deck(tmp_path, WCHB)
+    records, lacking = tables.read(deck, fake_output(deck, **(changes or {})))
+    assert not lacking
+    keyed = dict(enumerate(deck.copies))
+    edges = [key for key, copy in keyed.items() if isinstance(copy, Edge)]
+    grid = {(key, point): record for (key, point), record in records.items() if key in edges}
+    return deck, tables.combine(deck.cell, keyed, grid, records, (1, 1), deck.points, leaks(WCHB))
+
+
+def test_tables_hold_every_arc_with_reset_and_two_node_side_states(tmp_path):
+    deck, found = wchb_tables(tmp_path)
+    keys = {(arc["pin"], arc["output"], arc["input_rises"], arc["output_rises"]) for arc in found["arcs"]}
+    assert keys == {(arc.pin, arc.output, arc.input_rises, arc.output_rises) for arc in WCHB.arcs()}
+    assert {("RESET_B", "R0", False, False), ("RESET_B", "R0", True, True), ("RESET_B", "LACK_B", True, False)} <= keys
+    senses = {(arc["pin"], arc["output"]): arc["sense"] for arc in found["arcs"]}
+    assert senses[("RESET_B", "R0")] == "positive_unate" and senses[("L0", "LACK_B")] == "negative_unate"
+    assert all(len(side["state"]) == 2 for arc in found["arcs"] for side in arc["sides"])
+    assert len(found["leakage"]) == len(WCHB.reachable())
+    assert set(found["capacitance"]) == {"L0", "L1", "RACK_B", "RESET_B"}
+    assert found["capacitance"]["L0"]["rise"] == pytest.approx(3e-15 / 1.2 * 1e12)
+    assert found["leakage"][0]["value"] == pytest.approx(-LEAK * 1.2 * 1e12)
+    json.loads(json.dumps(found))
+
+
+@pytest.mark.parametrize("slower_first", [True, False])
+def test_slowest_two_node_side_state_is_taken_with_its_own_transition(tmp_path, slower_first):
+    deck = make_deck(tmp_path, WCHB)
+    sides = [(number, label, arc) for number, copy in enumerate(deck.copies) if isinstance(copy, Edge)
+             for label, arc in zip(deck.numbers[number], copy.arcs)
+             if (arc.pin, arc.output, arc.output_rises) == ("RESET_B", "LACK_B", True)]
+    assert len(sides) >= 2 and sides[0][2].state != sides[1][2].state
+    slow, fast = (sides[0], sides[1]) if slower_first else (sides[1], sides[0])
+    changes = {f"dly_{slow[1]}_1_1": 9e-11, f"dly_{fast[1]}_1_1": 6e-11, f"slw_{slow[1]}_1_1": 7e-11,
+               f"slw_{fast[1]}_1_1": 5e-11}
+    _, found = wchb_tables(tmp_path, changes)
+    arc, = [arc for arc in found["arcs"] if (arc["pin"], arc["output"], arc["output_rises"]) ==
+            ("RESET_B", "LACK_B", True)]
+    picked = arc["sides"][arc["picked"][1][1]]
+    print(f"picked {picked} of {len(arc['sides'])} side states")
+    assert arc["delay"][1][1] == pytest.approx(0.09) and arc["transition"][1][1] == pytest.approx(0.07)
+    assert (tuple(picked["vector"]), picked["state"]) == (slow[2].vector, slow[2].state)
+
+
+def test_an_arc_with_no_swept_side_state_fails(tmp_path):
+    deck = make_deck(tmp_path, INVERTER)
+    records, _ = tables.read(deck, fake_output(deck))
+    keyed = dict(enumerate(deck.copies))
+    grid = {pair: record for pair, record in records.items() if pair[0] == 0}
+    with pytest.raises(CharacteriseError, match="was swept"):
+        tables.combine(deck.cell, keyed, grid, records, (1, 1), deck.points, leaks(INVERTER))
+    del grid[(0, (0, 1))]
+    with pytest.raises(CharacteriseError, match="not simulated at point"):
+        tables.combine(deck.cell, keyed, grid, records, (1, 1), deck.points, leaks(INVERTER))
+
+
+def test_an_edge_that_moves_no_output_still_gives_a_capacitance(tmp_path):
+    deck = make_deck(tmp_path, ASYMMETRIC)
+    quiet = [(number, copy) for number, copy in enumerate(deck.copies) if isinstance(copy, Quiet)]
+    assert [(copy.pin, copy.input_rises) for _, copy in quiet] == [("A", False)]
+    number, copy = quiet[0]
+    assert copy.vector[0] == 1, "A can fall only from a state with A high"
+    records, lacking = tables.read(deck, fake_output(deck, **{f"pin_{number}_1_1": -6e-15}))
+    keyed = dict(enumerate(deck.copies))
+    grid = {pair: record for pair, record in records.items() if not isinstance(keyed[pair[0]], Quiet)}
+    found = tables.combine(deck.cell, keyed, grid, records, (1, 1), deck.points, leaks(ASYMMETRIC))
+    assert found["capacitance"]["A"]["fall"] == pytest.approx(6e-15 / 1.2 * 1e12)
+    assert found["capacitance"]["A"]["rise"] == pytest.approx(3e-15 / 1.2 * 1e12)
+    del records[(number, (1, 1))]
+    with pytest.raises(CharacteriseError, match="screening point"):
+        tables.combine(deck.cell, keyed, grid, records, (1, 1), deck.points, leaks(ASYMMETRIC))
+
+
+# Sessions: a copy that has not settled runs again alone
+
+def test_an_unsettled_copy_runs_again_alone_with_a_longer_hold(tmp_path, monkeypatch):
+    cell = make_cell(tmp_path, WCHB)
+    items = list(enumerate(copies(WCHB)))
+    slow = next(key for key, copy in items if isinstance(copy, Edge) and len(copy.arcs) == 2)
+    arc = items[slow][1].arcs[1]
+    late = 0.9 if arc.output_rises else 0.3
+    decks = []
+
+    def run(text, folder, process_kit=None):
+        decks.append((Path(folder).name, text))
+        deck = Deck(cell, [copy for _, copy in items], [(1, 0), (1, 1)], False) if not decks[1:] else \
+            Deck(cell, [items[slow][1]], [(1, 0)], False, 2)
+        if len(decks) == 1:
+            label = deck.numbers[slow][1]
+            return fake_output(deck, **{f"final_{label}_1_0": late})
+        return fake_output(deck, **{f"dly_{deck.numbers[0][1]}_1_0": 7e-11})
+
+    monkeypatch.setattr(spice, "run", run)
+    records, cpu, retries = session.measure(cell, items, [(1, 0), (1, 1)], False, leaks(WCHB), tmp_path / "run")
+    print(retries)
+    assert len(decks) == 2, "one session and one copy run again, not the whole session"
+    assert decks[1][1].count("\nx") == 1 and decks[1][1].count("\ntran ") == 1
+    assert [(retry["scale"], retry["points"]) for retry in retries] == [(2, [(1, 0)])]
+    assert records[(slow, (1, 0))]["arcs"][1]["dly"] == 7e-11 and records[(slow, (1, 0))]["scale"] == 2
+    assert records[(slow, (1, 1))]["scale"] == 1 and len(records) == len(items) * 2
+
+
+def test_a_copy_that_never_settles_fails_after_the_longest_hold(tmp_path, monkeypatch):
+    cell = make_cell(tmp_path, INVERTER)
+    items = list(enumerate(copies(INVERTER)))
+    calls = []
+
+    def run(text, folder, process_kit=None):
+        calls.append(text)
+        scale = session.SCALES[len(calls) - 1]
+        deck = Deck(cell, [copy for _, copy in items] if len(calls) == 1 else [items[1][1]], [(0, 0)], False, scale)
+        return fake_output(deck, **{f"final_{deck.numbers[-1][0]}_0_0": 0.6})
+
+    monkeypatch.setattr(spice, "run", run)
+    with pytest.raises(tables.Unsettled, match=f"{session.SCALES[-1]} times the hold"):
+        session.measure(cell, items, [(0, 0)], False, leaks(INVERTER), tmp_path / "run")
+    assert len(calls) == len(session.SCALES)
+
+
+@pytest.mark.parametrize("problem, kept", [
+    ("Error: measure  slw_3  trig(TARG) : out of interval\nError: &slw_3: no such variable.\n"
+     " meas tran slw_3 trig v(r0_2) val=0.24 rise=1 td=1e-09 targ v(r0_2) val=0.96 rise=1 td=1e-09 failed!", True),
+    ("Error: measure  slw_3  trig(TARG) : out of interval\ndoAnalyses: TRAN:  Timestep too small", False),
+    ("Error: unknown subckt: x0 l0_0 wu_wchb_buf", False),
+    ("PPerror: syntax error in line segment", False),
+])
+def test_only_measurements_without_a_crossing_let_a_run_go_on(tmp_path, monkeypatch, problem, kept):
+    def run(deck, folder, process_kit=None):
+        (Path(folder) / "ngspice.out").write_text(f"dly_0_0_0 = 1e-11\n{problem}\n")
+        raise spice.SpiceError(f"ngspice reported a problem on {folder}/deck.sp: Error")
+
+    monkeypatch.setattr(spice, "run", run)
+    (tmp_path / "run").mkdir()
+    if kept:
+        assert session.output("deck", tmp_path / "run")[0].startswith("dly_0_0_0 = 1e-11")
+    else:
+        with pytest.raises(spice.SpiceError):
+            session.output("deck", tmp_path / "run")
+
+
+# Presets, shares and the hold
+
+def test_quickest_presets_change_inputs_together_only_where_no_order_decides(root):
+    model = logic.load(root / "cells/wu_c2_1/function.toml", "wu_c2_1")
+    paths = characterise.quickest(model)
+    assert set(paths) == set(model.reachable())
+    assert paths[((1, 1), 1)] == [(0, 0), (1, 1)], "both inputs rise together: either order sets Y"
+    assert len(paths[((0, 1), 1)]) == 3
+    for path in paths.values():
+        for before, after in zip(path, path[1:]):
+            assert not (before in ((1, 0), (0, 1)) and after == tuple(1 - level for level in before)), \
+                "swapping A and B while they differ is a race"
+
+
+def test_quickest_presets_of_the_wchb_buffer_reach_each_state_by_legal_vectors():
+    paths = characterise.quickest(WCHB)
+    single = WCHB.reachable()
+    assert set(paths) == set(single)
+    print(f"longest preset {max(map(len, paths.values()))} vectors, one input at a time "
+          f"{max(map(len, single.values()))}")
+    assert max(map(len, paths.values())) < max(map(len, single.values()))
+    for (vector, state), path in paths.items():
+        level = WCHB.start()[1]
+        for step in path[1:]:
+            assert WCHB.is_legal(step)
+            level = WCHB.next_state(step, level)
+        assert (path[-1], level) == (vector, state)
+
+
+@pytest.mark.parametrize("count", [1, 12, 13, 25])
+def test_shares_keep_order_and_size(count):
+    found = characterise.shares(list(range(count)))
+    assert [item for share in found for item in share] == list(range(count))
+    assert max(map(len, found)) <= characterise.SESSION_COPIES
+    assert len(found) == -(-count // characterise.SESSION_COPIES)
+
+
+def test_hold_factor_follows_the_kits_drive(process_kit, root):
+    corners = {corner.name: corner for corner in spice.corners(root / "signoff/wutrack.limits.toml", True)}
+    factors = {name: characterise.drive(process_kit, corner) for name, corner in corners.items()}
+    print(factors)
+    assert factors["tt"] == pytest.approx(characterise.HOLD_MARGIN)
+    assert factors["ff"] < factors["tt"] < factors["ss"]
+    with pytest.raises(CharacteriseError, match="no Liberty"):
+        characterise.drive(process_kit, spice.Corner("fs", "fs", 1.08, 125))
 
 
 def test_corners_come_from_the_locked_limits(root):
-    found = {corner.name: corner for corner in characterise.corners(root / "signoff/wutrack.limits.toml")}
-    assert found["ss"] == Corner("ss", "ss", 1.08, 125)
-    with pytest.raises(CharacteriseError):
-        characterise.corners(root / "signoff/pending")
+    found = {corner.name: corner for corner in spice.corners(root / "signoff/wutrack.limits.toml")}
+    assert found["ss"] == spice.Corner("ss", "ss", 1.08, 125)
+    assert found["fs_1p08V_125C"] == spice.Corner("fs_1p08V_125C", "fs", 1.08, 125)
+    assert found["sf_1p32V_m40C"] == spice.Corner("sf_1p32V_m40C", "sf", 1.32, -40)
+    with_liberty = [corner.name for corner in spice.corners(root / "signoff/wutrack.limits.toml", liberty_only=True)]
+    assert with_liberty == ["tt", "ss", "ff"]
+    with pytest.raises(spice.SpiceError):
+        spice.corners(root / "signoff/pending")
 
 
-def inverter_result(root):
-    path = root / "build/kitref/char/tt/sg13g2_inv_1.json"
-    return json.loads(path.read_text())
+@pytest.mark.parametrize("pick, extra, message", [
+    ((0, 1, 5, 6), (), "screening and datasheet"),
+    ((0, 3, 5, 6), (), "screening and datasheet"),
+    ((1, 3, 5, 6), (), "both ends"),
+    ((0, 3, 1, 5, 6), (), "must rise"),
+    ((0, 1, 3, 5, 6), (10.0,), "strictly inside"),
+])
+def test_a_bad_grid_fails(process_kit, root, pick, extra, message):
+    group = characterise.Group("library", ["wu_c2_1"], root / "signoff/wutrack.limits.toml", Path("out"),
+                               Path("runs"), root / "build/extracted", root / "build/lef", pick, extra)
+    with pytest.raises(CharacteriseError, match=message):
+        group.tasks(process_kit)
+
+
+def test_kit_build_is_read_from_the_datasheets_table(root, tmp_path):
+    build = characterise.kit_build(root / "kitbuild/datasheets.toml", "kitbuild_ac2")
+    assert build["parts"] == ["sg13g2_o21ai_1", "sg13g2_inv_1"]
+    with pytest.raises(CharacteriseError, match="no kit build"):
+        characterise.kit_build(root / "kitbuild/datasheets.toml", "nokit_build")
+    (tmp_path / "bad.toml").write_text("[build.x\n")
+    with pytest.raises(CharacteriseError, match="cannot read"):
+        characterise.kit_build(tmp_path / "bad.toml", "x")
+
+
+def test_failed_run_writes_no_table(tmp_path, process_kit):
+    netlist = tmp_path / "cinv.spice"
+    netlist.write_text(".subckt cinv Y A VDD VSS\nx1 Y A VDD VDD no_such_model w=1u l=1u\n.ends\n")
+    cell = Cell("cinv", netlist, INVERTER, TT, (0.02,), (0.001,), 1.0, 0.001)
+    target = tmp_path / "out" / "cinv.json"
+    target.parent.mkdir()
+    target.write_text("{}")
+    task = characterise.Task(cell, [(0, 0)], (0, 0), target, tmp_path / "run", 1.0, process_kit)
+    failed = characterise.run([task], 1)
+    print(task.problem)
+    assert failed == 1 and task.problem and not target.exists()
+
+
+# Second simulations on the built netlists
+
+def built(root, path):
+    found = root / path
+    if not found.is_file():
+        pytest.fail(f"{found} is missing: run make first")
+    return json.loads(found.read_text())
 
 
 SECOND_DELAY = """second simulation of sg13g2_inv_1 delay
@@ -150,17 +607,17 @@ meas tran rise trig v(a) val=0.6 fall=1 targ v(y) val=0.6 rise=1
 
 def test_inverter_delay_matches_a_second_simulation(root, tmp_path):
     # A plain deck of its own, with one ramp each way; a factor of 2 or a swapped edge would show here
-    result = inverter_result(root)
+    result = built(root, "build/kitref/char/tt/sg13g2_inv_1.json")
     slew, load = result["grid"]["slew"][1], result["grid"]["load"][3]
     ramp = slew / 0.6 * 1e-9
     deck = SECOND_DELAY.format(netlist=(root / "build/extracted/sg13g2_inv_1.spice").resolve(),
                                end_rise=1e-9 + ramp, start_fall=5e-9, end_fall=5e-9 + ramp, load=load)
     second = spice.measurements(spice.run(deck, tmp_path / "second"), ["rise", "fall"])
-    tables = {arc["output_rises"]: arc["delay"][1][3] for arc in result["arcs"]}
-    print(f"slew {slew} ns, load {load} pF: tables {tables}, second simulation {second}")
-    assert abs(tables[True] - tables[False]) > 0.03 * tables[True], "the edges must differ for this test to bite"
-    assert tables[True] == pytest.approx(second["rise"] * 1e9, rel=0.02)
-    assert tables[False] == pytest.approx(second["fall"] * 1e9, rel=0.02)
+    found = {arc["output_rises"]: arc["delay"][1][3] for arc in result["arcs"]}
+    print(f"slew {slew} ns, load {load} pF: tables {found}, second simulation {second}")
+    assert abs(found[True] - found[False]) > 0.03 * found[True], "the edges must differ for this test to bite"
+    assert found[True] == pytest.approx(second["rise"] * 1e9, rel=0.02)
+    assert found[False] == pytest.approx(second["fall"] * 1e9, rel=0.02)
 
 
 SECOND_CAPACITANCE = """second simulation of sg13g2_inv_1 input capacitance
@@ -189,7 +646,7 @@ echo "capacitance = $&mean"
 def test_inverter_capacitance_matches_a_small_signal_average(root, tmp_path):
     # The small-signal capacitance averaged over the swing is charge over swing when the output
     # follows the input slowly; the transient figure carries some Miller charge on top
-    result = inverter_result(root)
+    result = built(root, "build/kitref/char/tt/sg13g2_inv_1.json")
     deck = SECOND_CAPACITANCE.format(netlist=(root / "build/extracted/sg13g2_inv_1.spice").resolve())
     second = spice.measurements(spice.run(deck, tmp_path / "second"), ["capacitance"])["capacitance"] * 1e12
     figure = result["capacitance"]["A"]
@@ -198,287 +655,44 @@ def test_inverter_capacitance_matches_a_small_signal_average(root, tmp_path):
     assert mean == pytest.approx(second, rel=0.3)
 
 
-ASYMMETRIC = logic.Model("acel", ["A", "B"], {"Y": "IQ"}, "IQ", ["H H : - : H", "- L : - : L", "L H : - : N"])
+def test_internal_energy_at_the_greatest_load_holds_in_a_five_times_longer_window(root, tmp_path, process_kit):
+    # The arc whose committed energy at badd238 was negative and larger than the energy itself: the supply
+    # still drew charge when the integral ended. The second window runs five times longer.
+    result = built(root, "build/char/tt/wu_wchb_buf.json")
+    arc, = [arc for arc in result["arcs"] if (arc["pin"], arc["output"], arc["input_rises"], arc["output_rises"]) ==
+            ("L1", "LACK_B", False, True)]
+    i, j = len(result["grid"]["slew"]) - 1, len(result["grid"]["load"]) - 1
+    side = arc["sides"][arc["picked"][i][j]]
+    group = characterise.Group("library", ["wu_wchb_buf"], root / "signoff/wutrack.limits.toml", tmp_path / "out",
+                               tmp_path / "runs", root / "build/extracted", root / "build/lef", corner_names=("tt",))
+    task, = group.tasks(process_kit)
+    copy, = [copy for copy in task.copies.values() if isinstance(copy, Edge) and
+             (copy.pin, copy.input_rises, list(copy.vector), copy.state) == ("L1", False, side["vector"],
+                                                                             tuple(side["state"]))]
+    presets = tables.label(copy) in result["screened"]["preset"]
+    deck = Deck(task.cell, [copy], [(i, j)], presets, scale=5)
+    text, _ = session.output(deck.text(), tmp_path / "long", process_kit)
+    record = tables.read(deck, text)[0][(0, (i, j))]
+
+    # Supply charge less the settled current over the window, less C V2 for each output that rises
+    vdd, load = task.cell.corner.vdd, task.cell.loads[j]
+    supplied = -(record["chg"] - record["after"] * (record["stop"] - record["start"])) * vdd
+    stored = sum(load * 1e-12 * vdd * vdd for item in copy.arcs if item.output_rises)
+    second = (supplied - stored) / len(copy.arcs) * 1e12
+    first = arc["energy"][i][j]
+    print(f"L1 fall to LACK_B at {result['grid']['slew'][i]} ns, {load} pF, presets {presets}: table {first:.5f} pJ, "
+          f"five times the window {second:.5f} pJ, hold {record['stop'] - record['start']:.3e} s")
+    assert first > 0
+    assert abs(first - second) <= max(0.05 * abs(second), 0.0005)
 
 
-def test_an_edge_that_moves_no_output_still_gives_a_capacitance(tmp_path):
-    netlist = tmp_path / "acel.spice"
-    netlist.write_text(".subckt acel Y A B VDD VSS\n.ends\n")
-    made = Bench("acel", netlist, ASYMMETRIC, TT, [0.02, 0.1], [0.001, 0.01])
-    made.deck()
-    assert [(quiet.pin, quiet.input_rises) for quiet in made.quiet] == [("A", False)]
-    quiet = made.quiet[0]
-    assert quiet.vector[0] == 1, "A can fall only from a state with A high"
-    changes = {f"pin_{len(made.edges)}_1_1": -6e-15}
-    lines = fake_output(made, quiet_pin=-1e-15, **changes).splitlines()
-    tables = made.collect("\n".join(lines) + "\n")
-    assert tables["capacitance"]["A"]["fall"] == pytest.approx(6e-15 / 1.2 * 1e12)
-    assert tables["capacitance"]["A"]["rise"] == pytest.approx(3e-15 / 1.2 * 1e12)
-    with pytest.raises(spice.SpiceError, match="pin_"):
-        made.collect("\n".join(line for line in lines if not line.startswith(f"pin_{len(made.edges)}_")))
-
-
-def test_kit_build_is_read_from_the_datasheets_table(root, tmp_path):
-    build = characterise.kit_build(root / "kitbuild/datasheets.toml", "kitbuild_ac2")
-    assert build["parts"] == ["sg13g2_o21ai_1", "sg13g2_inv_1"]
-    with pytest.raises(CharacteriseError, match="no kit build"):
-        characterise.kit_build(root / "kitbuild/datasheets.toml", "nokit_build")
-    (tmp_path / "bad.toml").write_text("[build.x\n")
-    with pytest.raises(CharacteriseError, match="cannot read"):
-        characterise.kit_build(tmp_path / "bad.toml", "x")
-
-
-# Several outputs and two state nodes: wu_wchb_buf's function on an empty netlist
-
-WCHB = logic.load(Path(__file__).resolve().parent.parent / "cells/wu_wchb_buf/function.toml", "wu_wchb_buf")
-
-
-def wchb_bench(tmp_path):
-    netlist = tmp_path / "wu_wchb_buf.spice"
-    netlist.write_text(".subckt wu_wchb_buf LACK_B R0 R1 L0 L1 RACK_B RESET_B VDD VSS\n.ends\n")
-    made = Bench("wu_wchb_buf", netlist, WCHB, TT, [0.02, 0.1], [0.001, 0.01])
-    made.deck()
-    return made
-
-
-def numbered(made, pin, output, input_rises, output_rises):
-    """(copy, measurement number, arc) of every side state of one arc."""
-    return [(copy, number, arc) for copy, edge in enumerate(made.edges)
-            for number, arc in zip(made.numbers[copy], edge.arcs)
-            if (arc.pin, arc.output, arc.input_rises, arc.output_rises) == (pin, output, input_rises, output_rises)]
-
-
-def test_one_copy_measures_every_output_that_its_edge_moves(tmp_path):
-    made = wchb_bench(tmp_path)
-    deck = made.deck()
-    driving = {(arc.pin, arc.input_rises, arc.vector, arc.state) for arc in made.arcs}
-    print(f"{len(made.arcs)} arcs on {len(made.edges)} copies")
-    assert len(made.edges) == len(driving) < len(made.arcs)
-    assert sorted(number for numbers in made.numbers for number in numbers) == list(range(len(made.arcs)))
-    both = [copy for copy, edge in enumerate(made.edges) if {arc.output for arc in edge.arcs} == {"R0", "LACK_B"}]
-    assert both, "L0 rising from an empty buffer moves R0 and LACK_B"
-    copy = both[0]
-    assert deck.count(f" x{copy} ") + deck.count(f"\nx{copy} ") == 1
-    for number, arc in zip(made.numbers[copy], made.edges[copy].arcs):
-        assert f"meas tran dly_{number} trig v({arc.pin.lower()}_{copy})" in deck
-        assert f"targ v({arc.output.lower()}_{copy})" in deck
-    assert all(f"c{copy}_{output} " in deck for output in ("R0", "R1", "LACK_B"))
-
-
-def test_tables_hold_every_arc_with_reset_and_two_node_side_states(tmp_path):
-    made = wchb_bench(tmp_path)
-    tables = made.collect(fake_output(made))
-    keys = {(arc["pin"], arc["output"], arc["input_rises"], arc["output_rises"]) for arc in tables["arcs"]}
-    assert keys == {(arc.pin, arc.output, arc.input_rises, arc.output_rises) for arc in made.arcs}
-    assert {("RESET_B", "R0", False, False), ("RESET_B", "R0", True, True), ("RESET_B", "R1", False, False),
-            ("RESET_B", "LACK_B", False, True), ("RESET_B", "LACK_B", True, False)} <= keys
-    senses = {(arc["pin"], arc["output"]): arc["sense"] for arc in tables["arcs"]}
-    assert senses[("RESET_B", "R0")] == "positive_unate" and senses[("L0", "LACK_B")] == "negative_unate"
-    states = [side["state"] for arc in tables["arcs"] for side in arc["sides"]]
-    assert all(isinstance(state, tuple) and len(state) == 2 for state in states)
-    assert len(tables["leakage"]) == len(WCHB.reachable())
-    assert set(tables["capacitance"]) == {"L0", "L1", "RACK_B", "RESET_B"}
-    print(f"{len(tables['arcs'])} arcs from {len(states)} side states")
-    json.loads(json.dumps(tables))
-
-
-@pytest.mark.parametrize("slower_first", [True, False])
-def test_slowest_two_node_side_state_is_taken_in_either_order(tmp_path, slower_first):
-    made = wchb_bench(tmp_path)
-    sides = numbered(made, "RESET_B", "LACK_B", False, True)
-    (_, first, first_arc), (_, second, second_arc) = sides[0], sides[1]
-    assert first_arc.state != second_arc.state
-    slow, fast = (first, second) if slower_first else (second, first)
-    slow_arc = first_arc if slower_first else second_arc
-    changes = {f"dly_{slow}_1_1": 9e-11, f"dly_{fast}_1_1": 6e-11, f"slw_{slow}_1_1": 7e-11}
-    tables = made.collect(fake_output(made, **changes))
-    arc, = [arc for arc in tables["arcs"] if (arc["pin"], arc["output"], arc["output_rises"]) ==
-            ("RESET_B", "LACK_B", True)]
-    picked = arc["sides"][arc["picked"][1][1]]
-    print(f"picked {picked} of {len(arc['sides'])} side states")
-    assert arc["delay"][1][1] == pytest.approx(0.09) and arc["transition"][1][1] == pytest.approx(0.07)
-    assert (tuple(picked["vector"]), picked["state"]) == (slow_arc.vector, slow_arc.state)
-    assert arc["delay"][0][0] == pytest.approx(0.02)
-
-
-def test_energy_of_an_edge_is_split_over_the_outputs_it_moves(tmp_path):
-    made = wchb_bench(tmp_path)
-    copy = next(copy for copy, edge in enumerate(made.edges) if {arc.output for arc in edge.arcs} == {"R0", "LACK_B"})
-    edge = made.edges[copy]
-    # Make this copy the slowest side state of both its arcs, so that the tables carry its energy
-    changes = {f"dly_{number}_1_1": 5e-10 for number in made.numbers[copy]}
-    changes[f"chg_{copy}_1_1"] = -40e-15
-    tables = made.collect(fake_output(made, **changes))
-    load, vdd = made.loads[1], 1.2
-    settle, ramp, start, stop = made.times(made.slews[1], load)
-    leak = -1e-10 * (stop - start)
-    stored = load * 1e-12 * vdd * vdd
-    share = (-(-40e-15 - leak) * vdd - stored) / 2 * 1e12
-    for arc in edge.arcs:
-        table, = [item for item in tables["arcs"] if (item["pin"], item["output"], item["output_rises"]) ==
-                  (arc.pin, arc.output, arc.output_rises)]
-        print(f"{arc.pin} to {arc.output}: {table['energy'][1][1]:.5f} pJ")
-        assert table["energy"][1][1] == pytest.approx(share)
-
-
-def test_second_output_of_an_edge_must_be_measured_and_settled(tmp_path):
-    made = wchb_bench(tmp_path)
-    copy = next(copy for copy, edge in enumerate(made.edges) if len(edge.arcs) == 2)
-    number, arc = made.numbers[copy][1], made.edges[copy].arcs[1]
-    text = fake_output(made)
-    with pytest.raises(spice.SpiceError, match=f"dly_{number}_0_1"):
-        made.collect("\n".join(line for line in text.splitlines() if not line.startswith(f"dly_{number}_0_1 ")))
-    with pytest.raises(Unsettled, match=f"to {arc.output} from"):
-        made.collect(fake_output(made, **{f"final_{number}_1_0": 0.6}))
-
-
-def test_many_copies_are_split_into_sessions_by_path_length(tmp_path):
-    made = wchb_bench(tmp_path)
-    shares = characterise.sessions(made.copies)
-    sizes = [len(share) for share in shares]
-    lengths = [[len(item.path) for item in share] for share in shares]
-    print(f"{len(made.copies)} copies in sessions of {sizes}, paths {lengths}")
-    assert max(sizes) <= characterise.SESSION_COPIES and sum(sizes) == len(made.copies)
-    assert all(max(first) <= min(second) for first, second in zip(lengths, lengths[1:]))
-    few = made.copies[:characterise.SESSION_COPIES]
-    assert characterise.sessions(few) == [few], "a cell of few copies keeps one session in its own order"
-    netlist = tmp_path / "wu_wchb_buf.spice"
-    short = Bench("wu_wchb_buf", netlist, WCHB, TT, [0.02, 0.1], [0.001, 0.01], share=shares[0], leakage=False)
-    assert short.presets == max(lengths[0]) - 1 < made.presets
-    assert short.states == [] and "source leakage.sp" not in short.deck()
-
-
-@pytest.mark.parametrize("later_is_slower", [True, False])
-def test_sessions_combine_to_the_whole_cell_with_the_slowest_side_state(tmp_path, later_is_slower):
-    made = wchb_bench(tmp_path)
-    netlist = tmp_path / "wu_wchb_buf.spice"
-    shares = characterise.sessions(made.copies)
-    benches = [Bench("wu_wchb_buf", netlist, WCHB, TT, [0.02, 0.1], [0.001, 0.01], share=share, leakage=number == 0)
-               for number, share in enumerate(shares)]
-
-    # Give one of the two side states of RESET_B rising to R0, which lie in different sessions, a slower delay
-    def where(bench):
-        return [(number, arc) for copy, edge in enumerate(bench.edges)
-                for number, arc in zip(bench.numbers[copy], edge.arcs)
-                if (arc.pin, arc.output, arc.input_rises) == ("RESET_B", "R0", True)]
-    found = [(bench, number, arc) for bench in benches for number, arc in where(bench)]
-    sessions_of = {id(bench) for bench, _, _ in found}
-    assert len(sessions_of) == 2, "the two side states must lie in different sessions for this test"
-    (first_bench, first, first_arc), (second_bench, second, second_arc) = found
-    slow, fast = (second_arc, first_arc) if later_is_slower else (first_arc, second_arc)
-    changes = {id(first_bench): {f"dly_{first}_0_1": 8e-11 if slow is first_arc else 5e-11},
-               id(second_bench): {f"dly_{second}_0_1": 8e-11 if slow is second_arc else 5e-11}}
-    parts = [bench.measure(fake_output(bench, **changes.get(id(bench), {}))) for bench in benches]
-    whole_changes = {}
-    for bench, number, arc in found:
-        whole_number = [n for copy, edge in enumerate(made.edges) for n, a in zip(made.numbers[copy], edge.arcs)
-                        if a == arc][0]
-        whole_changes[f"dly_{whole_number}_0_1"] = 8e-11 if arc is slow else 5e-11
-    combined = characterise.combine(parts, "wu_wchb_buf")
-    whole = made.collect(fake_output(made, **whole_changes))
-    for mine, theirs in zip(combined["arcs"], whole["arcs"]):
-        assert (mine["pin"], mine["output"], mine["output_rises"]) == (theirs["pin"], theirs["output"],
-                                                                       theirs["output_rises"])
-        assert mine["delay"] == theirs["delay"] and mine["energy"] == theirs["energy"]
-        assert sorted(map(str, mine["sides"])) == sorted(map(str, theirs["sides"]))
-    arc, = [arc for arc in combined["arcs"]
-            if (arc["pin"], arc["output"], arc["output_rises"]) == ("RESET_B", "R0", True)]
-    picked = arc["sides"][arc["picked"][0][1]]
-    print(f"picked {picked} at 8e-11 s")
-    assert arc["delay"][0][1] == pytest.approx(0.08) and picked["state"] == slow.state
-    assert tuple(picked["vector"]) == slow.vector
-    assert combined["capacitance"] == whole["capacitance"] and combined["leakage"] == whole["leakage"]
-
-
-def test_unsettled_copies_alone_run_again_with_longer_holds(tmp_path):
-    made = wchb_bench(tmp_path)
-    copy = next(copy for copy, edge in enumerate(made.edges) if len(edge.arcs) == 2)
-    number, arc = made.numbers[copy][1], made.edges[copy].arcs[1]
-    late = 0.9 if arc.output_rises else 0.3
-    output = fake_output(made, **{f"final_{number}_1_0": late})
-    assert made.unsettled(made.values(output)) == {(copy, (1, 0))}
-    with pytest.raises(Unsettled):
-        made.measure(output)
-
-    # Run that copy again at that point alone; its values and hold replace the first run's there
-    again = Bench("wu_wchb_buf", made.netlist_path, WCHB, TT, [0.02, 0.1], [0.001, 0.01], scale=2,
-                  share=[made.copies[copy]], leakage=False, points=[(1, 0)])
-    deck = again.deck()
-    assert deck.count("\ntran ") == 1 and deck.count("\nx") == 1 and "source leakage.sp" not in deck
-    assert again.times(0.1, 0.001)[0] == 2 * made.times(0.1, 0.001)[0]
-    text = fake_output(again, **{f"dly_{again.numbers[0][1]}_1_0": 7e-11, "chg_0_1_0": -20e-15})
-    assert again.unsettled(again.values(text)) == set()
-    tables = characterise.combine([made.measure(output, [(again, text)])], "wu_wchb_buf")
-    table, = [item for item in tables["arcs"] if (item["pin"], item["output"], item["input_rises"],
-                                                  item["output_rises"]) == (arc.pin, arc.output, arc.input_rises,
-                                                                            arc.output_rises)]
-    print(f"{arc.pin} to {arc.output} at 1,0: {table['delay'][1][0]} ns after the retry")
-    assert table["delay"][1][0] == pytest.approx(0.07)
-    settle, ramp, start, stop = again.times(0.1, 0.001)
-    leak = -1e-10 * (stop - start)
-    stored = sum(0.001e-12 * 1.44 for item in made.edges[copy].arcs if item.output_rises)
-    assert table["energy"][1][0] == pytest.approx((-(-20e-15 - leak) * 1.2 - stored) / 2 * 1e12)
-
-
-def test_a_copy_whose_measurement_found_no_crossing_is_run_again(tmp_path):
-    made = wchb_bench(tmp_path)
-    number = made.numbers[3][0]
-    text = "\n".join(line for line in fake_output(made).splitlines() if not line.startswith(f"slw_{number}_0_1 "))
-    # Add the lines that ngspice prints under each measurement's own name, once a run
-    text = "dly_0 = 2.1e-11 targ= 3.1e-09 trig= 3.0e-09\n" * 2 + text
-    values, lacking = made.found(text)
-    assert lacking == {(3, (0, 1))}
-    with pytest.raises(spice.SpiceError, match=f"slw_{number}_0_1"):
-        made.measure(text)
-    with pytest.raises(spice.SpiceError, match="leak_2"):
-        made.found(text.replace("leak_2 = ", "leak_two = "))
-
-
-@pytest.mark.parametrize("problem, kept", [
-    ("Error: measure  slw_3  trig(TARG) : out of interval\nError: &slw_3: no such variable.\n"
-     " meas tran slw_3 trig v(r0_2) val=0.24 rise=1 td=1e-09 targ v(r0_2) val=0.96 rise=1 td=1e-09 failed!", True),
-    ("Error: measure  slw_3  trig(TARG) : out of interval\ndoAnalyses: TRAN:  Timestep too small", False),
-    ("Error: unknown subckt: x0 l0_0 wu_wchb_buf", False),
-])
-def test_only_measurements_without_a_crossing_let_a_run_go_on(tmp_path, monkeypatch, problem, kept):
-    def run(deck, folder, process_kit=None):
-        (Path(folder) / "ngspice.out").write_text(f"dly_0_0_0 = 1e-11\n{problem}\n")
-        raise spice.SpiceError(f"ngspice reported a problem on {folder}/deck.sp: Error")
-
-    monkeypatch.setattr(spice, "run", run)
-    (tmp_path / "run").mkdir()
-    if kept:
-        assert characterise.output("deck", tmp_path / "run").startswith("dly_0_0_0 = 1e-11")
-    else:
-        with pytest.raises(spice.SpiceError):
-            characterise.output("deck", tmp_path / "run")
-
-
-def test_quickest_presets_change_inputs_together_only_where_no_order_decides(root):
-    model = logic.load(root / "cells/wu_c2_1/function.toml", "wu_c2_1")
-    paths = characterise.quickest(model)
-    assert set(paths) == set(model.reachable())
-    assert paths[((1, 1), 1)] == [(0, 0), (1, 1)], "both inputs rise together: either order sets Y"
-    assert len(paths[((0, 1), 1)]) == 3
-    for path in paths.values():
-        for before, after in zip(path, path[1:]):
-            assert not (before in ((1, 0), (0, 1)) and after == tuple(1 - level for level in before)), \
-                "swapping A and B while they differ is a race"
-
-
-def test_quickest_presets_of_the_wchb_buffer_reach_each_state(tmp_path):
-    paths = characterise.quickest(WCHB)
-    single = WCHB.reachable()
-    assert set(paths) == set(single)
-    print(f"longest preset {max(map(len, paths.values()))} vectors, one input at a time "
-          f"{max(map(len, single.values()))}")
-    assert max(map(len, paths.values())) < max(map(len, single.values()))
-    for (vector, state), path in paths.items():
-        level = WCHB.start()[1]
-        for step in path[1:]:
-            level = WCHB.next_state(step, level)
-        assert (path[-1], level) == (vector, state)
-    plan = characterise.plan("wu_wchb_buf", wchb_bench(tmp_path).netlist_path, WCHB, TT, [0.02, 0.1],
-                             [0.001, 0.01], tmp_path / "runs")
-    assert len(plan) > 1 and [leakage for _, _, leakage in plan] == [True] + [False] * (len(plan) - 1)
-    assert all(item.path == paths[(item.vector, item.state)] for _, share, _ in plan for item in share)
+def test_no_session_of_the_wchb_buffer_runs_again_whole_at_ss(root):
+    # Each session's copies are counted: the screen, the sweep shares and any preset shares, and no more. A copy
+    # that had to run again would be listed alone under retries.
+    result = built(root, "build/char/ss/wu_wchb_buf.json")
+    cost, screened = result["cost"], result["screened"]
+    planned = 1 + len(characterise.shares(screened["swept"])) + \
+        (len(characterise.shares(screened["preset"])) if screened["preset"] else 0)
+    print(f"{cost['sessions']} sessions, {len(cost['retries'])} copies run again, {cost['cpu_s']} CPU s")
+    assert cost["sessions"] == planned
+    assert cost["retries"] == []

@@ -5,7 +5,8 @@ import tomllib
 
 import pytest
 
-from wutrack import characterise, datasheet, logic, spice
+from wutrack import spice
+from wutrack.timing import characterise, datasheet, deck, logic
 
 
 def result(cell, slews, loads, delay):
@@ -182,7 +183,7 @@ def test_kit_build_of_the_wchb_buffer_is_in_the_table(root, process_kit):
     print(f"kitbuild_wchb: {area:.4f} um2 of kit cells")
     assert round(area, 2) == 54.43
     assert sheets["wu_wchb_buf"]["beside"] == ["sg13g2_nor2_1", "kitbuild_wchb"]
-    ports = characterise.subcircuit_ports(root / "kitbuild/kitbuild_wchb.cdl", "kitbuild_wchb")
+    ports = deck.subcircuit_ports(root / "kitbuild/kitbuild_wchb.cdl", "kitbuild_wchb")
     assert ports == ["LACK_B", "R0", "R1", "L0", "L1", "RACK_B", "VDD", "VSS"]
 
 

@@ -8,7 +8,7 @@ import sys
 import gdstk
 import pytest
 
-from wutrack.draw import LayoutError, build
+from wutrack.layout.draw import LayoutError, build
 
 
 def copy_cell(root, tmp_path, name="wu_c2_1"):
@@ -102,7 +102,7 @@ def test_unknown_net_in_a_wire_names_the_net(root, tmp_path):
 def test_command_exits_non_zero_on_bad_input(root, tmp_path):
     cell = copy_cell(root, tmp_path)
     edit(cell / "layout.py", "SITES = 6", "SITES = 5")
-    result = subprocess.run([sys.executable, "-m", "wutrack.draw", "wu_c2_1", "--root", str(tmp_path),
+    result = subprocess.run([sys.executable, "-m", "wutrack.layout.draw", "wu_c2_1", "--root", str(tmp_path),
                              "--out", str(tmp_path / "gds")], capture_output=True, text=True)
     print(result.stderr.strip())
     assert result.returncode == 1

@@ -4,12 +4,13 @@ from pathlib import Path
 
 import pytest
 
-from wutrack import characterise, logic
+from wutrack import spice
+from wutrack.timing import characterise, logic
 from wutrack.kit import kit
 
 
 def arcs(root, tmp_path, name, slew, load):
-    corner = [c for c in characterise.corners(root / "signoff/wutrack.limits.toml") if c.name == "tt"][0]
+    corner = [c for c in spice.corners(root / "signoff/wutrack.limits.toml") if c.name == "tt"][0]
     model = logic.load(root / "cells" / name / "function.toml", name)
     netlist = root / "build/extracted" / f"{name}.spice"
     if not netlist.is_file():

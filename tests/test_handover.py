@@ -6,8 +6,9 @@ from pathlib import Path
 
 import pytest
 
-from wutrack import handover, spice, stfb
-from wutrack.handover import HandoverError
+from wutrack import spice
+from wutrack.benches import handover, stfb
+from wutrack.benches.handover import HandoverError
 
 CASES = Path(__file__).resolve().parent / "cases" / "handover"
 # ngspice outputs of the device session and sweep, kept as they were printed or with a deliberate cut

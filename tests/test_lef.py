@@ -3,9 +3,9 @@
 import gdstk
 import pytest
 
-from wutrack import lef
+from wutrack.layout import lef
 from wutrack.kit import layers
-from wutrack.template import measure
+from wutrack.layout.template import measure
 
 # Shapes in um; the expected LEF below is worked out from them by hand
 SHAPES = {

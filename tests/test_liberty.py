@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from wutrack import liberty, logic
+from wutrack.timing import liberty, logic
 
 ROOT = Path(__file__).resolve().parent.parent
 LIBRARIES = sorted(ROOT.glob("lib/*.lib")) + sorted(ROOT.glob("build/kitref/*.lib"))

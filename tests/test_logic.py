@@ -2,7 +2,7 @@
 
 import pytest
 
-from wutrack import logic
+from wutrack.timing import logic
 
 
 @pytest.mark.parametrize("text, levels, expected", [
@@ -105,4 +105,43 @@ def test_garbled_two_node_model_fails(nodes, tables, message):
 def test_two_node_function_file_without_a_node_fails(tmp_path):
     (tmp_path / "bad.toml").write_text('inputs = ["A"]\n[outputs]\nY = "P"\n[[state]]\ntable = ["L : - : L"]\n')
     with pytest.raises(logic.LogicError, match="needs inputs and outputs"):
+        logic.load(tmp_path / "bad.toml", "c")
+
+
+# Dual-rail code on wu_wchb_buf's inputs
+
+def test_dual_rail_code_keeps_both_rails_from_rising_together(root, tmp_path):
+    text = (root / "cells/wu_wchb_buf/function.toml").read_text()
+    model = logic.load(root / "cells/wu_wchb_buf/function.toml", "wu_wchb_buf")
+    (tmp_path / "free.toml").write_text(text.replace('legal = "!(L0 & L1)"', ""))
+    free = logic.load(tmp_path / "free.toml", "free")
+    assert model.legal == "!(L0 & L1)"
+    assert all(not (vector[0] and vector[1]) for vector, _ in model.reachable())
+    assert all(not (path[0] and path[1]) for path in (step for steps in model.reachable().values() for step in steps))
+    for arc in model.arcs():
+        index = model.inputs.index(arc.pin)
+        after = tuple(1 - level if i == index else level for i, level in enumerate(arc.vector))
+        assert not (after[0] and after[1]), f"{arc} drives both rails high"
+    print(f"{len(model.reachable())} states and {len(model.arcs())} arcs with the code, "
+          f"{len(free.reachable())} and {len(free.arcs())} without")
+    assert len(model.arcs()) < len(free.arcs())
+    assert ((1, 1, 1, 1), (1, 1)) in free.reachable() and ((1, 1, 1, 1), (1, 1)) not in model.reachable()
+    assert (1, 1, 0, 0) not in model.vectors() and len(model.vectors()) == 12
+
+
+@pytest.mark.parametrize("legal, message", [
+    ("!(A & C)", "not inputs"),
+    ("A & !A", "no input vector is legal"),
+    ("A &", "cannot read"),
+    ("A", "all inputs low is not a legal vector"),
+])
+def test_bad_legal_function_fails(legal, message):
+    with pytest.raises(logic.LogicError, match=message):
+        logic.Model("c", ["A", "B"], {"Y": "IQ"}, "IQ", ["L L : - : L", "H H : - : H", "L H : - : N",
+                                                        "H L : - : N"], legal).reachable()
+
+
+def test_legal_that_is_not_text_fails(tmp_path):
+    (tmp_path / "bad.toml").write_text('inputs = ["A"]\nlegal = 1\n[outputs]\nY = "A"\n')
+    with pytest.raises(logic.LogicError, match="must be a function"):
         logic.load(tmp_path / "bad.toml", "c")

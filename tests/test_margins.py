@@ -8,8 +8,10 @@ from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from wutrack import characterise, logic, margins, spice
-from wutrack.margins import REFERENCE, SKEWED, MarginsError
+from wutrack import spice
+from wutrack.benches import margins
+from wutrack.timing import characterise, logic
+from wutrack.benches.margins import REFERENCE, SKEWED, MarginsError
 
 CASES = "tests/cases/margins"
 COLD_FS = SKEWED[1]
@@ -85,12 +87,12 @@ def test_wchb_fights_come_from_the_function(root):
     # Vectors are L0 L1 RACK_B RESET_B
     flipping = {name: sorted(map(margins.word, fight.flipping)) for name, fight in fights.items()}
     assert flipping["x0_rise"] == ["LHLH", "LLLH"]
-    assert flipping["x0_fall"] == ["HHHH", "HLHH"]
+    assert flipping["x0_fall"] == ["HLHH"], "the dual-rail code never sets L0 and L1 high together"
+    assert flipping["x1_fall"] == ["LHHH"]
     assert flipping["x1_rise"] == ["HLLH", "LLLH"]
-    assert flipping["x0_clear"] == flipping["x1_clear"] == ["HHHL", "HHLL", "HLHL", "HLLL", "LHHL", "LHLL",
-                                                            "LLHL", "LLLL"]
+    assert flipping["x0_clear"] == flipping["x1_clear"] == ["HLHL", "HLLL", "LHHL", "LHLL", "LLHL", "LLLL"]
     holding = sorted(map(margins.word, fights["x0_rise"].holding))
-    assert holding == ["HHLH", "HLLH", "LHHH", "LLHH"]
+    assert holding == ["HLLH", "LHHH", "LLHH"]
     assert sorted(map(margins.word, fights["x0_clear"].holding)) == holding
 
     # LHHH holds X0 and moves X1
@@ -98,8 +100,8 @@ def test_wchb_fights_come_from_the_function(root):
 
     # RESET_B falling belongs to the clear alone; rising, it ends a fall fight
     clear = sorted(edge.label for edge in fights["x0_clear"].edges)
-    assert clear == ["RESET_B fall from HHHH", "RESET_B fall from HHLH", "RESET_B fall from HLHH",
-                     "RESET_B fall from HLLH", "RESET_B fall from LHHH", "RESET_B fall from LLHH"]
+    assert clear == ["RESET_B fall from HLHH", "RESET_B fall from HLLH", "RESET_B fall from LHHH",
+                     "RESET_B fall from LLHH"]
     assert not [edge for edge in fights["x0_rise"].edges if edge.pin == "RESET_B"]
     assert "RESET_B rise from HLHL" in [edge.label for edge in fights["x0_fall"].edges]
     assert (fights["x0_clear"].direction, fights["x0_clear"].puller) == ("rise", "clear device")
@@ -381,7 +383,7 @@ def test_wchb_decks_hold_each_node_and_walk_each_edge(root, process_kit):
     assert made.ports == ["LACK_B", "R0", "R1", "L0", "L1", "RACK_B", "RESET_B", "VDD", "VSS", "X0", "X1"]
     operating, transient = made.deck("op"), made.deck("tran")
     print(f"wu_wchb_buf: {len(made.points)} operating points, {len(made.edges)} edges")
-    assert (len(made.points), len(made.edges)) == (48, 32)
+    assert (len(made.points), len(made.edges)) == (36, 20)
     assert "tran " not in operating and ".include ../wu_wchb_buf.spice" in operating
 
     # The first clear point has RESET_B low, R0 high and X0 at mid-rail
@@ -391,7 +393,7 @@ def test_wchb_decks_hold_each_node_and_walk_each_edge(root, process_kit):
                  f"vd{number}_node x0_d{number} 0 0.6"):
         assert line in operating.splitlines()
     assert "op" not in transient.splitlines() and "xd0 " not in transient
-    assert transient.count("\nxt") == 32 and made.stop > made.start > 0
+    assert transient.count("\nxt") == 20 and made.stop > made.start > 0
 
     found = made.collect(fake_output(made))["fights"]
     assert {name: figure["ratio"] for name, figure in found.items()} == {
@@ -412,7 +414,7 @@ def test_least_flipping_vector_either_order(root, process_kit):
 def test_least_clear_vector_either_order(root, process_kit):
     made = wchb_session(root, process_kit)
     flips = numbers(made, "x1_clear", "flip")
-    assert len(flips) == 8
+    assert len(flips) == 6
     for weaker, stronger in ((flips[0], flips[-1]), (flips[-1], flips[0])):
         found = made.collect(fake_output(made, dc={weaker: 1.4e-5, stronger: 1.5e-5}))["fights"]
         vector = margins.word(made.points[weaker][1])
@@ -424,7 +426,7 @@ def test_least_clear_vector_either_order(root, process_kit):
 def test_larger_clear_keeper_either_order(root, process_kit):
     made = wchb_session(root, process_kit)
     holds = numbers(made, "x0_clear", "hold")
-    assert len(holds) == 4
+    assert len(holds) == 3
     for larger, smaller in ((holds[0], holds[1]), (holds[1], holds[0])):
         found = made.collect(fake_output(made, dc={larger: -2e-5, smaller: -1e-5}))["fights"]["x0_clear"]
         print(found["keepers"], found["ratio"])
@@ -576,10 +578,10 @@ def test_document_is_plain_and_repeatable(root, measured):
     made = margins.judge("wu_c2_1", found["wu_c2_1"], set())
     results = {"cells": ["wu_c2_1"], "slew": 0.3294, "load": 0.0648}
     sizes = {"wu_c2_1": margins.keepers(root / "cells/wu_c2_1/wu_c2_1.cdl", "wu_c2_1", margins.Element("X", "Y"))}
-    texts = [margins.document(results, made, sizes, {}, "python -m wutrack.margins wu_c2_1",
+    texts = [margins.document(results, made, sizes, {}, "python -m wutrack.benches.margins wu_c2_1",
                               ["build/extracted/wu_c2_1.spice"], "ngspice-45") for _ in range(2)]
     assert texts[0] == texts[1]
-    assert texts[0].startswith("<!-- Written by wutrack/margins.py with `make margins`. Do not edit by hand. -->\n")
+    assert texts[0].startswith("<!-- Written by wutrack/benches/margins.py with `make margins`. Do not edit by hand. -->\n")
     assert str(root) not in texts[0]
     assert "In wu_c2_1 every keeper device is 0.15 um wide and 0.59 um long." in texts[0]
     assert "clear" not in texts[0] and "wu_wchb_buf" not in texts[0]
@@ -630,7 +632,7 @@ def test_wchb_document(root, wchb_measured):
     clearing = {"wu_wchb_buf": [(element, margins.clears(schematic, "wu_wchb_buf", element, inputs))
                                 for element in table]}
     results = {"cells": ["wu_wchb_buf"], "slew": 0.3294, "load": 0.0648}
-    texts = [margins.document(results, made, sizes, clearing, "python -m wutrack.margins wu_wchb_buf",
+    texts = [margins.document(results, made, sizes, clearing, "python -m wutrack.benches.margins wu_wchb_buf",
                               ["build/extracted/wu_wchb_buf.spice"], "ngspice-45") for _ in range(2)]
     assert texts[0] == texts[1]
     assert "In wu_wchb_buf every keeper device is 0.15 um wide and 0.59 um long." in texts[0]

@@ -1,14 +1,18 @@
 # STFB ring bench tests
 
+import json
 import re
 import shutil
+from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from wutrack import ring, stfb
-from wutrack.ring import PATTERN, TAP, RingError
+from wutrack.benches import ring, stfb
+from wutrack.benches.ring import PATTERN, TAP, RingError
 
 CASES = "tests/cases/ring"
+# A copy of the one line of the flow's setRC.tcl that the wire study reads
+FLOW = "tests/cases/ring/flow"
 NAMES = ["r0_8", "r1_8", "vdd"]
 
 
@@ -247,8 +251,121 @@ def test_weakest_devices_come_from_the_schematics(tmp_path):
 
 def test_command_fails_when_the_wire_study_cannot_run(tmp_path, monkeypatch):
     monkeypatch.setenv("FLOW_HOME", str(tmp_path / "noflow"))
-    assert ring.main(["--corners", "tt", "--runs", str(tmp_path / "runs"), "--out", str(tmp_path / "out")]) == 1
+    arguments = ["--part", "study", "--corners", "tt", "--runs", str(tmp_path / "runs"), "--out", str(tmp_path / "out")]
+    assert ring.main(arguments) == 1
     assert not (tmp_path / "out").exists()
+
+
+# Parts
+
+def kinds(jobs):
+    return sorted({job.kind for job in jobs})
+
+
+def test_limits_part_plans_no_wire_or_throughput_job(tmp_path):
+    devices = (("sg13_lv_pmos", 0.15, 0.5), ("sg13_lv_nmos", 0.15, 0.5))
+    jobs = ring.plan("limits", ["tt", "ss"], tmp_path, devices)
+    print([job.name for job in jobs])
+    assert kinds(jobs) == ["corner", "devices"]
+    assert sorted(job.name for job in jobs) == ["corner_ss", "corner_tt", "devices_ss", "devices_tt"]
+
+
+def test_study_part_plans_no_corner_job(tmp_path):
+    jobs = ring.plan("study", ["tt", "ss"], tmp_path, rc=(2.5, 0.169))
+    print([job.name for job in jobs])
+    assert kinds(jobs) == ["throughput", "wire"]
+    assert sorted(job.name for job in jobs if job.kind == "wire") == ["wire_ss_100", "wire_tt_100"]
+    assert {job.corner for job in jobs if job.kind == "throughput"} == {ring.THROUGHPUT_CORNER}
+    assert len([job for job in jobs if job.kind == "throughput"]) == len(ring.THROUGHPUT_ROUND_NS)
+
+
+def test_bad_part_fails(tmp_path, capsys):
+    with pytest.raises(RingError, match="no part named 'all', only limits or study"):
+        ring.plan("all", ["tt"], tmp_path)
+    with pytest.raises(RingError, match="no part named 'all'"):
+        ring.document({"part": "all"})
+    for arguments in (["--part", "all"], []):
+        with pytest.raises(SystemExit) as stop:
+            ring.main(arguments + ["--out", str(tmp_path / "out")])
+        message = capsys.readouterr().err
+        print(arguments, message.splitlines()[-1])
+        assert stop.value.code == 2
+        assert "invalid choice: 'all'" in message or "the following arguments are required: --part" in message
+    assert not (tmp_path / "out").exists()
+
+
+def canned(job, current_ua, simulated):
+    """Figures of a run that keeps every token, with 0.2 ns between tokens. Wires over 200 um lose tokens."""
+    simulated.append(job)
+    if job.kind == "devices":
+        return job.name, {"pmos_ua": 5.0, "nmos_ua": 6.0, "ngspice": "ngspice-45"}, None
+    wanted = ring.expected(job.pattern, job.tap)
+    values = wanted * (12 if job.kind == "corner" else 5)
+    if job.kind == "wire" and job.wire_um > 200:
+        values = [1 - value for value in values]
+    found = {"stop_ns": job.stop_ns, "edges_ns": [2.0 + 0.2 * number for number in range(len(values))],
+             "sequence": "".join(map(str, values)), "ngspice": "ngspice-45"}
+    if job.kind == "corner":
+        found["reset_current_ua"] = current_ua
+    if job.latency:
+        found["latency_ns"] = {"1": [0.2 / 9] * 3, "2": [0.2 / 9] * 3}
+    return job.name, found, None
+
+
+@pytest.fixture
+def fake_runs(root, monkeypatch):
+    """Runs main in threads with canned figures instead of ngspice; returns the jobs it was given."""
+    simulated = []
+
+    def start(current_ua=0.3):
+        monkeypatch.setattr(ring, "ProcessPoolExecutor", ThreadPoolExecutor)
+        monkeypatch.setattr(ring, "simulate", lambda job: canned(job, current_ua, simulated))
+        monkeypatch.setenv("FLOW_HOME", str(root / FLOW))
+        return simulated
+    return start
+
+
+def test_limits_part_writes_only_its_figures(tmp_path, fake_runs):
+    simulated = fake_runs()
+    out = tmp_path / "out"
+    assert ring.main(["--part", "limits", "--corners", "tt", "ss", "--runs", str(tmp_path), "--out", str(out),
+                      "--workers", "2"]) == 0
+    print(sorted(path.name for path in out.iterdir()))
+    assert kinds(simulated) == ["corner", "devices"]
+    assert sorted(path.name for path in out.iterdir()) == ["ring.json", "ring.md"]
+    results = json.loads((out / "ring.json").read_text())
+    assert results["part"] == "limits" and list(results["corners"]) == ["tt", "ss"]
+    assert not {"throughput", "hand_count", "wire"} & set(results)
+    text = (out / "ring.md").read_text()
+    assert "## Tokens at each corner" in text and "--part limits" in text and "Every limit is met." in text
+    assert not re.search(r"## (Throughput|Round time|Longest wire)", text)
+
+
+def test_limits_part_fails_on_a_miss(tmp_path, fake_runs):
+    fake_runs(current_ua=2.5)
+    out = tmp_path / "out"
+    assert ring.main(["--part", "limits", "--corners", "tt", "--runs", str(tmp_path), "--out", str(out)]) == 1
+    text = (out / "ring.md").read_text()
+    print(text.split("## Misses")[1])
+    assert "- tt: supply current in reset 2.500 uA, more than 2 uA." in text
+
+
+def test_study_part_writes_only_its_figures(tmp_path, fake_runs):
+    simulated = fake_runs()
+    out = tmp_path / "out"
+    assert ring.main(["--part", "study", "--corners", "tt", "ss", "--runs", str(tmp_path), "--out", str(out),
+                      "--workers", "2"]) == 0
+    print(sorted(path.name for path in out.iterdir()))
+    assert kinds(simulated) == ["throughput", "wire"]
+    assert sorted(path.name for path in out.iterdir()) == ["ring_study.json", "ring_study.md"]
+    results = json.loads((out / "ring_study.json").read_text())
+    assert results["part"] == "study" and "corners" not in results
+    assert results["wire"]["longest"] == {"tt": 200, "ss": 200} and results["wire"]["overall_um"] == 200
+    assert sorted(results["wire"]["table"]["tt"]) == ["100", "200", "500"]
+    assert results["hand_count"]["ratio"] == pytest.approx(1.0)
+    text = (out / "ring_study.md").read_text()
+    assert "## Throughput against token count" in text and "## Longest wire" in text and "--part study" in text
+    assert "## Tokens at each corner" not in text
 
 
 # One short ring
@@ -266,26 +383,47 @@ def test_short_ring_at_tt(tmp_path):
 
 # Report
 
-def results(wire_kept):
+def limits_results(missed):
     corner = ring.judge_corner(corner_found(0.3), 5.0)
+    return {"part": "limits", "ngspice": "ngspice-45", "corners": {"tt": corner, "ss": corner},
+            "misses": ["a listed miss"] if missed else []}
+
+
+def study_results(wire_kept):
     hand = ring.hand_count({"latency_ns": {"1": [0.15, 0.15], "2": [0.125, 0.125]}}, 1.2)
     throughput = {"1": {"pattern": "1--------", "tap": 8, "rounds": 4, "errors": 0, "round_ns": 1.2,
                         "throughput": 1 / 1.2}}
     table = {"tt": {"100": {"kept": True, "rounds": 5, "errors": 0}},
              "ss": {"100": {"kept": wire_kept, "rounds": 5 if wire_kept else 0, "errors": 0}}}
     reach, overall = ring.longest({name: {100: row["100"]["kept"]} for name, row in table.items()}, ring.WIRE_UM)
-    return {"ngspice": "ngspice-45", "corners": {"tt": corner, "ss": corner}, "throughput": throughput,
-            "hand_count": hand, "misses": [] if wire_kept else ["a listed miss"],
+    return {"part": "study", "ngspice": "ngspice-45", "throughput": throughput, "hand_count": hand,
+            "misses": [] if wire_kept else ["a listed miss"],
             "wire": {"lengths_um": list(ring.WIRE_UM), "ohm_per_um": 2.5, "ff_per_um": 0.169, "table": table,
                      "longest": reach, "overall_um": overall}}
 
 
-@pytest.mark.parametrize("wire_kept", [True, False])
-def test_report_is_the_same_for_the_same_figures(wire_kept):
-    first, second = ring.document(results(wire_kept)), ring.document(results(wire_kept))
+def plain(text):
+    return not re.search(r"/work|/tmp|build/|\.cdl|\d{4}-\d\d-\d\d|\d+:\d\d", text)
+
+
+@pytest.mark.parametrize("missed", [False, True])
+def test_limits_report_is_the_same_for_the_same_figures(missed):
+    first, second = ring.document(limits_results(missed)), ring.document(limits_results(missed))
     print(first.splitlines()[-2])
-    assert first == second
-    assert not re.search(r"/work|/tmp|build/|\.cdl|\d{4}-\d\d-\d\d|\d+:\d\d", first)
-    assert "at 2 of the seven corners (tt, ss)" in first
+    assert first == second and plain(first)
+    assert "--part limits" in first and "at 2 of the seven corners (tt, ss)" in first
+    assert "## Tokens at each corner" in first and "They were not run here." in first
+    assert not re.search(r"## (Throughput|Round time|Longest wire)", first)
+    assert ("a listed miss" in first) == missed
+
+
+@pytest.mark.parametrize("wire_kept", [True, False])
+def test_study_report_is_the_same_for_the_same_figures(wire_kept):
+    first, second = ring.document(study_results(wire_kept)), ring.document(study_results(wire_kept))
+    print(first.splitlines()[-2])
+    assert first == second and plain(first)
+    assert "--part study" in first and "the wires at 2 of the seven corners (tt, ss)" in first
+    assert "## Throughput against token count" in first and "They were not run here." in first
+    assert "## Tokens at each corner" not in first
     assert ("keeps its tokens with 100 um" in first) == wire_kept
     assert ("a listed miss" in first) != wire_kept

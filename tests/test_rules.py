@@ -3,9 +3,9 @@
 import re
 from dataclasses import replace
 
-from wutrack import rules
+from wutrack.layout import rules
 from wutrack.kit import layers
-from wutrack.draw import LAYERS
+from wutrack.layout.draw import LAYERS
 
 
 def test_every_rule_is_in_the_deck(process_kit):

@@ -8,7 +8,8 @@ from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from wutrack import datasheet, logic, spice
+from wutrack import spice
+from wutrack.timing import datasheet, logic
 
 VDD = 1.2
 STEP = 0.6e-9

@@ -32,6 +32,55 @@ def test_failed_run_fails(tmp_path):
         spice.run(deck, tmp_path / "broken")
 
 
+SYNTAX = """deck with a syntax error in its control block
+v1 a 0 pwl(0 0 1n 1.2)
+r1 a 0 1k
+.control
+set noaskquit
+tran 10p 1n
+print foo(
+meas tran middle find v(a) at=0.5n
+echo "level = $&middle"
+.endc
+.end
+"""
+
+
+def test_syntax_error_fails_the_run(tmp_path):
+    # ngspice prints only "PPerror: syntax error" here, exits 0 and goes on to print the figure
+    with pytest.raises(spice.SpiceError, match="syntax error"):
+        spice.run(SYNTAX, tmp_path / "syntax")
+    clean = spice.run(SYNTAX.replace("print foo(\n", ""), tmp_path / "clean")
+    assert spice.measurements(clean, ["level"])["level"] == pytest.approx(0.6)
+
+
+@pytest.mark.parametrize("line, problem", [
+    ("PPerror: syntax error in line segment", True),
+    ("Error: RHS \"v(a) +* 2\" invalid", True),
+    ("  2 errors in the netlist", True),
+    ("doAnalyses: TRAN:  Timestep too small", True),
+    (" meas tran m2 find v(zz) at=0.5n failed!", True),
+    ("token_errors = 0", False),
+    ("failed_rounds = 0", False),
+    ("Note: No compatibility mode selected!", False),
+    ("Circuit: ring bench with token errors", False),
+])
+def test_error_lines_are_told_from_figures(line, problem):
+    assert bool(spice.FAILED.search(f"m1 = 1\n{line}\nm2 = 2\n")) == problem
+
+
+def test_corners_of_the_limits_file(root, tmp_path):
+    found = {corner.name: corner for corner in spice.corners(root / "signoff/wutrack.limits.toml")}
+    assert found["ss"] == spice.Corner("ss", "ss", 1.08, 125)
+    assert found["fs_1p08V_125C"] == spice.Corner("fs_1p08V_125C", "fs", 1.08, 125)
+    with_liberty = [corner.name for corner in spice.corners(root / "signoff/wutrack.limits.toml", liberty_only=True)]
+    assert with_liberty == ["tt", "ss", "ff"]
+    (tmp_path / "bad.toml").write_text("[[corner]]\nname = \"tt\"\n")
+    for path in (root / "signoff/pending", tmp_path / "bad.toml", tmp_path / "missing.toml"):
+        with pytest.raises(spice.SpiceError, match="cannot read the corners"):
+            spice.corners(path)
+
+
 def test_corner_lines_must_be_there(root):
     deck = (root / "benches/c2_keeper_ratio.sp").read_text()
     moved = spice.at_corner(deck, "fs", 1.32, -40)

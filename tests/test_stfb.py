@@ -2,7 +2,7 @@
 
 import pytest
 
-from wutrack import stfb
+from wutrack.benches import stfb
 
 
 def test_schematic_turns_devices_into_subcircuit_instances(root):

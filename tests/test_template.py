@@ -8,7 +8,7 @@ import gdstk
 import pytest
 
 from wutrack.kit import KitError, kit, platform_lef
-from wutrack.template import measure, read_site
+from wutrack.layout.template import measure, read_site
 
 
 def lef_macro(path, name):
@@ -49,7 +49,7 @@ def test_platform_lef_gives_the_same_site(process_kit):
 
 def run_template(env_root, name="ihp-sg13g2"):
     env = {"PDK_ROOT": str(env_root), "PATH": "/usr/bin:/bin"}
-    return subprocess.run([sys.executable, "-m", "wutrack.template", "--kit", name], env=env,
+    return subprocess.run([sys.executable, "-m", "wutrack.layout.template", "--kit", name], env=env,
                           capture_output=True, text=True)
 
 

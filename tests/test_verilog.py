@@ -7,8 +7,8 @@ import subprocess
 
 import pytest
 
-from wutrack import liberty, logic, verilog
-from wutrack.verilog import ENTRY
+from wutrack.timing import liberty, logic, verilog
+from wutrack.timing.verilog import ENTRY
 
 
 def specify(path):

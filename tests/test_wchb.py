@@ -6,8 +6,8 @@ from pathlib import Path
 
 import pytest
 
-from wutrack import wchb
-from wutrack.wchb import WchbError
+from wutrack.benches import wchb
+from wutrack.benches.wchb import WchbError
 
 CASES = Path(__file__).resolve().parent / "cases" / "wchb"
 VDD = 1.2

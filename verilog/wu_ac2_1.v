@@ -1,4 +1,4 @@
-// wu_ac2_1: written by python -m wutrack.verilog from wutrack_typ_1p20V_25C.lib
+// wu_ac2_1: written by python -m wutrack.timing.verilog from wutrack_typ_1p20V_25C.lib
 `timescale 1ns/1ps
 `celldefine
 module wu_ac2_1 (Y, A, B);
@@ -10,8 +10,8 @@ module wu_ac2_1 (Y, A, B);
 
   // Timing
   specify
-    (A => Y) = 0.1646;
-    (B => Y) = (0.1691, 0.2080);
+    (A => Y) = 0.1653;
+    (B => Y) = (0.1691, 0.2086);
   endspecify
 endmodule
 `endcelldefine

@@ -1,4 +1,4 @@
-// wu_c2_1: written by python -m wutrack.verilog from wutrack_typ_1p20V_25C.lib
+// wu_c2_1: written by python -m wutrack.timing.verilog from wutrack_typ_1p20V_25C.lib
 `timescale 1ns/1ps
 `celldefine
 module wu_c2_1 (Y, A, B);
@@ -10,7 +10,7 @@ module wu_c2_1 (Y, A, B);
 
   // Timing
   specify
-    (A => Y) = (0.1646, 0.1918);
+    (A => Y) = (0.1653, 0.1927);
     (B => Y) = (0.1712, 0.1988);
   endspecify
 endmodule

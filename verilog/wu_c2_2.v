@@ -1,4 +1,4 @@
-// wu_c2_2: written by python -m wutrack.verilog from wutrack_typ_1p20V_25C.lib
+// wu_c2_2: written by python -m wutrack.timing.verilog from wutrack_typ_1p20V_25C.lib
 `timescale 1ns/1ps
 `celldefine
 module wu_c2_2 (Y, A, B);
@@ -11,7 +11,7 @@ module wu_c2_2 (Y, A, B);
   // Timing
   specify
     (A => Y) = (0.1246, 0.1582);
-    (B => Y) = (0.1202, 0.1507);
+    (B => Y) = (0.1210, 0.1518);
   endspecify
 endmodule
 `endcelldefine

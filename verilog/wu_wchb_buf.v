@@ -1,4 +1,4 @@
-// wu_wchb_buf: written by python -m wutrack.verilog from wutrack_typ_1p20V_25C.lib
+// wu_wchb_buf: written by python -m wutrack.timing.verilog from wutrack_typ_1p20V_25C.lib
 `timescale 1ns/1ps
 `celldefine
 module wu_wchb_buf (R0, R1, LACK_B, L0, L1, RACK_B, RESET_B);
@@ -15,15 +15,15 @@ module wu_wchb_buf (R0, R1, LACK_B, L0, L1, RACK_B, RESET_B);
   // Timing
   specify
     (L0 => R0) = (0.2117, 0.2189);
-    (RACK_B => R0) = (0.2093, 0.2144);
-    (RESET_B => R0) = (0.2107, 0.2037);
-    (L1 => R1) = (0.2088, 0.2158);
-    (RACK_B => R1) = (0.2044, 0.2099);
-    (RESET_B => R1) = (0.2083, 0.2014);
+    (RACK_B => R0) = (0.2109, 0.2156);
+    (RESET_B => R0) = (0.2143, 0.2037);
+    (L1 => R1) = (0.2086, 0.2158);
+    (RACK_B => R1) = (0.2058, 0.2111);
+    (RESET_B => R1) = (0.2118, 0.2014);
     (L0 => LACK_B) = (0.4247, 0.3480);
-    (L1 => LACK_B) = (0.4193, 0.3456);
-    (RACK_B => LACK_B) = (0.4345, 0.3456);
-    (RESET_B => LACK_B) = (0.4238, 0.3470);
+    (L1 => LACK_B) = (0.4209, 0.3456);
+    (RACK_B => LACK_B) = (0.4368, 0.3471);
+    (RESET_B => LACK_B) = (0.4220, 0.3488);
   endspecify
 endmodule
 `endcelldefine

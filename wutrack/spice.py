@@ -4,18 +4,43 @@ import os
 import re
 import shutil
 import subprocess
+import tomllib
+from dataclasses import dataclass
 from pathlib import Path
 
 from wutrack.kit import kit as find_kit
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 LINE = re.compile(rf"^\s*([A-Za-z_][\w.]*)\s*=\s*({NUMBER})(?:\s|$)")
-FAILED = re.compile(r"(?im)^\s*(?:error|.*\bfailed\b|.*\bnot found\b|.*\bno such\b|.*\bcannot\b|.*\bsingular\b|"
-                    r".*timestep too small)")
+# Any line that reports an error ("Error:", "PPerror: syntax error", "3 errors"), but not a figure such as
+# token_errors, whose word runs on, nor the deck's title, which ngspice echoes after "Circuit:"
+FAILED = re.compile(r"(?im)^(?!\s*Circuit:).*(?:\b(?:pp)?errors?\b|\bfailed\b|\bnot found\b|\bno such\b|\bcannot\b|"
+                    r"\bsingular\b|timestep too small).*$")
 
 
 class SpiceError(Exception):
     pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+    def as_dict(self):
+        return {"name": self.name, "process": self.process, "vdd": self.vdd, "temp": self.temp}
+
+
+def corners(limits_path, liberty_only=False):
+    """The corners of a locked limits file, or only those that have Liberty files."""
+    try:
+        data = tomllib.loads(Path(limits_path).read_text())
+        return [Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]))
+                for entry in data["corner"] if not liberty_only or entry.get("lib")]
+    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
+        raise SpiceError(f"cannot read the corners of {limits_path}: {error}") from error
 
 
 def spiceinit(process_kit):

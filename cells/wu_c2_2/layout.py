@@ -1,7 +1,7 @@
 # wu_c2_2 stick description
 
-from wutrack.draw import Contact, Gate, Shared
-from wutrack.rules import nm
+from wutrack.layout.draw import Contact, Gate, Shared
+from wutrack.layout.rules import nm
 
 SITES = 9
 

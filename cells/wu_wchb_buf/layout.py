@@ -1,7 +1,7 @@
 # wu_wchb_buf stick description
 
-from wutrack.draw import Contact, Gap, Gate, Shared
-from wutrack.rules import nm
+from wutrack.layout.draw import Contact, Gap, Gate, Shared
+from wutrack.layout.rules import nm
 
 SITES = 19
 

@@ -7,7 +7,7 @@ import tomllib
 from pathlib import Path
 
 from wutrack import netlist
-from wutrack.verilog import ENTRY
+from wutrack.timing.verilog import ENTRY
 
 DATASHEETS = Path("kitbuild/datasheets.toml")
 
@@ -48,7 +48,8 @@ def kit_build_netlist(name, extracted, target, folder=DATASHEETS.parent):
             raise DatasheetError(f"no extracted netlist {path}")
         parts.append(path.read_text())
     Path(target).parent.mkdir(parents=True, exist_ok=True)
-    Path(target).write_text(f"* {name}: written by python -m wutrack.datasheet from {wrapper}\n" + "\n".join(parts))
+    heading = f"* {name}: written by python -m wutrack.timing.datasheet from {wrapper}\n"
+    Path(target).write_text(heading + "\n".join(parts))
 
 
 def figures(result, slew=None, load=None):
@@ -139,7 +140,7 @@ def page(cell, result, references, picture, function_text, sources, builds):
     own = figures(result)
     rows = [(cell, own)] + [(name, figures(item, own["slew"], own["load"])) for name, item in references]
     lines = [f"# {cell}", "",
-             f"<!-- written by python -m wutrack.datasheet from {', '.join(sources)} -->", "",
+             f"<!-- written by python -m wutrack.timing.datasheet from {', '.join(sources)} -->", "",
              function_text, "",
              f"![layout of {cell}]({picture})", "",
              "## Ports", "", "| Port | Direction |", "|---|---|"]
@@ -163,7 +164,7 @@ def page(cell, result, references, picture, function_text, sources, builds):
         lines += [""] + _arcs(cell, result, [(name, item) for name, item in references if name in builds],
                               own["slew"], own["load"])
     lines += ["", "These figures come from `make`, which extracts every cell with `signoff extract`, characterises it "
-              "with `python -m wutrack.characterise` and writes this page from the results named above.", ""]
+              "with `python -m wutrack.timing.characterise` and writes this page from the results named above.", ""]
     return "\n".join(lines)
 
 

@@ -5,9 +5,9 @@ import re
 from pathlib import Path
 
 from wutrack import spice
-from wutrack.characterise import Corner
+from wutrack.spice import Corner
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parent.parent.parent
 STAGES = {"wu_stfb_buf": ROOT / "cells/wu_stfb_buf/wu_stfb_buf.cdl",
           "wu_stfb_init": ROOT / "cells/wu_stfb_init/wu_stfb_init.cdl"}
 

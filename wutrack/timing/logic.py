@@ -117,12 +117,14 @@ class Model:
 
     A single node is given as a name and a list of rows, and its state is 0 or 1. Several nodes are given
     as a tuple of names and a tuple of row lists, and the state is then a tuple of levels in that order.
-    Each node's table reads the inputs and that node alone."""
+    Each node's table reads the inputs and that node alone. legal, where given, is a function of the inputs
+    that every input vector the cell may see satisfies (a dual-rail code, say)."""
     name: str
     inputs: list
     outputs: dict
     node: object = ""
     table: object = field(default_factory=list)
+    legal: str = ""
 
     def __post_init__(self):
         if isinstance(self.node, str):
@@ -146,6 +148,14 @@ class Model:
             raise LogicError(f"{self.name}: a state node needs a state table, and a table needs a node")
         self.rows = self.tables[0] if len(self.nodes) == 1 else []
 
+        self.allowed = parse(self.legal) if self.legal else None
+        if self.allowed is not None:
+            unknown = names(self.allowed) - set(self.inputs)
+            if unknown:
+                raise LogicError(f"{self.name}: legal reads {', '.join(sorted(unknown))}, which are not inputs")
+            if not any(self.is_legal(vector) for vector in every_vector(len(self.inputs))):
+                raise LogicError(f"{self.name}: no input vector is legal")
+
     def _read_table(self, table):
         rows = []
         for row in table:
@@ -156,6 +166,13 @@ class Model:
                 raise LogicError(f"{self.name}: the state table row {row!r} has an unknown entry")
             rows.append((parts[0], parts[1][0], parts[2][0]))
         return rows
+
+    def is_legal(self, vector):
+        return self.allowed is None or bool(evaluate(self.allowed, dict(zip(self.inputs, vector))))
+
+    def vectors(self):
+        """Every legal input vector."""
+        return [vector for vector in every_vector(len(self.inputs)) if self.is_legal(vector)]
 
     @property
     def sequential(self):
@@ -190,13 +207,16 @@ class Model:
     def start(self):
         """Inputs all low, and the state they set; an error where they set none."""
         vector = (0,) * len(self.inputs)
+        if not self.is_legal(vector):
+            raise LogicError(f"{self.name}: all inputs low is not a legal vector")
         state = self.next_state(vector, None)
         if self.sequential and state is None:
             raise LogicError(f"{self.name}: all inputs low do not set the state")
         return vector, state
 
     def reachable(self):
-        """Every stable (inputs, state) with the shortest input sequence that reaches it from the start."""
+        """Every stable (inputs, state) with the shortest input sequence of legal vectors that reaches it from
+        the start."""
         start = self.start()
         paths = {start: [start[0]]}
         frontier = [start]
@@ -205,6 +225,8 @@ class Model:
             for vector, state in frontier:
                 for index in range(len(self.inputs)):
                     flipped = tuple(1 - level if i == index else level for i, level in enumerate(vector))
+                    if not self.is_legal(flipped):
+                        continue
                     reached = (flipped, self.next_state(flipped, state))
                     if reached not in paths:
                         paths[reached] = paths[(vector, state)] + [flipped]
@@ -213,12 +235,15 @@ class Model:
         return paths
 
     def arcs(self):
-        """Single input edges that move an output: (input, output, rises, from (vector, state), path)."""
+        """Single input edges to a legal vector that move an output: (input, output, rises, from (vector, state),
+        path)."""
         found = []
         for (vector, state), path in sorted(self.reachable().items(), key=lambda item: (len(item[1]), item[0])):
             before = self.levels(vector, state)
             for index, pin in enumerate(self.inputs):
                 flipped = tuple(1 - level if i == index else level for i, level in enumerate(vector))
+                if not self.is_legal(flipped):
+                    continue
                 after = self.levels(flipped, self.next_state(flipped, state))
                 for output in self.outputs:
                     if before[output] != after[output]:
@@ -243,19 +268,21 @@ class Arc:
 
 
 def load(path, name):
-    """A cell's function file: inputs, outputs and, for a cell with state, its node and state table
-    ([state]), or one [[state]] entry for each of several nodes."""
+    """A cell's function file: inputs, outputs, optionally the legal input vectors and, for a cell with state,
+    its node and state table ([state]), or one [[state]] entry for each of several nodes."""
     try:
         data = tomllib.loads(Path(path).read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise LogicError(f"{name}: cannot read {path}: {error}") from error
     try:
-        state = data.get("state", {})
+        state, legal = data.get("state", {}), data.get("legal", "")
+        if not isinstance(legal, str):
+            raise LogicError(f"{name}: legal in {path} must be a function of the inputs")
         if isinstance(state, list):
             return Model(name, list(data["inputs"]), dict(data["outputs"]),
-                         tuple(entry["node"] for entry in state), tuple(list(entry["table"]) for entry in state))
+                         tuple(entry["node"] for entry in state), tuple(list(entry["table"]) for entry in state), legal)
         return Model(name, list(data["inputs"]), dict(data["outputs"]), state.get("node", ""),
-                     list(state.get("table", [])))
+                     list(state.get("table", [])), legal)
     except (KeyError, TypeError) as error:
         raise LogicError(f"{name}: {path} needs inputs and outputs ({error})") from error
 

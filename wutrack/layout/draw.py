@@ -9,10 +9,11 @@ from pathlib import Path
 
 import gdstk
 
-from wutrack import netlist, rules
+from wutrack import netlist
+from wutrack.layout import rules
 from wutrack.kit import KitError, kit as find_kit, layers
-from wutrack.rules import RuleError, nm
-from wutrack.template import measure
+from wutrack.layout.rules import RuleError, nm
+from wutrack.layout.template import measure
 
 GRID = 5
 SUPPLY_ROW = {"VDD": "p", "VSS": "n"}
@@ -544,5 +545,5 @@ def main(argv=None):
 
 if __name__ == "__main__":
     # Run the imported module, so that descriptions and this command share one set of column classes
-    from wutrack.draw import main as entry
+    from wutrack.layout.draw import main as entry
     sys.exit(entry())

@@ -10,8 +10,9 @@ from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
 
-from wutrack import spice, stfb
-from wutrack.stfb import greatest, least
+from wutrack import spice
+from wutrack.benches import stfb
+from wutrack.benches.stfb import greatest, least
 from wutrack.kit import KitError
 
 # Eight tokens and one hole, so the sender of the stage under test always has its next token ready.
@@ -484,11 +485,13 @@ FIGHTS = {"sender": "driver over keeper NMOS", "receiver": "pull-down over keepe
 # Report
 
 def document(figures, rows, worst, misses, corners, sizes):
-    lines = ["<!-- Written by wutrack/handover.py (python -m wutrack.handover). Do not edit by hand. -->", "",
+    lines = ["<!-- Written by wutrack/benches/handover.py (python -m wutrack.benches.handover). Do not edit by hand. -->",
+             "",
              "# STFB hand-over", ""]
     lines += [
         f"Each hand-over is taken from a {len(PATTERN)}-stage ring of the schematics that holds "
-        f"{sum(value is not None for value in PATTERN)} tokens and one hole, so the sender of every stage has its next token ready. The stage under test is the "
+        f"{sum(value is not None for value in PATTERN)} tokens and one hole, so the sender of every stage has its "
+        "next token ready. The stage under test is the "
         f"hole (x{UNDER_TEST}, wu_stfb_buf), and its sender x{SENDER} and receiver are wu_stfb_init stages. The input "
         "load is the wire on the rails that the sender drives into the stage under test, and the output load is "
         "the wire on the rails that the stage drives. Every other rail carries the input load, so the only stage "

@@ -10,12 +10,16 @@ from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from wutrack import characterise, logic, spice
-from wutrack.characterise import Corner
+from wutrack import spice
+from wutrack.timing import characterise, logic
+from wutrack.spice import Corner
+from wutrack.timing.deck import LARGEST_STEP, PRESET_EDGE, CharacteriseError, hold
 from wutrack.kit import KitError, kit as find_kit
 
 LEAST_RATIO = 2.0
 GREATEST_SLOWDOWN = 2.0
+# The margins decks keep the hold that their figures were first measured with
+SETTLE_PER_FARAD = 20e-9 / 1e-12
 REFERENCE = Corner("tt_1p20V_25C", "tt", 1.2, 25)
 SKEWED = (
     Corner("fs_1p08V_125C", "fs", 1.08, 125),
@@ -97,7 +101,7 @@ def fights(model, cell_elements):
         raise MarginsError(f"{model.name}: the function has no state table")
     reachable = model.reachable()
     states = sorted({state for _, state in reachable})
-    vectors = logic.every_vector(len(model.inputs))
+    vectors = model.vectors()
     arcs = model.arcs()
     found = []
     for element in cell_elements:
@@ -209,7 +213,7 @@ class Session:
         self.points = [(fight, vector, kind) for fight in cell_fights
                        for kind, vectors in (("flip", fight.flipping), ("hold", fight.holding)) for vector in vectors]
         self.edges = [(fight, edge) for fight in cell_fights for edge in fight.edges]
-        self.settle = characterise.hold(load)
+        self.settle = hold(load, per_farad=SETTLE_PER_FARAD)
         # The kit's slew is 20% to 80%, so the full ramp is that over 0.6
         self.ramp = slew * 1e-9 / 0.6
         self.start = max(len(edge.path) for _, edge in self.edges) * self.settle
@@ -227,7 +231,7 @@ class Session:
         for step, vector in enumerate(edge.path[1:], 1):
             level = vector[index] * vdd
             if level != points[-1][1]:
-                points += [(step * self.settle, points[-1][1]), (step * self.settle + characterise.PRESET_EDGE, level)]
+                points += [(step * self.settle, points[-1][1]), (step * self.settle + PRESET_EDGE, level)]
         if self.model.inputs[index] == edge.pin:
             points += [(self.start, points[-1][1]), (self.start + self.ramp, vdd if edge.rises else 0.0)]
         return " ".join(f"{time:.6e} {level:.6g}" for time, level in points)
@@ -264,7 +268,7 @@ class Session:
                       for index, pin in enumerate(self.model.inputs)]
             lines.append(f"c{tag} {fight.element.output.lower()}_{tag} 0 {self.load:g}p")
         lines += [".control", "set noaskquit", "version",
-                  f"tran 1p {self.stop:.6e} 0 {characterise.LARGEST_STEP:.0e}"]
+                  f"tran 1p {self.stop:.6e} 0 {LARGEST_STEP:.0e}"]
 
         # A node that never crosses mid-rail would fail the crossing measurement, so it is tested first
         for number, (fight, edge) in enumerate(self.edges):
@@ -273,7 +277,7 @@ class Session:
             was, becomes = ("lt", "gt") if fight.direction == "rise" else ("gt", "lt")
             lines += [
                 f"meas tran before_{number} find {node} at={self.start:.6e}",
-                f"meas tran after_{number} find {node} at={self.stop - characterise.PRESET_EDGE:.6e}",
+                f"meas tran after_{number} find {node} at={self.stop - PRESET_EDGE:.6e}",
                 f"if before_{number} {was} {half:g} and after_{number} {becomes} {half:g}",
                 f"meas tran time_{number} trig {pin} val={half:g} {'rise' if edge.rises else 'fall'}=1 "
                 f"td={self.start:.6e} targ {node} val={half:g} {fight.direction}=1 td={self.start:.6e}",
@@ -583,7 +587,7 @@ def document(results, rows, sizes, clearing, command, netlists, version):
     """The margins document, the same for the same figures. clearing maps a cell to its elements with a
     clear, each with its clear devices."""
     corners = {corner.name: corner for corner in CORNERS}
-    lines = ["<!-- Written by wutrack/margins.py with `make margins`. Do not edit by hand. -->", "",
+    lines = ["<!-- Written by wutrack/benches/margins.py with `make margins`. Do not edit by hand. -->", "",
              "# Keeper margins", ""]
 
     # Design
@@ -757,7 +761,7 @@ def main(argv=None):
                 print(f"margins: {cell} {fight.name}: flipping {', '.join(map(word, fight.flipping))}; "
                       f"holding {', '.join(map(word, fight.holding))}; edges "
                       f"{', '.join(edge.label for edge in fight.edges)}")
-    except (MarginsError, KitError, logic.LogicError, characterise.CharacteriseError) as error:
+    except (MarginsError, KitError, logic.LogicError, CharacteriseError) as error:
         print(f"margins: error: {error}", file=sys.stderr)
         return 1
 
@@ -787,7 +791,7 @@ def main(argv=None):
         return 1
     results = {"cells": arguments.cells, "slew": slew, "load": load, "limits": {"ratio": LEAST_RATIO,
                "slowdown": GREATEST_SLOWDOWN}, "ngspice": versions.pop(), "figures": figures, "rows": rows}
-    command = f"python -m wutrack.margins {' '.join(arguments.cells)}"
+    command = f"python -m wutrack.benches.margins {' '.join(arguments.cells)}"
     netlists = [shown(arguments.netlists / f"{cell}.spice") for cell in arguments.cells]
     arguments.out.mkdir(parents=True, exist_ok=True)
     (arguments.out / "margins.json").write_text(json.dumps(results, indent=1) + "\n")

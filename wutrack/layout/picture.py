@@ -36,6 +36,7 @@ def main(argv=None):
     parser.add_argument("png", type=Path)
     arguments = parser.parse_args(argv)
     try:
+        arguments.png.parent.mkdir(parents=True, exist_ok=True)
         render(arguments.gds, arguments.png)
     except KitError as error:
         print(f"picture: error: {error}", file=sys.stderr)

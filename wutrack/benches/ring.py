@@ -11,8 +11,9 @@ from concurrent.futures import FIRST_COMPLETED, ProcessPoolExecutor, wait
 from dataclasses import dataclass
 from pathlib import Path
 
-from wutrack import spice, stfb
-from wutrack.stfb import greatest, least
+from wutrack import spice
+from wutrack.benches import stfb
+from wutrack.benches.stfb import greatest, least
 from wutrack.kit import KitError
 
 # Four tokens of both values; at the tap they arrive as 1, 0, 1, 1, which repeats only every four tokens
@@ -44,6 +45,10 @@ WIRE_UM = (100, 200, 500, 1000)
 WIRE_LEAST_ROUNDS = 3
 WIRE_AIMED_ROUNDS = 4
 WIRE_STRETCH = 0.5
+
+# The corner rings and their limits gate make test. The rest are studies, each part with its own report
+PARTS = ("limits", "study")
+REPORTS = {"limits": "ring", "study": "ring_study"}
 
 VERSION = re.compile(r"(?m)^\*\* (ngspice-\S+) : Circuit level simulation program")
 DEVICE = re.compile(r"(?i)^M\S*\s+\S+\s+\S+\s+\S+\s+\S+\s+(sg13_lv_[np]mos)\b.*?\bw=([\d.]+)u\b.*?\bl=([\d.]+)u\b")
@@ -270,6 +275,8 @@ def simulate(job):
         rc = stfb.metal2_rc() if job.wire_um else None
         deck = stfb.ring_deck(list(job.pattern), where, job.stop_ns, loads=None, wire_um=job.wire_um, rc=rc,
                               probes=tuple(names), currents=currents, far_end=True, release_ns=job.release_ns)
+        # A batch session prints no banner, so each ring run asks for the version that stamps its figures
+        deck = deck.replace("\n.control\n", "\n.control\nversion\n", 1)
         stfb.run(deck, folder, len(names) + len(currents))
         rows = samples(folder, names + list(currents), job.stop_ns)
 
@@ -278,7 +285,7 @@ def simulate(job):
         start = (stfb.RESET_NS + 0.05) * 1e-9
         edges = tokens(rows, level, start)
         found = {"stop_ns": job.stop_ns, "edges_ns": [round(time * 1e9, 4) for time, _ in edges],
-                 "sequence": "".join(str(value) for _, value in edges)}
+                 "sequence": "".join(str(value) for _, value in edges), "ngspice": version(folder)}
         if currents:
             window = [edge * 1e-9 for edge in CURRENT_WINDOW_NS]
             found["reset_current_ua"] = mean_current(rows, len(names) + 1, *window) * 1e6
@@ -355,6 +362,44 @@ def hand_count(found, round_ns):
             "nine_latencies_ns": len(PATTERN) * latency, "ratio": ratio, "reasons": reasons}
 
 
+def judge_limits(found, corner_names, devices):
+    corners, misses = {}, []
+    for name in corner_names:
+        device = found[f"devices_{name}"]
+        corners[name] = judge_corner(found[f"corner_{name}"], min(device["pmos_ua"], device["nmos_ua"]))
+        corners[name].update(found[f"corner_{name}"], device=device)
+        misses += [f"{name}: {reason}" for reason in corners[name]["reasons"]]
+    return {"part": "limits", "pattern": pattern_text(PATTERN), "tap": TAP,
+            "limits": {"least_rounds": LEAST_ROUNDS, "token_errors": 0,
+                       "greatest_reset_current_ua": GREATEST_RESET_UA},
+            "current_window_ns": list(CURRENT_WINDOW_NS), "weakest_devices": [list(device) for device in devices],
+            "corners": corners, "misses": misses}
+
+
+def judge_study(found, wire_found, corner_names, rc):
+    throughput, misses = {}, []
+    for tokens_held in THROUGHPUT_ROUND_NS:
+        pattern = spread(tokens_held)
+        figures = found[f"throughput_{tokens_held}"]
+        throughput[tokens_held] = judge_throughput(figures, pattern, empty_tap(pattern))
+        throughput[tokens_held].update(figures, pattern=pattern_text(pattern), tap=empty_tap(pattern))
+        misses += [f"throughput with {tokens_held} tokens: {reason}" for reason in throughput[tokens_held]["reasons"]]
+    hand = hand_count(found["throughput_1"], throughput[1]["round_ns"])
+    misses += [f"hand count: {reason}" for reason in hand["reasons"]]
+    kept = {name: {length: entry["kept"] for length, entry in wire_found.get(name, {}).items()}
+            for name in corner_names}
+    reach, overall = longest(kept, WIRE_UM)
+    return {"part": "study", "pattern": pattern_text(PATTERN), "tap": TAP,
+            "limits": {"throughput_least_rounds": THROUGHPUT_LEAST_ROUNDS, "token_errors": 0,
+                       "hand_count_tolerance": HAND_TOLERANCE, "wire_least_rounds": WIRE_LEAST_ROUNDS},
+            "throughput": {str(key): value for key, value in throughput.items()}, "hand_count": hand,
+            "wire": {"lengths_um": list(WIRE_UM), "ohm_per_um": rc[0], "ff_per_um": rc[1],
+                     "table": {name: {f"{length:g}": entry for length, entry in wire_found.get(name, {}).items()}
+                               for name in corner_names},
+                     "longest": reach, "overall_um": overall},
+            "misses": misses}
+
+
 # Report
 
 def number(value, digits=3):
@@ -362,14 +407,17 @@ def number(value, digits=3):
 
 
 def document(results):
-    """The ring report, the same for the same figures."""
-    corners, wire = results["corners"], results["wire"]
-    if len(corners) == len(stfb.CORNERS):
+    """The report of one part, the same for the same figures."""
+    part = results["part"]
+    if part not in PARTS:
+        raise RingError(f"no part named {part!r}, only {' or '.join(PARTS)}")
+    names = list(results["corners"]) if part == "limits" else list(results["wire"]["table"])
+    if len(names) == len(stfb.CORNERS):
         where = "at all seven corners"
     else:
-        where = f"at {len(corners)} of the seven corners ({', '.join(corners) or 'none'})"
-    lines = ["<!-- Written by `python -m wutrack.ring`. Do not edit by hand. -->", "",
-             "# STFB ring", "",
+        where = f"at {len(names)} of the seven corners ({', '.join(names) or 'none'})"
+    lines = ["<!-- Written by `python -m wutrack.benches.ring`. Do not edit by hand. -->", "",
+             "# STFB ring" if part == "limits" else "# STFB ring studies", "",
              "The ring has nine schematic stages of wu_stfb_buf, with wu_stfb_init wherever the pattern holds a "
              "token after reset. Stage i drives rails R0 and R1 of position i, and every second position carries "
              f"the greatest rail load ({stfb.WIRE_FF['greatest']:g} fF of wire), the others the least "
@@ -379,96 +427,109 @@ def document(results):
              f"{''.join(map(str, expected(PATTERN, TAP)))}, repeated. A token error is a position in the complete "
              "rounds that differs from that sequence, so a lost, duplicated or extra token shows up as errors.", ""]
 
-    # Tokens per corner
-    lines += ["## Tokens at each corner", "",
-              f"Each run is stopped after about {AIMED_ROUNDS} rounds at the corner's expected round time. The ring "
-              f"must complete at least {LEAST_ROUNDS} rounds with no token error. The supply current is the mean "
-              f"from {CURRENT_WINDOW_NS[0]:g} to {CURRENT_WINDOW_NS[1]:g} ns, while every stage is in reset and "
-              f"after the ring has settled. Its limit is {GREATEST_RESET_UA:g} uA for the whole ring. The weakest "
-              "device of either cell, with its gate on and its drain at mid-rail, carries more than that at every "
-              "corner (last column), so a fight through any device of either cell would break the limit.", "",
-              "| Corner | Rounds | Token errors | Round (ns) | Supply current in reset (uA) | Weakest device (uA) "
-              "| Result |", "|---|---|---|---|---|---|---|"]
-    for name, figures in corners.items():
-        lines.append(f"| {name} | {figures['rounds']} | {figures['errors']} | {number(figures['round_ns'])} | "
-                     f"{figures['reset_current_ua']:.3f} | {figures['weakest_device_ua']:.2f} | "
-                     f"{'met' if not figures['reasons'] else 'missed'} |")
-    if corners:
-        fewest, _ = least({name: figures["rounds"] for name, figures in corners.items()})
-        slowest, _ = greatest({name: figures["round_ns"] or math.inf for name, figures in corners.items()})
-        hungriest, _ = greatest({name: abs(figures["reset_current_ua"]) for name, figures in corners.items()})
-        lines += ["", f"The fewest rounds are at {fewest}, the slowest round at {slowest} and the greatest supply "
-                  f"current in reset at {hungriest}."]
-    lines.append("")
+    if part == "limits":
+        lines += ["This report holds the ring at each corner and its limits, from the limits part of the bench. The "
+                  "throughput curve, the hand count and the longest wire belong to the study part, which writes "
+                  "ring_study.md. They were not run here.", ""]
 
-    # Throughput
-    lines += ["## Throughput against token count", "",
-              f"At {THROUGHPUT_CORNER} the same ring holds 1 to 8 tokens, spread evenly, the first half of them 1, "
-              "and is watched at its last empty stage. Throughput is the token count over the mean round time, "
-              f"the first round left out. It is given only where the ring completes {THROUGHPUT_LEAST_ROUNDS} "
-              "rounds or more with no token error.", "",
-              "| Tokens | Pattern | Tap | Rounds | Token errors | Round (ns) | Tokens per ns |",
-              "|---|---|---|---|---|---|---|"]
-    for tokens_held, figures in results["throughput"].items():
-        lines.append(f"| {tokens_held} | {figures['pattern']} | {figures['tap']} | {figures['rounds']} | "
-                     f"{figures['errors']} | {number(figures['round_ns'])} | {number(figures['throughput'])} |")
-    lines.append("")
+        # Tokens per corner
+        corners = results["corners"]
+        lines += ["## Tokens at each corner", "",
+                  f"Each run is stopped after about {AIMED_ROUNDS} rounds at the corner's expected round time. "
+                  f"The ring must complete at least {LEAST_ROUNDS} rounds with no token error. The supply current "
+                  f"is the mean from {CURRENT_WINDOW_NS[0]:g} to {CURRENT_WINDOW_NS[1]:g} ns, while every stage is "
+                  f"in reset and after the ring has settled. Its limit is {GREATEST_RESET_UA:g} uA for the whole "
+                  "ring. The weakest device of either cell, with its gate on and its drain at mid-rail, carries more "
+                  "than that at every corner (last column), so a fight through any device of either cell would break "
+                  "the limit.", "",
+                  "| Corner | Rounds | Token errors | Round (ns) | Supply current in reset (uA) | Weakest device (uA) "
+                  "| Result |", "|---|---|---|---|---|---|---|"]
+        for name, figures in corners.items():
+            lines.append(f"| {name} | {figures['rounds']} | {figures['errors']} | {number(figures['round_ns'])} | "
+                         f"{figures['reset_current_ua']:.3f} | {figures['weakest_device_ua']:.2f} | "
+                         f"{'met' if not figures['reasons'] else 'missed'} |")
+        if corners:
+            fewest, _ = least({name: figures["rounds"] for name, figures in corners.items()})
+            slowest, _ = greatest({name: figures["round_ns"] or math.inf for name, figures in corners.items()})
+            hungriest, _ = greatest({name: abs(figures["reset_current_ua"]) for name, figures in corners.items()})
+            lines += ["", f"The fewest rounds are at {fewest}, the slowest round at {slowest} and the greatest supply "
+                      f"current in reset at {hungriest}."]
+        lines.append("")
 
-    # Hand count
-    hand = results["hand_count"]
-    if hand:
-        stages = " and ".join(hand["latency_ns"])
-        lines += ["## Round time against a hand count", "",
-                  f"With one token the round must be nine forward latencies. The latency of stages {stages} (input "
-                  "rail to output rail, both rising through mid-rail) is measured in the same run, and their mean "
-                  "stands for a stage because the loads alternate. "
-                  f"The ratio must lie between {1 - HAND_TOLERANCE:g} and {1 + HAND_TOLERANCE:g}.", "",
-                  "| Stage | Forward latency (ns) |", "|---|---|"]
-        lines += [f"| {stage} | {latency:.4f} |" for stage, latency in hand["latency_ns"].items()]
-        lines += ["", "| Round (ns) | Nine latencies (ns) | Ratio |", "|---|---|---|",
-                  f"| {hand['round_ns']:.4f} | {hand['nine_latencies_ns']:.4f} | {hand['ratio']:.3f} |", ""]
-
-    # Wire
-    lengths = wire["lengths_um"]
-    lines += ["## Longest wire", "",
-              f"Every second rail gets a Metal2 wire ({wire['ohm_per_um']:.4g} ohm/um and {wire['ff_per_um']:.4g} "
-              "fF/um, from the flow's setRC.tcl) in ten RC sections instead of the lumped greatest load, with the "
-              "sender at one end and the receiver at the other. The greatest lumped load equals "
-              f"{stfb.WIRE_FF['greatest'] / wire['ff_per_um']:.0f} um of this wire. The other rails keep the least "
-              "load. A wire "
-              f"keeps the tokens when the ring completes at least {WIRE_LEAST_ROUNDS} rounds with no token error. "
-              f"Each run is stopped after about {WIRE_AIMED_ROUNDS} rounds at the corner's lumped round time, "
-              f"stretched by the factor 1 + {WIRE_STRETCH:g} (C / C_greatest - 1) for a wire of capacitance C. "
-              "Lengths are run from the shortest up, and once a length fails at a corner the longer ones are not "
-              "run there.", "",
-              "| Corner | " + " | ".join(f"{length:g} um" for length in lengths) + " | Longest kept |",
-              "|---|" + "---|" * (len(lengths) + 1)]
-    for name, row in wire["table"].items():
-        cells = []
-        for length in lengths:
-            entry = row.get(str(length))
-            if entry is None:
-                cells.append("not run")
-            else:
-                verdict = "kept" if entry["kept"] else "lost" if entry["errors"] else "stopped"
-                cells.append(f"{verdict}, {entry['rounds']} rounds, {entry['errors']} errors")
-        reach = wire["longest"][name]
-        lines.append(f"| {name} | " + " | ".join(cells) + f" | {'none' if reach is None else f'{reach:g} um'} |")
-    overall = wire["overall_um"]
-    if overall is None:
-        reached = ("The ring does not keep its tokens at the shortest length of the grid at every corner. The "
-                   "back-end flow slides sized the Async1 stages in 0.25 um for wires up to 1 mm.")
     else:
-        longer = [length for length in lengths if length > overall]
-        failed = [name for name, row in wire["table"].items()
-                  if longer and str(longer[0]) in row and not row[str(longer[0])]["kept"]]
-        reached = (f"At every corner that was run the ring keeps its tokens with {overall:g} um of Metal2 on every "
-                   "second rail. ")
-        if longer:
-            reached += f"With {longer[0]:g} um it fails at {len(failed)} of {len(wire['table'])} corners. "
-        reached += ("The back-end flow slides sized the Async1 stages in 0.25 um for wires up to 1 mm, "
-                    f"{1000 / overall:.0f} times longer.")
-    lines += ["", reached, ""]
+        lines += ["This report holds the throughput curve, the hand count of its one-token run and the longest wire, "
+                  "from the study part of the bench. These studies gate nothing. The ring at each corner and its "
+                  "limits belong to the limits part, which writes ring.md. They were not run here.", ""]
+
+        # Throughput
+        lines += ["## Throughput against token count", "",
+                  f"At {THROUGHPUT_CORNER} the same ring holds 1 to 8 tokens, spread evenly, the first half of them 1, "
+                  "and is watched at its last empty stage. Throughput is the token count over the mean round time, "
+                  f"the first round left out. It is given only where the ring completes {THROUGHPUT_LEAST_ROUNDS} "
+                  "rounds or more with no token error.", "",
+                  "| Tokens | Pattern | Tap | Rounds | Token errors | Round (ns) | Tokens per ns |",
+                  "|---|---|---|---|---|---|---|"]
+        for tokens_held, figures in results["throughput"].items():
+            lines.append(f"| {tokens_held} | {figures['pattern']} | {figures['tap']} | {figures['rounds']} | "
+                         f"{figures['errors']} | {number(figures['round_ns'])} | {number(figures['throughput'])} |")
+        lines.append("")
+
+        # Hand count
+        hand = results["hand_count"]
+        if hand:
+            stages = " and ".join(hand["latency_ns"])
+            lines += ["## Round time against a hand count", "",
+                      f"With one token the round must be nine forward latencies. The latency of stages {stages} (input "
+                      "rail to output rail, both rising through mid-rail) is measured in the same run, and their mean "
+                      "stands for a stage because the loads alternate. "
+                      f"The ratio must lie between {1 - HAND_TOLERANCE:g} and {1 + HAND_TOLERANCE:g}.", "",
+                      "| Stage | Forward latency (ns) |", "|---|---|"]
+            lines += [f"| {stage} | {latency:.4f} |" for stage, latency in hand["latency_ns"].items()]
+            lines += ["", "| Round (ns) | Nine latencies (ns) | Ratio |", "|---|---|---|",
+                      f"| {hand['round_ns']:.4f} | {hand['nine_latencies_ns']:.4f} | {hand['ratio']:.3f} |", ""]
+
+        # Wire
+        wire = results["wire"]
+        lengths = wire["lengths_um"]
+        lines += ["## Longest wire", "",
+                  f"Every second rail gets a Metal2 wire ({wire['ohm_per_um']:.4g} ohm/um and {wire['ff_per_um']:.4g} "
+                  "fF/um, from the flow's setRC.tcl) in ten RC sections instead of the lumped greatest load, with the "
+                  "sender at one end and the receiver at the other. The greatest lumped load equals "
+                  f"{stfb.WIRE_FF['greatest'] / wire['ff_per_um']:.0f} um of this wire. The other rails keep the least "
+                  "load. A wire "
+                  f"keeps the tokens when the ring completes at least {WIRE_LEAST_ROUNDS} rounds with no token error. "
+                  f"Each run is stopped after about {WIRE_AIMED_ROUNDS} rounds at the corner's lumped round time, "
+                  f"stretched by the factor 1 + {WIRE_STRETCH:g} (C / C_greatest - 1) for a wire of capacitance C. "
+                  "Lengths are run from the shortest up, and once a length fails at a corner the longer ones are not "
+                  "run there.", "",
+                  "| Corner | " + " | ".join(f"{length:g} um" for length in lengths) + " | Longest kept |",
+                  "|---|" + "---|" * (len(lengths) + 1)]
+        for name, row in wire["table"].items():
+            cells = []
+            for length in lengths:
+                entry = row.get(str(length))
+                if entry is None:
+                    cells.append("not run")
+                else:
+                    verdict = "kept" if entry["kept"] else "lost" if entry["errors"] else "stopped"
+                    cells.append(f"{verdict}, {entry['rounds']} rounds, {entry['errors']} errors")
+            reach = wire["longest"][name]
+            lines.append(f"| {name} | " + " | ".join(cells) + f" | {'none' if reach is None else f'{reach:g} um'} |")
+        overall = wire["overall_um"]
+        if overall is None:
+            reached = ("The ring does not keep its tokens at the shortest length of the grid at every corner. The "
+                       "back-end flow slides sized the Async1 stages in 0.25 um for wires up to 1 mm.")
+        else:
+            longer = [length for length in lengths if length > overall]
+            failed = [name for name, row in wire["table"].items()
+                      if longer and str(longer[0]) in row and not row[str(longer[0])]["kept"]]
+            reached = (f"At every corner that was run the ring keeps its tokens with {overall:g} um of Metal2 on every "
+                       "second rail. ")
+            if longer:
+                reached += f"With {longer[0]:g} um it fails at {len(failed)} of {len(wire['table'])} corners. "
+            reached += ("The back-end flow slides sized the Async1 stages in 0.25 um for wires up to 1 mm, "
+                        f"{1000 / overall:.0f} times longer.")
+        lines += ["", reached, ""]
 
     # Misses
     lines += ["## Misses", ""]
@@ -479,10 +540,11 @@ def document(results):
     lines.append("")
 
     # Run
+    scope = where if part == "limits" else f"the throughput curve at {THROUGHPUT_CORNER} and the wires {where}"
     lines += ["## Run", "",
-              f"These figures were made by `python -m wutrack.ring` with {results['ngspice']} on the schematics of "
-              f"wu_stfb_buf and wu_stfb_init (no parasitics), {where}, one session per run and a largest step of "
-              "10 ps.", ""]
+              f"These figures were made by `python -m wutrack.benches.ring --part {part}` with {results['ngspice']} on "
+              f"the schematics of wu_stfb_buf and wu_stfb_init (no parasitics), {scope}, one session per run and a "
+              "largest step of 10 ps.", ""]
     return "\n".join(lines)
 
 
@@ -500,20 +562,27 @@ def pattern_text(pattern):
 
 # Command
 
-def plan(corner_names, runs, devices, rc):
-    """Every run but the longer wires, which wait for the shorter ones."""
+def plan(part, corner_names, runs, devices=None, rc=None):
+    """The runs of one part but the longer wires, which wait for the shorter ones."""
     jobs = []
-    for name in corner_names:
-        stop = stop_time(PATTERN, RESET_RELEASE_NS, AIMED_ROUNDS, ROUND_NS[name])
-        jobs.append(Job(f"corner_{name}", "corner", name, PATTERN, TAP, stop, release_ns=RESET_RELEASE_NS,
-                        folder=str(runs / "corner" / name)))
-        jobs.append(Job(f"devices_{name}", "devices", name, devices=devices, folder=str(runs / "devices" / name)))
-        jobs.append(wire_job(name, WIRE_UM[0], runs, rc))
-    for tokens_held in THROUGHPUT_ROUND_NS:
-        pattern = spread(tokens_held)
-        stop = stop_time(pattern, stfb.RELEASE_NS, THROUGHPUT_AIMED_ROUNDS, THROUGHPUT_ROUND_NS[tokens_held])
-        jobs.append(Job(f"throughput_{tokens_held}", "throughput", THROUGHPUT_CORNER, pattern, empty_tap(pattern),
-                        stop, latency=tokens_held == 1, folder=str(runs / "throughput" / str(tokens_held))))
+    if part == "limits":
+        for name in corner_names:
+            stop = stop_time(PATTERN, RESET_RELEASE_NS, AIMED_ROUNDS, ROUND_NS[name])
+            jobs.append(Job(f"corner_{name}", "corner", name, PATTERN, TAP, stop, release_ns=RESET_RELEASE_NS,
+                            folder=str(runs / "corner" / name)))
+            jobs.append(Job(f"devices_{name}", "devices", name, devices=devices,
+                            folder=str(runs / "devices" / name)))
+    elif part == "study":
+        for name in corner_names:
+            jobs.append(wire_job(name, WIRE_UM[0], runs, rc))
+        for tokens_held in THROUGHPUT_ROUND_NS:
+            pattern = spread(tokens_held)
+            stop = stop_time(pattern, stfb.RELEASE_NS, THROUGHPUT_AIMED_ROUNDS, THROUGHPUT_ROUND_NS[tokens_held])
+            jobs.append(Job(f"throughput_{tokens_held}", "throughput", THROUGHPUT_CORNER, pattern,
+                            empty_tap(pattern), stop, latency=tokens_held == 1,
+                            folder=str(runs / "throughput" / str(tokens_held))))
+    else:
+        raise RingError(f"no part named {part!r}, only {' or '.join(PARTS)}")
     # Longest runs first, so that the pool ends together
     return sorted(jobs, key=lambda job: -job.stop_ns)
 
@@ -525,8 +594,12 @@ def wire_job(name, length, runs, rc):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Run the STFB schematic ring: tokens at each corner, throughput "
-                                                 "against token count, a hand count of the round and the longest wire.")
+    parser = argparse.ArgumentParser(description="Run the STFB schematic ring. The limits part runs the ring at "
+                                                 "each corner and judges its limits. The study part runs throughput "
+                                                 "against token count, a hand count of the round and the longest "
+                                                 "wire.")
+    parser.add_argument("--part", required=True, choices=PARTS,
+                        help="limits writes ring.md and ring.json, study writes ring_study.md and ring_study.json")
     parser.add_argument("--corners", nargs="+", default=[corner.name for corner in stfb.CORNERS],
                         choices=[corner.name for corner in stfb.CORNERS])
     parser.add_argument("--runs", type=Path, default=Path("build/runs/stfb/ring"))
@@ -538,14 +611,14 @@ def main(argv=None):
     # Plan
     try:
         schematics = digests()
-        devices = weakest_devices(stfb.STAGES.values())
-        ohm, farad = rc = stfb.metal2_rc()
-        jobs = plan(corner_names, arguments.runs, devices, rc)
+        devices = weakest_devices(stfb.STAGES.values()) if arguments.part == "limits" else None
+        rc = stfb.metal2_rc() if arguments.part == "study" else None
+        jobs = plan(arguments.part, corner_names, arguments.runs, devices, rc)
     except (RingError, stfb.StfbError) as error:
         print(f"ring: error: {error}", file=sys.stderr)
         return 1
-    print(f"ring: {len(jobs)} runs to start, up to {len(WIRE_UM) - 1} more wire runs per corner, "
-          f"{arguments.workers} at a time")
+    more = f", up to {len(WIRE_UM) - 1} more wire runs per corner" if arguments.part == "study" else ""
+    print(f"ring: {arguments.part} part, {len(jobs)} runs to start{more}, {arguments.workers} at a time")
 
     # Run, adding each longer wire once the shorter one has kept its tokens
     found, errors, wire_found = {}, [], {}
@@ -578,58 +651,34 @@ def main(argv=None):
         return 1
 
     # Judge
-    misses = []
     try:
         if digests() != schematics:
             raise RingError("a stage schematic changed while the ring ran")
         versions = {figures["ngspice"] for figures in found.values() if "ngspice" in figures}
         if len(versions) != 1:
             raise RingError(f"the runs used different ngspice versions: {', '.join(sorted(versions))}")
-        corners = {}
-        for name in corner_names:
-            device = found[f"devices_{name}"]
-            corners[name] = judge_corner(found[f"corner_{name}"], min(device["pmos_ua"], device["nmos_ua"]))
-            corners[name].update(found[f"corner_{name}"], device=device)
-            misses += [f"{name}: {reason}" for reason in corners[name]["reasons"]]
-        throughput = {}
-        for tokens_held in THROUGHPUT_ROUND_NS:
-            pattern = spread(tokens_held)
-            figures = found[f"throughput_{tokens_held}"]
-            throughput[tokens_held] = judge_throughput(figures, pattern, empty_tap(pattern))
-            throughput[tokens_held].update(figures, pattern=pattern_text(pattern), tap=empty_tap(pattern))
-            misses += [f"throughput with {tokens_held} tokens: {reason}"
-                       for reason in throughput[tokens_held]["reasons"]]
-        hand = hand_count(found["throughput_1"], throughput[1]["round_ns"])
-        misses += [f"hand count: {reason}" for reason in hand["reasons"]]
-        kept = {name: {length: entry["kept"] for length, entry in wire_found.get(name, {}).items()}
-                for name in corner_names}
-        reach, overall = longest(kept, WIRE_UM)
+        if arguments.part == "limits":
+            judged = judge_limits(found, corner_names, devices)
+        else:
+            judged = judge_study(found, wire_found, corner_names, rc)
     except (RingError, KeyError) as error:
         print(f"ring: error: {error}", file=sys.stderr)
         return 1
 
     # Write
-    results = {
-        "ngspice": versions.pop(), "schematics_sha256": schematics, "pattern": pattern_text(PATTERN), "tap": TAP,
-        "limits": {"least_rounds": LEAST_ROUNDS, "token_errors": 0, "greatest_reset_current_ua": GREATEST_RESET_UA,
-                   "hand_count_tolerance": HAND_TOLERANCE, "wire_least_rounds": WIRE_LEAST_ROUNDS},
-        "current_window_ns": list(CURRENT_WINDOW_NS), "weakest_devices": [list(device) for device in devices],
-        "corners": corners, "throughput": {str(key): value for key, value in throughput.items()},
-        "hand_count": hand,
-        "wire": {"lengths_um": list(WIRE_UM), "ohm_per_um": ohm, "ff_per_um": farad,
-                 "table": {name: {f"{length:g}": entry for length, entry in wire_found.get(name, {}).items()}
-                           for name in corner_names},
-                 "longest": reach, "overall_um": overall},
-        "misses": misses,
-    }
+    results = {"ngspice": versions.pop(), "schematics_sha256": schematics, **judged}
+    misses = results["misses"]
+    report = arguments.out / REPORTS[arguments.part]
     arguments.out.mkdir(parents=True, exist_ok=True)
-    (arguments.out / "ring.json").write_text(json.dumps(results, indent=1) + "\n")
-    (arguments.out / "ring.md").write_text(document(results))
+    report.with_suffix(".json").write_text(json.dumps(results, indent=1) + "\n")
+    report.with_suffix(".md").write_text(document(results))
     for miss in misses:
         print(f"ring: missed: {miss}", file=sys.stderr)
-    print(f"ring: wrote {arguments.out / 'ring.json'} and {arguments.out / 'ring.md'}; "
-          f"{len(misses)} misses; longest wire kept at every corner: "
-          f"{'none' if overall is None else f'{overall:g} um'}")
+    summary = f"{len(misses)} misses"
+    if arguments.part == "study":
+        overall = results["wire"]["overall_um"]
+        summary += f"; longest wire kept at every corner: {'none' if overall is None else f'{overall:g} um'}"
+    print(f"ring: wrote {report.with_suffix('.json')} and {report.with_suffix('.md')}; {summary}")
     return 1 if misses else 0
 
 

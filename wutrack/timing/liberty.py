@@ -11,7 +11,7 @@ import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from wutrack import logic
+from wutrack.timing import logic
 
 
 class LibertyError(Exception):
@@ -188,7 +188,8 @@ def _model_of(result):
     if not isinstance(node, str):
         node, table = tuple(node), tuple(table)
     try:
-        return logic.Model(result["cell"], list(data["inputs"]), dict(data["outputs"]), node, table)
+        return logic.Model(result["cell"], list(data["inputs"]), dict(data["outputs"]), node, table,
+                           data.get("legal", ""))
     except (logic.LogicError, TypeError, ValueError) as error:
         raise LibertyError(f"{result['cell']}: {error}") from error
 
@@ -328,7 +329,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         results = [json.loads(path.read_text()) for path in arguments.results]
-        write(results, arguments.name, arguments.output, "python -m wutrack.liberty")
+        write(results, arguments.name, arguments.output, "python -m wutrack.timing.liberty")
     except (OSError, ValueError, KeyError, LibertyError) as error:
         arguments.output.unlink(missing_ok=True)
         print(f"liberty: error: {error}", file=sys.stderr)

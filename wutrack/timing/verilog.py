@@ -6,7 +6,7 @@ import re
 import sys
 from pathlib import Path
 
-from wutrack import liberty, logic
+from wutrack.timing import liberty, logic
 
 # The specify delays are this entry of each table: the second transition and the second load
 ENTRY = (1, 1)
@@ -37,7 +37,7 @@ def module(cell, library_name):
         raise liberty.LibertyError(f"{name}: no output pin")
     if len(tables) > 1:
         raise liberty.LibertyError(f"{name}: one statetable is supported, found {len(tables)}")
-    lines = [f"// {name}: written by python -m wutrack.verilog from {library_name}",
+    lines = [f"// {name}: written by python -m wutrack.timing.verilog from {library_name}",
              "`timescale 1ns/1ps", "`celldefine", f"module {name} ({', '.join(outputs + inputs)});",
              f"  output {', '.join(outputs)};", f"  input {', '.join(inputs)};", ""]
 

@@ -4,8 +4,10 @@ import bisect
 import math
 from pathlib import Path
 
-from wutrack import characterise, spice, stfb
-from wutrack.characterise import Corner
+from wutrack import spice
+from wutrack.benches import stfb
+from wutrack.timing.deck import CharacteriseError, subcircuit_ports
+from wutrack.spice import Corner
 
 CELL = "wu_wchb_buf"
 TYPICAL = Corner("tt", "tt", 1.2, 25)
@@ -67,8 +69,8 @@ def cell_text(netlist):
 def instance(netlist):
     """The cell's instance, its nets in the order of the netlist's own .subckt line."""
     try:
-        ports = characterise.subcircuit_ports(netlist, CELL)
-    except characterise.CharacteriseError as error:
+        ports = subcircuit_ports(netlist, CELL)
+    except CharacteriseError as error:
         raise WchbError(str(error)) from error
     named = [port.upper() for port in ports]
     unknown = [port for port in ports if port.upper() not in NODES]

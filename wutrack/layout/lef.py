@@ -9,7 +9,7 @@ from klayout import db
 from wutrack import netlist
 from wutrack.kit import KitError, kit as find_kit, layers
 from wutrack.netlist import SUPPLIES
-from wutrack.template import measure
+from wutrack.layout.template import measure
 
 
 class LefError(Exception):

@@ -1,0 +1,293 @@
+# Characterisation decks
+
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+PRESET_EDGE = 20e-12
+# Largest time step: 10 ps up to the cell's fine load; past it a hundredth of the hold, and no more than an eighth
+# of the fastest output transition that the screening point foretells at that load
+LARGEST_STEP = 10e-12
+HOLD_POINTS = 100
+TRANSITION_POINTS = 8
+# KLU for the sparse matrix of many copies; a truncation tolerance of 1, not ngspice's 7, so that the step stays
+# short through each edge and the supply charge is integrated fully
+OPTIONS = ".options klu trtol=1"
+HOLD_BASE = 1e-9
+HOLD_PER_FARAD = 30e-9 / 1e-12
+# Time from the start of a deck that begins in its state to the input edge
+LEAD = 0.2e-9
+SUPPLIES = ("VDD", "VSS")
+MEASURED = ("dly", "slw", "chg", "pin", "before", "after", "first", "final")
+# Measured for each output that an edge moves; the others once for the copy
+PER_ARC = ("dly", "slw", "first", "final")
+
+
+class CharacteriseError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Edge:
+    """An input edge from one stable state and the arcs it drives, all measured on one copy of the cell."""
+    pin: str
+    input_rises: bool
+    vector: tuple
+    state: object
+    path: tuple
+    arcs: tuple
+
+
+@dataclass(frozen=True)
+class Quiet:
+    """An input edge that moves no output, simulated only for the pin's capacitance."""
+    pin: str
+    input_rises: bool
+    vector: tuple
+    state: object
+    path: tuple
+
+
+def edges(arcs):
+    """Arcs grouped by the edge that drives them, in the order of each edge's first arc."""
+    found = {}
+    for arc in arcs:
+        found.setdefault((arc.pin, arc.input_rises, arc.vector, arc.state), []).append(arc)
+    return [Edge(group[0].pin, group[0].input_rises, group[0].vector, group[0].state, tuple(group[0].path),
+                 tuple(group)) for group in found.values()]
+
+
+def quiet_edges(model, arcs):
+    """Input edges that no arc has (A falling in an asymmetric C-element), which still need a capacitance."""
+    found = []
+    reachable = model.reachable()
+    for index, pin in enumerate(model.inputs):
+        for rises in (True, False):
+            if any(arc.pin == pin and arc.input_rises == rises for arc in arcs):
+                continue
+            starts = []
+            for (vector, state), path in reachable.items():
+                after = tuple(1 - level if i == index else level for i, level in enumerate(vector))
+                if vector[index] == (0 if rises else 1) and model.is_legal(after):
+                    starts.append((len(path), vector, state, path))
+            if not starts:
+                raise CharacteriseError(f"{model.name}: no stable state lets {pin} {'rise' if rises else 'fall'}")
+            _, vector, state, path = min(starts, key=lambda start: start[:3])
+            found.append(Quiet(pin, rises, vector, state, tuple(path)))
+    return found
+
+
+def copies(model):
+    """Every copy that a cell's characterisation may simulate: the driving edges, then the quiet ones."""
+    arcs = model.arcs()
+    if not arcs:
+        raise CharacteriseError(f"{model.name}: the function has no arc")
+    return edges(arcs) + quiet_edges(model, arcs)
+
+
+def subcircuit_ports(netlist_path, name):
+    try:
+        text = Path(netlist_path).read_text()
+    except OSError as error:
+        raise CharacteriseError(f"cannot read {netlist_path}: {error}") from error
+    match = re.search(rf"^\.subckt\s+{re.escape(name)}\s+(.*)$", text, re.M | re.I)
+    if not match:
+        raise CharacteriseError(f"{netlist_path} has no subcircuit {name}")
+    return match.group(1).split()
+
+
+def hold(load, drive=1.0, per_farad=HOLD_PER_FARAD):
+    """Time for an output to settle after an edge, from the load in pF and the corner's drive factor."""
+    return drive * (HOLD_BASE + per_farad * load * 1e-12)
+
+
+@dataclass(frozen=True)
+class Cell:
+    """What every deck of one cell at one corner shares."""
+    name: str
+    netlist: Path
+    model: object
+    corner: object
+    slews: tuple
+    loads: tuple
+    drive: float
+    fine_load: float
+    # The fastest output transition at the screening point over its load, in s per pF; 0 before screening
+    pace: float = 0.0
+
+    def ports(self):
+        ports = subcircuit_ports(self.netlist, self.name)
+        missing = (set(self.model.inputs) | set(self.model.outputs) | set(SUPPLIES)) - set(ports)
+        if missing:
+            raise CharacteriseError(f"{self.name}: the netlist has no port {', '.join(sorted(missing))}")
+        return ports
+
+
+class Deck:
+    """One session's deck: a copy of the cell for each given edge, run at each given grid point.
+
+    A preset deck drives every copy into its state through its input path before the edge; otherwise each copy
+    starts in its state from initial conditions on its outputs. Only the hold after the edge grows with scale."""
+
+    def __init__(self, cell, items, points, presets=True, scale=1):
+        self.cell, self.model, self.corner = cell, cell.model, cell.corner
+        self.copies, self.points = list(items), list(points)
+        self.presets, self.scale = presets, scale
+        if not self.copies or not self.points:
+            raise CharacteriseError(f"{cell.name}: a deck needs a copy and a grid point")
+        self.ports = cell.ports()
+        self.numbers = []
+        for copy in self.copies:
+            first = sum(len(numbers) for numbers in self.numbers)
+            self.numbers.append(list(range(first, first + len(copy.arcs))) if isinstance(copy, Edge) else [])
+        self.steps = max(len(copy.path) for copy in self.copies) - 1 if presets else 0
+
+    def times(self, slew, load):
+        """Preset step, ramp, edge start, hold after the edge and stop, in seconds."""
+        step = hold(load, self.cell.drive)
+        after = step * self.scale
+        ramp = slew * 1e-9 / 0.6
+        start = (self.steps + 1) * step if self.presets else LEAD
+        return step, ramp, start, after, start + ramp + after
+
+    def largest_step(self, load):
+        """The largest time step at a load in pF, the same for every hold scale."""
+        if load <= self.cell.fine_load:
+            return LARGEST_STEP
+        step = hold(load, self.cell.drive) / HOLD_POINTS
+        if self.cell.pace:
+            step = min(step, self.cell.pace * load / TRANSITION_POINTS)
+        return max(LARGEST_STEP, step)
+
+    def _sources(self, number, copy, slew, load):
+        vdd = self.corner.vdd
+        step, ramp, start, _, _ = self.times(slew, load)
+        index = self.model.inputs.index(copy.pin)
+        path = copy.path if self.presets else (copy.vector,)
+        lines = []
+        for position, pin in enumerate(self.model.inputs):
+            points = [(0.0, path[0][position] * vdd)]
+            for count, vector in enumerate(path[1:], 1):
+                level = vector[position] * vdd
+                if level != points[-1][1]:
+                    points += [(count * step, points[-1][1]), (count * step + PRESET_EDGE, level)]
+            if position == index:
+                points += [(start, points[-1][1]), (start + ramp, vdd if copy.input_rises else 0.0)]
+            text = " ".join(f"{time:.6e} {level:.6g}" for time, level in points)
+            lines.append(f"v{number}_{pin} {pin.lower()}_{number} 0 pwl({text})")
+        return lines
+
+    def _instance(self, number, copy):
+        nodes = ["0" if port == "VSS" else f"vdd_{number}" if port == "VDD" else f"{port.lower()}_{number}"
+                 for port in self.ports]
+        lines = [f"vsupply{number} vdd_{number} 0 {self.corner.vdd}", f"x{number} {' '.join(nodes)} {self.cell.name}"]
+        lines += [f"c{number}_{output} {output.lower()}_{number} 0 {{load}}" for output in self.model.outputs]
+        if not self.presets:
+            levels = self.model.levels(copy.vector, copy.state)
+            lines += [f".ic v({output.lower()}_{number})={levels[output] * self.corner.vdd:g}"
+                      for output in self.model.outputs]
+        return lines
+
+    def text(self):
+        first_slew, first_load = (self.cell.slews[index] for index in self.points[0])
+        lines = [f"{self.cell.name} characterisation at {self.corner.name}",
+                 f".lib cornerMOSlv.lib mos_{self.corner.process}",
+                 f".include {Path(self.cell.netlist).resolve()}",
+                 f".temp {self.corner.temp:g}",
+                 OPTIONS,
+                 f".param load={first_load}p"]
+        for number, copy in enumerate(self.copies):
+            lines += self._sources(number, copy, first_slew, first_load)
+            lines += self._instance(number, copy)
+        lines += [".control", "set noaskquit"]
+        for i, j in self.points:
+            lines += self._run(i, j)
+        lines += [".endc", ".end", ""]
+        return "\n".join(lines)
+
+    def _run(self, i, j):
+        vdd = self.corner.vdd
+        slew, load = self.cell.slews[i], self.cell.loads[j]
+        step, ramp, start, after, stop = self.times(slew, load)
+        lines = [f"alterparam load={load}p", "reset"]
+        for number, copy in enumerate(self.copies):
+            for line in self._sources(number, copy, slew, load):
+                name, _, _, waveform = line.split(" ", 3)
+                lines.append(f"alter @{name}[pwl] = [ {waveform[len('pwl('):-1]} ]")
+        lines.append(f"tran 1p {stop:.6e} 0 {self.largest_step(load):.6e}")
+        half, low, high = vdd / 2, 0.2 * vdd, 0.8 * vdd
+        before = min(0.25 * step, start / 2)
+        tail = 0.05 * after
+        for number, copy in enumerate(self.copies):
+            supply = f"i(vsupply{number})"
+            if isinstance(copy, Quiet):
+                lines += [f"meas tran pin_{number} integ i(v{number}_{copy.pin}) from={start:.6e} to={stop:.6e}",
+                          f'echo "pin_{number}_{i}_{j} = $&pin_{number}"']
+                continue
+            pin = copy.pin.lower()
+            rise_in = "rise" if copy.input_rises else "fall"
+            where = f"td={start:.6e}"
+            measures = {name: [] for name in MEASURED}
+            for arc_number, arc in zip(self.numbers[number], copy.arcs):
+                output = arc.output.lower()
+                rise_out = "rise" if arc.output_rises else "fall"
+                first, last = (low, high) if arc.output_rises else (high, low)
+                measures["dly"].append(
+                    f"meas tran dly_{arc_number} trig v({pin}_{number}) val={half:.6g} {rise_in}=1 {where} "
+                    f"targ v({output}_{number}) val={half:.6g} {rise_out}=1 {where}")
+                measures["slw"].append(
+                    f"meas tran slw_{arc_number} trig v({output}_{number}) val={first:.6g} {rise_out}=1 {where} "
+                    f"targ v({output}_{number}) val={last:.6g} {rise_out}=1 {where}")
+                measures["first"].append(f"meas tran first_{arc_number} find v({output}_{number}) at={start:.6e}")
+                measures["final"].append(
+                    f"meas tran final_{arc_number} find v({output}_{number}) at={stop - PRESET_EDGE:.6e}")
+            measures["chg"].append(f"meas tran chg_{number} integ {supply} from={start:.6e} to={stop:.6e}")
+            measures["pin"].append(
+                f"meas tran pin_{number} integ i(v{number}_{copy.pin}) from={start:.6e} to={stop:.6e}")
+            measures["before"].append(
+                f"meas tran before_{number} avg {supply} from={start - before:.6e} to={start:.6e}")
+            measures["after"].append(f"meas tran after_{number} avg {supply} from={stop - tail:.6e} to={stop:.6e}")
+            for name in MEASURED:
+                lines += measures[name]
+            for name in MEASURED:
+                for label in (self.numbers[number] if name in PER_ARC else [number]):
+                    lines.append(f'echo "{name}_{label}_{i}_{j} = $&{name}_{label}"')
+
+        # Drop the run's vectors once measured, or a deck with many copies keeps gigabytes of them
+        lines.append("destroy all")
+        return lines
+
+    def names(self, number, point):
+        """Every measurement of one copy at one grid point."""
+        i, j = point
+        if isinstance(self.copies[number], Quiet):
+            return [f"pin_{number}_{i}_{j}"]
+        return [f"{name}_{label}_{i}_{j}" for name in MEASURED
+                for label in (self.numbers[number] if name in PER_ARC else [number])]
+
+    def wanted(self):
+        return [name for number in range(len(self.copies)) for point in self.points
+                for name in self.names(number, point)]
+
+
+def leakage_deck(cell, states):
+    """The supply current of every stable state at its operating point, one copy each."""
+    vdd = cell.corner.vdd
+    ports = cell.ports()
+    lines = [f"{cell.name} leakage at {cell.corner.name}",
+             f".lib cornerMOSlv.lib mos_{cell.corner.process}",
+             f".include {Path(cell.netlist).resolve()}",
+             f".temp {cell.corner.temp:g}"]
+    for number, (vector, state) in enumerate(states):
+        nodes = ["0" if port == "VSS" else f"vdd_{number}" if port == "VDD" else f"{port.lower()}_{number}"
+                 for port in ports]
+        lines += [f"vleak{number} vdd_{number} 0 {vdd}", f"x{number} {' '.join(nodes)} {cell.name}"]
+        lines += [f"v{number}_{pin} {pin.lower()}_{number} 0 {level * vdd:g}"
+                  for pin, level in zip(cell.model.inputs, vector)]
+        for output, level in cell.model.levels(vector, state).items():
+            lines.append(f".nodeset v({output.lower()}_{number})={level * vdd:g}")
+    lines += [".control", "set noaskquit", "op"]
+    for number in range(len(states)):
+        lines += [f"let leak_{number} = i(vleak{number})", f'echo "leak_{number} = $&leak_{number}"']
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)

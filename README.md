@@ -25,7 +25,7 @@ The areas are the lvs figures `CELL.area_um2` of `signoff run signoff/wutrack.to
 
 The keeper is 0.15 um wide and 0.59 um long. doc/margins.md gives its current ratio against each stack and the switching times at the skewed corners, and doc/datasheets/wu_c2_1.md sets its delays, transitions, input capacitance, energy and leakage beside sg13g2_nand2_1, sg13g2_nor2_1 and the C-element built from kit cells.
 
-At the typical corner, with the datasheet's input transition of 96.6 ps and load of 23.4 fF, wu_c2_1 rises in 171.2 ps and falls in 198.8 ps. The C-element of kit cells, nand2(nand2(A, B), o21ai(A, B, Y)), rises in 166.5 ps and falls in 262.4 ps on 23.59 um². These figures are from the `make` run of 2026-12-22 that wrote the committed datasheet.
+At the typical corner, with the datasheet's input transition of 96.6 ps and load of 23.4 fF, wu_c2_1 rises in 171.2 ps and falls in 198.8 ps. The C-element of kit cells, nand2(nand2(A, B), o21ai(A, B, Y)), rises in 167.4 ps and falls in 266.0 ps on 23.59 um². These figures are from the `make update` run of 2026-12-23 that followed the characteriser's rework, which wrote the committed datasheet.
 
 ### wu_c2_2
 
@@ -33,7 +33,7 @@ wu_c2_2 has the ports and function of wu_c2_1 with twice its drive. The output i
 
 The cell is nine sites wide, not the seven that the plan aimed at. Two stack fingers, the keeper and a two-finger inverter need six contact columns in each row, which come to 4.21 um with the 0.59 um keeper. Folding the stacks also leaves three nets to cross the channel between the rows, and the channel has room for only two rows of Metal1. So the A gates are joined by poly above the PMOS row and the B gates below the NMOS row, where the rows leave room for a 0.13 um poly line. That poly limits the PMOS fingers to 0.89 um. doc/datasheets/wu_c2_2.md sets the cell beside sg13g2_nand2_2 and the C-element of kit cells.
 
-At the datasheet's point, wu_c2_2 rises in 124.6 ps and falls in 158.2 ps on 16.33 um², against 171.2 ps and 198.8 ps for wu_c2_1. sg13g2_nand2_2 rises in 87.7 ps and falls in 105.7 ps on 10.89 um². These figures are from the same `make` run, in doc/datasheets/wu_c2_2.md.
+At the datasheet's point, wu_c2_2 rises in 124.6 ps and falls in 158.2 ps on 16.33 um², against 171.2 ps and 198.8 ps for wu_c2_1. sg13g2_nand2_2 rises in 87.7 ps and falls in 107.0 ps on 10.89 um². These figures are from the same run, in doc/datasheets/wu_c2_2.md.
 
 ### wu_ac2_1
 
@@ -46,7 +46,7 @@ At the datasheet's point, wu_c2_2 rises in 124.6 ps and falls in 158.2 ps on 16.
 
 The N stack holds A and B in series, and B alone pulls the state node up through two series devices, so each side fights the same keeper as in wu_c2_1. Because A is missing from the pull-up, swapping A and B changes both the transistor netlist and the function. Two faults in signoff/wutrack.toml show this: a swap in the stick description alone fails lvs, and a swap in both the stick description and the schematic fails logic.
 
-At the datasheet's point, wu_ac2_1 rises in 169.1 ps and falls in 208.0 ps on 10.89 um². The asymmetric C-element of kit cells, inv(o21ai(A, Y, B)), rises in 178.0 ps and falls in 145.1 ps on 14.52 um². These figures are from the same `make` run, in doc/datasheets/wu_ac2_1.md.
+At the datasheet's point, wu_ac2_1 rises in 169.1 ps and falls in 208.6 ps on 10.89 um². The asymmetric C-element of kit cells, inv(o21ai(A, Y, B)), rises in 179.8 ps and falls in 144.8 ps on 14.52 um². These figures are from the same run, in doc/datasheets/wu_ac2_1.md.
 
 ### wu_wchb_buf
 
@@ -59,21 +59,21 @@ At the datasheet's point, wu_ac2_1 rises in 169.1 ps and falls in 208.0 ps on 10
 | LACK_B | output | acknowledge to the sender, the NOR of R0 and R1 |
 | VDD, VSS | supply | Metal1 rails |
 
-Each rail is an inverting C-element of its input rail and RACK_B, with the keeper of wu_c2_1, followed by an inverter sized like sg13g2_inv_1. LACK_B is a NOR sized like sg13g2_nor2_1. While RESET_B is low, a series device in each NMOS stack cuts the stack and a 0.74 um PMOS pulls each state node high, so the buffer is empty with R0 and R1 low and LACK_B high, and only the keeper resists the clear. The cell does not require L0 and L1 to be exclusive: each rail works on its own.
+Each rail is an inverting C-element of its input rail and RACK_B, with the keeper of wu_c2_1, followed by an inverter sized like sg13g2_inv_1. LACK_B is a NOR sized like sg13g2_nor2_1. While RESET_B is low, a series device in each NMOS stack cuts the stack and a 0.74 um PMOS pulls each state node high, so the buffer is empty with R0 and R1 low and LACK_B high, and only the keeper resists the clear. The cell expects a dual-rail code on its inputs: L0 and L1 are never high together. The function file and signoff/wutrack.toml state this (`legal = "!(L0 & L1)"`), so neither the characteriser nor the logic check drives both rails high, and the Liberty holds no arc from a state with both rails set.
 
 The cell is 19 sites (34.47 um²), inside the specification's bound of 39.92 um² but three sites above the 16 that the plan aimed at. Its 24 devices need twelve gate columns, two of them 0.59 um keepers, and two breaks in the diffusion. In one row of columns the cell's connections form a ring (stack 0, X0, inverter 0, R0, NOR, R1, inverter 1, X1, stack 1, and RACK_B and RESET_B back to stack 0), and no Metal1 or GatPoly path passes an inverter-and-keeper group or the NOR. So R0 runs from its inverter to the NOR on one Metal2 wire over the PMOS row, which the LEF lists as an obstruction. It is the only Metal2 in the library. RACK_B is joined by poly above the PMOS row and RESET_B by poly below the NMOS row. doc/design_review.rst records the review of this change.
 
 doc/margins.md gives the keeper fights of both state nodes and the clear: the least current ratio is 2.782 (rise, fs, 1.32 V, −40 °C), and the clear PMOS carries at least 3.711 times the keeper's current. tests/test_wchb.py runs the extracted cell at tt through seventeen four-phase hand-overs from a behavioural sender and receiver, with three resets in the middle of hand-overs. It checks that no token is lost or doubled, that LACK_B follows the rails within 150 ps, that the clear settles within 400 ps, and that the cell draws at most 10 uA while RESET_B is low with an input rail and RACK_B high, which a copy with a stack's reset device tied on exceeds at about 100 uA.
 
-At the datasheet's point the slowest arc into R0 or R1 takes 211.7 ps rising (L0) and 218.9 ps falling (L0), and LACK_B rises in 434.5 ps (from RACK_B) and falls in 348.0 ps. The mean energy of an output transition is 9.77 fJ and the mean leakage 434.4 pW. The same buffer of kit cells without reset, two C-elements nand2(nand2(A, B), o21ai(A, B, Y)) and sg13g2_nor2_1, takes 172.3 and 272.8 ps from L0 to R0, 530.7 and 307.8 ps to LACK_B and 11.13 fJ on 54.43 um². These figures are from the `make update` run of 2026-12-23 that wrote doc/datasheets/wu_wchb_buf.md, which lists every arc.
+At the datasheet's point the slowest arc into R0 or R1 takes 211.7 ps rising (L0) and 218.9 ps falling (L0), and LACK_B rises in 436.8 ps (from RACK_B) and falls in 348.8 ps (from RESET_B). The mean energy of an output transition is 9.06 fJ and the mean leakage 431.1 pW. The same buffer of kit cells without reset, two C-elements nand2(nand2(A, B), o21ai(A, B, Y)) and sg13g2_nor2_1, takes 172.2 and 276.0 ps from L0 to R0, 533.7 and 306.6 ps from RACK_B to LACK_B and 9.43 fJ on 54.43 um². These figures are from the `make update` run of 2026-12-23 that followed the characteriser's rework, which wrote doc/datasheets/wu_wchb_buf.md; that page lists every arc.
 
 ### STFB stages
 
-wu_stfb_buf and wu_stfb_init exist as schematics only (cells/wu_stfb_buf and cells/wu_stfb_init), with no layout yet. doc/stfb_sizing.md gives their circuit, every device size with its reason, the two rail loads, the acknowledge pulse at every corner and the ring's throughput, from `make stfb-sizing`.
+wu_stfb_buf and wu_stfb_init exist as schematics only (cells/wu_stfb_buf and cells/wu_stfb_init), with no layout yet. doc/stfb_sizing.md gives their circuit, every device size with its reason, the two rail loads, the acknowledge pulse at every corner and the ring's limits, from `make stfb-sizing`, and the ring's throughput curve and longest wire, from `make study`.
 
 ## Timing views
 
-The Liberty files in lib/ are characterised by `python -m wutrack.characterise` with ngspice 45 on the netlist that `signoff extract` writes, never on the schematic.
+The Liberty files in lib/ are characterised by `python -m wutrack.timing.characterise --project`, which `make` runs, with ngspice 45 on the netlist that `signoff extract` writes, never on the schematic.
 
 | File | Corner | Process | VDD | Temperature |
 |---|---|---|---|---|
@@ -81,11 +81,24 @@ The Liberty files in lib/ are characterised by `python -m wutrack.characterise` 
 | lib/wutrack_slow_1p08V_125C.lib | ss | mos_ss | 1.08 V | 125 °C |
 | lib/wutrack_fast_1p32V_m40C.lib | ff | mos_ff | 1.32 V | −40 °C |
 
-The units and thresholds are the kit's (ns, pF, 50% delay, 20% and 80% slew). The tables are 5 by 5, on points 1, 2, 4, 6 and 7 of the kit's seven input transitions and loads, so every entry is also a point of the kit's tables. Each deck drives the input with a straight ramp whose 20% to 80% time is the table's transition, with a largest step of 10 ps. A delay of a cell that holds state is taken from the side state that gives the slowest response. A C-element is written with a `statetable` and an output pin with `internal_node` and `state_function`, because `function` on a state node stops the flow's synthesis step. A cell with two state nodes (wu_wchb_buf) has one `statetable` over both, joined from the two nodes' tables, and an output that reads both nodes (LACK_B) has `state_function` alone.
+The units and thresholds are the kit's (ns, pF, 50% delay, 20% and 80% slew). The tables are 5 by 5, on points 1, 2, 4, 6 and 7 of the kit's seven input transitions and loads, so every entry is also a point of the kit's tables. Each deck drives the input with a straight ramp whose 20% to 80% time is the table's transition. A cell that holds state has an arc from each stable state that an input edge leaves, and its delay is taken from the side state that gives the slowest response. A C-element is written with a `statetable` and an output pin with `internal_node` and `state_function`, because `function` on a state node stops the flow's synthesis step. A cell with two state nodes (wu_wchb_buf) has one `statetable` over both, joined from the two nodes' tables, and an output that reads both nodes (LACK_B) has `state_function` alone.
+
+The characteriser runs the library, the kit reference cells and the kit builds in one pool of worker processes, one ngspice session a worker. For each cell and corner:
+
+| Step | What it does |
+|---|---|
+| Screen | One session drives a copy of the cell for every input edge from every stable state into its state, through the shortest legal input sequence (inputs change together only where no order decides the state), and measures every copy at one grid point, the kit's fourth input transition and load (329.4 ps, 64.8 fF). It gives each pin's capacitance. A second deck gives the leakage of every stable state at its operating point. |
+| Sweep | The copies whose delay at the screening point lies within 2% of the slowest side state of any of their arcs run over the whole grid, each started in its state from initial conditions on its outputs, 0.2 ns before the edge. A copy whose delay or transition there differs from the screened one by more than 2.5% or 1 ps is swept again from its preset. |
+| Choose | At each grid point the side state with the greatest delay gives the arc's delay, transition and energy. Side states within 1% of it count as equal and the first in the function's order is taken, so that a small numerical change cannot swap them. |
+| Hold | After each edge the deck runs for (1 ns + 30 ns/pF × load) × 1.5, scaled by the ratio of sg13g2_inv_1's transitions at the corner to those at tt in the kit's Liberty. A copy whose output is off its rail by more than 2% at the end, or whose supply still draws more than 100 nA plus half the end state's leakage, runs again alone with twice the hold, then four times; the rest of its session is kept. |
+| Energy | The supply charge from the edge to the end of the hold, less the leakage over that time, times VDD, less C·V² for each output that rises, split evenly over the outputs that the edge moves. |
+| Step | The largest time step is 10 ps up to the kit's second load (23.4 fF). Above it, it is a hundredth of the hold, and no more than an eighth of the fastest output transition at the screening point scaled to the load. ngspice runs with KLU and a truncation tolerance of 1. |
+
+A cell's input vectors are only those that its function file allows: wu_wchb_buf's `legal` states the dual-rail code, so no deck drives L0 and L1 high together. Each cell's JSON in build/char records the copies swept, any copy swept from its preset or run again, and the CPU seconds that it took.
 
 verilog/CELL.v is written from the typical Liberty. A UDP holds each state node, and each `specify` delay is the table entry at the second input transition (96.6 ps) and the second load (23.4 fF), the point that the datasheets quote.
 
-The kit cells sg13g2_inv_1, sg13g2_nand2_1, sg13g2_nor2_1 and sg13g2_o21ai_1 are characterised by the same code into build/kitref (never committed), on all seven of the kit's points and two more loads. `signoff run signoff/kitref.toml` compares those tables with the kit's own. The same functions built from kit cells, which the datasheets quote, are wrapped in kitbuild/ and characterised at tt by the same code. kitbuild/datasheets.toml lists their parts and what each datasheet sets its cell beside.
+The kit cells of signoff/kitref.toml (sg13g2_inv_1, sg13g2_nand2_1, sg13g2_nand2_2, sg13g2_nor2_1 and sg13g2_o21ai_1) are characterised by the same code into build/kitref (never committed), on all seven of the kit's points and two more loads. `signoff run signoff/kitref.toml` compares those tables with the kit's own. The same functions built from kit cells, which the datasheets quote, are wrapped in kitbuild/ and characterised by the same code at tt, at the datasheet's point and the screening point only. kitbuild/datasheets.toml lists their parts and what each datasheet sets its cell beside.
 
 ## Setting up
 
@@ -93,12 +106,15 @@ You need the IHP SG13G2 kit under `PDK_ROOT`, OpenROAD-flow-scripts under `FLOW_
 
 | Command | What it does |
 |---|---|
-| `make` | Installs the `wutrack` package into `.venv`, draws every cell into build/gds, writes its LEF, extracts it with `signoff extract`, characterises it at three corners, writes Liberty, Verilog and datasheets into build/, characterises the kit reference cells into build/kitref, routes the block and runs the keeper margins |
+| `make` | Installs the `wutrack` package into `.venv`, draws every cell into build/gds, writes its LEF, extracts it with `signoff extract`, characterises it at three corners with the kit reference cells and kit builds in one pool, writes Liberty, Verilog and datasheets into build/, routes the block and runs the keeper margins |
+| `make views` | Draws every cell into build/gds and writes its LEF into build/lef, which takes seconds |
 | `make block` | Places and routes the block of block/ with OpenROAD-flow-scripts into build/block |
 | `make update` | Runs `make` and copies the LEF, Liberty, Verilog, datasheets and keeper margins just built over the committed ones |
-| `make test` | Runs `make`, the unit tests, `signoff run signoff/wutrack.toml` and `signoff run signoff/kitref.toml`, then prints signoff/pending |
+| `make test` | Runs `make`, the unit tests, `make stfb-sizing`, then `signoff run signoff/wutrack.toml` and `signoff run signoff/kitref.toml` side by side, prints both reports and signoff/pending |
+| `make unit` | Runs `make`, then each file of tests/ in its own pytest process, side by side over the cores (`make unit-test_characterise` runs one file) |
 | `make margins` | Runs every keeper fight of the extracted C-elements at tt and at the skewed corners and writes build/margins/margins.md; part of `make` |
-| `make stfb-sizing` | Runs the STFB schematic benches at tt, ss, ff and the four skewed corners: the hand-over of every pairing of rail loads and the 9-stage ring with its wire study, into build/stfb; part of `make test` |
+| `make stfb-sizing` | Runs the STFB schematic benches at tt, ss, ff and the four skewed corners: the hand-over of every pairing of rail loads and the 9-stage ring with its limits, into build/stfb; part of `make test` |
+| `make study` | Runs the STFB ring studies, which gate nothing, into build/stfb/ring_study.md. These are the throughput against token count at tt with its hand count, and the longest Metal2 wire at every corner; not part of `make test` |
 | `make keeper` | Runs the keeper fights of wu_c2_1 and wu_ac2_1, and of one rail of wu_wchb_buf with its clear, on the schematic's devices alone, the second simulation of the margins tests |
 
 Pins sit on the Metal2 tracks of the technology LEF (every 0.48 um), each with a Via1 landing. The platform's make_tracks.tcl lays its Metal2 routing tracks every 0.42 um instead, so at most sites the router reaches a pin off its own track. Committed LEF, Liberty, Verilog, datasheets and doc/margins.md must equal the ones just built (Liberty figures within 1% or 0.5 ps), and `signoff run` checks that. After you change a cell, run `make update` and commit the views with the source.
@@ -126,7 +142,7 @@ The block has no clock. Its SDC gives the ports a virtual clock, and OpenSTA bre
 
 ## Sign-off
 
-The library is signed off by `signoff`, a command installed on the machine and not part of this repository. `signoff run signoff/wutrack.toml` checks the kit's DRC on each cell and on abutted cells, LVS against the schematic, extraction, the LEF against the layout, that no cell equals a kit cell, the logic, Liberty and timing arcs against its own ngspice runs on the extracted netlist at the corners of the limits file, DRC and LVS of the routed block, and the locked specification in signoff/wutrack.limits.toml. `signoff run signoff/kitref.toml` holds the characteriser to the kit's own Liberty tables: on the run of 2026-12-22 the median error of the kit reference cells' delays and transitions was 4.8% at tt, 4.0% at ss and 4.9% at ff, against a limit of 10%. Only a last line of `SIGNOFF PASS` means signed off. While anything is still open the verdict is `SIGNOFF OPEN`, and every open item stands in signoff/pending with its reason and the release that closes it. `make test` fails when either verdict is `SIGNOFF FAIL`.
+The library is signed off by `signoff`, a command installed on the machine and not part of this repository. `signoff run signoff/wutrack.toml` checks the kit's DRC on each cell and on abutted cells, LVS against the schematic, extraction, the LEF against the layout, that no cell equals a kit cell, the logic, Liberty and timing arcs against its own ngspice runs on the extracted netlist at the corners of the limits file, DRC and LVS of the routed block, and the locked specification in signoff/wutrack.limits.toml. The logic check runs at all five corners of the limits file: the three with Liberty, and fs at 1.08 V and 125 °C and sf at 1.32 V and −40 °C, where the single-track fights are thinnest. `signoff run signoff/kitref.toml` holds the characteriser to the kit's own Liberty tables: on the run of 2026-12-23 that followed the characteriser's rework, the median error of the kit reference cells' delays and transitions was 4.7% at tt, 4.0% at ss and 4.8% at ff, against a limit of 10%, and sg13g2_inv_1 was furthest from the kit at each corner (6.3%, 5.0% and 6.0%). Only a last line of `SIGNOFF PASS` means signed off. While anything is still open the verdict is `SIGNOFF OPEN`, and every open item stands in signoff/pending with its reason and the release that closes it. `make test` fails when either verdict is `SIGNOFF FAIL`.
 
 ## Repository
 
@@ -135,7 +151,7 @@ The library is signed off by `signoff`, a command installed on the machine and n
 | cells/CELL/ | the CDL schematic, stick description, function and datasheet text of each cell |
 | block/ | the routed block: netlist, SDC and the flow's config.mk |
 | kitbuild/ | the kit-cell builds of the library's functions, and the references of each datasheet |
-| wutrack/ | the generator: kit files, template, rule table, drawing, LEF, ngspice runs, characterisation, Liberty, Verilog and datasheets |
+| wutrack/ | the generator: kit files, CDL reading and ngspice runs at the top; layout/ (template, rule table, drawing, LEF, picture), timing/ (function models, characterisation decks, sessions and tables, Liberty, Verilog, datasheets) and benches/ (keeper margins, STFB hand-over and ring, wu_wchb_buf hand-over), layout/ and timing/ import only from the top, and benches/ from the top and timing/ |
 | lef/ | committed LEF abstracts |
 | lib/ | committed Liberty at three corners |
 | verilog/ | committed Verilog models |

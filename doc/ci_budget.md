@@ -40,7 +40,7 @@ A whole `.ci/run` of commit 8ee3f78, the first with `make stfb-sizing` in `make 
 
 One ngspice session of wu_c2_1 (4 arc copies on the 5 by 5 grid, one corner) takes 17 to 19 CPU seconds on one core. The kit reference cells run on all seven of the kit's points and two more loads (63 points), so a session of sg13g2_o21ai_1, with 10 arc copies, takes 74 CPU seconds at tt and ff. At ss it took 199 CPU seconds, because the first attempt did not settle within its hold time at the greatest load and the session ran again with the holds doubled. sg13g2_nor2_1 at ss ran twice for the same reason. That o21ai session at ss is the long pole of the kit reference on two cores.
 
-wu_wchb_buf is the first cell whose characterisation costs more than the kit reference. On 2026-12-23, on its extracted netlist with four worker processes, `python -m wutrack.characterise wu_wchb_buf` took 614 CPU seconds at tt, 1010 at ss and 612 at ff, about 37 CPU minutes, where the projection below allowed 9. Its ten input-output pairs come to 38 input edges over the reachable states, each on the 5 by 5 grid, and about 400 CPU seconds at ss are LACK_B rises run again with longer holds. Its kit build, kitbuild_wchb, took 899 CPU seconds at tt on the kit's grid. Its keeper margins add about 214 CPU seconds to `make margins`, and its unit tests about 35 CPU seconds. Two levers are open: declaring L0 and L1 exclusive, which would drop 20 of the 38 edges but needs a restriction in the function file and in the logic check, and characterising the kit builds on the library's grid, which took 456 CPU seconds for kitbuild_wchb with the same datasheet figures.
+wu_wchb_buf is the first cell whose characterisation costs more than the kit reference. On 2026-12-23, on its extracted netlist with four worker processes, `python -m wutrack.timing.characterise wu_wchb_buf` took 614 CPU seconds at tt, 1010 at ss and 612 at ff, about 37 CPU minutes, where the projection below allowed 9. Its ten input-output pairs come to 38 input edges over the reachable states, each on the 5 by 5 grid, and about 400 CPU seconds at ss are LACK_B rises run again with longer holds. Its kit build, kitbuild_wchb, took 899 CPU seconds at tt on the kit's grid. Its keeper margins add about 214 CPU seconds to `make margins`, and its unit tests about 35 CPU seconds. Two levers are open: declaring L0 and L1 exclusive, which would drop 20 of the 38 edges but needs a restriction in the function file and in the logic check, and characterising the kit builds on the library's grid, which took 456 CPU seconds for kitbuild_wchb with the same datasheet figures.
 
 A whole `.ci/run` of commit 3e8cf1a, which added wu_wchb_buf, its kit build, margins and unit tests and two wu_wchb_buf stages in the routed block, took 25 min 48 s of wall time and 104.2 CPU minutes on eight cores, from a fresh clone with an empty HOME. It was not run on two cores; at that CPU time it would take about 52 minutes there if both cores stayed busy, close to the 60-minute limit, so the levers above are needed before Release 2 adds its cells.
 

@@ -1,4 +1,4 @@
-<!-- Written by wutrack/margins.py with `make margins`. Do not edit by hand. -->
+<!-- Written by wutrack/benches/margins.py with `make margins`. Do not edit by hand. -->
 
 # Keeper margins
 
@@ -28,7 +28,7 @@ The time is taken from a transient run that walks the cell from all inputs low t
 | wu_c2_2 | fall | 24.913 | sf_1p32V_m40C | 1.274 | sf_1p08V_125C |
 | wu_ac2_1 | rise | 2.782 | fs_1p32V_m40C | 1.126 | fs_1p08V_125C |
 | wu_ac2_1 | fall | 12.522 | sf_1p32V_m40C | 1.266 | sf_1p08V_125C |
-| wu_wchb_buf | x0_rise | 2.782 | fs_1p32V_m40C | 1.181 | fs_1p08V_125C |
+| wu_wchb_buf | x0_rise | 2.782 | fs_1p32V_m40C | 1.182 | fs_1p08V_125C |
 | wu_wchb_buf | x0_fall | 8.796 | sf_1p32V_m40C | 1.287 | sf_1p08V_125C |
 | wu_wchb_buf | x0_clear | 3.711 | fs_1p32V_m40C | 1.148 | fs_1p08V_125C |
 | wu_wchb_buf | x1_rise | 2.782 | fs_1p32V_m40C | 1.179 | fs_1p08V_125C |
@@ -85,33 +85,33 @@ The time is taken from a transient run that walks the cell from all inputs low t
 | Fight | Corner | Supply and temperature | Ratio | Vector | Edge | Time at tt (ps) | Time (ps) | Time over tt | Result |
 |---|---|---|---|---|---|---|---|---|---|
 | x0_rise | tt_1p20V_25C | 1.20 V, 25 °C | 3.468 | LLLH | L0 fall from HLLH | 170.0 | 170.0 | 1.000 | reference |
-| x0_rise | fs_1p08V_125C | 1.08 V, 125 °C | 3.391 | LLLH | RACK_B fall from LLHH | 149.2 | 176.3 | 1.181 | met |
-| x0_rise | fs_1p32V_m40C | 1.32 V, −40 °C | 2.782 | LLLH | L0 fall from HHLH | 170.0 | 180.4 | 1.061 | met |
+| x0_rise | fs_1p08V_125C | 1.08 V, 125 °C | 3.391 | LLLH | RACK_B fall from LHHH | 149.2 | 176.3 | 1.182 | met |
+| x0_rise | fs_1p32V_m40C | 1.32 V, −40 °C | 2.782 | LLLH | L0 fall from HLLH | 170.0 | 180.4 | 1.061 | met |
 | x0_rise | sf_1p08V_125C | 1.08 V, 125 °C | 5.294 | LLLH | L0 fall from HLLH | 170.0 | 139.7 | 0.822 | met |
 | x0_rise | sf_1p32V_m40C | 1.32 V, −40 °C | 4.241 | LLLH | L0 fall from HLLH | 170.0 | 131.6 | 0.774 | met |
-| x0_fall | tt_1p20V_25C | 1.20 V, 25 °C | 11.194 | HLHH | L0 rise from LHHH | 143.8 | 143.8 | 1.000 | reference |
+| x0_fall | tt_1p20V_25C | 1.20 V, 25 °C | 11.194 | HLHH | L0 rise from LLHH | 143.8 | 143.8 | 1.000 | reference |
 | x0_fall | fs_1p08V_125C | 1.08 V, 125 °C | 14.536 | HLHH | RESET_B rise from HLHL | 135.8 | 134.5 | 0.990 | met |
-| x0_fall | fs_1p32V_m40C | 1.32 V, −40 °C | 10.994 | HLHH | L0 rise from LHHH | 143.8 | 113.3 | 0.788 | met |
+| x0_fall | fs_1p32V_m40C | 1.32 V, −40 °C | 10.994 | HLHH | L0 rise from LLHH | 143.8 | 113.3 | 0.788 | met |
 | x0_fall | sf_1p08V_125C | 1.08 V, 125 °C | 10.242 | HLHH | RESET_B rise from HLHL | 135.8 | 174.8 | 1.287 | met |
 | x0_fall | sf_1p32V_m40C | 1.32 V, −40 °C | 8.796 | HLHH | L0 rise from LLHH | 143.8 | 140.9 | 0.980 | met |
 | x0_clear | tt_1p20V_25C | 1.20 V, 25 °C | 4.620 | LLHL | RESET_B fall from HLHH | 180.9 | 180.9 | 1.000 | reference |
-| x0_clear | fs_1p08V_125C | 1.08 V, 125 °C | 4.523 | HLHL | RESET_B fall from HHHH | 180.0 | 206.7 | 1.148 | met |
-| x0_clear | fs_1p32V_m40C | 1.32 V, −40 °C | 3.711 | LLHL | RESET_B fall from LHHH | 157.6 | 165.0 | 1.047 | met |
+| x0_clear | fs_1p08V_125C | 1.08 V, 125 °C | 4.523 | HLHL | RESET_B fall from HLHH | 180.9 | 207.7 | 1.148 | met |
+| x0_clear | fs_1p32V_m40C | 1.32 V, −40 °C | 3.711 | LLHL | RESET_B fall from LHHH | 157.7 | 165.0 | 1.047 | met |
 | x0_clear | sf_1p08V_125C | 1.08 V, 125 °C | 7.011 | HLHL | RESET_B fall from HLHH | 180.9 | 158.0 | 0.873 | met |
 | x0_clear | sf_1p32V_m40C | 1.32 V, −40 °C | 5.619 | LLHL | RESET_B fall from HLHH | 180.9 | 145.4 | 0.804 | met |
 | x1_rise | tt_1p20V_25C | 1.20 V, 25 °C | 3.468 | LLLH | L1 fall from LHLH | 169.7 | 169.7 | 1.000 | reference |
-| x1_rise | fs_1p08V_125C | 1.08 V, 125 °C | 3.391 | LLLH | RACK_B fall from LLHH | 147.7 | 174.1 | 1.179 | met |
-| x1_rise | fs_1p32V_m40C | 1.32 V, −40 °C | 2.782 | LLLH | L1 fall from HHLH | 169.7 | 180.1 | 1.062 | met |
+| x1_rise | fs_1p08V_125C | 1.08 V, 125 °C | 3.391 | LLLH | RACK_B fall from HLHH | 147.7 | 174.1 | 1.179 | met |
+| x1_rise | fs_1p32V_m40C | 1.32 V, −40 °C | 2.782 | LLLH | L1 fall from LHLH | 169.7 | 180.1 | 1.062 | met |
 | x1_rise | sf_1p08V_125C | 1.08 V, 125 °C | 5.294 | LLLH | L1 fall from LHLH | 169.7 | 139.3 | 0.821 | met |
 | x1_rise | sf_1p32V_m40C | 1.32 V, −40 °C | 4.242 | LLLH | L1 fall from LHLH | 169.7 | 131.3 | 0.774 | met |
-| x1_fall | tt_1p20V_25C | 1.20 V, 25 °C | 11.194 | LHHH | L1 rise from HLHH | 143.4 | 143.4 | 1.000 | reference |
+| x1_fall | tt_1p20V_25C | 1.20 V, 25 °C | 11.194 | LHHH | L1 rise from LLHH | 143.4 | 143.4 | 1.000 | reference |
 | x1_fall | fs_1p08V_125C | 1.08 V, 125 °C | 14.536 | LHHH | RESET_B rise from LHHL | 135.9 | 134.6 | 0.991 | met |
-| x1_fall | fs_1p32V_m40C | 1.32 V, −40 °C | 10.994 | LHHH | L1 rise from HLHH | 143.4 | 112.9 | 0.788 | met |
+| x1_fall | fs_1p32V_m40C | 1.32 V, −40 °C | 10.994 | LHHH | L1 rise from LLHH | 143.4 | 112.9 | 0.788 | met |
 | x1_fall | sf_1p08V_125C | 1.08 V, 125 °C | 10.242 | LHHH | RESET_B rise from LHHL | 135.9 | 175.0 | 1.288 | met |
-| x1_fall | sf_1p32V_m40C | 1.32 V, −40 °C | 8.796 | LHHH | RACK_B rise from HHLH | 135.2 | 132.7 | 0.982 | met |
+| x1_fall | sf_1p32V_m40C | 1.32 V, −40 °C | 8.796 | LHHH | RACK_B rise from LHLH | 136.5 | 133.8 | 0.981 | met |
 | x1_clear | tt_1p20V_25C | 1.20 V, 25 °C | 4.621 | LLHL | RESET_B fall from LHHH | 181.0 | 181.0 | 1.000 | reference |
-| x1_clear | fs_1p08V_125C | 1.08 V, 125 °C | 4.523 | LHHL | RESET_B fall from HHHH | 180.1 | 206.9 | 1.149 | met |
-| x1_clear | fs_1p32V_m40C | 1.32 V, −40 °C | 3.711 | LLHL | RESET_B fall from HLHH | 157.9 | 165.2 | 1.046 | met |
+| x1_clear | fs_1p08V_125C | 1.08 V, 125 °C | 4.523 | LHHL | RESET_B fall from LHHH | 181.0 | 207.9 | 1.149 | met |
+| x1_clear | fs_1p32V_m40C | 1.32 V, −40 °C | 3.711 | LLHL | RESET_B fall from HLHH | 158.0 | 165.2 | 1.046 | met |
 | x1_clear | sf_1p08V_125C | 1.08 V, 125 °C | 7.011 | LHHL | RESET_B fall from LHHH | 181.0 | 158.2 | 0.874 | met |
 | x1_clear | sf_1p32V_m40C | 1.32 V, −40 °C | 5.620 | LLHL | RESET_B fall from LHHH | 181.0 | 145.4 | 0.803 | met |
 
@@ -121,4 +121,4 @@ Every fight meets both limits at every skewed corner, and every node switches at
 
 ## Run
 
-These figures were made by `python -m wutrack.margins wu_c2_1 wu_c2_2 wu_ac2_1 wu_wchb_buf` with ngspice-45, in two runs per cell and corner (the operating points and the edges), on `build/extracted/wu_c2_1.spice` and `build/extracted/wu_c2_2.spice` and `build/extracted/wu_ac2_1.spice` and `build/extracted/wu_wchb_buf.spice` as written by `signoff extract`. `make keeper` runs the same fights on the schematic's devices alone (benches/c2_keeper_ratio.sp, no parasitics), and the unit tests check that its ratios for wu_c2_1 agree with these within 10% at tt and at fs, 1.32 V, −40 °C. benches/wchb_keeper_ratio.sp holds the rise, fall and clear fights of wu_wchb_buf in the same way, and the unit tests check that its ratios at tt agree within 1% with those that this method gives on the schematic of wu_wchb_buf.
+These figures were made by `python -m wutrack.benches.margins wu_c2_1 wu_c2_2 wu_ac2_1 wu_wchb_buf` with ngspice-45, in two runs per cell and corner (the operating points and the edges), on `build/extracted/wu_c2_1.spice` and `build/extracted/wu_c2_2.spice` and `build/extracted/wu_ac2_1.spice` and `build/extracted/wu_wchb_buf.spice` as written by `signoff extract`. `make keeper` runs the same fights on the schematic's devices alone (benches/c2_keeper_ratio.sp, no parasitics), and the unit tests check that its ratios for wu_c2_1 agree with these within 10% at tt and at fs, 1.32 V, −40 °C. benches/wchb_keeper_ratio.sp holds the rise, fall and clear fights of wu_wchb_buf in the same way, and the unit tests check that its ratios at tt agree within 1% with those that this method gives on the schematic of wu_wchb_buf.

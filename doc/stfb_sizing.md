@@ -55,7 +55,7 @@ The pin figures are the charge into each pin over a full 1.2 V swing at tt, from
 
 ## Hand-over
 
-The hand-over is measured in a ring of nine schematic stages that holds eight tokens, so the sender of the stage under test always has its next token ready. For each pairing of the least and greatest input load (the rail that the sender drives into the stage) and output load (the rail that the stage drives), two limits apply at every corner. The input rail must fall at least a tenth of the supply below the trip point of the sender's rail keeper while A is high, so that the keeper flips and finishes the discharge. A must fall through mid-rail before the sender's state node turns its driver on for the next token. The table gives the pulse length, the first margin and the second (the sender gap), from `make stfb-sizing` (python -m wutrack.handover) run on 2026-12-22 on the schematics as committed. The command writes every figure of the run into build/stfb/handover.md.
+The hand-over is measured in a ring of nine schematic stages that holds eight tokens, so the sender of the stage under test always has its next token ready. For each pairing of the least and greatest input load (the rail that the sender drives into the stage) and output load (the rail that the stage drives), two limits apply at every corner. The input rail must fall at least a tenth of the supply below the trip point of the sender's rail keeper while A is high, so that the keeper flips and finishes the discharge. A must fall through mid-rail before the sender's state node turns its driver on for the next token. The table gives the pulse length, the first margin and the second (the sender gap), from `make stfb-sizing` (python -m wutrack.benches.handover) run on 2026-12-22 on the schematics as committed. The command writes every figure of the run into build/stfb/handover.md.
 
 | Corner | Pulse (ps), least in | Pulse (ps), greatest in | Least margin below the trip point (mV) | Least sender gap (ps) |
 |---|---|---|---|---|
@@ -73,7 +73,7 @@ The same run gives the device ratios at each corner. The drive ratio (driver ove
 
 ## Ring
 
-The ring bench (python -m wutrack.ring, part of `make stfb-sizing`, run on 2026-12-22) loads the pattern 11-0-1--- (a token value or an empty stage for each of the nine stages) into a ring whose every second rail carries the greatest load, releases each receiver of an init stage 0.3 ns before its sender, and reads the tokens at stage 8. At every corner the ring kept its four tokens for at least 12 rounds with no token error, and the supply current during reset settled below 0.6 uA for the whole ring, against a limit of 2 uA.
+The ring bench (python -m wutrack.benches.ring, part of `make stfb-sizing`, run on 2026-12-22) loads the pattern 11-0-1--- (a token value or an empty stage for each of the nine stages) into a ring whose every second rail carries the greatest load, releases each receiver of an init stage 0.3 ns before its sender, and reads the tokens at stage 8. At every corner the ring kept its four tokens for at least 12 rounds with no token error, and the supply current during reset settled below 0.6 uA for the whole ring, against a limit of 2 uA.
 
 | Corner | Round (ns) | Rounds run |
 |---|---|---|
@@ -85,7 +85,7 @@ The ring bench (python -m wutrack.ring, part of `make stfb-sizing`, run on 2026-
 | sf, 1.08 V, 125 °C | 2.946 | 13 |
 | sf, 1.32 V, −40 °C | 1.838 | 13 |
 
-Throughput at tt against the number of tokens in the same ring:
+Throughput at tt against the number of tokens in the same ring, a study that `make study` runs:
 
 | Tokens | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
 |---|---|---|---|---|---|---|---|---|
@@ -96,4 +96,4 @@ The ring runs fastest with three tokens (1.95 tokens per ns). With one token the
 
 ## Longest wire
 
-With a Metal2 wire on every second rail (2.535 ohm/um and 0.169 fF/um from the flow's setRC.tcl, in ten RC sections), the ring kept its tokens with 100 um at every corner and with 200 um at every corner except ss, where it lost tokens. 500 um stopped the ring at every corner where it was run. The stages are therefore sized for the stated greatest load of 20 fF (about 118 um), not for the 1 mm wires of the Async1 chip, whose 0.25 um stages were sized for up to 1 mm. A longer single-track wire needs a larger acknowledge pull-down and a longer pulse, or a repeater stage.
+In the wire study, which `make study` runs, with a Metal2 wire on every second rail (2.535 ohm/um and 0.169 fF/um from the flow's setRC.tcl, in ten RC sections), the ring kept its tokens with 100 um at every corner and with 200 um at every corner except ss, where it lost tokens. 500 um stopped the ring at every corner where it was run. The stages are therefore sized for the stated greatest load of 20 fF (about 118 um), not for the 1 mm wires of the Async1 chip, whose 0.25 um stages were sized for up to 1 mm. A longer single-track wire needs a larger acknowledge pull-down and a longer pulse, or a repeater stage.
