@@ -416,7 +416,7 @@ def test_an_edge_that_moves_no_output_still_gives_a_capacitance(tmp_path):
         tables.combine(deck.cell, keyed, grid, records, (1, 1), deck.points, leaks(ASYMMETRIC))
 
 
-# Sessions: a copy that has not settled runs again alone
+# Sessions: a copy that has not settled runs again alone, or from its preset
 
 def test_an_unsettled_copy_runs_again_alone_with_a_longer_hold(tmp_path, monkeypatch):
     cell = make_cell(tmp_path, WCHB)
@@ -428,19 +428,20 @@ def test_an_unsettled_copy_runs_again_alone_with_a_longer_hold(tmp_path, monkeyp
 
     def run(text, folder, process_kit=None):
         decks.append((Path(folder).name, text))
-        deck = Deck(cell, [copy for _, copy in items], [(1, 0), (1, 1)], False) if not decks[1:] else \
-            Deck(cell, [items[slow][1]], [(1, 0)], False, 2)
+        deck = Deck(cell, [copy for _, copy in items], [(1, 0), (1, 1)]) if not decks[1:] else \
+            Deck(cell, [items[slow][1]], [(1, 0)], True, 2)
         if len(decks) == 1:
             label = deck.numbers[slow][1]
             return fake_output(deck, **{f"final_{label}_1_0": late})
         return fake_output(deck, **{f"dly_{deck.numbers[0][1]}_1_0": 7e-11})
 
     monkeypatch.setattr(spice, "run", run)
-    records, cpu, retries = session.measure(cell, items, [(1, 0), (1, 1)], False, leaks(WCHB), tmp_path / "run")
+    records, cpu, retries, left = session.measure(cell, items, [(1, 0), (1, 1)], True, leaks(WCHB),
+                                                  tmp_path / "run")
     print(retries)
     assert len(decks) == 2, "one session and one copy run again, not the whole session"
     assert decks[1][1].count("\nx") == 1 and decks[1][1].count("\ntran ") == 1
-    assert [(retry["scale"], retry["points"]) for retry in retries] == [(2, [(1, 0)])]
+    assert [(retry["scale"], retry["points"]) for retry in retries] == [(2, [(1, 0)])] and left == []
     assert records[(slow, (1, 0))]["arcs"][1]["dly"] == 7e-11 and records[(slow, (1, 0))]["scale"] == 2
     assert records[(slow, (1, 1))]["scale"] == 1 and len(records) == len(items) * 2
 
@@ -453,13 +454,68 @@ def test_a_copy_that_never_settles_fails_after_the_longest_hold(tmp_path, monkey
     def run(text, folder, process_kit=None):
         calls.append(text)
         scale = session.SCALES[len(calls) - 1]
-        deck = Deck(cell, [copy for _, copy in items] if len(calls) == 1 else [items[1][1]], [(0, 0)], False, scale)
+        deck = Deck(cell, [copy for _, copy in items] if len(calls) == 1 else [items[1][1]], [(0, 0)], True, scale)
         return fake_output(deck, **{f"final_{deck.numbers[-1][0]}_0_0": 0.6})
 
     monkeypatch.setattr(spice, "run", run)
     with pytest.raises(tables.Unsettled, match=f"{session.SCALES[-1]} times the hold"):
-        session.measure(cell, items, [(0, 0)], False, leaks(INVERTER), tmp_path / "run")
+        session.measure(cell, items, [(0, 0)], True, leaks(INVERTER), tmp_path / "run")
     assert len(calls) == len(session.SCALES)
+
+
+def test_a_started_copy_that_does_not_settle_is_left_to_its_preset(tmp_path, monkeypatch):
+    # Started from initial conditions, a copy may begin in another state and never switch: no hold helps it
+    cell = make_cell(tmp_path, INVERTER)
+    items = list(enumerate(copies(INVERTER)))
+    calls = []
+
+    def run(text, folder, process_kit=None):
+        calls.append(text)
+        deck = Deck(cell, [copy for _, copy in items], [(0, 0), (0, 1)], False)
+        return "\n".join(line for line in fake_output(deck).splitlines() if not line.startswith("dly_1_0_1 "))
+
+    monkeypatch.setattr(spice, "run", run)
+    records, cpu, retries, left = session.measure(cell, items, [(0, 0), (0, 1)], False, leaks(INVERTER),
+                                                  tmp_path / "run")
+    assert len(calls) == 1 and retries == [] and left == [1]
+    assert set(records) == {(0, (0, 0)), (0, (0, 1))}, "none of the copy's points is kept"
+
+
+def test_a_cell_sweeps_an_unsettled_started_copy_from_its_preset(tmp_path, monkeypatch, process_kit):
+    # The inverter's falling-output copy never switches when started; its tables come from the preset sweep
+    made = []
+    original = Deck.__init__
+
+    def remember(self, *arguments, **keywords):
+        original(self, *arguments, **keywords)
+        made.append(self)
+
+    def run(text, folder, process_kit=None):
+        if " leakage at " in text.splitlines()[0]:
+            return "".join(f"leak_{number} = {LEAK}\n" for number in range(text.count("\nvleak")))
+        deck = made[-1]
+        changes = {}
+        for number, copy in enumerate(deck.copies):
+            if isinstance(copy, Edge) and not copy.arcs[0].output_rises:
+                for i, j in deck.points:
+                    label = deck.numbers[number][0]
+                    changes[f"dly_{label}_{i}_{j}"] = 5e-11 if deck.presets else 2e-11
+                    if not deck.presets:
+                        changes[f"final_{label}_{i}_{j}"] = 1.2
+        return fake_output(deck, **changes)
+
+    monkeypatch.setattr(Deck, "__init__", remember)
+    monkeypatch.setattr(spice, "run", run)
+    netlist = make_cell(tmp_path, INVERTER).netlist
+    result = characterise.characterise("cinv", netlist, INVERTER, TT, [0.02, 0.1], [0.001, 0.01], tmp_path / "runs",
+                                       1.0, process_kit)
+    falling, = [arc for arc in result["arcs"] if not arc["output_rises"]]
+    rising, = [arc for arc in result["arcs"] if arc["output_rises"]]
+    print(result["screened"], result["cost"])
+    assert result["screened"]["unsettled_started"] == ["A rise from (0,)"]
+    assert result["screened"]["preset"] == ["A rise from (0,)"]
+    assert falling["delay"] == [[0.05, 0.05], [0.05, 0.05]] and rising["delay"] == [[0.02, 0.02], [0.02, 0.02]]
+    assert result["cost"]["sessions"] == 3 and result["cost"]["retries"] == []
 
 
 @pytest.mark.parametrize("problem, kept", [

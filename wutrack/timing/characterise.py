@@ -135,8 +135,8 @@ def shares(items, limit=SESSION_COPIES):
 
 class Task:
     """One cell at one corner: every copy screened at one point with presets, the slowest side states swept over
-    the grid from initial conditions, and swept again with presets where the two disagree at the screening
-    point."""
+    the grid from initial conditions, and swept again with presets where the two disagree at the screening point
+    or where a started copy did not settle."""
 
     def __init__(self, cell, points, screen, target, folder, area, process_kit=None):
         self.cell, self.points, self.screen = cell, list(points), screen
@@ -148,7 +148,7 @@ class Task:
         self.copies = {key: replace(copy, path=tuple(paths[(copy.vector, copy.state)]))
                        for key, copy in enumerate(copies(cell.model))}
         self.grid, self.cpu, self.sessions, self.retries = {}, 0.0, 0, []
-        self.problem, self.outstanding, self.swept, self.preset = None, 0, [], []
+        self.problem, self.outstanding, self.swept, self.preset, self.unstarted = None, 0, [], [], []
 
     def _job(self, kind, function, *arguments):
         self.outstanding += 1
@@ -178,9 +178,11 @@ class Task:
             self.swept = tables.screened(self.copies, self.screened, self.screen)
             return self._sweeps("sweep", self.swept, False)
         self.grid |= result["records"]
+        self.unstarted += result.get("unstarted", [])
         if kind == "sweep" and self.outstanding == 0:
-            edges = {key: self.copies[key] for key in self.swept}
-            self.preset = tables.disagreeing(edges, self.grid, self.screened, self.screen)
+            edges = {key: self.copies[key] for key in self.swept if key not in self.unstarted}
+            self.preset = sorted(set(tables.disagreeing(edges, self.grid, self.screened, self.screen)) |
+                                 set(self.unstarted))
             if self.preset:
                 return self._sweeps("preset", self.preset, True)
         return []
@@ -206,7 +208,8 @@ class Task:
                 "screened": {"point": list(self.screen), "copies": len(self.copies),
                              "pace_ns_per_pf": round(self.cell.pace * 1e9, 4),
                              "swept": [tables.label(self.copies[key]) for key in self.swept],
-                             "preset": [tables.label(self.copies[key]) for key in self.preset]},
+                             "preset": [tables.label(self.copies[key]) for key in self.preset],
+                             "unsettled_started": [tables.label(self.copies[key]) for key in sorted(self.unstarted)]},
                 "cost": {"cpu_s": round(self.cpu, 1), "sessions": self.sessions, "retries": self.retries}}
 
     def finish(self):

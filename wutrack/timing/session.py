@@ -33,13 +33,22 @@ def output(deck_text, folder, process_kit=None):
 
 
 def measure(cell, items, points, presets, leaks, folder, process_kit=None):
-    """Records of each (key, point) of the keyed copies, with the CPU seconds and the copies run again. A copy that
-    has not settled, or whose output never crossed, runs again alone at those points with a longer hold."""
+    """Records of each (key, point) of the keyed copies, the CPU seconds, the copies run again and the keys of the
+    copies left to presets.
+
+    In a preset deck, a copy that has not settled, or whose output never crossed, runs again alone at those points
+    with a longer hold. In a deck started from initial conditions, such a copy may have started in another state
+    than its outputs tell (an internal node that the outputs do not set), so its records are dropped and its key
+    returned, to be swept from its preset."""
     keys = [key for key, _ in items]
     deck = Deck(cell, [copy for _, copy in items], points, presets)
     text, cpu = output(deck.text(), folder, process_kit)
     records, lacking = tables.read(deck, text)
     pending = lacking | unsettled(deck, records, leaks)
+    if not presets:
+        left = {number for number, _ in pending}
+        kept = {(keys[number], point): record for (number, point), record in records.items() if number not in left}
+        return kept, cpu, [], sorted(keys[number] for number in left)
     retries = []
     for scale in SCALES[1:]:
         if not pending:
@@ -65,7 +74,7 @@ def measure(cell, items, points, presets, leaks, folder, process_kit=None):
         reasons = tables.problems(cell, deck.copies[number], record, leaks) if record else ["no crossing"]
         raise tables.Unsettled(f"{cell.name} at {cell.corner.name}, point {point[0]},{point[1]}: "
                                f"{'; '.join(reasons)} with {SCALES[-1]} times the hold")
-    return {(keys[number], point): record for (number, point), record in records.items()}, cpu, retries
+    return {(keys[number], point): record for (number, point), record in records.items()}, cpu, retries, []
 
 
 def unsettled(deck, records, leaks):
@@ -78,11 +87,12 @@ def screen(cell, items, point, folder, process_kit=None):
     states = sorted(cell.model.reachable())
     text, cpu = output(leakage_deck(cell, states), Path(folder) / "leakage", process_kit)
     leaks = dict(zip(states, tables.leakage(text, len(states))))
-    records, used, retries = measure(cell, items, [point], True, leaks, folder, process_kit)
+    records, used, retries, _ = measure(cell, items, [point], True, leaks, folder, process_kit)
     return {"leaks": leaks, "records": records, "cpu": cpu + used, "retries": retries}
 
 
 def sweep(cell, items, points, presets, leaks, folder, process_kit=None):
-    """Copies over the grid points, each driven into its state or started in it."""
-    records, cpu, retries = measure(cell, items, points, presets, leaks, folder, process_kit)
-    return {"records": records, "cpu": cpu, "retries": retries}
+    """Copies over the grid points, each driven into its state or started in it, and the keys of started copies
+    that did not settle."""
+    records, cpu, retries, unsettled_keys = measure(cell, items, points, presets, leaks, folder, process_kit)
+    return {"records": records, "cpu": cpu, "retries": retries, "unstarted": unsettled_keys}
