@@ -1,70 +1,95 @@
 # CI budget
 
-CI must end within 60 minutes of wall time on a two-core machine, through Release 3. Characterisation dominates today, and the kit reference cells cost ten times as much as wu_c2_1 itself.
+CI must end within 60 minutes of wall time, and a later machine may have only two cores, so the budget is kept in wall minutes on two cores (architecture, Budgets). A stage that runs one process at a time counts whole; a stage whose pool keeps both cores busy counts half its CPU time. Every figure below names the run that made it. CPU time is user plus system time, from GNU time or from the characteriser's own count (the CPU seconds of its ngspice sessions, which each cell's JSON in build/char keeps under `cost`).
 
-## Measured stages
+## Whole runs
 
-Both runs below were made on 2026-12-22 on a fresh clone of commit 3fa3c20 (wu_c2_1 characterised, no routed block), with an empty HOME. Each stage was the make target or command in the table, timed with GNU time. The first run had all eight cores of this machine. The second was pinned to two cores with `taskset -c 0,1`, so the characteriser's pool was two sessions wide, as on the CI machine. CPU time is user plus system time.
+Each run is a fresh clone of main with the shared documents beside it, `bash .ci/run` with an empty HOME, timed with GNU time. The two-core runs were pinned with `taskset -c 0,1`, so the characteriser's pool, the unit tests and the flow were two wide, as on the CI machine.
 
-| Stage | Command | CPU (s) | Wall, 8 cores (s) | Wall, 2 cores (s) |
+| Run | Commit | Cores | Wall | CPU minutes |
 |---|---|---|---|---|
-| Install | `make .venv/installed` | 11.1 | 11.7 | 11.8 |
-| Draw and LEF | `make views` | 2.3 | 0.8 | 0.7 |
-| Extract | `make build/extracted/wu_c2_1.spice` | 2.3 | 1.6 | 1.4 |
-| Characterise wu_c2_1, Liberty, Verilog | `make models` | 59.6 | 21.4 | 36.7 |
-| Kit reference cells and the kit-built C-element | `make kitref` | 568.8 | 279.9 | 344.4 |
-| Datasheets | `make datasheets` | 0.7 | 0.7 | 0.6 |
-| Unit tests | `pytest -q tests` | 11.1 | 7.9 | 6.6 |
-| Sign-off of the library | `signoff run signoff/wutrack.toml` | 39.1 | 7.6 | 15.3 |
-| Sign-off of the kit reference | `signoff run signoff/kitref.toml` | 17.9 | 3.9 | 8.4 |
-| Total | | 712.9 | 335.4 | 425.8 |
+| A | c8b1ec9, the characteriser's rework | 2 | 31 min 24 s | 58.7 |
+| B | cd87b18, with the sequence test at a 50 ps step | 2 | 25 min 53 s | 48.3 |
+| C | RUN_C_COMMIT, this page | 8 | RUN_C_WALL | RUN_C_CPU |
+| badd238 | before the rework | 8 | 30 min 06 s | 122 |
+| badd238 | before the rework | 2 | 62 min 03 s | not recorded |
 
-The CPU column is from the eight-core run; the two-core run used 672 CPU seconds.
+The bound for this release is 35 minutes of wall time and 60 CPU minutes on two cores. Run A met both, with 1.3 CPU minutes to spare; the sequence test then took a largest step of 50 ps instead of 10 ps (it judges the same levels, see tests/test_sequences.py), and run B is the reference from here on. During run A other simulations ran on the machine's other six cores, and its characterisation took 15% more CPU time than run B's for the same sessions, so figures of the two runs differ by that much without any change of code.
 
-The routed block was added after these runs and timed on its own later the same day, once with the flow's NUM_CORES at 8 and once at 2, pinned with `taskset -c 6,7`. The routed check is part of the library's sign-off run once the block exists, and was timed alone with `--only routed` on eight cores.
+## Stages
 
-| Stage | Command | CPU (s) | Wall, 8 cores (s) | Wall, 2 cores (s) |
+The stage times are read from run B's log, in which each line carries the seconds since the start.
+
+| Stage | Kind | Wall, run B (s) |
+|---|---|---|
+| Install (apt, venv) | serial | 21 |
+| Draw, LEF, extract | serial | 15 |
+| Characterisation of the library, the kit reference cells and the kit builds | pooled, 707.7 CPU s | 357 |
+| Liberty, Verilog, datasheets, routed block | serial; the flow takes both cores | 56 |
+| Keeper margins | pooled | 95 |
+| Unit tests, a pytest process per file | side by side | 153 |
+| STFB hand-over bench (schematic) | pooled | 453 |
+| STFB ring limits (schematic) | pooled | 243 |
+| Both signoff runs | side by side | 160 |
+| Total | | 1553 |
+
+## Characterisation by cell and corner
+
+CPU seconds of each cell at each corner in run B. Each cell is screened at one point, swept over its grid (5 by 5 for the library, 7 by 9 for the kit reference) and, where a copy disagrees with its screening or does not settle when started, swept again from its preset. The kit builds run at the datasheet point and the screening point only, at tt.
+
+| Cell | tt | ss | ff | Total |
 |---|---|---|---|---|
-| Routed block | `make block` | 73.8 | 51.3 | 47.2 |
-| Routed check | `signoff run signoff/wutrack.toml --only routed` | 30.7 | 16.4 | not run |
+| wu_c2_1 | 6.8 | 7.0 | 7.0 | 20.8 |
+| wu_c2_2 | 12.9 | 13.2 | 19.5 | 45.6 |
+| wu_ac2_1 | 7.0 | 7.2 | 6.9 | 21.1 |
+| wu_wchb_buf | 133.9 | 144.8 | 128.8 | 407.5 |
+| sg13g2_inv_1 | 2.4 | 2.5 | 2.3 | 7.2 |
+| sg13g2_nand2_1 | 7.5 | 7.8 | 7.4 | 22.7 |
+| sg13g2_nand2_2 | 15.2 | 16.2 | 14.4 | 45.8 |
+| sg13g2_nor2_1 | 7.8 | 8.1 | 7.6 | 23.5 |
+| sg13g2_o21ai_1 | 26.6 | 28.4 | 25.7 | 80.7 |
+| kitbuild_ac2 | 1.4 | – | – | 1.4 |
+| kitbuild_c2 | 2.2 | – | – | 2.2 |
+| kitbuild_wchb | 29.2 | – | – | 29.2 |
+| All | | | | 707.7 |
 
-The two-core flow used 50.5 CPU seconds. The whole of CI takes about 8 minutes on two cores today, the routed block included. `.ci/run` adds the apt-get update and install of make, which took about 10 s on this machine.
+wu_c2_2 at ff swept one copy again from its preset, because its started deck and its screening differed at the screening point by more than 2.5% or 1 ps in a delay or transition, and kitbuild_wchb did the same for one copy. No copy of any cell ran again with a longer hold, at any corner.
 
-A whole `.ci/run` of commit c339756, which added wu_ac2_1, the kit builds, the sequence tests and the two fault entries, took 7 min 46 s of wall time and 19.6 CPU minutes on the eight cores of this machine, from a fresh clone with an empty HOME. It was not timed stage by stage, and not on two cores.
+wu_wchb_buf's three corners took 407.5 CPU seconds in run B and 476.7 in run A, within the issue's bound of 10 CPU minutes, and kitbuild_wchb 29.2 and 34.0 s, within its bound of one minute. Before the rework, this page recorded 614, 1010 and 612 s for wu_wchb_buf (2026-12-23, four workers) and 899 s for kitbuild_wchb on the kit's grid.
 
-A whole `.ci/run` of commit 527721d, which added wu_c2_2, sg13g2_nand2_2 in the kit reference, the margins run (about 30 CPU seconds for three cells) and the drive test, took 8 min 51 s of wall time and 27.2 CPU minutes on eight cores, from a fresh clone with an empty HOME. Its unit tests took 103 s of wall time on eight cores, most of it the sequence test of five netlists.
+The rework's levers, as measured on wu_wchb_buf at tt on eight cores during the rework, one ngspice session a worker. Other runs shared the machine with some of them, so their CPU seconds compare only to within about 15%.
 
-`make stfb-sizing`, which `make test` runs after the unit tests, adds the STFB schematic benches. On 2026-12-22, on eight cores, the hand-over bench took 121 s of wall time and 8.5 CPU minutes, and the ring bench with its throughput and wire study 124 s and 12.7 CPU minutes (both timed with GNU time on their own). That is about 21 CPU minutes, where the projection below allowed 15 for all the ring, idle-hold and charge-sharing benches of Release 2, so the bench stop times and the wire grid are now levers too.
+| Change | CPU s at tt | What it moved |
+|---|---|---|
+| Screening, initial conditions, corner-scaled holds, a largest step of a hundredth of the hold, KLU | 163 | transitions at 64.8 fF and above by up to 1.5%, energies at 0.3 pF by up to 30%, against a run at 10 ps throughout (443 s) |
+| The same with ngspice's truncation tolerance at 1 | 164 | energies within 2.3% of the 10 ps run; wu_c2_2's transitions still 3.8% off |
+| The same with the step held to an eighth of the fastest transition, scaled to the load (the rule kept) | 183 | every delay and transition within 0.8% of the 10 ps run but one near-equal side state (see the README); energies within 4.3% (0.63 fJ) |
+| A hold margin of 1.2 instead of 1.5 | 172 | four copies run again alone at ss; not kept |
 
-A whole `.ci/run` of commit 8ee3f78, the first with `make stfb-sizing` in `make test`, took 12 min 2 s of wall time and 49.7 CPU minutes on eight cores, from a fresh clone with an empty HOME. It was not run on two cores; at that CPU time it would take about 25 minutes there if both cores stayed busy.
+## wu_stfb_buf on its schematic
 
-One ngspice session of wu_c2_1 (4 arc copies on the 5 by 5 grid, one corner) takes 17 to 19 CPU seconds on one core. The kit reference cells run on all seven of the kit's points and two more loads (63 points), so a session of sg13g2_o21ai_1, with 10 arc copies, takes 74 CPU seconds at tt and ff. At ss it took 199 CPU seconds, because the first attempt did not settle within its hold time at the greatest load and the session ran again with the holds doubled. sg13g2_nor2_1 at ss ran twice for the same reason. That o21ai session at ss is the long pole of the kit reference on two cores.
+Release 2 draws wu_stfb_buf; its characterisation was measured once on its schematic (cells/wu_stfb_buf/wu_stfb_buf.cdl, with the kit's devices as subcircuits) on 2026-12-23, pinned to two cores. The measurement used a temporary function outside the repository: each rail alone, as a cell of L0, RESET_B and R0 with the other input rail tied low, with R0 rising when L0 rises out of reset and falling when RESET_B falls. Its grid was the kit's five input transitions and five loads from 3.4 to 21.4 fF, the range of a single-track pin, so every load took the 10 ps step.
 
-wu_wchb_buf is the first cell whose characterisation costs more than the kit reference. On 2026-12-23, on its extracted netlist with four worker processes, `python -m wutrack.timing.characterise wu_wchb_buf` took 614 CPU seconds at tt, 1010 at ss and 612 at ff, about 37 CPU minutes, where the projection below allowed 9. Its ten input-output pairs come to 38 input edges over the reachable states, each on the 5 by 5 grid, and about 400 CPU seconds at ss are LACK_B rises run again with longer holds. Its kit build, kitbuild_wchb, took 899 CPU seconds at tt on the kit's grid. Its keeper margins add about 214 CPU seconds to `make margins`, and its unit tests about 35 CPU seconds. Two levers are open: declaring L0 and L1 exclusive, which would drop 20 of the 38 edges but needs a restriction in the function file and in the logic check, and characterising the kit builds on the library's grid, which took 456 CPU seconds for kitbuild_wchb with the same datasheet figures.
+| Rail | tt | ss | ff |
+|---|---|---|---|
+| R0 | 61.9 | 98.7 | 81.5 |
+| R1 | 69.8 | 104.6 | 83.1 |
 
-A whole `.ci/run` of commit 3e8cf1a, which added wu_wchb_buf, its kit build, margins and unit tests and two wu_wchb_buf stages in the routed block, took 25 min 48 s of wall time and 104.2 CPU minutes on eight cores, from a fresh clone with an empty HOME. It was not run on two cores; at that CPU time it would take about 52 minutes there if both cores stayed busy, close to the 60-minute limit, so the levers above are needed before Release 2 adds its cells.
+That is 500 CPU seconds (8.3 CPU minutes) for both rails at three corners. At ss and ff one copy of each rail, L0 rising out of reset, did not switch when started from initial conditions (the idle rail's keeper can start high, which blocks the stage), and was swept from its preset; the characteriser now does that for every cell. The real cell's arcs (both rails, the acknowledge seen as an inout pin) will differ, so its line is taken as about 9 CPU minutes until it lands.
 
 ## Projection through Release 3
 
-The projection scales the measured wu_c2_1 session by arc copies and transistor count. The copy counts are estimates from each cell's planned function, not from runs, and the bench and Monte Carlo figures are estimates until those benches exist.
-
-| Stage | CPU minutes now | Through Release 3 (estimate) | Basis |
+| Stage | Kind | Run B, wall on two cores | Budget through Release 3 (wall minutes, two cores) |
 |---|---|---|---|
-| Install, draw, LEF, extract | 0.3 | 1 | about 14 cells and 6 kit cells at a second each |
-| Characterisation of the library | 1.0 | 66 | C-elements (wu_c2_1, wu_c2_2, wu_ac2_1) at 1 minute each, wu_c3_1 and wu_mutex2 at 2, wu_srst at 5, the WCHB buffers at 9 each, wu_stfb_buf and wu_stfb_init at 7 each, wu_stfb_fork at 10 and wu_stfb_xor2 at 13, all three corners |
-| Kit reference and kit builds | 9.5 | 11 | the measured figure, with sg13g2_nand2_2 and the asymmetric kit build added |
-| Routed block | 1.7 | 4 | the measured flow and routed check, for a block about three times larger |
-| Sign-off runs, both configurations | 0.9 | 12 | the arcs check grows with the cells, about 9 times today |
-| Ring, idle-hold and charge-sharing benches, 20 Monte Carlo samples | 0 | 15 | the plan's estimate |
-| Fault entries | 0 | 4 | 7 entries, each a redraw and re-extraction of one cell, plus a bench run for the spec faults |
-| Unit tests and margins | 0.2 | 6 | the plan's estimate |
-| Total | 13.6 | 119 | |
+| Install, draw, LEF, extract | serial | 0.6 | 2 |
+| Characterisation of the library, the kit reference cells and the kit builds | pooled | 6.0 (11.8 CPU minutes) | 20 (40 CPU minutes) |
+| Routed block and its check | the flow's own cores | under 1, and about 1 within the signoff runs | 3 |
+| Unit tests and margins | side by side, pooled | 4.1 | 6 |
+| STFB schematic benches | pooled | 11.6 | 3, until the extracted benches replace them |
+| signoff run of both configurations, with fault entries | side by side | 2.7 | 6 |
+| Spec benches on extracted cells at five corners, 20 Monte Carlo samples | run by signoff | 0 | 15 |
+| Total | | 25.9 | 55 |
 
-119 CPU minutes is 60 minutes on two cores only if every stage keeps both cores busy, so Release 3 does not fit as projected. These levers are measured or can be measured before Release 2 starts:
+The STFB schematic benches are over their line by more than eight minutes: the hand-over bench runs 28 rings and the ring bench 14, each at a 10 ps step, and on two cores they take 45% of the run. They gate the STFB sizing until the same benches run on the extracted stages, and their step and stop times are theirs to shorten; the characteriser's rework did not touch them.
 
-- The kit reference grid. Its 63 points could go to the library's 25 plus the two added loads (35 points), which would cut about 4 CPU minutes, if the reference check still holds its 10% median.
-- The retry at ss. A session that does not settle runs again whole. Hold times scaled to the corner's drive would save about 2 CPU minutes on the kit cells today and about a third of the ss cost of every cell later.
-- The STFB load index. Single-track pins sweep from the least to the greatest rail load (2 fF and 20 fF of wire plus pins), so their sessions are far shorter than a 0.3 pF load would make them. The estimate above does not take that into account.
-- The pool. Characterisation of the library and of the kit reference run as two make targets one after the other. Run as one pool, the long o21ai session at ss would overlap the library's sessions.
-
-The figures above are replaced by measurements as each cell lands.
+About fourteen library cells at three corners at the measured rate (the C-elements at under half a CPU minute for three corners, wu_wchb_buf at 8, wu_stfb_buf at about 9) come to about 45 CPU minutes of library characterisation, which the pool turns into about 23 wall minutes on two cores. The schematic STFB benches are the largest stage after characterisation and stay until the same benches run on the extracted stages.
