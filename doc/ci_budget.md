@@ -10,7 +10,7 @@ Each run is a fresh clone of main with the shared documents beside it, `bash .ci
 |---|---|---|---|---|
 | A | c8b1ec9, the characteriser's rework | 2 | 31 min 24 s | 58.7 |
 | B | cd87b18, with the sequence test at a 50 ps step | 2 | 25 min 53 s | 48.3 |
-| C | RUN_C_COMMIT, this page | 8 | RUN_C_WALL | RUN_C_CPU |
+| C | 05ffdda, run B's code with this page's first text | 8 | 10 min 12 s | 56.8 |
 | badd238 | before the rework | 8 | 30 min 06 s | 122 |
 | badd238 | before the rework | 2 | 62 min 03 s | not recorded |
 
@@ -18,20 +18,22 @@ The bound for this release is 35 minutes of wall time and 60 CPU minutes on two 
 
 ## Stages
 
-The stage times are read from run B's log, in which each line carries the seconds since the start.
+The stage times are read from the logs of runs B and C, in which each line carries the seconds since the start.
 
-| Stage | Kind | Wall, run B (s) |
-|---|---|---|
-| Install (apt, venv) | serial | 21 |
-| Draw, LEF, extract | serial | 15 |
-| Characterisation of the library, the kit reference cells and the kit builds | pooled, 707.7 CPU s | 357 |
-| Liberty, Verilog, datasheets, routed block | serial; the flow takes both cores | 56 |
-| Keeper margins | pooled | 95 |
-| Unit tests, a pytest process per file | side by side | 153 |
-| STFB hand-over bench (schematic) | pooled | 453 |
-| STFB ring limits (schematic) | pooled | 243 |
-| Both signoff runs | side by side | 160 |
-| Total | | 1553 |
+| Stage | Kind | Wall, run B, two cores (s) | Wall, run C, eight cores (s) |
+|---|---|---|---|
+| Install (apt, venv) | serial | 21 | 21 |
+| Draw, LEF, extract | serial | 15 | 15 |
+| Characterisation of the library, the kit reference cells and the kit builds | pooled | 357 (707.7 CPU s) | 117 (822.6 CPU s) |
+| Liberty, Verilog, datasheets, routed block | serial; the flow takes the cores | 56 | 55 |
+| Keeper margins | pooled | 95 | 40 |
+| Unit tests, a pytest process per file | side by side | 153 | 52 |
+| STFB hand-over bench (schematic) | pooled | 453 | 151 |
+| STFB ring limits (schematic) | pooled | 243 | 92 |
+| Both signoff runs | side by side | 160 | 68 |
+| Total | | 1553 | 611 |
+
+On eight cores the same sessions take more CPU time than on two (run C's characterisation 16% more than run B's, and the whole run 56.8 CPU minutes against 48.3), since eight sessions at once share the memory and the clock.
 
 ## Characterisation by cell and corner
 
