@@ -90,7 +90,7 @@ The characteriser runs the library, the kit reference cells and the kit builds i
 | Screen | One session drives a copy of the cell for every input edge from every stable state into its state, through the shortest legal input sequence (inputs change together only where no order decides the state), and measures every copy at one grid point, the kit's fourth input transition and load (329.4 ps, 64.8 fF). It gives each pin's capacitance. A second deck gives the leakage of every stable state at its operating point. |
 | Sweep | The copies whose delay at the screening point lies within 2% of the slowest side state of any of their arcs run over the whole grid, each started in its state from initial conditions on its outputs, 0.2 ns before the edge. A copy whose delay or transition there differs from the screened one by more than 2.5% or 1 ps, or that does not settle when started (an internal node that its outputs do not set may start in another state), is swept again from its preset. |
 | Choose | At each grid point the side state with the greatest delay gives the arc's delay, transition and energy. Side states within 1% of it count as equal and the first in the function's order is taken, so that a small numerical change cannot swap them. |
-| Hold | After each edge the deck runs for (1 ns + 30 ns/pF × load) × 1.5, scaled by the ratio of sg13g2_inv_1's transitions at the corner to those at tt in the kit's Liberty. A copy whose output is off its rail by more than 2% at the end, or whose supply still draws more than 100 nA plus half the end state's leakage, runs again alone with twice the hold, then four times; the rest of its session is kept. |
+| Hold | After each edge the deck runs for (1 ns + 30 ns/pF × load) × 1.5, scaled by the ratio of sg13g2_inv_1's transitions at the corner to those at tt in the kit's Liberty. A copy whose output is off its rail by more than 2% as the edge begins or at the end, or whose supply still draws more than 100 nA plus half the end state's leakage, runs again alone with twice the hold, then four times; the rest of its session is kept. |
 | Energy | The supply charge from the edge to the end of the hold, less the leakage over that time, times VDD, less C·V² for each output that rises, split evenly over the outputs that the edge moves. |
 | Step | The largest time step is 10 ps up to the kit's second load (23.4 fF). Above it, it is a hundredth of the hold, and no more than an eighth of the fastest output transition at the screening point scaled to the load. ngspice runs with KLU and a truncation tolerance of 1. |
 
