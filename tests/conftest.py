@@ -1,5 +1,8 @@
 # Shared fixtures
 
+import importlib.util
+import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -34,4 +37,24 @@ def fake_kit(tmp_path, process_kit):
             target.parent.mkdir(parents=True, exist_ok=True)
             target.symlink_to(path)
         return base
+    return make
+
+
+@pytest.fixture
+def planted(tmp_path):
+    """A copy of a product module with a deliberate test bug from tests/cases/bugs applied, imported apart."""
+    def make(bug, source, name):
+        copy = tmp_path / "planted" / source
+        copy.parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(ROOT / source, copy)
+        patch = ROOT / "tests/cases/bugs" / bug
+        result = subprocess.run(["patch", "-p1", "--forward", "--batch", "-d", str(tmp_path / "planted"), "-i",
+                                 str(patch)], capture_output=True, text=True)
+        if result.returncode:
+            pytest.fail(f"{bug} does not apply to {source}: {result.stdout}{result.stderr}")
+        spec = importlib.util.spec_from_file_location(name, copy)
+        module = importlib.util.module_from_spec(spec)
+        spec.loader.exec_module(module)
+        print(f"planted {bug} in a copy of {source}")
+        return module
     return make

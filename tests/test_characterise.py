@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from wutrack import spice
-from wutrack.timing import characterise, logic, session, tables
+from wutrack.timing import characterise, deck as decks, logic, session, tables
 from wutrack.timing.deck import (HOLD_POINTS, LARGEST_STEP, OPTIONS, TRANSITION_POINTS, CharacteriseError, Cell,
                                  Deck, Edge, Quiet, copies, hold, leakage_deck, subcircuit_ports)
 
@@ -643,37 +643,268 @@ def built(root, path):
     return json.loads(found.read_text())
 
 
-SECOND_DELAY = """second simulation of sg13g2_inv_1 delay
+SECOND_DELAY = """second simulation of sg13g2_inv_1 delay, transition and energy
 .lib cornerMOSlv.lib mos_tt
 .include {netlist}
 .temp 25
 vdd vdd 0 1.2
-vin a 0 pwl(0 0 1n 0 {end_rise:.6e} 1.2 5n 1.2 {start_fall:.6e} 1.2 {end_fall:.6e} 0)
+vin a 0 pwl(0 0 2n 0 {end_rise:.6e} 1.2 8n 1.2 {end_fall:.6e} 0)
 x1 y a vdd 0 sg13g2_inv_1
 cload y 0 {load}p
-.tran 1p 10n 0 10p
+.tran 1p 14n 0 10p
 .control
 run
 meas tran fall trig v(a) val=0.6 rise=1 targ v(y) val=0.6 fall=1
 meas tran rise trig v(a) val=0.6 fall=1 targ v(y) val=0.6 rise=1
+meas tran fall_slew trig v(y) val=0.96 fall=1 targ v(y) val=0.24 fall=1
+meas tran rise_slew trig v(y) val=0.24 rise=1 targ v(y) val=0.96 rise=1
+meas tran fall_charge integ i(vdd) from=2n to=7n
+meas tran rise_charge integ i(vdd) from=8n to=13n
+meas tran high_leak avg i(vdd) from=6n to=7n
+meas tran low_leak avg i(vdd) from=12n to=13n
+.endc
+.end
+"""
+SECOND_NAMES = ["rise", "fall", "rise_slew", "fall_slew", "rise_charge", "fall_charge", "high_leak", "low_leak"]
+
+
+def inverter_second(root, tmp_path, slew, load):
+    """Delays, transitions (s) and internal energies (pJ) of sg13g2_inv_1 from a plain deck of its own."""
+    ramp = slew / 0.6 * 1e-9
+    deck = SECOND_DELAY.format(netlist=(root / "build/extracted/sg13g2_inv_1.spice").resolve(), end_rise=2e-9 + ramp,
+                               end_fall=8e-9 + ramp, load=load)
+    found = spice.measurements(spice.run(deck, tmp_path / "second"), SECOND_NAMES)
+
+    # Take the supply charge of each edge, less the end state's leakage over its 5 ns, and the load's C V2
+    # from the rising output alone
+    stored = load * 1e-12 * 1.2 * 1.2
+    found["energy_fall"] = -(found["fall_charge"] - found["high_leak"] * 5e-9) * 1.2 * 1e12
+    found["energy_rise"] = (-(found["rise_charge"] - found["low_leak"] * 5e-9) * 1.2 - stored) * 1e12
+    return found
+
+
+def test_inverter_delay_and_transition_match_a_second_simulation(root, tmp_path):
+    # A factor of 2 or a swapped edge would show here
+    result = built(root, "build/kitref/char/tt/sg13g2_inv_1.json")
+    slew, load = result["grid"]["slew"][1], result["grid"]["load"][3]
+    second = inverter_second(root, tmp_path, slew, load)
+    for name in ("delay", "transition"):
+        found = {arc["output_rises"]: arc[name][1][3] for arc in result["arcs"]}
+        mine = {True: second["rise" if name == "delay" else "rise_slew"] * 1e9,
+                False: second["fall" if name == "delay" else "fall_slew"] * 1e9}
+        print(f"{name} at slew {slew} ns, load {load} pF: tables {found}, second simulation {mine}")
+        assert abs(found[True] - found[False]) > 0.03 * found[True], "the edges must differ for this test to bite"
+        assert found[True] == pytest.approx(mine[True], rel=0.02)
+        assert found[False] == pytest.approx(mine[False], rel=0.02)
+
+
+def inverter_records(root, tmp_path, process_kit, tables_module):
+    """The characteriser's own deck of sg13g2_inv_1 at one point, read and turned into energies by a module."""
+    group = characterise.Group("kit", ["sg13g2_inv_1"], root / "signoff/kitref.limits.toml", tmp_path / "out",
+                               tmp_path / "runs", root / "build/extracted", pick=characterise.KIT_PICK,
+                               extra_loads=characterise.KIT_EXTRA_LOADS, corner_names=("tt",))
+    task, = group.tasks(process_kit)
+    edges = [copy for copy in task.copies.values() if isinstance(copy, Edge)]
+    deck = Deck(task.cell, edges, [(1, 3)], False)
+    text, _ = session.output(deck.text(), tmp_path / "deck", process_kit)
+    records, lacking = tables_module.read(deck, text)
+    assert not lacking
+    load = task.cell.loads[3]
+    return {copy.arcs[0].output_rises: tables_module.energy(task.cell, copy, records[(number, (1, 3))], load)
+            for number, copy in enumerate(edges)}, task.cell
+
+
+ENERGY_TOLERANCE = (0.05, 0.0002)
+
+
+def energies_agree(found, second):
+    return all(abs(found[rises] - second[f"energy_{'rise' if rises else 'fall'}"]) <=
+               max(ENERGY_TOLERANCE[0] * abs(second[f"energy_{'rise' if rises else 'fall'}"]), ENERGY_TOLERANCE[1])
+               for rises in (True, False))
+
+
+def test_inverter_energy_of_each_edge_matches_a_second_simulation(root, tmp_path, process_kit, planted):
+    result = built(root, "build/kitref/char/tt/sg13g2_inv_1.json")
+    slew, load = result["grid"]["slew"][1], result["grid"]["load"][3]
+    second = inverter_second(root, tmp_path, slew, load)
+    table = {arc["output_rises"]: arc["energy"][1][3] for arc in result["arcs"]}
+    found, cell = inverter_records(root, tmp_path, process_kit, tables)
+    print(f"slew {slew} ns, load {load} pF: tables {table}, deck {found}, second simulation "
+          f"rise {second['energy_rise']:.5f} fall {second['energy_fall']:.5f} pJ")
+    assert abs(second["energy_rise"] - second["energy_fall"]) > 10 * ENERGY_TOLERANCE[1], \
+        "the edges must differ for this test to bite"
+    assert energies_agree(table, second) and energies_agree(found, second)
+
+    # Check that the planted edge swap is caught, though rise plus fall is unchanged
+    wrong = planted("energy_inverted_edge.patch", "wutrack/timing/tables.py", "planted_tables")
+    swapped, _ = inverter_records(root, tmp_path / "planted_run", process_kit, wrong)
+    print(f"with the planted bug: {swapped}")
+    assert sum(swapped.values()) == pytest.approx(sum(found.values()))
+    assert not energies_agree(swapped, second)
+
+
+SECOND_PIN = """second simulation of {name} pin charge
+.lib cornerMOSlv.lib mos_tt
+.include {netlist}
+.temp 25
+vdd vdd 0 1.2
+{sources}
+x1 {nodes} {name}
+cload y 0 {load}p
+.tran 1p {stop:.6e} 0 10p
+.control
+run
+meas tran charge integ i(v{pin}) from={edge:.6e} to={stop:.6e}
 .endc
 .end
 """
 
 
-def test_inverter_delay_matches_a_second_simulation(root, tmp_path):
-    # A plain deck of its own, with one ramp each way; a factor of 2 or a swapped edge would show here
-    result = built(root, "build/kitref/char/tt/sg13g2_inv_1.json")
-    slew, load = result["grid"]["slew"][1], result["grid"]["load"][3]
+def pin_charge(root, tmp_path, name, model, copy, slew, load):
+    """Charge over swing of one input edge from its state, in pF, from a plain deck that walks there one
+    input at a time, 3 ns a step."""
+    path = model.reachable()[(copy.vector, copy.state)]
     ramp = slew / 0.6 * 1e-9
-    deck = SECOND_DELAY.format(netlist=(root / "build/extracted/sg13g2_inv_1.spice").resolve(),
-                               end_rise=1e-9 + ramp, start_fall=5e-9, end_fall=5e-9 + ramp, load=load)
-    second = spice.measurements(spice.run(deck, tmp_path / "second"), ["rise", "fall"])
-    found = {arc["output_rises"]: arc["delay"][1][3] for arc in result["arcs"]}
-    print(f"slew {slew} ns, load {load} pF: tables {found}, second simulation {second}")
-    assert abs(found[True] - found[False]) > 0.03 * found[True], "the edges must differ for this test to bite"
-    assert found[True] == pytest.approx(second["rise"] * 1e9, rel=0.02)
-    assert found[False] == pytest.approx(second["fall"] * 1e9, rel=0.02)
+    edge = 3e-9 * len(path)
+    sources = []
+    for index, pin in enumerate(model.inputs):
+        points = [(0.0, path[0][index])]
+        for step, vector in enumerate(path[1:], 1):
+            if vector[index] != points[-1][1]:
+                points += [(step * 3e-9, points[-1][1]), (step * 3e-9 + 20e-12, vector[index])]
+        if pin == copy.pin:
+            points += [(edge, points[-1][1]), (edge + ramp, 1 if copy.input_rises else 0)]
+        sources.append(f"v{pin.lower()} {pin.lower()} 0 pwl(" +
+                       " ".join(f"{time:.6e} {level * 1.2:g}" for time, level in points) + ")")
+    ports = subcircuit_ports(root / "build/extracted" / f"{name}.spice", name)
+    nodes = " ".join({"VDD": "vdd", "VSS": "0"}.get(port, port.lower()) for port in ports)
+    deck = SECOND_PIN.format(name=name, netlist=(root / "build/extracted" / f"{name}.spice").resolve(),
+                             sources="\n".join(sources), nodes=nodes, load=load, pin=copy.pin.lower(), edge=edge,
+                             stop=edge + 6e-9)
+    label = f"{copy.pin}_{'rise' if copy.input_rises else 'fall'}_{''.join(map(str, copy.vector))}"
+    charge = spice.measurements(spice.run(deck, tmp_path / label), ["charge"])["charge"]
+    return abs(charge) / 1.2 * 1e12
+
+
+def screened_capacitance(root, tmp_path, process_kit, tables_module):
+    """wu_ac2_1's pin capacitance from the characteriser's screening session, combined by a module."""
+    group = characterise.Group("library", ["wu_ac2_1"], root / "signoff/wutrack.limits.toml", tmp_path / "out",
+                               tmp_path / "runs", root / "build/extracted", root / "build/lef", corner_names=("tt",))
+    task, = group.tasks(process_kit)
+    found = session.screen(task.cell, list(task.copies.items()), task.screen, tmp_path / "screen", process_kit)
+    edges = {pair: record for pair, record in found["records"].items() if isinstance(task.copies[pair[0]], Edge)}
+    return tables_module.combine(task.cell, task.copies, edges, found["records"], task.screen, [task.screen],
+                                 found["leaks"])["capacitance"], task
+
+
+def test_rise_and_fall_capacitance_match_a_second_simulation(root, tmp_path, process_kit, planted):
+    # wu_ac2_1's A draws less charge falling than rising, so swapped labels show
+    result = built(root, "build/char/tt/wu_ac2_1.json")
+    table = result["capacitance"]["A"]
+    found, task = screened_capacitance(root, tmp_path, process_kit, tables)
+    slew, load = task.cell.slews[task.screen[0]], task.cell.loads[task.screen[1]]
+    model = task.cell.model
+    second = {"rise": [], "fall": []}
+    for copy in task.copies.values():
+        if copy.pin == "A":
+            second["rise" if copy.input_rises else "fall"].append(
+                pin_charge(root, tmp_path, "wu_ac2_1", model, copy, slew, load))
+    second = {edge: sum(charges) / len(charges) for edge, charges in second.items()}
+    print(f"A at slew {slew} ns, load {load} pF: tables {table}, screening {found['A']}, second simulation {second}")
+    assert abs(second["rise"] - second["fall"]) > 0.15 * second["rise"], "the edges must differ for this test to bite"
+    for edge in ("rise", "fall"):
+        assert table[edge] == pytest.approx(second[edge], rel=0.05)
+        assert found["A"][edge] == pytest.approx(second[edge], rel=0.05)
+
+    # Check that the planted label swap is caught, though the mean is unchanged
+    wrong = planted("capacitance_swapped_labels.patch", "wutrack/timing/tables.py", "planted_tables")
+    swapped, _ = screened_capacitance(root, tmp_path / "planted_run", process_kit, wrong)
+    print(f"with the planted bug: {swapped['A']}")
+    assert swapped["A"]["rise"] + swapped["A"]["fall"] == pytest.approx(found["A"]["rise"] + found["A"]["fall"])
+    assert swapped["A"]["rise"] != pytest.approx(second["rise"], rel=0.05)
+
+
+SECOND_LEAK = """second simulation of {name} leakage
+.lib cornerMOSlv.lib mos_tt
+.include {netlist}
+.temp 25
+vdd vdd 0 1.2
+{sources}
+x1 {nodes} {name}
+.tran 1p {stop:.6e} 0 10u
+.control
+run
+meas tran leak avg i(vdd) from={quiet:.6e} to={stop:.6e}
+.endc
+.end
+"""
+
+
+def state_leakage(root, tmp_path, name, model, vector, state):
+    """Supply current of a stable state in pA, after a plain deck has walked there one input at a time and
+    waited 10 ms, so that floating stack nodes reach their own leakage balance as the operating point has them."""
+    path = model.reachable()[(vector, state)]
+    sources = []
+    for index, pin in enumerate(model.inputs):
+        points = [(0.0, path[0][index])]
+        for step, levels in enumerate(path[1:], 1):
+            if levels[index] != points[-1][1]:
+                points += [(step * 3e-9, points[-1][1]), (step * 3e-9 + 20e-12, levels[index])]
+        sources.append(f"v{pin.lower()} {pin.lower()} 0 pwl(" +
+                       " ".join(f"{time:.6e} {level * 1.2:g}" for time, level in points) + ")")
+    ports = subcircuit_ports(root / "build/extracted" / f"{name}.spice", name)
+    nodes = " ".join({"VDD": "vdd", "VSS": "0"}.get(port, port.lower()) for port in ports)
+    stop = 3e-9 * len(path) + 10e-3
+    deck = SECOND_LEAK.format(name=name, netlist=(root / "build/extracted" / f"{name}.spice").resolve(),
+                              sources="\n".join(sources), nodes=nodes, quiet=stop - 1e-3, stop=stop)
+    label = "".join(map(str, vector)) + f"_{state}"
+    return -spice.measurements(spice.run(deck, tmp_path / label), ["leak"])["leak"] * 1e12
+
+
+def deck_leakage(root, tmp_path, process_kit, deck_module, name="wu_c2_1"):
+    """A cell's supply current in each stable state from the characteriser's leakage deck, written by a module."""
+    group = characterise.Group("library", [name], root / "signoff/wutrack.limits.toml", tmp_path / "out",
+                               tmp_path / "runs", root / "build/extracted", root / "build/lef", corner_names=("tt",))
+    task, = group.tasks(process_kit)
+    states = sorted(task.cell.model.reachable())
+    text, _ = session.output(deck_module.leakage_deck(task.cell, states), tmp_path / "leakage", process_kit)
+    return {state: -current * 1e12 for state, current in zip(states, tables.leakage(text, len(states)))}, task
+
+
+@pytest.mark.parametrize("name", ["wu_c2_1", "wu_wchb_buf"])
+def test_leakage_of_each_state_matches_a_second_simulation(root, tmp_path, process_kit, name):
+    # A C-element's held states have both output levels at the same inputs and leak differently; wu_wchb_buf's
+    # state nodes are set only through its outputs in the leakage deck
+    result = built(root, f"build/char/tt/{name}.json")
+    found, task = deck_leakage(root, tmp_path, process_kit, decks, name)
+    model = task.cell.model
+    table = {tuple(entry["levels"][pin] for pin in [*model.inputs, *model.outputs]): entry["value"] / 1.2
+             for entry in result["leakage"]}
+    for vector, state in sorted(found):
+        levels = model.levels(vector, state)
+        second = state_leakage(root, tmp_path, name, model, vector, state)
+        tabled = table[(*vector, *(levels[pin] for pin in model.outputs))]
+        print(f"{vector} {state}: deck {found[(vector, state)]:.1f} pA, tables {tabled:.1f} pA, "
+              f"second simulation {second:.1f} pA")
+        assert found[(vector, state)] == pytest.approx(second, rel=0.05)
+        assert tabled == pytest.approx(second, rel=0.05)
+
+
+def test_a_leakage_state_set_the_wrong_way_is_caught(root, tmp_path, process_kit, planted):
+    found, task = deck_leakage(root, tmp_path, process_kit, decks)
+    model = task.cell.model
+    held = [(vector, state) for vector, state in found if (vector, 1 - state) in found]
+    second = {pair: state_leakage(root, tmp_path, "wu_c2_1", model, *pair) for pair in held}
+    print(f"held states: {second}")
+    assert any(abs(second[(vector, 0)] - second[(vector, 1)]) > 0.1 * second[(vector, 0)] for vector, _ in held), \
+        "the held states must differ for this test to bite"
+    assert all(found[pair] == pytest.approx(second[pair], rel=0.05) for pair in held)
+
+    # Plant the wrong-way state
+    wrong = planted("leakage_state_inverted.patch", "wutrack/timing/deck.py", "planted_deck")
+    swapped, _ = deck_leakage(root, tmp_path / "planted_run", process_kit, wrong)
+    print(f"with the planted bug: {swapped}")
+    assert any(swapped[pair] != pytest.approx(second[pair], rel=0.05) for pair in held)
 
 
 SECOND_CAPACITANCE = """second simulation of sg13g2_inv_1 input capacitance
