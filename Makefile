@@ -128,12 +128,13 @@ build/stfb/ring_study.md: $(STFB_SCHEMATICS) $(BENCH_SOURCES) $(VENV)/installed
 study: build/stfb/ring_study.md
 
 # Copy the views just built over the committed ones
-update: all
+update: all stfb-sizing
 	cp build/lef/*.lef lef/
 	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
 	cp build/datasheets/* doc/datasheets/
 	cp build/margins/margins.md doc/margins.md
+	mkdir -p doc/stfb && cp build/stfb/handover.md build/stfb/ring.md doc/stfb/
 
 # The unit tests, a pytest run for each file, side by side over the cores
 unit: all

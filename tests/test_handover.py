@@ -410,20 +410,25 @@ def device_line(root, cell, name):
     return match.group(1)
 
 
-@pytest.mark.parametrize("name", ["tt", "fs_1p08V_125C"])
-def test_trip_point_matches_a_self_biased_inverter(root, tmp_path, name):
-    # An inverter with its input tied to its output settles exactly at its switching threshold
-    where = stfb.corner(name)
-    found = handover.measure_devices(where, tmp_path / "devices")
+def self_biased_trip(root, folder, where, rail):
+    """Switching threshold of the sender's sense inverter of one rail, input tied to output."""
     deck = "\n".join([
         "self-biased sense inverter",
         f".lib cornerMOSlv.lib mos_{where.process}",
         f".temp {where.temp}",
         f"vdd vdd 0 {where.vdd}",
-        f"xp n n vdd vdd {device_line(root, 'wu_stfb_init', 'MP16')}",
-        f"xn n n 0 0 {device_line(root, 'wu_stfb_init', 'MN15')}",
+        f"xp n n vdd vdd {device_line(root, 'wu_stfb_init', f'MP{rail}6')}",
+        f"xn n n 0 0 {device_line(root, 'wu_stfb_init', f'MN{rail}5')}",
         ".control", "op", "let vm = v(n)", 'echo "vm = $&vm"', ".endc", ".end", ""])
-    threshold = spice.measurements(spice.run(deck, tmp_path / "self"), ["vm"])["vm"]
+    return spice.measurements(spice.run(deck, folder), ["vm"])["vm"]
+
+
+@pytest.mark.parametrize("name", ["tt", "fs_1p08V_125C"])
+def test_trip_point_matches_a_self_biased_inverter(root, tmp_path, name):
+    # An inverter with its input tied to its output settles exactly at its switching threshold
+    where = stfb.corner(name)
+    found = handover.measure_devices(where, tmp_path / "devices")
+    threshold = self_biased_trip(root, tmp_path / "self", where, 1)
     print(name, found["trip"]["wu_stfb_init rail 1"], threshold)
     assert found["trip"]["wu_stfb_init rail 1"] == pytest.approx(threshold, abs=2e-3)
 
@@ -448,3 +453,83 @@ def test_receiver_fight_matches_a_shared_node(root, tmp_path):
     print(found["ratios"]["receiver"]["wu_stfb_init to wu_stfb_buf rail 0"], ratio)
     assert ratio > 2
     assert found["ratios"]["receiver"]["wu_stfb_init to wu_stfb_buf rail 0"] == pytest.approx(ratio, rel=0.005)
+
+
+# Hand-over against a ring read by hand
+
+def passes(times, values, level):
+    """(time, rising) of every pass of a waveform through level, interpolated linearly."""
+    found = []
+    for index in range(1, len(times)):
+        low, high = sorted((values[index - 1], values[index]))
+        if low < level <= high and values[index] != values[index - 1]:
+            fraction = (level - values[index - 1]) / (values[index] - values[index - 1])
+            found.append((times[index - 1] + fraction * (times[index] - times[index - 1]),
+                          values[index] > values[index - 1]))
+    return found
+
+
+def by_hand(path, nodes, vdd, release, trip):
+    """Pulse, keeper margin and sender gap of hand-over 3 from a wrdata file of the named nodes."""
+    lines = [[float(word) for word in line.split()] for line in path.read_text().splitlines()]
+    times = [words[0] for words in lines]
+    wave = {node: [words[2 * place + 1] for words in lines] for place, node in enumerate(nodes)}
+    half = vdd / 2
+
+    # Third rise of the acknowledge after release and its fall
+    acknowledge = [(time, rising) for time, rising in passes(times, wave["x4.a"], half) if time > release]
+    start = [time for time, rising in acknowledge if rising][2]
+    end = next(time for time, rising in acknowledge if not rising and time > start)
+
+    # Token rail: the input rail that is high when the acknowledge rises
+    before = max(index for index, time in enumerate(times) if time <= start)
+    rail = next(rail for rail in (0, 1) if wave[f"r{rail}_3"][before] > half)
+
+    # Least rail: the samples while the acknowledge is high and the level as it falls. Keep the last level,
+    # because the rail may still be falling as the acknowledge drops
+    samples = wave[f"r{rail}_3"]
+    after = min(index for index, time in enumerate(times) if time >= end)
+    falling = samples[after - 1] + (samples[after] - samples[after - 1]) * (end - times[after - 1]) / (
+        times[after] - times[after - 1])
+    least = min([value for time, value in zip(times, samples) if start <= time <= end] + [falling])
+
+    # Sender's state node of that rail falling through mid-rail
+    fires = next(time for time, rising in passes(times, wave[f"x3.s{rail}"], half) if not rising and time > start)
+    print(f"by hand: rail {rail} falls to {least:.4f} V, trip point {trip[rail]:.4f} V")
+    return {"rail": rail, "pulse": end - start, "margin": trip[rail] - least, "sender_gap": fires - end}
+
+
+def bench_figures(module, tmp_path, devices, label):
+    """Pulse, keeper margin and sender gap of one pairing as the bench's judge reports them."""
+    figure = module.measure_handover(TYPICAL, "greatest", "least", tmp_path / label)
+    rows, _, _ = module.judge({"tt": {"devices": devices, "pairings": {"greatest in, least out": figure}}}, ["tt"])
+    row = next(row for row in rows if row["pairing"] == "greatest in, least out")
+    found = {"rail": row["rail"], "pulse": row["pulse"], "margin": row["margin"], "sender_gap": row["sender_gap"]}
+    print(f"{label}: {found}, least rail {row['least']:.4f} V, trip point {row['trip']:.4f} V")
+    return found
+
+
+def test_hand_over_matches_a_ring_read_by_hand(root, tmp_path, planted):
+    swapped = planted("handover_swapped_probes.patch", "wutrack/benches/handover.py", "handover_swapped_probes")
+    devices = handover.measure_devices(TYPICAL, tmp_path / "devices")
+    bench = bench_figures(handover, tmp_path, devices, "bench")
+    wrong = bench_figures(swapped, tmp_path, devices, "swapped probes")
+
+    # Same ring with the loads written out, run only past the sender's next firing
+    loads = [20.0, 20.0, 20.0, 20.0, 2.0, 20.0, 20.0, 20.0, 20.0]
+    nodes = ("r1_3", "x3.s0", "x4.a", "r0_3", "x3.s1")
+    deck = stfb.ring_deck(list(handover.PATTERN), TYPICAL, 9.5, 10, loads=loads, probes=nodes)
+    spice.run(deck, tmp_path / "by_hand")
+    trip = {rail: self_biased_trip(root, tmp_path / f"trip{rail}", TYPICAL, rail) for rail in (0, 1)}
+    hand = by_hand(tmp_path / "by_hand/probes.txt", nodes, VDD, stfb.RELEASE_NS * 1e-9, trip)
+    print(f"by hand: {hand}")
+
+    # Compare within a picosecond and a few millivolts
+    assert hand["rail"] == bench["rail"] == handover.PATTERN[1]
+    assert bench["pulse"] == pytest.approx(hand["pulse"], abs=1e-12)
+    assert bench["margin"] == pytest.approx(hand["margin"], abs=3e-3)
+    assert bench["sender_gap"] == pytest.approx(hand["sender_gap"], abs=1e-12)
+    assert 50e-12 < hand["pulse"] and 0.2 < hand["margin"] and 20e-12 < hand["sender_gap"]
+
+    # Check the swapped probes time the sender on the wrong state node
+    assert wrong["sender_gap"] is None or abs(wrong["sender_gap"] - hand["sender_gap"]) > 20e-12

@@ -1,5 +1,6 @@
 # STFB ring bench tests
 
+import dataclasses
 import json
 import re
 import shutil
@@ -114,8 +115,8 @@ def test_round_time_leaves_out_the_first_round():
 
 # Limits
 
-def corner_found(current_ua):
-    rows = rows_for([1, 0, 1, 1] * 11)
+def corner_found(current_ua, rounds=11):
+    rows = rows_for([1, 0, 1, 1] * rounds)
     found = ring.tokens(rows, 0.6, 0.55e-9)
     return {"sequence": "".join(str(value) for _, value in found), "edges_ns": [time * 1e9 for time, _ in found],
             "reset_current_ua": current_ua}
@@ -128,6 +129,29 @@ def test_reset_current_limit(current, weakest, missed):
     result = ring.judge_corner(corner_found(current), weakest)
     print(current, weakest, result["reasons"])
     assert bool(result["reasons"]) == missed
+
+
+@pytest.mark.parametrize("rounds, missed", [(9, True), (10, False)])
+def test_corner_ring_needs_ten_rounds(rounds, missed):
+    result = ring.judge_corner(corner_found(0.3, rounds), 5.0)
+    print(rounds, result["rounds"], result["reasons"])
+    assert ring.LEAST_ROUNDS == 10 and result["rounds"] == rounds and result["errors"] == 0
+    assert result["reasons"] == (["9 complete rounds, fewer than 10"] if missed else [])
+
+
+@pytest.mark.parametrize("rounds, missed", [(2, True), (3, False)])
+def test_throughput_needs_three_rounds(rounds, missed):
+    pattern = ring.spread(3)
+    tap = ring.empty_tap(pattern)
+    found = ring.tokens(rows_for(ring.expected(pattern, tap) * rounds), 0.6, 0.55e-9)
+    edges = {"sequence": "".join(str(value) for _, value in found), "edges_ns": [time * 1e9 for time, _ in found]}
+    result = ring.judge_throughput(edges, pattern, tap)
+    print(rounds, result["rounds"], result["round_ns"], result["throughput"], result["reasons"])
+    assert ring.THROUGHPUT_LEAST_ROUNDS == 3 and result["rounds"] == rounds and result["errors"] == 0
+    if missed:
+        assert result["throughput"] is None and result["reasons"] == ["2 complete rounds, fewer than 3"]
+    else:
+        assert result["reasons"] == [] and result["throughput"] == pytest.approx(3 / 1.8, rel=0.01)
 
 
 def test_mean_supply_current_is_time_weighted():
@@ -249,6 +273,31 @@ def test_weakest_devices_come_from_the_schematics(tmp_path):
         ring.weakest_devices([tmp_path / "nowhere.cdl"])
 
 
+@pytest.mark.parametrize("reverse", [False, True])
+def test_weakest_device_is_the_least_width_over_length_in_either_order(tmp_path, reverse):
+    lines = ["MP1 y a vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1", "MP2 y b vdd vdd sg13_lv_pmos w=0.15u l=0.4u ng=1",
+             "MN1 y a x 0 sg13_lv_nmos w=0.5u l=0.5u ng=1", "MN2 x b 0 0 sg13_lv_nmos w=0.2u l=0.5u ng=1"]
+    if reverse:
+        lines.reverse()
+    first, second = tmp_path / "first.cdl", tmp_path / "second.cdl"
+    first.write_text(".SUBCKT first a b y vdd\n" + "\n".join(lines[:2]) + "\n.ENDS\n")
+    second.write_text(".SUBCKT second a b y vdd\n" + "\n".join(lines[2:]) + "\n.ENDS\n")
+    pmos, nmos = ring.weakest_devices([first, second])
+    print(reverse, pmos, nmos)
+    assert pmos == ("sg13_lv_pmos", 0.15, 0.4) and nmos == ("sg13_lv_nmos", 0.2, 0.5)
+
+
+@pytest.mark.parametrize("pmos_ua, nmos_ua, weakest", [(1.9, 6.0, 1.9), (6.0, 1.9, 1.9), (3.0, 6.0, 3.0),
+                                                        (6.0, 3.0, 3.0)])
+def test_weakest_current_is_the_lesser_of_pmos_and_nmos(pmos_ua, nmos_ua, weakest):
+    found = {"corner_tt": corner_found(0.3), "devices_tt": {"pmos_ua": pmos_ua, "nmos_ua": nmos_ua}}
+    devices = (("sg13_lv_pmos", 0.15, 0.5), ("sg13_lv_nmos", 0.15, 0.5))
+    result = ring.judge_limits(found, ["tt"], devices)
+    print(pmos_ua, nmos_ua, result["corners"]["tt"]["weakest_device_ua"], result["misses"])
+    assert result["corners"]["tt"]["weakest_device_ua"] == weakest
+    assert bool(result["misses"]) == (weakest <= ring.GREATEST_RESET_UA)
+
+
 def test_command_fails_when_the_wire_study_cannot_run(tmp_path, monkeypatch):
     monkeypatch.setenv("FLOW_HOME", str(tmp_path / "noflow"))
     arguments = ["--part", "study", "--corners", "tt", "--runs", str(tmp_path / "runs"), "--out", str(tmp_path / "out")]
@@ -368,6 +417,32 @@ def test_study_part_writes_only_its_figures(tmp_path, fake_runs):
     assert "## Tokens at each corner" not in text
 
 
+def test_wire_is_kept_at_three_rounds_and_not_at_two(root, tmp_path, monkeypatch):
+    rounds = {100: 3, 200: 2}
+
+    def short(job):
+        if job.kind != "wire":
+            return canned(job, 0.3, [])
+        values = ring.expected(job.pattern, job.tap) * rounds[job.wire_um]
+        return job.name, {"stop_ns": job.stop_ns, "edges_ns": [2.0 + 0.2 * number for number in range(len(values))],
+                          "sequence": "".join(map(str, values)), "ngspice": "ngspice-45"}, None
+
+    monkeypatch.setattr(ring, "ProcessPoolExecutor", ThreadPoolExecutor)
+    monkeypatch.setattr(ring, "simulate", short)
+    monkeypatch.setenv("FLOW_HOME", str(root / FLOW))
+    out = tmp_path / "out"
+    assert ring.main(["--part", "study", "--corners", "tt", "--runs", str(tmp_path), "--out", str(out)]) == 0
+    results = json.loads((out / "ring_study.json").read_text())
+    table = results["wire"]["table"]["tt"]
+    print({length: (entry["kept"], entry["rounds"], entry["reasons"]) for length, entry in table.items()})
+    assert ring.WIRE_LEAST_ROUNDS == 3 and sorted(table) == ["100", "200"]
+    assert table["100"]["kept"] is True and table["100"]["rounds"] == 3 and table["100"]["reasons"] == []
+    assert table["200"]["kept"] is False and table["200"]["reasons"] == ["2 complete rounds, fewer than 3"]
+    assert results["wire"]["longest"] == {"tt": 100}
+    text = (out / "ring_study.md").read_text()
+    assert "| tt | kept, 3 rounds, 0 errors | stopped, 2 rounds, 0 errors | not run | not run | 100 um |" in text
+
+
 # One short ring
 
 def test_short_ring_at_tt(tmp_path):
@@ -379,6 +454,67 @@ def test_short_ring_at_tt(tmp_path):
     assert problem is None
     assert found["sequence"][:8] == "10111011"
     assert abs(found["reset_current_ua"]) < ring.GREATEST_RESET_UA
+
+    # Count the round by hand: the first sample of each tap rail at or above mid-rail, a round of tokens apart
+    text = (tmp_path / "short/probes.txt").read_text()
+    lines = [[float(word) for word in line.split()] for line in text.splitlines()]
+    size = len(ring.expected(PATTERN, TAP))
+    half = stfb.corner("tt").vdd / 2
+    arrivals = []
+    for column in (1, 3):
+        low = True
+        for words in lines:
+            if low and words[column] >= half and words[0] > 0.55e-9:
+                arrivals.append(words[0])
+            low = words[column] < half
+    arrivals.sort()
+    spans = [arrivals[index + size] - arrivals[index] for index in range(size, len(arrivals) - size)]
+    counted = sum(spans) / len(spans) * 1e9
+    round_ns = ring.ring_figures(found, PATTERN, TAP, 3)["round_ns"]
+    print(f"{len(arrivals)} tokens, {len(spans)} rounds counted by hand: {counted:.4f} ns, bench {round_ns:.4f} ns")
+    assert len(spans) >= 4 and round_ns == pytest.approx(counted, abs=0.01)
+
+
+# Reset current against a planted fight
+
+def test_reset_current_is_read_from_the_supply_of_a_fighting_ring(root, tmp_path, monkeypatch, planted):
+    quiet = planted("ring_quiet_current_column.patch", "wutrack/benches/ring.py", "ring_quiet_current_column")
+
+    # Plant a fight: MNR tied on, so each buffer's reset inverter fights itself until release
+    text = (root / "cells/wu_stfb_buf/wu_stfb_buf.cdl").read_text()
+    tied, count = re.subn(r"(?m)^(MNR \S+) RESET_B ", r"\1 VDD ", text)
+    assert count == 1
+    netlist = tmp_path / "wu_stfb_buf.cdl"
+    netlist.write_text(f"* Deliberate test bug: MNR tied on, so the reset inverter fights itself in reset\n{tied}")
+    monkeypatch.setitem(stfb.STAGES, "wu_stfb_buf", netlist)
+
+    # Run through the current window only, once with the bench and once with the planted column
+    stop = ring.CURRENT_WINDOW_NS[1] + 0.05
+    job = ring.Job("fight", "corner", "tt", PATTERN, TAP, stop, release_ns=ring.RESET_RELEASE_NS,
+                   folder=str(tmp_path / "bench"))
+    _, found, problem = ring.simulate(job)
+    assert problem is None
+    _, hidden, problem = quiet.simulate(dataclasses.replace(job, folder=str(tmp_path / "quiet")))
+    assert problem is None
+
+    # Average the supply source's current over the window by hand
+    text = (tmp_path / "bench/probes.txt").read_text()
+    lines = [[float(word) for word in line.split()] for line in text.splitlines()]
+    start, end = (edge * 1e-9 for edge in ring.CURRENT_WINDOW_NS)
+    inside = [(words[0], -words[5]) for words in lines if start <= words[0] <= end]
+    charge = sum((after[0] - before[0]) * (before[1] + after[1]) / 2 for before, after in zip(inside, inside[1:]))
+    supplied = charge / (inside[-1][0] - inside[0][0]) * 1e6
+    print(f"bench {found['reset_current_ua']:.3f} uA, planted column {hidden['reset_current_ua']:.3f} uA, "
+          f"supply by hand {supplied:.3f} uA")
+
+    # Check the bench reads the fight from the supply, and the planted column hides it
+    assert found["reset_current_ua"] == pytest.approx(supplied, rel=0.02)
+    assert found["reset_current_ua"] > 5 * ring.GREATEST_RESET_UA
+    reasons = ring.judge_corner(found, 5.0)["reasons"]
+    assert any(reason.startswith("supply current in reset") for reason in reasons)
+    assert abs(hidden["reset_current_ua"]) < 0.1 * ring.GREATEST_RESET_UA
+    reasons = quiet.judge_corner(hidden, 5.0)["reasons"]
+    assert not any(reason.startswith("supply current in reset") for reason in reasons)
 
 
 # Report

@@ -69,7 +69,7 @@ At the datasheet's point the slowest arc into R0 or R1 takes 211.7 ps rising (L0
 
 ### STFB stages
 
-wu_stfb_buf and wu_stfb_init exist as schematics only (cells/wu_stfb_buf and cells/wu_stfb_init), with no layout yet. doc/stfb_sizing.md gives their circuit, every device size with its reason, the two rail loads, the acknowledge pulse at every corner and the ring's limits, from `make stfb-sizing`, and the ring's throughput curve and longest wire, from `make study`.
+wu_stfb_buf and wu_stfb_init exist as schematics only (cells/wu_stfb_buf and cells/wu_stfb_init), with no layout yet. doc/stfb_sizing.md gives their circuit, every device size with its reason, the two rail loads, the acknowledge pulse at every corner and the ring's limits, from `make stfb-sizing`, and the ring's throughput curve and longest wire, from `make study`. doc/stfb/handover.md and doc/stfb/ring.md hold every figure of the two benches that `make stfb-sizing` runs, and the rebuilt check of `signoff run` holds them equal to a fresh run.
 
 ## Timing views
 
@@ -109,7 +109,7 @@ You need the IHP SG13G2 kit under `PDK_ROOT`, OpenROAD-flow-scripts under `FLOW_
 | `make` | Installs the `wutrack` package into `.venv`, draws every cell into build/gds, writes its LEF, extracts it with `signoff extract`, characterises it at three corners with the kit reference cells and kit builds in one pool, writes Liberty, Verilog and datasheets into build/, routes the block and runs the keeper margins |
 | `make views` | Draws every cell into build/gds and writes its LEF into build/lef, which takes seconds |
 | `make block` | Places and routes the block of block/ with OpenROAD-flow-scripts into build/block |
-| `make update` | Runs `make` and copies the LEF, Liberty, Verilog, datasheets and keeper margins just built over the committed ones |
+| `make update` | Runs `make` and `make stfb-sizing` and copies the LEF, Liberty, Verilog, datasheets, keeper margins and STFB bench pages just built over the committed ones |
 | `make test` | Runs `make`, the unit tests, `make stfb-sizing`, then `signoff run signoff/wutrack.toml` and `signoff run signoff/kitref.toml` side by side, prints both reports and signoff/pending |
 | `make unit` | Runs `make`, then each file of tests/ in its own pytest process, side by side over the cores (`make unit-test_characterise` runs one file) |
 | `make margins` | Runs every keeper fight of the extracted C-elements at tt and at the skewed corners and writes build/margins/margins.md; part of `make` |
@@ -117,7 +117,7 @@ You need the IHP SG13G2 kit under `PDK_ROOT`, OpenROAD-flow-scripts under `FLOW_
 | `make study` | Runs the STFB ring studies, which gate nothing, into build/stfb/ring_study.md. These are the throughput against token count at tt with its hand count, and the longest Metal2 wire at every corner; not part of `make test` |
 | `make keeper` | Runs the keeper fights of wu_c2_1 and wu_ac2_1, and of one rail of wu_wchb_buf with its clear, on the schematic's devices alone, the second simulation of the margins tests |
 
-Pins sit on the Metal2 tracks of the technology LEF (every 0.48 um), each with a Via1 landing. The platform's make_tracks.tcl lays its Metal2 routing tracks every 0.42 um instead, so at most sites the router reaches a pin off its own track. Committed LEF, Liberty, Verilog, datasheets and doc/margins.md must equal the ones just built (Liberty figures within 1% or 0.5 ps), and `signoff run` checks that. After you change a cell, run `make update` and commit the views with the source.
+Pins sit on the Metal2 tracks of the technology LEF (every 0.48 um), each with a Via1 landing. The platform's make_tracks.tcl lays its Metal2 routing tracks every 0.42 um instead, so at most sites the router reaches a pin off its own track. Committed LEF, Liberty, Verilog, datasheets, doc/margins.md and the STFB bench pages in doc/stfb must equal the ones just built (Liberty figures within 1% or 0.5 ps), and `signoff run` checks that. After you change a cell, run `make update` and commit the views with the source.
 
 ## Using the library in OpenROAD-flow-scripts
 
@@ -157,5 +157,5 @@ The library is signed off by `signoff`, a command installed on the machine and n
 | verilog/ | committed Verilog models |
 | benches/ | ngspice benches |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | the design review, the keeper margins, the CI budget (doc/ci_budget.md) and the datasheets (doc/datasheets) |
+| doc/ | the design review, the keeper margins, the STFB sizing with its bench pages (doc/stfb), the CI budget (doc/ci_budget.md) and the datasheets (doc/datasheets) |
 | tests/ | unit tests, with inputs written here in tests/cases, files from elsewhere in tests/fixtures, and the patches of the fault entries (deliberate test bugs) in tests/faults |

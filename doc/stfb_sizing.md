@@ -55,19 +55,9 @@ The pin figures are the charge into each pin over a full 1.2 V swing at tt, from
 
 ## Hand-over
 
-The hand-over is measured in a ring of nine schematic stages that holds eight tokens, so the sender of the stage under test always has its next token ready. For each pairing of the least and greatest input load (the rail that the sender drives into the stage) and output load (the rail that the stage drives), two limits apply at every corner. The input rail must fall at least a tenth of the supply below the trip point of the sender's rail keeper while A is high, so that the keeper flips and finishes the discharge. A must fall through mid-rail before the sender's state node turns its driver on for the next token. The table gives the pulse length, the first margin and the second (the sender gap), from `make stfb-sizing` (python -m wutrack.benches.handover) run on 2026-12-22 on the schematics as committed. The command writes every figure of the run into build/stfb/handover.md.
+The hand-over is measured in a ring of nine schematic stages that holds eight tokens, so the sender of the stage under test always has its next token ready. For each pairing of the least and greatest input load (the rail that the sender drives into the stage) and output load (the rail that the stage drives), two limits apply at every corner. The input rail must fall at least a tenth of the supply below the trip point of the sender's rail keeper while A is high, so that the keeper flips and finishes the discharge. A must fall through mid-rail before the sender's state node turns its driver on for the next token. `make stfb-sizing` (python -m wutrack.benches.handover) writes every figure of the run into doc/stfb/handover.md, with the pulse length, the first margin and the second (the sender gap) of each pairing at each corner. `make update` copies it from build/stfb, and the rebuilt check of `signoff run` holds the committed page equal to a fresh run, so the figures in this section follow the schematics. The figures quoted below are from the run of 2026-12-22.
 
-| Corner | Pulse (ps), least in | Pulse (ps), greatest in | Least margin below the trip point (mV) | Least sender gap (ps) |
-|---|---|---|---|---|
-| tt | 152.7 to 200.4 | 161.9 to 208.9 | 456 | 13.1 |
-| ss | 246.7 to 322.3 | 260.1 to 334.8 | 407 | 15.9 |
-| ff | 96.8 to 129.1 | 103.1 to 135.8 | 438 | 15.2 |
-| fs, 1.08 V, 125 °C | 180.3 to 244.7 | 191.2 to 258.4 | 305 | 23.8 |
-| fs, 1.32 V, −40 °C | 119.9 to 158.5 | 126.6 to 165.9 | 472 | 10.9 |
-| sf, 1.08 V, 125 °C | 191.8 to 252.8 | 204.9 to 264.2 | 377 | 27.5 |
-| sf, 1.32 V, −40 °C | 126.9 to 163.2 | 135.4 to 169.4 | 552 | 9.8 |
-
-In each pulse range the longer figure is the one with the greatest output load, because B falls only once the output rail has risen. The least margin is always at the greatest input load with the least output load, and the least sender gap always at the least input load with the greatest output load, which is the pairing that sets the pulse length. The gap is thinnest at sf, 1.32 V, −40 °C (9.8 ps), so a longer pulse would need a faster B, not a slower S restore.
+At every corner the pulse is longer with the greatest output load, because B falls only once the output rail has risen. The least margin is always at the greatest input load with the least output load, and the least sender gap always at the least input load with the greatest output load, which is the pairing that sets the pulse length. The gap is thinnest at sf, 1.32 V, −40 °C (9.8 ps), so a longer pulse would need a faster B, not a slower S restore.
 
 The same run gives the device ratios at each corner. The drive ratio (driver over stack) is 4.83 at tt and lies between 4.10 (fs, 1.32 V, −40 °C) and 6.74 (sf, 1.08 V, 125 °C). Each rail fight holds the 2.0 of the margins limit with room: the driver over the keeper's NMOS at least 12.9, the receiver's pull-down over the keeper's PMOS at least 21.9, and the stack over the staticizer's PMOS at least 9.5.
 
@@ -75,17 +65,9 @@ The same run gives the device ratios at each corner. The drive ratio (driver ove
 
 The ring bench (python -m wutrack.benches.ring, part of `make stfb-sizing`, run on 2026-12-22) loads the pattern 11-0-1--- (a token value or an empty stage for each of the nine stages) into a ring whose every second rail carries the greatest load, releases each receiver of an init stage 0.3 ns before its sender, and reads the tokens at stage 8. At every corner the ring kept its four tokens for at least 12 rounds with no token error, and the supply current during reset settled below 0.6 uA for the whole ring, against a limit of 2 uA.
 
-| Corner | Round (ns) | Rounds run |
-|---|---|---|
-| tt | 2.340 | 13 |
-| ss | 3.745 | 13 |
-| ff | 1.570 | 12 |
-| fs, 1.08 V, 125 °C | 3.078 | 12 |
-| fs, 1.32 V, −40 °C | 1.899 | 13 |
-| sf, 1.08 V, 125 °C | 2.946 | 13 |
-| sf, 1.32 V, −40 °C | 1.838 | 13 |
+doc/stfb/ring.md, written by the same run and held equal to a fresh one in the same way, gives the round time, the rounds run, the reset current and the weakest device current at each corner.
 
-Throughput at tt against the number of tokens in the same ring, a study that `make study` runs:
+Throughput at tt against the number of tokens in the same ring comes from the study that `make study` writes into build/stfb/ring_study.md, here from its run of 2026-12-22. `make test` does not run the study, so nothing holds this table equal to a fresh run:
 
 | Tokens | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
 |---|---|---|---|---|---|---|---|---|
