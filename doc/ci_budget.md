@@ -11,10 +11,11 @@ Each run is a fresh clone of main with the shared documents beside it, `bash .ci
 | A | c8b1ec9, the characteriser's rework | 2 | 31 min 24 s | 58.7 |
 | B | cd87b18, with the sequence test at a 50 ps step | 2 | 25 min 53 s | 48.3 |
 | C | 05ffdda, run B's code with this page's first text | 8 | 10 min 12 s | 56.8 |
+| D | 41fb8d3, with the second simulations and planted test bugs of every reported figure | 2 | 27 min 04 s | 50.4 |
 | badd238 | before the rework | 8 | 30 min 06 s | 122 |
 | badd238 | before the rework | 2 | 62 min 03 s | not recorded |
 
-The bound for this release is 35 minutes of wall time and 60 CPU minutes on two cores. Run A met both, with 1.3 CPU minutes to spare; the sequence test then took a largest step of 50 ps instead of 10 ps (it judges the same levels, see tests/test_sequences.py), and run B is the reference from here on. During run A other simulations ran on the machine's other six cores, and its characterisation took 15% more CPU time than run B's for the same sessions, so figures of the two runs differ by that much without any change of code.
+The bound for this release is 35 minutes of wall time and 60 CPU minutes on two cores. Run A met both, with 1.3 CPU minutes to spare; the sequence test then took a largest step of 50 ps instead of 10 ps (it judges the same levels, see tests/test_sequences.py), and run B is the reference for the stages below. Run D added the tests that compare every kind of reported figure with a second simulation (about two CPU minutes more) and stayed within both bounds. During run A other simulations ran on the machine's other six cores, and its characterisation took 15% more CPU time than run B's for the same sessions, so figures of the two runs differ by that much without any change of code.
 
 ## Stages
 
