@@ -760,26 +760,31 @@ meas tran charge integ i(v{pin}) from={edge:.6e} to={stop:.6e}
 """
 
 
+def walk(root, name, model, path, edge=None):
+    """Input sources that walk a cell along a path of input vectors, 3 ns a step, and the node list of its
+    extracted subcircuit; edge, as (pin, time, ramp, rises), adds one last input edge."""
+    sources = []
+    for index, pin in enumerate(model.inputs):
+        points = [(0.0, path[0][index])]
+        for step, levels in enumerate(path[1:], 1):
+            if levels[index] != points[-1][1]:
+                points += [(step * 3e-9, points[-1][1]), (step * 3e-9 + 20e-12, levels[index])]
+        if edge and pin == edge[0]:
+            points += [(edge[1], points[-1][1]), (edge[1] + edge[2], 1 if edge[3] else 0)]
+        sources.append(f"v{pin.lower()} {pin.lower()} 0 pwl(" +
+                       " ".join(f"{time:.6e} {level * 1.2:g}" for time, level in points) + ")")
+    ports = subcircuit_ports(root / "build/extracted" / f"{name}.spice", name)
+    return "\n".join(sources), " ".join({"VDD": "vdd", "VSS": "0"}.get(port, port.lower()) for port in ports)
+
+
 def pin_charge(root, tmp_path, name, model, copy, slew, load):
     """Charge over swing of one input edge from its state, in pF, from a plain deck that walks there one
     input at a time, 3 ns a step."""
     path = model.reachable()[(copy.vector, copy.state)]
-    ramp = slew / 0.6 * 1e-9
     edge = 3e-9 * len(path)
-    sources = []
-    for index, pin in enumerate(model.inputs):
-        points = [(0.0, path[0][index])]
-        for step, vector in enumerate(path[1:], 1):
-            if vector[index] != points[-1][1]:
-                points += [(step * 3e-9, points[-1][1]), (step * 3e-9 + 20e-12, vector[index])]
-        if pin == copy.pin:
-            points += [(edge, points[-1][1]), (edge + ramp, 1 if copy.input_rises else 0)]
-        sources.append(f"v{pin.lower()} {pin.lower()} 0 pwl(" +
-                       " ".join(f"{time:.6e} {level * 1.2:g}" for time, level in points) + ")")
-    ports = subcircuit_ports(root / "build/extracted" / f"{name}.spice", name)
-    nodes = " ".join({"VDD": "vdd", "VSS": "0"}.get(port, port.lower()) for port in ports)
+    sources, nodes = walk(root, name, model, path, (copy.pin, edge, slew / 0.6 * 1e-9, copy.input_rises))
     deck = SECOND_PIN.format(name=name, netlist=(root / "build/extracted" / f"{name}.spice").resolve(),
-                             sources="\n".join(sources), nodes=nodes, load=load, pin=copy.pin.lower(), edge=edge,
+                             sources=sources, nodes=nodes, load=load, pin=copy.pin.lower(), edge=edge,
                              stop=edge + 6e-9)
     label = f"{copy.pin}_{'rise' if copy.input_rises else 'fall'}_{''.join(map(str, copy.vector))}"
     charge = spice.measurements(spice.run(deck, tmp_path / label), ["charge"])["charge"]
@@ -844,19 +849,10 @@ def state_leakage(root, tmp_path, name, model, vector, state):
     """Supply current of a stable state in pA, after a plain deck has walked there one input at a time and
     waited 10 ms, so that floating stack nodes reach their own leakage balance as the operating point has them."""
     path = model.reachable()[(vector, state)]
-    sources = []
-    for index, pin in enumerate(model.inputs):
-        points = [(0.0, path[0][index])]
-        for step, levels in enumerate(path[1:], 1):
-            if levels[index] != points[-1][1]:
-                points += [(step * 3e-9, points[-1][1]), (step * 3e-9 + 20e-12, levels[index])]
-        sources.append(f"v{pin.lower()} {pin.lower()} 0 pwl(" +
-                       " ".join(f"{time:.6e} {level * 1.2:g}" for time, level in points) + ")")
-    ports = subcircuit_ports(root / "build/extracted" / f"{name}.spice", name)
-    nodes = " ".join({"VDD": "vdd", "VSS": "0"}.get(port, port.lower()) for port in ports)
+    sources, nodes = walk(root, name, model, path)
     stop = 3e-9 * len(path) + 10e-3
     deck = SECOND_LEAK.format(name=name, netlist=(root / "build/extracted" / f"{name}.spice").resolve(),
-                              sources="\n".join(sources), nodes=nodes, quiet=stop - 1e-3, stop=stop)
+                              sources=sources, nodes=nodes, quiet=stop - 1e-3, stop=stop)
     label = "".join(map(str, vector)) + f"_{state}"
     return -spice.measurements(spice.run(deck, tmp_path / label), ["leak"])["leak"] * 1e12
 
