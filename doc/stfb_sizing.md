@@ -67,7 +67,7 @@ The ring bench (python -m wutrack.benches.ring, part of `make stfb-sizing`, run 
 
 doc/stfb/ring.md, written by the same run and held equal to a fresh one in the same way, gives the round time, the rounds run, the reset current and the weakest device current at each corner.
 
-Throughput at tt against the number of tokens in the same ring comes from the study that `make study` writes into build/stfb/ring_study.md, here from its run of 2026-12-22. `make test` does not run the study, so nothing holds this table equal to a fresh run:
+Throughput at tt against the number of tokens in the same ring comes from the study that `make study` writes into build/stfb/ring_study.md, here from its run of 2026-12-22. A rerun on 2026-12-23 gave every figure of this table and of the wire study below unchanged, and took 894 CPU seconds (7 min 56 s on two workers). `make test` does not run the study, because of that cost, so nothing in CI holds these tables equal to a fresh run:
 
 | Tokens | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
 |---|---|---|---|---|---|---|---|---|
