@@ -8,7 +8,7 @@ KIT_CELLS := $(shell python3 -c 'import tomllib; print(*tomllib.load(open("signo
 MARGIN_CELLS := $(shell python3 -c 'import tomllib; print(*tomllib.load(open("benches/margins.toml", "rb")))')
 KIT_BUILDS := $(shell python3 -c 'import tomllib; print(*tomllib.load(open("kitbuild/datasheets.toml", "rb"))["build"])')
 # Each step depends on the rooms of wutrack/ that it runs: layout, timing views, benches
-LAYOUT_SOURCES := $(wildcard wutrack/*.py wutrack/layout/*.py)
+LAYOUT_SOURCES := $(filter-out wutrack/layout/picture.py,$(wildcard wutrack/*.py wutrack/layout/*.py))
 TIMING_SOURCES := $(wildcard wutrack/*.py wutrack/timing/*.py)
 BENCH_SOURCES := $(wildcard wutrack/*.py wutrack/timing/*.py wutrack/benches/*.py)
 CORNERS := typ_1p20V_25C:tt slow_1p08V_125C:ss fast_1p32V_m40C:ff
@@ -87,7 +87,7 @@ build/datasheets/%.md: build/char/done cells/$$*/datasheet.md \
   cells/$$*/$$*.cdl kitbuild/datasheets.toml $(TIMING_SOURCES)
 	$(PYTHON) -m wutrack.timing.datasheet $* --out build/datasheets
 
-build/datasheets/%.png: build/gds/%.gds $(LAYOUT_SOURCES)
+build/datasheets/%.png: build/gds/%.gds wutrack/layout/picture.py $(LAYOUT_SOURCES)
 	$(PYTHON) -m wutrack.layout.picture $< $@
 
 datasheets: $(DATASHEETS)
@@ -95,7 +95,7 @@ datasheets: $(DATASHEETS)
 # Routed block, from the views just built. The flow's own dependencies do not cover every
 # input (the GDS enters only at the last step), so it starts afresh. The flow's steps run one
 # after another (-j1), since its Makefile races under a parallel make; OpenROAD takes the cores.
-$(BLOCK_RESULTS)/6_final.gds: block/config.mk block/wutrack_block.v block/wutrack_block.sdc $(GDS) $(LEF) \
+$(BLOCK_RESULTS)/6_final.gds: block/config.mk block/wutrack_block.v block/wutrack_block.sdc sdc/wutrack_loops.tcl $(GDS) $(LEF) \
   $(LIBRARIES)
 	rm -rf build/block
 	$(MAKE) -j1 -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk WORK_HOME=$(CURDIR)/build/block \

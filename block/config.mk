@@ -3,7 +3,8 @@
 export DESIGN_NAME = wutrack_block
 export PLATFORM = ihp-sg13g2
 
-WUTRACK_ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))..)
+# The SDC finds the loop recipe through WUTRACK_ROOT
+export WUTRACK_ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))..)
 WUTRACK_CELLS := $(shell python3 -c 'import tomllib; print(*tomllib.load(open("$(WUTRACK_ROOT)/signoff/wutrack.toml", "rb"))["library"]["cells"])')
 
 export VERILOG_FILES = $(WUTRACK_ROOT)/block/wutrack_block.v

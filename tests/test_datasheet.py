@@ -1,12 +1,15 @@
 # Datasheets, their figures and their settings
 
+import itertools
 import json
 import tomllib
 
 import pytest
+from klayout import db
 
-from wutrack import spice
-from wutrack.timing import characterise, datasheet, deck, logic
+from wutrack import netlist, spice
+from wutrack.layout import picture
+from wutrack.timing import characterise, datasheet, deck, liberty, logic
 
 
 def result(cell, slews, loads, delay):
@@ -222,3 +225,177 @@ def test_arc_table_refuses_two_tables_for_one_edge():
     own["arcs"].append(dict(own["arcs"][0]))
     with pytest.raises(datasheet.DatasheetError, match="two rise tables from A to R"):
         datasheet.arc_figures(own, 0.1, 0.02)
+
+
+# Ports, state table, size and timing of the committed pages
+
+CELLS = ["wu_c2_1", "wu_c2_2", "wu_ac2_1", "wu_wchb_buf"]
+
+
+def page_table(text, heading, which=0):
+    """The rows of a table under a heading of a page, the first by default, each a dictionary by column."""
+    section = text.split(f"\n## {heading}\n", 1)[1].split("\n## ", 1)[0]
+    tables = [block for block in section.split("\n\n") if block.startswith("|")]
+    rows = [[item.strip() for item in line.strip().strip("|").split("|")] for line in tables[which].splitlines()]
+    assert all(len(row) == len(rows[0]) for row in rows), f"a row of {heading} has a cell too many or too few"
+    return [dict(zip(rows[0], row)) for row in rows[2:]]
+
+
+def char(root, corner, cell):
+    return json.loads((root / f"build/char/{corner}/{cell}.json").read_text())
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_port_table_gives_each_pin_its_capacitance_and_function(root, cell):
+    text = (root / f"doc/datasheets/{cell}.md").read_text()
+    rows = {row["Port"]: row for row in page_table(text, "Ports")}
+    result = char(root, "tt", cell)
+    typical = liberty.read(root / "lib/wutrack_typ_1p20V_25C.lib").one("cell", cell)
+    _, functions = datasheet.source_text(root / f"cells/{cell}/datasheet.md")
+    for pin in result["model"]["inputs"]:
+        wanted = [f"{result['capacitance'][pin][edge] * 1000:.2f}" for edge in ("rise", "fall")]
+        listed = [f"{float(typical.one('pin', pin).get(f'{edge}_capacitance')) * 1000:.2f}" for edge in ("rise", "fall")]
+        print(f"{cell} {pin}: page {rows[pin]['Rise capacitance (fF)']} {rows[pin]['Fall capacitance (fF)']}, "
+              f"result {wanted}, Liberty {listed}")
+        assert [rows[pin]["Rise capacitance (fF)"], rows[pin]["Fall capacitance (fF)"]] == wanted == listed
+        assert rows[pin]["Direction"] == "input"
+    for pin in result["model"]["outputs"]:
+        assert rows[pin]["Direction"] == "output"
+    assert rows["VDD"]["Direction"] == rows["VSS"]["Direction"] == "supply"
+    assert {pin: row["Function"] for pin, row in rows.items()} == functions
+
+
+def test_c2_1_pins_a_and_b_differ_and_keep_their_rows(root):
+    rows = {row["Port"]: row for row in page_table((root / "doc/datasheets/wu_c2_1.md").read_text(), "Ports")}
+    print(f"A {rows['A']['Rise capacitance (fF)']} fF, B {rows['B']['Rise capacitance (fF)']} fF")
+    assert rows["A"]["Rise capacitance (fF)"] == "2.63" and rows["B"]["Rise capacitance (fF)"] == "3.35"
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_timing_table_takes_each_corner_from_its_own_result(root, cell):
+    text = (root / f"doc/datasheets/{cell}.md").read_text()
+    rows = page_table(text, "Timing", 1)
+    slew, load = datasheet.figures(char(root, "tt", cell))["slew"], datasheet.figures(char(root, "tt", cell))["load"]
+    differ = 0
+    for corner in ("tt", "ss", "ff"):
+        result = char(root, corner, cell)
+        row, column = result["grid"]["slew"].index(slew), result["grid"]["load"].index(load)
+        for arc in result["arcs"]:
+            edge = "rise" if arc["output_rises"] else "fall"
+            found = [item for item in rows if item["To"] == f"{arc['output']} {edge}" and
+                     item["From"].split()[0] == arc["pin"]]
+            assert len(found) == 1, f"{cell}: {arc['pin']} to {arc['output']} {edge} is listed {len(found)} times"
+            assert found[0][f"Delay {corner} (ps)"] == f"{arc['delay'][row][column] * 1000:.1f}"
+            assert found[0][f"Transition {corner} (ps)"] == f"{arc['transition'][row][column] * 1000:.1f}"
+            differ += corner != "tt" and found[0][f"Delay {corner} (ps)"] != found[0]["Delay tt (ps)"]
+    print(f"{cell}: {len(rows)} arc edges, {differ} ss and ff delays apart from tt")
+    assert len(rows) == len(char(root, "tt", cell)["arcs"]) and differ == 2 * len(rows)
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_size_and_max_load_follow_the_lef_and_the_liberty(root, cell):
+    row = page_table((root / f"doc/datasheets/{cell}.md").read_text(), "Size and load")[0]
+    width, height = datasheet.lef_size(root / f"build/lef/{cell}.lef")
+    outputs = [pin for pin in liberty.read(root / "lib/wutrack_typ_1p20V_25C.lib").one("cell", cell).all("pin")
+               if pin.get("direction") == "output"]
+    limits = {float(pin.get("max_capacitance")) * 1000 for pin in outputs}
+    print(f"{cell}: {row}, Liberty max_capacitance {limits} fF")
+    assert (row["Width (um)"], row["Height (um)"]) == (f"{width:.2f}", f"{height:.2f}")
+    assert limits == {float(row["Max load (fF)"])}
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_state_table_agrees_with_the_function_file(root, cell):
+    model = logic.load(root / f"cells/{cell}/function.toml", cell)
+    text = (root / f"doc/datasheets/{cell}.md").read_text()
+    rows = page_table(text, "State table")
+    covered = set()
+    for row in rows:
+        inputs = [row[pin] for pin in model.inputs]
+        before = [value for key, value in row.items() if key.endswith(" before")]
+        for vector in model.vectors():
+            if any(level != "–" and int(level) != bit for level, bit in zip(inputs, vector)):
+                continue
+            for state in itertools.product((0, 1), repeat=len(model.nodes)):
+                if any(level != "–" and int(level) != bit for level, bit in zip(before, state)):
+                    continue
+                start = state if len(state) > 1 else state[0]
+                after = model.next_state(vector, start)
+                levels = model.levels(vector, after)
+                assert {pin: str(levels[pin]) for pin in model.outputs} == \
+                    {pin: row[f"{pin} after"] for pin in model.outputs}, f"{cell}: row {row} at {vector}, {state}"
+                covered.add((vector, state))
+    print(f"{cell}: {len(rows)} rows cover {len(covered)} legal inputs and states")
+    assert covered == set(itertools.product(model.vectors(), itertools.product((0, 1), repeat=len(model.nodes))))
+
+
+# Failures
+
+def test_a_missing_corner_result_fails_and_writes_no_page(root, tmp_path, monkeypatch, capsys):
+    (tmp_path / "char/tt").mkdir(parents=True)
+    (tmp_path / "char/tt/wu_c2_1.json").write_text((root / "build/char/tt/wu_c2_1.json").read_text())
+    monkeypatch.chdir(root)
+    code = datasheet.main(["wu_c2_1", "--results", str(tmp_path / "char"), "--out", str(tmp_path / "out")])
+    said = capsys.readouterr().err
+    print(said)
+    assert code == 1 and "no ss result for wu_c2_1" in said
+    assert not (tmp_path / "out/wu_c2_1.md").exists()
+
+
+def test_a_result_of_another_corner_fails(root, tmp_path):
+    (tmp_path / "ss").mkdir()
+    (tmp_path / "ss/wu_c2_1.json").write_text((root / "build/char/tt/wu_c2_1.json").read_text())
+    with pytest.raises(datasheet.DatasheetError, match="holds wu_c2_1 at tt, not wu_c2_1 at ss"):
+        datasheet.load_result(tmp_path, "ss", "wu_c2_1")
+
+
+def test_a_pin_without_function_or_capacitance_fails(root):
+    schematic = netlist.read(root / "cells/wu_c2_1/wu_c2_1.cdl", "wu_c2_1")
+    result = char(root, "tt", "wu_c2_1")
+    _, functions = datasheet.source_text(root / "cells/wu_c2_1/datasheet.md")
+    rows = datasheet.ports("wu_c2_1", schematic, result, functions)
+    assert [row[1] for row in rows if row[0] in ("VDD", "VSS")] == ["supply", "supply"]
+    with pytest.raises(datasheet.DatasheetError, match="pin B has no function"):
+        datasheet.ports("wu_c2_1", schematic, result, {pin: text for pin, text in functions.items() if pin != "B"})
+    with pytest.raises(datasheet.DatasheetError, match="names Z, which the schematic lacks"):
+        datasheet.ports("wu_c2_1", schematic, result, {**functions, "Z": "spare"})
+    del result["capacitance"]["B"]
+    with pytest.raises(datasheet.DatasheetError, match="no rise and fall capacitance of pin B"):
+        datasheet.ports("wu_c2_1", schematic, result, functions)
+
+
+@pytest.mark.parametrize("text", ["A cell.\n", "A cell.\n\n| Pin | Use |\n|---|---|\n| A | in |\n",
+                                  "A cell.\n\n| Pin | Function |\n|---|---|\n| A | in |\n| A | out |\n",
+                                  "A cell.\n\n| Pin | Function |\n|---|---|\n| A |  |\n"])
+def test_a_garbled_pin_table_fails(tmp_path, text):
+    path = tmp_path / "datasheet.md"
+    path.write_text(text)
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.source_text(path)
+
+
+def test_an_arc_missing_at_one_corner_fails(root):
+    results = [(corner, char(root, corner, "wu_c2_1")) for corner in ("tt", "ss", "ff")]
+    results[1][1]["arcs"].pop(0)
+    with pytest.raises(datasheet.DatasheetError, match="has no ss table"):
+        datasheet.corner_arcs("wu_c2_1", results, 0.0966, 0.0234)
+
+
+# Layout picture
+
+def test_picture_shows_every_pin_label_and_is_the_same_twice(root, tmp_path, process_kit):
+    layout = db.Layout()
+    layout.read(str(root / "build/gds/wu_wchb_buf.gds"))
+    names = {text for text, _, _ in picture.pin_labels(layout, process_kit)}
+    ports = netlist.read(root / "cells/wu_wchb_buf/wu_wchb_buf.cdl", "wu_wchb_buf").ports
+    print(f"labels {sorted(names)}")
+    assert names == set(ports)
+    placed = picture.place_labels(picture.pin_labels(layout, process_kit), layout.dbu)
+    boxes = [box for _, box in placed]
+    assert not any(first.overlaps(second) for first, second in itertools.combinations(boxes, 2))
+    for name in ("first.png", "second.png"):
+        picture.render(root / "build/gds/wu_c2_1.gds", tmp_path / name, process_kit)
+    data = (tmp_path / "first.png").read_bytes()
+    print(f"{len(data)} bytes")
+    assert data == (tmp_path / "second.png").read_bytes() and data.startswith(b"\x89PNG")
+    assert data == (root / "doc/datasheets/wu_c2_1.png").read_bytes()

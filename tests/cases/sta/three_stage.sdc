@@ -1,0 +1,9 @@
+# Three-stage pipeline constraints
+
+create_clock -name handshake -period 5.0
+set_input_delay 1.0 -clock handshake [all_inputs]
+set_output_delay 1.0 -clock handshake [all_outputs]
+
+# Handshake loops
+source $::env(WUTRACK_ROOT)/sdc/wutrack_loops.tcl
+wutrack_cut_wchb

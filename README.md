@@ -4,6 +4,20 @@ Wutrack is a library of asynchronous handshake cells for IHP SG13G2: C-elements,
 
 Each cell is built from source. A hand-written CDL schematic states the circuit, and a short Python stick description places its transistors and wires on the row template. The generator draws every polygon with gdstk from a rule table whose entries carry the rule names of the kit's DRC deck, and it measures the row template (height, rails, wells, implants and ties) from the kit's own sg13g2_inv_1. The LEF abstract is written from the drawn GDS.
 
+## Quick start
+
+The LEF abstracts (lef/), the Liberty files (lib/) and the Verilog models (verilog/) are committed, and the layouts are drawn from source. To get every view that a block needs, draw the layouts:
+
+    make views
+
+This needs Python 3.11 or later with access to PyPI, which fills the virtual environment `.venv` with gdstk, klayout, numpy and pytest, and the IHP SG13G2 kit under `PDK_ROOT`. It writes build/gds/CELL.gds and build/lef/CELL.lef, and the LEF equals the committed one. On a fresh clone on 2026-12-23 it took 33 s. You need the full `make` (extraction, characterisation, the routed block and the keeper margins, about 30 minutes on eight cores) only after you change a cell.
+
+examples/pipeline holds a small block of your own as it would be set up: three wu_wchb_buf stages, a wu_c2_1 join and a wu_ac2_1 done flag with kit inverters and buffers (pipeline.v), its SDC, and a config.mk for OpenROAD-flow-scripts that takes the committed LEF and Liberty and the GDS of `make views`. Run it with
+
+    make -f $FLOW_HOME/Makefile DESIGN_CONFIG=$PWD/examples/pipeline/config.mk WORK_HOME=$PWD/build/example
+
+On 2026-12-23 a fresh clone with only `make views` run took this block through the flow to 6_final.gds in 50 s, with an empty detailed-route DRC report. The kit's KLayout DRC was not run on that GDS.
+
 ## Cells
 
 | Cell | Function | Sites | Area (um²) | Views |
@@ -14,6 +28,8 @@ Each cell is built from source. A hand-written CDL schematic states the circuit,
 | wu_wchb_buf | Dual-rail weak-condition half buffer with an active-low clear, drive 1 | 19 | 34.474 | CDL, layout, LEF, Liberty at tt, ss and ff, Verilog, datasheet |
 
 The areas are the lvs figures `CELL.area_um2` of `signoff run signoff/wutrack.toml`, run on 2026-12-23. Every other cell of the plan (wu_srst, wu_wchb_init, the STFB stages and the cells of later releases) is not drawn yet and has its row in signoff/pending.
+
+Each cell's datasheet in doc/datasheets gives its ports with their capacitance, a state table, every arc at tt, ss and ff, its width, height and max load, and a layout picture with the pin names and a 1 um scale bar, and sets it beside the kit.
 
 ### wu_c2_1
 
@@ -121,24 +137,58 @@ Pins sit on the Metal2 tracks of the technology LEF (every 0.48 um), each with a
 
 ## Using the library in OpenROAD-flow-scripts
 
-The cells place and route with the kit's own on the ihp-sg13g2 platform. Run `make` first, so that build/gds holds the layouts, then add the library's views to your design's config.mk:
+The cells place and route with the kit's own on the ihp-sg13g2 platform. Add the library's views to your design's config.mk, as examples/pipeline/config.mk does:
 
 | Variable | Value |
 |---|---|
 | ADDITIONAL_LEFS | lef/CELL.lef of every cell that you use |
-| ADDITIONAL_GDS | build/gds/CELL.gds of the same cells |
+| ADDITIONAL_GDS | build/gds/CELL.gds of the same cells, from `make views` |
 | ADDITIONAL_TYP_LIBS | lib/wutrack_typ_1p20V_25C.lib |
 | ADDITIONAL_SLOW_LIBS | lib/wutrack_slow_1p08V_125C.lib |
 | ADDITIONAL_FAST_LIBS | lib/wutrack_fast_1p32V_m40C.lib |
 | FILL_CELLS | sg13g2_fill_1 sg13g2_fill_2 |
+| DIE_AREA, CORE_AREA | a fixed floorplan, for example `0 0 100 100` and `20 20 80 80` |
 
 Set FILL_CELLS to the fill cells alone, because the platform's default list adds the decap cells, which break M1.b. On this platform, ADDITIONAL_LIBS does not reach the flow's LIB_FILES, so use the three corner variables instead. Instantiate the cells by name in your Verilog. Synthesis keeps them as instances, because the flow reads every Liberty cell as a black box.
 
-block/config.mk does this for the library's own routed block, a six-stage four-phase Muller pipeline of wu_c2_1 whose last stage, which drives the outputs and the flag, is wu_c2_2, with sg13g2_inv_1 and sg13g2_nand2_1 and a done flag of wu_ac2_1, beside a two-stage dual-rail pipeline of wu_wchb_buf (block/wutrack_block.v). It takes the LEF, Liberty and GDS just built in build/, which the rebuilt check holds equal to the committed views. It sizes the die at 150 um square with a 110 um core 20 um inside it, because the platform's power ring needs that margin. `make block` runs the flow into build/block, never into the flow's own folders:
+A small block needs a fixed floorplan. With `CORE_UTILIZATION = 30` a block of a few cells gets a core so narrow that the platform's power grid stops in 2_4_floorplan_pdn with `[ERROR PDN-0185] Insufficient width (23.52 um) to add straps on layer TopMetal1`. A core of 60 um inside a 100 um die works, because the platform's power ring needs 20 um around the core.
+
+The Liberty files hold every cell of the library. When your ADDITIONAL_LEFS lists only the cells that you use, the flow prints `[WARNING ORD-2056] The following 1 liberty cell(s) do not have LEF masters and will be marked as dont-use` for the others (wu_c2_2 in the example). The warning is harmless, because synthesis never picks a Wutrack cell by itself.
+
+block/config.mk does the same for the library's own routed block, a six-stage four-phase Muller pipeline of wu_c2_1 whose last stage, which drives the outputs and the flag, is wu_c2_2, with sg13g2_inv_1 and sg13g2_nand2_1 and a done flag of wu_ac2_1, beside a two-stage dual-rail pipeline of wu_wchb_buf (block/wutrack_block.v). It takes the LEF, Liberty and GDS just built in build/, which the rebuilt check holds equal to the committed views. It sizes the die at 150 um square with a 110 um core 20 um inside it. `make block` runs the flow into build/block, never into the flow's own folders:
 
     make -f $FLOW_HOME/Makefile DESIGN_CONFIG=$PWD/block/config.mk WORK_HOME=$PWD/build/block
 
-The block has no clock. Its SDC gives the ports a virtual clock, and OpenSTA breaks the loops through the C-elements. The flow's own `make lvs` fails as installed, so the block's DRC and LVS are left to the routed check of `signoff run`, which passed on the run of 2026-12-23 with zero KLayout DRC violations and all 180 devices matched in LVS.
+The flow's own `make lvs` fails as installed, so the block's DRC and LVS are left to the routed check of `signoff run`, which passed on the run of 2026-12-23 with zero KLayout DRC violations and all 180 devices matched in LVS.
+
+### Timing the handshake loops
+
+A handshake pipeline has no clock, and every stage closes a loop with its neighbour through the acknowledge. Give the ports a virtual clock, then cut each loop at a named arc with sdc/wutrack_loops.tcl, which your SDC sources:
+
+    source $::env(WUTRACK_ROOT)/sdc/wutrack_loops.tcl
+    wutrack_cut_wchb
+    wutrack_cut_c [get_cells {stage0 stage1}] B
+
+Export WUTRACK_ROOT in your config.mk, because the flow copies the SDC into its results folder before it reads it. The procedures are:
+
+| Procedure | Cuts | Left timed |
+|---|---|---|
+| `wutrack_cut_wchb` | RACK_B to R0 and R1 of every wu_wchb_buf | the forward chain L to R, the data to acknowledge arcs L to LACK_B and the acknowledge chain RACK_B to LACK_B |
+| `wutrack_cut_c cells pin` | pin to Y of the listed C-elements | the other input's arcs |
+| `wutrack_report_untimed` | nothing | lists every arc that OpenSTA cut by itself, beside the cuts above |
+
+The arcs that a cut removes (RACK_B to R of a half buffer, the acknowledge input of a C-element) are not timed in that run. In a Muller pipeline of C-elements both chains run through the same two arcs of each stage, so the forward chain is timed with the acknowledge inputs cut (block/wutrack_block.sdc) and the acknowledge chain needs a second run with the request inputs cut. The recipe gives no cycle time, which is the sum of the four transitions around one loop.
+
+The OpenSTA on this machine (3.1.0, also inside OpenROAD) breaks every loop by itself while it levelizes the graph, and it does so without regard to `set_disable_timing`. The recipe's cuts therefore come on top of its own, and an arc that it picks stays untimed whatever the SDC says. Call `wutrack_report_untimed` after reading the SDC to see which. In the routed block, the forward and acknowledge chains of the half buffers and the forward chain of the Muller pipeline are timed, and OpenSTA leaves buffer1's L0 to LACK_B arc untimed. In the three stages of examples/pipeline it cuts the middle stage's RACK_B to LACK_B arc as well, so the acknowledge chain there is untimed (tests/test_block.py keeps that case as a listed miss). tests/test_block.py runs OpenSTA on the routed block and checks that a forward and an acknowledge path are reported with a delay on every library arc, that every loop holds one of the recipe's cuts, and that the SDC without the cuts leaves all seven loops uncut.
+
+### Simulating the models
+
+verilog/CELL.v holds a UDP for each state node and a `specify` block. Icarus Verilog applies the specify delays only with `-gspecify`, for example on the example's routed netlist with the kit's models:
+
+    iverilog -gspecify -o pipeline.vvp $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v \
+      verilog/wu_wchb_buf.v verilog/wu_c2_1.v verilog/wu_ac2_1.v your_testbench.v 6_final.v
+
+Icarus prints a warning for each timing check and each `ifnone` path of the kit's models, which it does not support.
 
 ## Sign-off
 
@@ -150,6 +200,8 @@ The library is signed off by `signoff`, a command installed on the machine and n
 |---|---|
 | cells/CELL/ | the CDL schematic, stick description, function and datasheet text of each cell |
 | block/ | the routed block: netlist, SDC and the flow's config.mk |
+| sdc/ | the loop recipe for handshake timing |
+| examples/ | a user's block with its config.mk |
 | kitbuild/ | the kit-cell builds of the library's functions, and the references of each datasheet |
 | wutrack/ | the generator: kit files, CDL reading and ngspice runs at the top; layout/ (template, rule table, drawing, LEF, picture), timing/ (function models, characterisation decks, sessions and tables, Liberty, Verilog, datasheets) and benches/ (keeper margins, STFB hand-over and ring, wu_wchb_buf hand-over), layout/ and timing/ import only from the top, and benches/ from the top and timing/ |
 | lef/ | committed LEF abstracts |

@@ -1,6 +1,6 @@
 # wu_ac2_1
 
-<!-- written by python -m wutrack.timing.datasheet from build/char/tt/wu_ac2_1.json, build/kitref/char/tt/sg13g2_nand2_1.json, build/kitref/char/tt/sg13g2_nor2_1.json, build/kitref/char/tt/kitbuild_ac2.json -->
+<!-- written by python -m wutrack.timing.datasheet from build/char/tt/wu_ac2_1.json, build/char/ss/wu_ac2_1.json, build/char/ff/wu_ac2_1.json, build/kitref/char/tt/sg13g2_nand2_1.json, build/kitref/char/tt/sg13g2_nor2_1.json, build/kitref/char/tt/kitbuild_ac2.json, build/lef/wu_ac2_1.lef -->
 
 wu_ac2_1 is an asymmetric C-element of drive 1, with its plus input on A only. Y rises when A and B are both high, falls when B is low whatever A is, and holds its value while A is low and B high. The N stack holds A and B in series, and B alone pulls the state node up through two series devices, so that the pull-up fights the keeper as the C-element's stack does. An inverter sized like sg13g2_inv_1 drives Y, and a weak keeper (0.15 um wide, 0.59 um long) holds the state node. The cell is six sites wide.
 
@@ -8,13 +8,50 @@ wu_ac2_1 is an asymmetric C-element of drive 1, with its plus input on A only. Y
 
 ## Ports
 
-| Port | Direction |
-|---|---|
-| Y | output |
-| A | input |
-| B | input |
-| VDD | inout |
-| VSS | inout |
+Pin capacitances are at the typical corner (mos_tt, 1.2 V, 25 °C).
+
+| Port | Direction | Function | Rise capacitance (fF) | Fall capacitance (fF) |
+|---|---|---|---|---|
+| Y | output | Output of the C-element | – | – |
+| A | input | Plus input, which only the rise of Y waits for | 1.52 | 1.20 |
+| B | input | Common input, which both edges of Y wait for | 4.38 | 4.39 |
+| VDD | supply | Power supply | – | – |
+| VSS | supply | Ground | – | – |
+
+## State table
+
+The table gives the outputs once the inputs have settled, from the state before. A dash marks a level that does not matter.
+
+| A | B | Y before | Y after |
+|---|---|---|---|
+| 1 | 1 | – | 1 |
+| – | 0 | – | 0 |
+| 0 | 1 | 0 | 0 |
+| 0 | 1 | 1 | 1 |
+
+## Size and load
+
+Every output can drive up to the max load, the greatest load that the cell was characterised at, which the Liberty files give as max_capacitance.
+
+| Width (um) | Height (um) | Max load (fF) |
+|---|---|---|
+| 2.88 | 3.78 | 300 |
+
+## Timing
+
+Every arc of wu_ac2_1 is given at an input transition of 96.6 ps and a load of 23.4 fF, at each corner of the Liberty files below. Where an arc starts from several side states, the slowest is given.
+
+| Corner | Models | Supply (V) | Temperature (°C) |
+|---|---|---|---|
+| tt | mos_tt | 1.2 | 25 |
+| ss | mos_ss | 1.08 | 125 |
+| ff | mos_ff | 1.32 | −40 |
+
+| From | To | Delay tt (ps) | Delay ss (ps) | Delay ff (ps) | Transition tt (ps) | Transition ss (ps) | Transition ff (ps) |
+|---|---|---|---|---|---|---|---|
+| A rise | Y rise | 165.3 | 244.3 | 115.5 | 115.9 | 178.3 | 76.0 |
+| B rise | Y rise | 169.1 | 247.3 | 120.9 | 115.9 | 178.5 | 76.1 |
+| B fall | Y fall | 208.6 | 300.8 | 149.4 | 101.2 | 161.0 | 69.6 |
 
 ## Beside the kit
 
@@ -29,4 +66,4 @@ The figures are at the typical corner (mos_tt, 1.2 V, 25 °C), with an input tra
 
 kitbuild_ac2 is inv(o21ai(A, Y, B)) of sg13g2_o21ai_1 and sg13g2_inv_1, the asymmetric C-element of kit cells.
 
-These figures come from `make`, which extracts every cell with `signoff extract`, characterises it with `python -m wutrack.timing.characterise` and writes this page from the results named above.
+These figures come from `make`, which extracts every cell with `signoff extract`, characterises it at every corner with `python -m wutrack.timing.characterise` and writes this page from the results and the LEF abstract named above.
