@@ -166,3 +166,25 @@ The plan keeps Metal2 out of the cells. wu_wchb_buf breaks that rule for one wir
      - low
      - README states the 0.42 um routing grid. The pins of wu_wchb_buf keep their Via1 landings at least 0.27 um from the Metal2 wire, more than the 0.21 um that a router's Metal2 needs beside an obstruction, so an access point off the track still fits.
      - The routed check of ``signoff run``, on the block with two wu_wchb_buf stages.
+
+The wu_srst probe
+-----------------
+
+Before wu_srst's views were written, ``signoff run tests/cases/srst_probe/probe.toml --only logic,liberty,arcs`` was run on a configuration of kind models that holds wu_srst's schematic (cells/wu_srst/wu_srst.cdl) with hand-written views of the plan's model: R0 and R1 as inout pins with ``function : "RESET_B"`` and ``three_state : "RESET_B & S0"`` (S0 and S1 internal pins), the sent flag F in a statetable over REQ, RESET_B, R0 and R1, ACK as ``F & !R0 & !R1``, and made-up timing figures. The files are in tests/cases/srst_probe. The runs of 2026-12-23 showed the following.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Seen
+     - What it means for the views
+   * - Icarus Verilog stops on the model's ``trireg`` rails ("sorry: trireg nets not supported"), so the logic check cannot compile it.
+     - The Verilog model cannot hold a rail with ``trireg``.
+   * - The logic check drives only D, REQ and RESET_B. It reads R0 and R1 as outputs and judges each by pulling it up and then down through about 5.7 kΩ (a conductance of 0.176 mS). The rail keeper (0.15/0.40 feedback inverter) loses to that pull, so the check sees a held rail as floating, and a model whose rail is z when undriven matches it on R0 and R1. A model with a weak keeper (``buf (weak0, weak1)`` from the rail to itself) gives a known level where the check sees a float, and fails on R0 and R1 in 10 of 25 steps.
+     - An undriven rail must be z in the Verilog model and in Liberty (``three_state``), which the views of the plan already say.
+   * - Because the check never drives an inout pin, the model's rails are z in every step after reset, and ACK, which reads them, is never a known level ("the model never gave ACK two known levels in 25 steps"). In the transistor run the pulls act as a receiver, and ACK rises.
+     - No model of the cell alone can pass the ACK items. This is the case that the plan foresaw as a ``tool:`` row, with the hand-over bench standing in.
+   * - The liberty check takes the clear in reset as a three-state enable arc. Written as a combinational arc from RESET_B to R0, it fails senses ("by the function R0 falls as RESET_B falls") and lists RESET_B fall to R0 fall as missing. It asks for the three_state_disable arcs from RESET_B rising, which the arcs check does not simulate.
+     - RESET_B to R0 and R1 is written as three_state_enable (fall) and three_state_disable, and REQ to R0 and R1 as three_state_enable (rise).
+   * - The arcs check finds no input sequence that shows any arc of wu_srst ("no delay of wu_srst could be simulated"), because every arc passes through a rail that its model leaves at z. Only the capacitances of REQ and RESET_B were compared.
+     - The arcs of wu_srst cannot be re-simulated by ``signoff run``. The project's own characterisation must be compared once with a second simulation, and the hand-over bench stands in.
