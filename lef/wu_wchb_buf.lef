@@ -25,7 +25,7 @@ MACRO wu_wchb_buf
     DIRECTION OUTPUT ;
     USE SIGNAL ;
     ANTENNAMODEL OXIDE1 ;
-      ANTENNAGATEAREA 0.1770 LAYER Metal1 ;
+      ANTENNAGATEAREA 0.4188 LAYER Metal1 ;
     ANTENNADIFFAREA 0.6324 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;

@@ -78,8 +78,23 @@ def rectangles(region):
 
 
 def _layer(layout, lay, name):
+    if name not in lay:
+        raise LefError(f"the kit's layer properties name no {name}")
     number, datatype = lay[name]
     return layout.layer(number, datatype)
+
+
+def _net(seed, metal, metal2, via, poly, poly_contacts):
+    """Metal1 and GatPoly of the net that holds seed, through Via1, Metal2 and poly contacts."""
+    net = seed.merged()
+    while True:
+        upper = metal2.overlapping(via.overlapping(net))
+        gates = poly.overlapping(poly_contacts.overlapping(net))
+        grown = (net + metal.overlapping(via.overlapping(upper))
+                 + metal.overlapping(poly_contacts.overlapping(gates))).merged()
+        if (grown - net).is_empty():
+            return net, gates
+        net = grown
 
 
 def abstract(gds, schematic, template, lay):
@@ -98,8 +113,9 @@ def abstract(gds, schematic, template, lay):
     def region(name):
         return db.Region(top.begin_shapes_rec(_layer(layout, lay, name))).merged()
 
-    metal, activ, poly, contact = (region(name) for name in
-                                   ("Metal1.drawing", "Activ.drawing", "GatPoly.drawing", "Cont.drawing"))
+    metal, activ, poly, contact, via, metal2 = (
+        region(name) for name in ("Metal1.drawing", "Activ.drawing", "GatPoly.drawing", "Cont.drawing",
+                                  "Via1.drawing", "Metal2.drawing"))
     boundary = region("prBoundary.boundary").bbox()
     if boundary.empty():
         raise LefError(f"{gds} has no prBoundary")
@@ -130,14 +146,13 @@ def abstract(gds, schematic, template, lay):
     diffusion = activ - poly
     antenna = {}
     for port, piece in pins.items():
-        contacts = poly_contacts & piece
-        gates = poly.interacting(contacts)
+        # Trace the pin's net. Shapes that only share an edge are not joined, because a via needs metal over it.
+        net, gates = _net(piece, metal, metal2, via, poly, poly_contacts)
         area = (gate_area & gates).area() * dbu * dbu
-        diff = diffusion.interacting(contact & piece).area() * dbu * dbu if port not in SUPPLIES else 0
+        diff = diffusion.overlapping(contact & net).area() * dbu * dbu if port not in SUPPLIES else 0
         antenna[port] = (area, diff)
 
-    obstruction = {"Metal1": (metal - used).merged(), "Via1": region("Via1.drawing"),
-                   "Metal2": region("Metal2.drawing")}
+    obstruction = {"Metal1": (metal - used).merged(), "Via1": via, "Metal2": metal2}
     size = (boundary.width() * dbu, boundary.height() * dbu)
     return size, pins, obstruction, antenna, dbu
 
