@@ -17,13 +17,16 @@ LEAK = -1e-10
 INVERTER = logic.Model("cinv", ["A"], {"Y": "!A"})
 ASYMMETRIC = logic.Model("acel", ["A", "B"], {"Y": "IQ"}, "IQ", ["H H : - : H", "- L : - : L", "L H : - : N"])
 WCHB = logic.load(ROOT / "cells/wu_wchb_buf/function.toml", "wu_wchb_buf")
-PORTS = {"cinv": "Y A VDD VSS", "acel": "Y A B VDD VSS", "wu_wchb_buf": "LACK_B R0 R1 L0 L1 RACK_B RESET_B VDD VSS"}
+SRST = logic.load(ROOT / "cells/wu_srst/function.toml", "wu_srst")
+PORTS = {"cinv": "Y A VDD VSS", "acel": "Y A B VDD VSS", "wu_wchb_buf": "LACK_B R0 R1 L0 L1 RACK_B RESET_B VDD VSS",
+         "wu_srst": "ACK D R0 R1 REQ RESET_B VDD VSS"}
 
 
 def make_cell(tmp_path, model, loads=(0.001, 0.01)):
     netlist = tmp_path / f"{model.name}.spice"
     netlist.write_text(f".subckt {model.name} {PORTS[model.name]}\n.ends\n")
-    return Cell(model.name, netlist, model, TT, (0.02, 0.1), tuple(loads), 1.0, loads[0])
+    rail_loads = (0.0034, 0.0214) if model.rails else ()
+    return Cell(model.name, netlist, model, TT, (0.02, 0.1), tuple(loads), 1.0, loads[0], rail_loads=rail_loads)
 
 
 def every_point(cell):
@@ -266,7 +269,7 @@ def test_energy_takes_the_load_charge_from_a_rising_output_only(tmp_path):
         leak = LEAK * (record["stop"] - record["start"])
         supplied = -(-40e-15 - leak) * vdd
         stored = load * 1e-12 * vdd * vdd if copy.arcs[0].output_rises else 0.0
-        found[copy.arcs[0].output_rises] = tables.energy(deck.cell, copy, record, load)
+        found[copy.arcs[0].output_rises] = tables.energy(deck.cell, copy, record, 1)
         assert found[copy.arcs[0].output_rises] == pytest.approx((supplied - stored) * 1e12)
     print(f"rising {found[True]:.5f} pJ, falling {found[False]:.5f} pJ")
     assert found[False] - found[True] == pytest.approx(load * 1e-12 * vdd * vdd * 1e12)
@@ -709,8 +712,7 @@ def inverter_records(root, tmp_path, process_kit, tables_module):
     text, _ = session.output(deck.text(), tmp_path / "deck", process_kit)
     records, lacking = tables_module.read(deck, text)
     assert not lacking
-    load = task.cell.loads[3]
-    return {copy.arcs[0].output_rises: tables_module.energy(task.cell, copy, records[(number, (1, 3))], load)
+    return {copy.arcs[0].output_rises: tables_module.energy(task.cell, copy, records[(number, (1, 3))], 3)
             for number, copy in enumerate(edges)}, task.cell
 
 
@@ -979,3 +981,89 @@ def test_no_session_of_the_wchb_buffer_runs_again_whole_at_ss(root):
     print(f"{cost['sessions']} sessions, {len(cost['retries'])} copies run again, {cost['cpu_s']} CPU s")
     assert cost["sessions"] == planned
     assert cost["retries"] == []
+
+
+# Single-track rails
+
+def pwl(text, name):
+    """Time and level pairs of one PWL source of a deck."""
+    line = next(line for line in text.splitlines() if line.startswith(f"{name} "))
+    values = [float(word) for word in line.split("pwl(")[1].rstrip(")").split()]
+    return list(zip(values[0::2], values[1::2]))
+
+
+def level_at(points, time):
+    before = [level for at, level in points if at <= time]
+    return before[-1]
+
+
+def test_no_copy_drives_a_rail_high_from_outside():
+    found = copies(SRST)
+    print(sorted({(copy.pin, copy.input_rises) for copy in found}))
+    assert not any(copy.pin in SRST.rails and copy.input_rises for copy in found)
+    assert any(isinstance(copy, Edge) and copy.pin == "R0" and not copy.input_rises for copy in found)
+
+
+def test_a_rail_is_pulled_only_through_its_switch_while_the_path_pulls_it(tmp_path):
+    copy = next(copy for copy in copies(SRST) if isinstance(copy, Edge) and copy.pin == "R0")
+    deck = make_deck(tmp_path, SRST, points=[(0, 0)], items=[copy])
+    text = deck.text()
+    step, ramp, start, _, _ = deck.times(0.02, deck.timing_load(0))
+    switch, level = pwl(text, "v0_R0_on"), pwl(text, "v0_R0")
+    print(f"path {copy.path}, switch {switch}")
+    assert "s0_R0 r0_0 r0_src_0 r0_on_0 0 railswitch" in text and "c0_R0 " not in text and "c0_R1 " in text
+    assert level_at(switch, start - 3 * decks.PRESET_EDGE) == 0 and level_at(switch, start) == 1
+    assert level_at(level, start) == pytest.approx(1.2) and level_at(level, start + ramp) == 0
+    assert all(level_at(pwl(text, "v0_R1_on"), time) == 0 for time, _ in pwl(text, "v0_R1_on"))
+
+
+def test_a_cell_with_rails_is_never_started_from_initial_conditions(tmp_path):
+    with pytest.raises(CharacteriseError, match="driven into each state by its preset"):
+        make_deck(tmp_path, SRST, presets=False, points=[(0, 0)]).text()
+
+
+def test_rails_need_a_load_for_every_column(tmp_path):
+    cell = replace(make_cell(tmp_path, SRST), rail_loads=(0.0034,))
+    with pytest.raises(CharacteriseError, match="rail loads"):
+        cell.load("R0", 0)
+    assert make_cell(tmp_path, SRST).load("R0", 1) == 0.0214 and make_cell(tmp_path, SRST).load("ACK", 1) == 0.01
+
+
+def test_a_deck_of_rail_edges_alone_holds_for_the_rail_load(tmp_path):
+    edges = [copy for copy in copies(SRST) if isinstance(copy, Edge)]
+    alone = [copy for copy in edges if decks.drives_rails_only(SRST, copy)]
+    mixed = [copy for copy in edges if not decks.drives_rails_only(SRST, copy)]
+    assert alone and mixed
+    cell = make_cell(tmp_path, SRST)
+    assert Deck(cell, alone, [(0, 1)]).timing_load(1) == 0.0214
+    assert Deck(cell, mixed, [(0, 1)]).timing_load(1) == 0.01
+    assert Deck(cell, alone + mixed, [(0, 1)]).timing_load(1) == 0.01
+
+
+def test_rail_rise_capacitance_is_its_fall_and_a_driven_rise_fails(tmp_path):
+    cell = make_cell(tmp_path, SRST)
+    found = dict(enumerate(copies(SRST)))
+    screened = {(key, (0, 0)): {"pin": -2.4e-15 if copy.pin == "R0" else 1.2e-15} for key, copy in found.items()}
+    capacitance = tables.pin_capacitance(cell, found, screened, (0, 0))
+    print(capacitance)
+    assert capacitance["R0"] == {"rise": pytest.approx(2.0e-3), "fall": pytest.approx(2.0e-3)}
+    assert capacitance["REQ"] == {"rise": pytest.approx(1.0e-3), "fall": pytest.approx(1.0e-3)}
+    found[len(found)] = Quiet("R0", True, (0, 0, 1, 0, 0), 0, ((0, 0, 0, 0, 0),))
+    screened[(len(found) - 1, (0, 0))] = {"pin": 1e-15}
+    with pytest.raises(CharacteriseError, match="driven high from outside"):
+        tables.pin_capacitance(cell, found, screened, (0, 0))
+
+
+def test_walked_leakage_deck_holds_each_state_after_its_path(tmp_path):
+    cell = make_cell(tmp_path, SRST)
+    paths = SRST.reachable()
+    states = sorted(paths)
+    text = decks.walked_leakage_deck(cell, states, paths)
+    assert text.count("meas tran quiet_") == len(states) and text.count("echo \"leak_") == len(states)
+    stop = float(next(line for line in text.splitlines() if line.startswith("tran ")).split()[2])
+    window = [line for line in text.splitlines() if line.startswith("meas tran quiet_0 ")][0]
+    assert f"to={stop:.6e}" in window
+    last_edge = max(time for number in range(len(states)) for pin in SRST.inputs
+                    for time, _ in pwl(text, f"v{number}_{pin}"))
+    print(f"last input edge {last_edge:.3e} s, window {window}")
+    assert stop - decks.LEAKAGE_QUIET / 5 > last_edge

@@ -145,3 +145,67 @@ def test_legal_that_is_not_text_fails(tmp_path):
     (tmp_path / "bad.toml").write_text('inputs = ["A"]\nlegal = 1\n[outputs]\nY = "A"\n')
     with pytest.raises(logic.LogicError, match="must be a function"):
         logic.load(tmp_path / "bad.toml", "c")
+
+
+# Single-track rails
+
+def converter(root):
+    return logic.load(root / "cells/wu_srst/function.toml", "wu_srst")
+
+
+def test_converter_sends_the_rail_of_its_data_and_stops(root):
+    model = converter(root)
+    index = {pin: number for number, pin in enumerate(model.inputs)}
+    for data, rail in ((0, "R0"), (1, "R1")):
+        vector, state = model.settle((data, 0, 1, 0, 0), 0)
+        vector, state = model.settle(tuple(1 if pin == "REQ" else level for pin, level in zip(model.inputs, vector)),
+                                     state)
+        print(f"D={data}: {dict(zip(model.inputs, vector))}, flag {state}")
+        assert vector[index[rail]] == 1 and sum(vector[index[name]] for name in ("R0", "R1")) == 1
+        assert state == 1 and model.driven(vector, state)[rail] is None
+
+
+def test_only_a_rail_that_the_cell_leaves_to_its_keeper_may_be_pulled_low(root):
+    model = converter(root)
+    rails = [model.inputs.index(rail) for rail in model.rails]
+    for (vector, state) in model.reachable():
+        driven = model.driven(vector, state)
+        moved = {model.inputs[index] for index, _ in model.moves(vector, state)}
+        for rail, position in zip(model.rails, rails):
+            pulled = vector[position] == 1 and driven[rail] is None
+            assert (rail in moved) == pulled, f"{rail} from {vector}, {state}"
+
+
+def test_reset_clears_the_rails_forgets_the_token_and_holds_ack_low(root):
+    model = converter(root)
+    for (vector, state) in model.reachable():
+        levels = dict(zip(model.inputs, vector))
+        if not levels["RESET_B"]:
+            assert levels["R0"] == levels["R1"] == 0 and state == 0 and model.levels(vector, state)["ACK"] == 0
+
+
+def test_arcs_of_the_converter_reach_its_rails_and_ack(root):
+    arcs = {(arc.pin, arc.input_rises, arc.output, arc.output_rises) for arc in converter(root).arcs()}
+    print(sorted(arcs))
+    assert {("REQ", True, "R0", True), ("REQ", True, "R1", True), ("R0", False, "ACK", True),
+            ("R1", False, "ACK", True), ("REQ", False, "ACK", False), ("RESET_B", False, "R0", False)} <= arcs
+    assert not any(arc[0] in ("R0", "R1") and arc[1] for arc in arcs), "nothing outside drives a rail high"
+
+
+@pytest.mark.parametrize("rails, internal, message", [
+    ({"Q": {"function": "A", "three_state": "A"}}, {}, "rail Q must also be an input"),
+    ({"R": {"function": "A"}}, {}, "needs a function and a three_state"),
+    ({"R": {"function": "A", "three_state": "S"}}, {}, "reads S"),
+    ({"R": {"function": "A", "three_state": "S"}}, {"S": "Z"}, "internal pin S reads Z"),
+    ({}, {"A": "R"}, "internal pins must differ"),
+])
+def test_garbled_rails_fail(rails, internal, message):
+    with pytest.raises(logic.LogicError, match=message):
+        logic.Model("rail", ["A", "R"], {"Y": "A"}, rails=rails, internal=internal)
+
+
+def test_rails_that_never_settle_fail():
+    # The cell drives its own rail to the inverse of itself, so no level holds
+    model = logic.Model("ring", ["A", "R"], {"Y": "A"}, rails={"R": {"function": "!R", "three_state": "0"}})
+    with pytest.raises(logic.LogicError, match="do not settle"):
+        model.settle((1, 0), None)

@@ -14,7 +14,7 @@ from pathlib import Path
 from wutrack import spice
 from wutrack.kit import KitError, kit as find_kit
 from wutrack.timing import datasheet, liberty, logic, session, tables
-from wutrack.timing.deck import CharacteriseError, Cell, Edge, copies
+from wutrack.timing.deck import CharacteriseError, Cell, Edge, copies, drives_rails_only
 
 # Five of the kit's seven index points, ends included
 PICK = (0, 1, 3, 5, 6)
@@ -35,6 +35,9 @@ KIT_LIBERTY = {"tt": "typ", "ss": "slow", "ff": "fast"}
 CONFIGURATION = Path("signoff/wutrack.toml")
 KIT_CONFIGURATION = Path("signoff/kitref.toml")
 KIT_BUILDS = Path("kitbuild/datasheets.toml")
+# Loads of a single-track rail in pF: from the least (2 fF of wire) to the greatest (20 fF of wire) that the
+# sender's driver sees, each with the 1.4 fF of the receiving pin (doc/stfb_sizing.md, Rail loads)
+RAIL_LOADS = (0.0034, 0.0079, 0.0124, 0.0169, 0.0214)
 
 
 _parsed = {}
@@ -102,7 +105,9 @@ def drive(process_kit, corner):
 def quickest(model):
     """The shortest presets to every stable state when inputs may change together. A step changes a set of inputs
     at once only where every order of those changes passes through legal vectors and leads to the same state, so
-    that no race decides it."""
+    that no race decides it. A cell with rails steps one input at a time, since its own drive moves them."""
+    if model.rails:
+        return model.reachable()
     start = model.start()
     paths = {start: [start[0]]}
     frontier = [start]
@@ -160,10 +165,13 @@ class Task:
                           self.process_kit)]
 
     def _sweeps(self, kind, keys, presets):
+        # Copies that move rails alone hold for the rail's load, so they share no session with the others
         items = [(key, self.copies[key]) for key in keys]
+        groups = [[item for item in items if drives_rails_only(self.cell.model, item[1]) == alone]
+                  for alone in (False, True)]
         return [self._job(kind, session.sweep, self.cell, share, self.points, presets, self.leaks,
                           self.folder / f"{kind}{number}", self.process_kit)
-                for number, share in enumerate(shares(items))]
+                for number, share in enumerate(share for group in groups if group for share in shares(group))]
 
     def receive(self, kind, result):
         """Take one job's result; the jobs that follow from it."""
@@ -176,6 +184,10 @@ class Task:
             load = self.cell.loads[self.screen[1]]
             self.cell = replace(self.cell, pace=tables.pace(self.copies, self.screened, self.screen, load))
             self.swept = tables.screened(self.copies, self.screened, self.screen)
+            # A cell with rails holds a state, such as a sent flag, that no initial condition on its pins sets
+            if self.cell.model.rails:
+                self.preset = list(self.swept)
+                return self._sweeps("preset", self.swept, True)
             return self._sweeps("sweep", self.swept, False)
         self.grid |= result["records"]
         self.unstarted += result.get("unstarted", [])
@@ -203,7 +215,8 @@ class Task:
                 "grid": {"slew": list(self.cell.slews), "load": list(self.cell.loads)},
                 "points": [list(point) for point in self.points], "area": self.area,
                 "model": {"inputs": model.inputs, "outputs": model.outputs, "node": model.node, "table": model.table,
-                          "legal": model.legal},
+                          "legal": model.legal, "rails": model.rails, "internal": model.internal},
+                **({"rail_load": list(self.cell.rail_loads)} if model.rails else {}),
                 **found,
                 "screened": {"point": list(self.screen), "copies": len(self.copies),
                              "pace_ns_per_pf": round(self.cell.pace * 1e9, 4),
@@ -382,7 +395,8 @@ class Group:
                 area = lef_area(self.lef / f"{name}.lef")
             for corner in chosen:
                 cell = Cell(name, Path(self.netlists) / f"{name}.spice", model, corner, tuple(slews), tuple(loads),
-                            drive(process_kit, corner), kit_loads[1])
+                            drive(process_kit, corner), kit_loads[1],
+                            rail_loads=RAIL_LOADS if model.rails and len(loads) == len(RAIL_LOADS) else ())
                 found.append(Task(cell, points, screen, self.out / corner.name / f"{name}.json",
                                   self.runs / corner.name / name, area, process_kit))
         return found

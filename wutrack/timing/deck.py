@@ -18,6 +18,12 @@ HOLD_PER_FARAD = 30e-9 / 1e-12
 # Time from the start of a deck that begins in its state to the input edge
 LEAD = 0.2e-9
 SUPPLIES = ("VDD", "VSS")
+# A receiver's pull on a rail, through a switch stiff enough that the rail follows its source
+RAIL_SWITCH_OHMS = 10
+# Time that a walked state is held before its supply current is read, the last fifth of it averaged
+LEAKAGE_QUIET = 50e-9
+# Largest step of a walked state: its edges are the PWL corners, where ngspice breaks the step anyway
+LEAKAGE_STEP = 100e-12
 MEASURED = ("dly", "slw", "chg", "pin", "before", "after", "first", "final")
 # Measured for each output that an edge moves; the others once for the copy
 PER_ARC = ("dly", "slw", "first", "final")
@@ -48,6 +54,16 @@ class Quiet:
     path: tuple
 
 
+@dataclass(frozen=True)
+class Hold:
+    """A stable state reached through its input path and then held, for its leakage."""
+    vector: tuple
+    state: object
+    path: tuple
+    pin: object = None
+    input_rises: bool = False
+
+
 def edges(arcs):
     """Arcs grouped by the edge that drives them, in the order of each edge's first arc."""
     found = {}
@@ -64,6 +80,9 @@ def quiet_edges(model, arcs):
     for index, pin in enumerate(model.inputs):
         for rises in (True, False):
             if any(arc.pin == pin and arc.input_rises == rises for arc in arcs):
+                continue
+            # Nothing outside the cell drives a rail high
+            if pin in model.rails and rises:
                 continue
             starts = []
             for (vector, state), path in reachable.items():
@@ -83,6 +102,11 @@ def copies(model):
     if not arcs:
         raise CharacteriseError(f"{model.name}: the function has no arc")
     return edges(arcs) + quiet_edges(model, arcs)
+
+
+def drives_rails_only(model, copy):
+    """Whether an edge copy moves rails alone, so that its timing follows the rail load and not the output's."""
+    return bool(model.rails) and isinstance(copy, Edge) and all(arc.output in model.rails for arc in copy.arcs)
 
 
 def subcircuit_ports(netlist_path, name):
@@ -114,6 +138,16 @@ class Cell:
     fine_load: float
     # The fastest output transition at the screening point over its load, in s per pF; 0 before screening
     pace: float = 0.0
+    # Loads of the single-track rails, from the least to the greatest that the cell's own driver sees
+    rail_loads: tuple = ()
+
+    def load(self, pin, column):
+        """The load in pF on an output or rail at one column of the grid."""
+        if pin in self.model.rails:
+            if len(self.rail_loads) != len(self.loads):
+                raise CharacteriseError(f"{self.name}: its rails need {len(self.loads)} rail loads")
+            return self.rail_loads[column]
+        return self.loads[column]
 
     def ports(self):
         ports = subcircuit_ports(self.netlist, self.name)
@@ -141,6 +175,14 @@ class Deck:
             first = sum(len(numbers) for numbers in self.numbers)
             self.numbers.append(list(range(first, first + len(copy.arcs))) if isinstance(copy, Edge) else [])
         self.steps = max(len(copy.path) for copy in self.copies) - 1 if presets else 0
+        edges = [copy for copy in self.copies if isinstance(copy, Edge)]
+        self.rails_only = bool(edges) and all(drives_rails_only(self.model, copy) for copy in edges)
+
+    def timing_load(self, column):
+        """The load in pF that sets the hold and the step: the rail's in a deck that moves rails alone."""
+        if self.rails_only:
+            return self.cell.load(next(iter(self.model.rails)), column)
+        return self.cell.loads[column]
 
     def times(self, slew, load):
         """Preset step, ramp, edge start, hold after the edge and stop, in seconds."""
@@ -148,6 +190,11 @@ class Deck:
         after = step * self.scale
         ramp = slew * 1e-9 / 0.6
         start = (self.steps + 1) * step if self.presets else LEAD
+        # A cell with rails walks its path at the fine load's pace, because only the outputs' levels at the edge
+        # depend on the load, and waits one whole hold before the edge
+        if self.presets and self.model.rails:
+            walk = hold(min(load, self.cell.fine_load), self.cell.drive)
+            return walk, ramp, self.steps * walk + step, after, self.steps * walk + step + ramp + after
         return step, ramp, start, after, start + ramp + after
 
     def largest_step(self, load):
@@ -160,12 +207,17 @@ class Deck:
         return max(LARGEST_STEP, step)
 
     def _sources(self, number, copy, slew, load):
+        """The PWL sources of one copy: each input, and for each rail its level and the control of the switch
+        that joins it to the rail while something outside pulls the rail."""
         vdd = self.corner.vdd
         step, ramp, start, _, _ = self.times(slew, load)
-        index = self.model.inputs.index(copy.pin)
+        index = self.model.inputs.index(copy.pin) if copy.pin else None
         path = copy.path if self.presets else (copy.vector,)
         lines = []
         for position, pin in enumerate(self.model.inputs):
+            if pin in self.model.rails:
+                lines += self._rail(number, copy, position, path, step, ramp, start)
+                continue
             points = [(0.0, path[0][position] * vdd)]
             for count, vector in enumerate(path[1:], 1):
                 level = vector[position] * vdd
@@ -177,11 +229,48 @@ class Deck:
             lines.append(f"v{number}_{pin} {pin.lower()}_{number} 0 pwl({text})")
         return lines
 
+    def _rail(self, number, copy, position, path, step, ramp, start):
+        """A rail's level and switch. The switch closes where the path pulls the rail low from outside, for half
+        a step as a receiver's acknowledge, and from the edge on where the rail is the copy's own edge."""
+        vdd = self.corner.vdd
+        pin = self.model.inputs[position]
+        plain = [i for i, name in enumerate(self.model.inputs) if name not in self.model.rails]
+        level = [(0.0, path[0][position] * vdd)]
+        switch = [(0.0, 0.0)]
+        for count, (before, vector) in enumerate(zip(path, path[1:]), 1):
+            pulled = vector[position] < before[position] and all(before[i] == vector[i] for i in plain)
+            if pulled:
+                time = count * step
+                level += [(time, vdd), (time + PRESET_EDGE, 0.0)]
+                switch += [(time - PRESET_EDGE, 0.0), (time, 1.0), (time + step / 2, 1.0),
+                           (time + step / 2 + PRESET_EDGE, 0.0)]
+            elif vector[position] * vdd != level[-1][1]:
+                level += [(count * step, level[-1][1]), (count * step + PRESET_EDGE, vector[position] * vdd)]
+        if copy.pin == pin:
+            level += [(start, vdd), (start + ramp, 0.0)]
+            switch += [(start - 2 * PRESET_EDGE, 0.0), (start - PRESET_EDGE, 1.0)]
+        waveforms = []
+        for name, node, points in ((pin, f"{pin.lower()}_src_{number}", level),
+                                   (f"{pin}_on", f"{pin.lower()}_on_{number}", switch)):
+            points = [point for index, point in enumerate(points) if index == 0 or point[0] > points[index - 1][0]]
+            text = " ".join(f"{time:.6e} {value:.6g}" for time, value in points)
+            waveforms.append(f"v{number}_{name} {node} 0 pwl({text})")
+        return waveforms
+
     def _instance(self, number, copy):
         nodes = ["0" if port == "VSS" else f"vdd_{number}" if port == "VDD" else f"{port.lower()}_{number}"
                  for port in self.ports]
         lines = [f"vsupply{number} vdd_{number} 0 {self.corner.vdd}", f"x{number} {' '.join(nodes)} {self.cell.name}"]
-        lines += [f"c{number}_{output} {output.lower()}_{number} 0 {{load}}" for output in self.model.outputs]
+        load = f"{self.cell.fine_load}p" if self.rails_only else "{load}"
+        lines += [f"c{number}_{output} {output.lower()}_{number} 0 {load}" for output in self.model.outputs]
+        for rail in self.model.rails:
+            node = rail.lower()
+            # The edge's own rail is driven from outside, and its pin charge must hold no load
+            if rail != copy.pin:
+                lines.append(f"c{number}_{rail} {node}_{number} 0 {{railload}}")
+            lines.append(f"s{number}_{rail} {node}_{number} {node}_src_{number} {node}_on_{number} 0 railswitch")
+        if not self.presets and self.model.rails:
+            raise CharacteriseError(f"{self.cell.name}: a cell with rails is driven into each state by its preset")
         if not self.presets:
             levels = self.model.levels(copy.vector, copy.state)
             lines += [f".ic v({output.lower()}_{number})={levels[output] * self.corner.vdd:g}"
@@ -189,15 +278,18 @@ class Deck:
         return lines
 
     def text(self):
-        first_slew, first_load = (self.cell.slews[index] for index in self.points[0])
+        first_slew, first_load = self.cell.slews[self.points[0][0]], self.cell.loads[self.points[0][1]]
         lines = [f"{self.cell.name} characterisation at {self.corner.name}",
                  f".lib cornerMOSlv.lib mos_{self.corner.process}",
                  f".include {Path(self.cell.netlist).resolve()}",
                  f".temp {self.corner.temp:g}",
                  OPTIONS,
                  f".param load={first_load}p"]
+        if self.model.rails:
+            lines += [f".param railload={self.cell.load(next(iter(self.model.rails)), self.points[0][1])}p",
+                      f".model railswitch sw vt=0.5 vh=0.1 ron={RAIL_SWITCH_OHMS:g} roff=1e12"]
         for number, copy in enumerate(self.copies):
-            lines += self._sources(number, copy, first_slew, first_load)
+            lines += self._sources(number, copy, first_slew, self.timing_load(self.points[0][1]))
             lines += self._instance(number, copy)
         lines += [".control", "set noaskquit"]
         for i, j in self.points:
@@ -208,13 +300,17 @@ class Deck:
     def _run(self, i, j):
         vdd = self.corner.vdd
         slew, load = self.cell.slews[i], self.cell.loads[j]
-        step, ramp, start, after, stop = self.times(slew, load)
-        lines = [f"alterparam load={load}p", "reset"]
+        timing = self.timing_load(j)
+        step, ramp, start, after, stop = self.times(slew, timing)
+        lines = [f"alterparam load={load}p"]
+        if self.model.rails:
+            lines.append(f"alterparam railload={self.cell.load(next(iter(self.model.rails)), j)}p")
+        lines.append("reset")
         for number, copy in enumerate(self.copies):
-            for line in self._sources(number, copy, slew, load):
+            for line in self._sources(number, copy, slew, timing):
                 name, _, _, waveform = line.split(" ", 3)
                 lines.append(f"alter @{name}[pwl] = [ {waveform[len('pwl('):-1]} ]")
-        lines.append(f"tran 1p {stop:.6e} 0 {self.largest_step(load):.6e}")
+        lines.append(f"tran 1p {stop:.6e} 0 {self.largest_step(timing):.6e}")
         half, low, high = vdd / 2, 0.2 * vdd, 0.8 * vdd
         before = min(0.25 * step, start / 2)
         tail = 0.05 * after
@@ -268,6 +364,30 @@ class Deck:
     def wanted(self):
         return [name for number in range(len(self.copies)) for point in self.points
                 for name in self.names(number, point)]
+
+
+def walked_leakage_deck(cell, states, paths, quiet=LEAKAGE_QUIET):
+    """The supply current of every stable state of a cell with rails, each copy walked into its state through its
+    path and then held, because a state node such as a sent flag has no operating point of its own."""
+    copies = [Hold(vector, state, tuple(paths[(vector, state)])) for vector, state in states]
+    deck = Deck(cell, copies, [(0, 0)], presets=True)
+    slew, load = cell.slews[0], cell.loads[0]
+    step, _, start, _, _ = deck.times(slew, load)
+    stop = start + quiet
+    lines = [f"{cell.name} leakage at {cell.corner.name}", f".lib cornerMOSlv.lib mos_{cell.corner.process}",
+             f".include {Path(cell.netlist).resolve()}", f".temp {cell.corner.temp:g}", OPTIONS,
+             f".param load={load}p", f".param railload={cell.load(next(iter(cell.model.rails)), 0)}p",
+             f".model railswitch sw vt=0.5 vh=0.1 ron={RAIL_SWITCH_OHMS:g} roff=1e12"]
+    for number, copy in enumerate(copies):
+        lines += deck._sources(number, copy, slew, load)
+        lines += [line.replace(f"vsupply{number} ", f"vleak{number} ")
+                  for line in deck._instance(number, copy)]
+    lines += [".control", "set noaskquit", f"tran 1p {stop:.6e} 0 {LEAKAGE_STEP:.6e}"]
+    for number in range(len(copies)):
+        lines += [f"meas tran quiet_{number} avg i(vleak{number}) from={stop - quiet / 5:.6e} to={stop:.6e}",
+                  f'echo "leak_{number} = $&quiet_{number}"']
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
 
 
 def leakage_deck(cell, states):

@@ -118,13 +118,20 @@ class Model:
     A single node is given as a name and a list of rows, and its state is 0 or 1. Several nodes are given
     as a tuple of names and a tuple of row lists, and the state is then a tuple of levels in that order.
     Each node's table reads the inputs and that node alone. legal, where given, is a function of the inputs
-    that every input vector the cell may see satisfies (a dual-rail code, say)."""
+    that every input vector the cell may see satisfies (a dual-rail code, say).
+
+    A rail is a single-track pin, listed among the inputs because the cell reads its level. The cell drives it to
+    its function where three_state is false and leaves it to its keeper otherwise, and from outside it is only ever
+    pulled low while the cell does not drive it. internal names pins such as a state node S that the rails'
+    three_state reads."""
     name: str
     inputs: list
     outputs: dict
     node: object = ""
     table: object = field(default_factory=list)
     legal: str = ""
+    rails: dict = field(default_factory=dict)
+    internal: dict = field(default_factory=dict)
 
     def __post_init__(self):
         if isinstance(self.node, str):
@@ -137,12 +144,31 @@ class Model:
                 raise LogicError(f"{self.name}: each state node needs its own state table")
         if len(set(self.nodes)) != len(self.nodes) or set(self.nodes) & set(self.inputs):
             raise LogicError(f"{self.name}: state nodes must differ from each other and from the inputs")
-        self.trees = {pin: parse(text) for pin, text in self.outputs.items()}
+        if set(self.internal) & (set(self.inputs) | set(self.nodes) | set(self.outputs)):
+            raise LogicError(f"{self.name}: internal pins must differ from the inputs, outputs and state nodes")
         allowed = set(self.inputs) | set(self.nodes)
+        self.internal_trees = {pin: parse(text) for pin, text in self.internal.items()}
+        for pin, tree in self.internal_trees.items():
+            unknown = names(tree) - allowed
+            if unknown:
+                raise LogicError(f"{self.name}: internal pin {pin} reads {', '.join(sorted(unknown))}")
+        allowed |= set(self.internal)
+        self.trees = {pin: parse(text) for pin, text in self.outputs.items()}
         for pin, tree in self.trees.items():
             unknown = names(tree) - allowed
             if unknown:
                 raise LogicError(f"{self.name}: output {pin} reads {', '.join(sorted(unknown))}")
+        self.rail_trees = {}
+        for rail, entry in self.rails.items():
+            if rail not in self.inputs:
+                raise LogicError(f"{self.name}: rail {rail} must also be an input, since the cell reads it")
+            if not isinstance(entry, dict) or set(entry) != {"function", "three_state"}:
+                raise LogicError(f"{self.name}: rail {rail} needs a function and a three_state, and nothing else")
+            trees = (parse(entry["function"]), parse(entry["three_state"]))
+            unknown = set().union(*map(names, trees)) - allowed
+            if unknown:
+                raise LogicError(f"{self.name}: rail {rail} reads {', '.join(sorted(unknown))}")
+            self.rail_trees[rail] = trees
         self.tables = [self._read_table(rows) for rows in tables]
         if any(not rows for rows in self.tables) or len(self.tables) != len(self.nodes):
             raise LogicError(f"{self.name}: a state node needs a state table, and a table needs a node")
@@ -196,13 +222,61 @@ class Model:
                 return state if after == "N" else int(after == "H")
         raise LogicError(f"{self.name}: no state table row of {node} covers inputs {vector} in state {state}")
 
-    def levels(self, vector, state):
+    def _known(self, vector, state):
         known = dict(zip(self.inputs, vector))
         if self.sequential:
             if state is None:
                 return None
             known.update(zip(self.nodes, (state,) if len(self.nodes) == 1 else state))
+        known.update({pin: evaluate(tree, known) for pin, tree in self.internal_trees.items()})
+        return known
+
+    def levels(self, vector, state):
+        known = self._known(vector, state)
+        if known is None:
+            return None
         return {pin: evaluate(tree, known) for pin, tree in self.trees.items()}
+
+    def internal_levels(self, vector, state):
+        known = self._known(vector, state)
+        return {pin: known[pin] for pin in self.internal}
+
+    def driven(self, vector, state):
+        """The level that the cell drives onto each rail, or None where it leaves the rail to its keeper."""
+        known = self._known(vector, state)
+        return {rail: None if evaluate(three_state, known) else evaluate(function, known)
+                for rail, (function, three_state) in self.rail_trees.items()}
+
+    def settle(self, vector, state):
+        """Inputs and state once the cell has driven its own rails and its state has followed them."""
+        vector = tuple(vector)
+        for _ in range(2 * len(self.rails) + 2):
+            state = self.next_state(vector, state)
+            if not self.rails:
+                return vector, state
+            if self.sequential and state is None:
+                raise LogicError(f"{self.name}: inputs {vector} leave the state unknown")
+            moved = list(vector)
+            for rail, level in self.driven(vector, state).items():
+                if level is not None:
+                    moved[self.inputs.index(rail)] = level
+            if tuple(moved) == vector:
+                return vector, state
+            vector = tuple(moved)
+        raise LogicError(f"{self.name}: the rails do not settle from {vector}")
+
+    def moves(self, vector, state):
+        """The single input edges that may follow a stable state: any plain input either way, and a rail falling
+        while the cell leaves it to its keeper, as a receiver's acknowledge does."""
+        driven = self.driven(vector, state) if self.rails else {}
+        found = []
+        for index, pin in enumerate(self.inputs):
+            if pin in self.rails and (vector[index] == 0 or driven[pin] is not None):
+                continue
+            flipped = tuple(1 - level if i == index else level for i, level in enumerate(vector))
+            if self.is_legal(flipped):
+                found.append((index, flipped))
+        return found
 
     def start(self):
         """Inputs all low, and the state they set; an error where they set none."""
@@ -212,7 +286,7 @@ class Model:
         state = self.next_state(vector, None)
         if self.sequential and state is None:
             raise LogicError(f"{self.name}: all inputs low do not set the state")
-        return vector, state
+        return self.settle(vector, state) if self.rails else (vector, state)
 
     def reachable(self):
         """Every stable (inputs, state) with the shortest input sequence of legal vectors that reaches it from
@@ -223,13 +297,10 @@ class Model:
         while frontier:
             following = []
             for vector, state in frontier:
-                for index in range(len(self.inputs)):
-                    flipped = tuple(1 - level if i == index else level for i, level in enumerate(vector))
-                    if not self.is_legal(flipped):
-                        continue
-                    reached = (flipped, self.next_state(flipped, state))
+                for _, flipped in self.moves(vector, state):
+                    reached = self.settle(flipped, state)
                     if reached not in paths:
-                        paths[reached] = paths[(vector, state)] + [flipped]
+                        paths[reached] = paths[(vector, state)] + [reached[0]]
                         following.append(reached)
             frontier = following
         return paths
@@ -240,14 +311,18 @@ class Model:
         found = []
         for (vector, state), path in sorted(self.reachable().items(), key=lambda item: (len(item[1]), item[0])):
             before = self.levels(vector, state)
-            for index, pin in enumerate(self.inputs):
-                flipped = tuple(1 - level if i == index else level for i, level in enumerate(vector))
-                if not self.is_legal(flipped):
-                    continue
-                after = self.levels(flipped, self.next_state(flipped, state))
+            for index, flipped in self.moves(vector, state):
+                pin = self.inputs[index]
+                settled, after_state = self.settle(flipped, state)
+                after = self.levels(settled, after_state)
                 for output in self.outputs:
                     if before[output] != after[output]:
                         found.append(Arc(pin, output, bool(vector[index] == 0), bool(after[output]),
+                                         vector, state, path))
+                for rail in self.rails:
+                    position = self.inputs.index(rail)
+                    if rail != pin and vector[position] != settled[position]:
+                        found.append(Arc(pin, rail, bool(vector[index] == 0), bool(settled[position]),
                                          vector, state, path))
         return found
 
@@ -278,11 +353,13 @@ def load(path, name):
         state, legal = data.get("state", {}), data.get("legal", "")
         if not isinstance(legal, str):
             raise LogicError(f"{name}: legal in {path} must be a function of the inputs")
+        rails, internal = dict(data.get("rails", {})), dict(data.get("internal", {}))
         if isinstance(state, list):
             return Model(name, list(data["inputs"]), dict(data["outputs"]),
-                         tuple(entry["node"] for entry in state), tuple(list(entry["table"]) for entry in state), legal)
+                         tuple(entry["node"] for entry in state), tuple(list(entry["table"]) for entry in state), legal,
+                         rails, internal)
         return Model(name, list(data["inputs"]), dict(data["outputs"]), state.get("node", ""),
-                     list(state.get("table", [])), legal)
+                     list(state.get("table", [])), legal, rails, internal)
     except (KeyError, TypeError) as error:
         raise LogicError(f"{name}: {path} needs inputs and outputs ({error})") from error
 

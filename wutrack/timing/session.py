@@ -6,7 +6,7 @@ from pathlib import Path
 
 from wutrack import spice
 from wutrack.timing import tables
-from wutrack.timing.deck import Deck, leakage_deck
+from wutrack.timing.deck import Deck, leakage_deck, walked_leakage_deck
 
 # Longer holds for a copy that has not settled, run again alone
 SCALES = (1, 2, 4)
@@ -84,8 +84,10 @@ def unsettled(deck, records, leaks):
 
 def screen(cell, items, point, folder, process_kit=None):
     """The leakage of every stable state, then every copy at one grid point, each driven into its state."""
-    states = sorted(cell.model.reachable())
-    text, cpu = output(leakage_deck(cell, states), Path(folder) / "leakage", process_kit)
+    paths = cell.model.reachable()
+    states = sorted(paths)
+    deck = walked_leakage_deck(cell, states, paths) if cell.model.rails else leakage_deck(cell, states)
+    text, cpu = output(deck, Path(folder) / "leakage", process_kit)
     leaks = dict(zip(states, tables.leakage(text, len(states))))
     records, used, retries, _ = measure(cell, items, [point], True, leaks, folder, process_kit)
     return {"leaks": leaks, "records": records, "cpu": cpu + used, "retries": retries}

@@ -43,7 +43,7 @@ def read(deck, output):
             if isinstance(copy, Quiet):
                 records[(number, point)] = {"pin": present[f"pin_{number}_{i}_{j}"]}
                 continue
-            step, ramp, start, after, stop = deck.times(deck.cell.slews[i], deck.cell.loads[j])
+            step, ramp, start, after, stop = deck.times(deck.cell.slews[i], deck.timing_load(j))
             record = {name: present[f"{name}_{number}_{i}_{j}"] for name in MEASURED if name not in PER_ARC}
             record["arcs"] = [{name: present[f"{name}_{label}_{i}_{j}"] for name in PER_ARC}
                               for label in deck.numbers[number]]
@@ -61,7 +61,7 @@ def leakage(output, count):
 def end_state(model, copy):
     index = model.inputs.index(copy.pin)
     vector = tuple(1 - level if position == index else level for position, level in enumerate(copy.vector))
-    return vector, model.next_state(vector, copy.state)
+    return model.settle(vector, copy.state)
 
 
 def label(copy, arc=None):
@@ -92,13 +92,13 @@ def problems(cell, copy, record, leaks):
     return found
 
 
-def energy(cell, copy, record, load):
+def energy(cell, copy, record, column):
     """Internal energy of each arc of an edge in pJ: supply charge less leakage and the load's CV2, split evenly
     over the outputs that the edge moves, so that a power tool adding up the switching outputs counts it once."""
     vdd = cell.corner.vdd
     leak = (record["before"] + record["after"]) / 2 * (record["stop"] - record["start"])
     supplied = -(record["chg"] - leak) * vdd
-    stored = sum(load * 1e-12 * vdd * vdd for arc in copy.arcs if arc.output_rises)
+    stored = sum(cell.load(arc.output, column) * 1e-12 * vdd * vdd for arc in copy.arcs if arc.output_rises)
     return (supplied - stored) / len(copy.arcs) * 1e12
 
 
@@ -106,8 +106,7 @@ def figures(cell, copy, record, point):
     """Delay and transition in ns and energy in pJ of each arc of a settled record; a crossing before the input
     edge begins, or a transition that is not positive, fails."""
     found = []
-    load = cell.loads[point[1]]
-    share = energy(cell, copy, record, load)
+    share = energy(cell, copy, record, point[1])
     for arc, values in zip(copy.arcs, record["arcs"]):
         # A strong cell with a light load can cross before its slow input does, as the kit's own tables show, but
         # never before the input edge begins
@@ -178,6 +177,28 @@ def choose(candidates, points, near=NEAR):
     return picked
 
 
+def pin_capacitance(cell, copies, screened, screen):
+    """The mean rise and fall capacitance in pF of each input pin at the screening point."""
+    vdd = cell.corner.vdd
+    capacitance = {pin: {"rise": [], "fall": []} for pin in cell.model.inputs}
+    for key, copy in copies.items():
+        if (key, screen) not in screened:
+            raise CharacteriseError(f"{cell.name}: {label(copy)} was not simulated at the screening point")
+        charge = screened[(key, screen)]["pin"]
+        capacitance[copy.pin]["rise" if copy.input_rises else "fall"].append(abs(charge) / vdd * 1e12)
+    # Nothing outside drives a rail high, so a rail's rise takes the capacitance of its fall, with its drivers off
+    for rail in cell.model.rails:
+        if capacitance[rail]["rise"]:
+            raise CharacteriseError(f"{cell.name}: rail {rail} was driven high from outside")
+        capacitance[rail]["rise"] = list(capacitance[rail]["fall"])
+    for pin, by_edge in capacitance.items():
+        for edge, found in by_edge.items():
+            if not found:
+                raise CharacteriseError(f"{cell.name}: no {edge} edge of {pin} was simulated")
+            by_edge[edge] = sum(found) / len(found)
+    return capacitance
+
+
 def combine(cell, copies, grid, screened, screen, points, leaks):
     """A cell's tables: per arc, each grid point from the side state that choose takes among the swept copies;
     the mean capacitance of each pin edge at the screening point; the leakage of every stable state.
@@ -218,17 +239,7 @@ def combine(cell, copies, grid, screened, screen, points, leaks):
                      "sides": [{"vector": list(arc.vector), "state": arc.state} for arc, _ in found],
                      "picked": picked})
 
-    capacitance = {pin: {"rise": [], "fall": []} for pin in cell.model.inputs}
-    for key, copy in copies.items():
-        if (key, screen) not in screened:
-            raise CharacteriseError(f"{cell.name}: {label(copy)} was not simulated at the screening point")
-        charge = screened[(key, screen)]["pin"]
-        capacitance[copy.pin]["rise" if copy.input_rises else "fall"].append(abs(charge) / vdd * 1e12)
-    for pin, by_edge in capacitance.items():
-        for edge, found in by_edge.items():
-            if not found:
-                raise CharacteriseError(f"{cell.name}: no {edge} edge of {pin} was simulated")
-            by_edge[edge] = sum(found) / len(found)
+    capacitance = pin_capacitance(cell, copies, screened, screen)
 
     return {"arcs": arcs, "capacitance": capacitance,
             "leakage": [{"levels": dict(zip(cell.model.inputs, vector)) | cell.model.levels(vector, state),
