@@ -188,3 +188,18 @@ Before wu_srst's views were written, ``signoff run tests/cases/srst_probe/probe.
      - RESET_B to R0 and R1 is written as three_state_enable (fall) and three_state_disable, and REQ to R0 and R1 as three_state_enable (rise).
    * - The arcs check finds no input sequence that shows any arc of wu_srst ("no delay of wu_srst could be simulated"), because every arc passes through a rail that its model leaves at z. Only the capacitances of REQ and RESET_B were compared.
      - The arcs of wu_srst cannot be re-simulated by ``signoff run``. The project's own characterisation must be compared once with a second simulation, and the hand-over bench stands in.
+
+The views were then written from the characteriser's own run of wu_srst's schematic at tt (tests/cases/srst_probe/wu_srst_tt.json, written by ``python -m wutrack.timing.characterise wu_srst`` on a netlist made from the CDL, 938 CPU s) and checked in the same way on 2026-12-23, with ``signoff run --only logic,liberty,arcs`` on a configuration of kind models that holds that Liberty and Verilog.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Seen
+     - What was done, or what stays open
+   * - Written as three_state_enable with positive_unate, the RESET_B arcs to R0 and R1 fail senses. With non_unate the liberty check passes, and only the three_state_disable arcs from RESET_B rising are noted as left out.
+     - A pin that appears in both the rail's function and its three_state gets non_unate, which is true of RESET_B (it both enables the clear and, released with REQ high, lets the driver raise the rail). The disable arcs are not measured yet.
+   * - The ACK items of the logic check fail as in the first probe, since the Verilog model leaves the rails at z when nothing outside drives them.
+     - Stays open under library:wu_srst until the cell enters the library, then as a ``tool:`` row with the hand-over bench standing in.
+   * - The arcs check compares the leakage of the state with D and REQ high in reset: the Liberty gives 1960 pW, ngspice's operating point 930.6 pW. The characteriser walks a rail cell into each state and reads its supply 50 ns later, because its sent flag has no operating point of its own, and a floating stack node has not settled by then.
+     - Open under library:wu_srst. The walked leakage must wait for the floating nodes or start from the operating point with the flag set.

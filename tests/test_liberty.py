@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from wutrack.timing import liberty, logic
+from wutrack.timing import liberty, logic, verilog
 
 ROOT = Path(__file__).resolve().parent.parent
 LIBRARIES = sorted(ROOT.glob("lib/*.lib")) + sorted(ROOT.glob("build/kitref/*.lib"))
@@ -168,3 +168,47 @@ def test_missing_or_garbled_result_stops_the_writer(tmp_path, capsys):
 def test_joined_rows_drop_clashing_inputs(first, second, expected):
     model = logic.Model("pair", ["A", "B"], {"Y": "P", "Z": "Q"}, ("P", "Q"), (first, second))
     assert liberty.statetable_rows(model) == expected
+
+
+# Single-track rails
+
+SRST_RESULT = Path(__file__).resolve().parent / "cases/srst_probe/wu_srst_tt.json"
+
+
+def srst_views(tmp_path, change=None):
+    result = json.loads(SRST_RESULT.read_text())
+    if change:
+        change(result)
+    path = tmp_path / "wu_srst.lib"
+    liberty.write([result], "wu_srst_typ", path, "a test")
+    return result, path
+
+
+def test_rails_are_inout_pins_with_the_rail_load_index_and_pass_the_flow(tmp_path):
+    result, path = srst_views(tmp_path)
+    cell = liberty.read(path).one("cell", "wu_srst")
+    pins = {pin.names[0]: pin for pin in cell.all("pin")}
+    print({name: pin.get("direction") for name, pin in pins.items()})
+    assert {name for name, pin in pins.items() if pin.get("direction") == "inout"} == {"R0", "R1"}
+    assert pins["R0"].get("three_state") == "RESET_B & S0" and pins["R0"].get("function") == "RESET_B"
+    assert float(pins["R0"].get("max_capacitance")) == result["rail_load"][-1]
+    assert float(pins["ACK"].get("max_capacitance")) == result["grid"]["load"][-1]
+    assert pins["S0"].get("direction") == pins["F"].get("direction") == "internal"
+    enable = [timing for timing in pins["R0"].all("timing") if timing.get("timing_type") == "three_state_enable"]
+    assert {timing.get("related_pin") for timing in enable} == {"REQ", "RESET_B"}
+    table = enable[0].all("cell_rise")[0]
+    assert liberty.numbers(table.get("index_2")[0][0]) == result["rail_load"]
+    assert liberty.flow_problems(path) == []
+
+
+def test_a_rail_without_rail_loads_fails(tmp_path):
+    with pytest.raises(liberty.LibertyError, match="without rail loads"):
+        srst_views(tmp_path, lambda result: result.pop("rail_load"))
+
+
+def test_rail_model_drives_its_rails_and_leaves_them_to_the_keeper(tmp_path):
+    _, path = srst_views(tmp_path)
+    text = verilog.module(liberty.read(path).one("cell", "wu_srst"), "wu_srst_typ")
+    print(text)
+    assert "inout R0, R1;" in text and "assign R0 = (RESET_B & S0) ? 1'bz : RESET_B;" in text
+    assert "(REQ => R0)" in text and "(R0 => ACK)" in text and "(D =>" not in text

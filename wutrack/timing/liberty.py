@@ -189,7 +189,7 @@ def _model_of(result):
         node, table = tuple(node), tuple(table)
     try:
         return logic.Model(result["cell"], list(data["inputs"]), dict(data["outputs"]), node, table,
-                           data.get("legal", ""))
+                           data.get("legal", ""), dict(data.get("rails", {})), dict(data.get("internal", {})))
     except (logic.LogicError, TypeError, ValueError) as error:
         raise LibertyError(f"{result['cell']}: {error}") from error
 
@@ -258,6 +258,19 @@ def write(results, library_name, path, generator):
              f"  power_lut_template ({power}) {{",
              "    variable_1 : input_transition_time;", "    variable_2 : total_output_net_capacitance;",
              f'    index_1 ("{_row(slews)}");', f'    index_2 ("{_row(loads)}");', "  }"]
+    if any(result["model"].get("rails") and not result.get("rail_load") for result in results):
+        raise LibertyError("a cell with rails was characterised without rail loads")
+    rail_loads = {tuple(result["rail_load"]) for result in results if result["model"].get("rails")}
+    if len(rail_loads) > 1:
+        raise LibertyError("the cells with rails were characterised on different rail loads")
+    if rail_loads:
+        loads_of_rails = rail_loads.pop()
+        lines += [f"  lu_table_template ({template}_rail) {{",
+                  "    variable_1 : input_net_transition;", "    variable_2 : total_output_net_capacitance;",
+                  f'    index_1 ("{_row(slews)}");', f'    index_2 ("{_row(loads_of_rails)}");', "  }",
+                  f"  power_lut_template ({power}_rail) {{",
+                  "    variable_1 : input_transition_time;", "    variable_2 : total_output_net_capacitance;",
+                  f'    index_1 ("{_row(slews)}");', f'    index_2 ("{_row(loads_of_rails)}");', "  }"]
     for result in results:
         lines += _cell(result, template, power)
     lines += ["}", ""]
@@ -278,16 +291,36 @@ def _cell(result, template, power):
     for item in leakage:
         lines += ["    leakage_power () {", f"      value : {item['value']:.6g};",
                   f'      when : "{when_text(pins, item["levels"])}";', "    }"]
+    rails = model.get("rails", {})
     for pin in model["inputs"]:
+        if pin in rails:
+            continue
         capacitance = result["capacitance"][pin]
         lines += [f"    pin ({pin}) {{", "      direction : input;",
                   f"      capacitance : {(capacitance['rise'] + capacitance['fall']) / 2:.6g};",
                   f"      rise_capacitance : {capacitance['rise']:.6g};",
                   f"      fall_capacitance : {capacitance['fall']:.6g};", "    }"]
+    # Internal pins that a rail's three_state reads, declared so that the flow's synthesis read resolves them
+    read = set().union(*(logic.names(tree) for tree in function.internal_trees.values())) if function.internal else set()
+    for node in function.nodes:
+        if node in read:
+            lines += [f"    pin ({node}) {{", "      direction : internal;", f'      internal_node : "{node}";', "    }"]
+    for pin, expression in model.get("internal", {}).items():
+        lines += [f"    pin ({pin}) {{", "      direction : internal;", f'      function : "{expression}";', "    }"]
     if function.sequential:
         rows = ", \\\n".join(f"                 {row}" for row in statetable_rows(function)).lstrip()
         lines += [f'    statetable ("{" ".join(model["inputs"])}", "{" ".join(function.nodes)}") {{',
                   f'      table : "{rows}";', "    }"]
+    for rail, entry in rails.items():
+        capacitance = result["capacitance"][rail]
+        lines += [f"    pin ({rail}) {{", "      direction : inout;",
+                  f"      capacitance : {(capacitance['rise'] + capacitance['fall']) / 2:.6g};",
+                  f"      rise_capacitance : {capacitance['rise']:.6g};",
+                  f"      fall_capacitance : {capacitance['fall']:.6g};",
+                  f"      max_capacitance : {result['rail_load'][-1]:g};",
+                  f'      function : "{entry["function"]}";', f'      three_state : "{entry["three_state"]}";']
+        lines += _timings(result, rail, "three_state_enable", f"{template}_rail", f"{power}_rail")
+        lines.append("    }")
     for output, expression in model["outputs"].items():
         lines += [f"    pin ({output}) {{", "      direction : output;",
                   f"      max_capacitance : {loads[-1]:g};"]
@@ -298,26 +331,39 @@ def _cell(result, template, power):
             lines.append(f'      state_function : "{expression}";')
         else:
             lines.append(f'      function : "{expression}";')
-        for pin in model["inputs"]:
-            arcs = [arc for arc in result["arcs"] if arc["pin"] == pin and arc["output"] == output]
-            if not arcs:
-                continue
-            senses = {arc["sense"] for arc in arcs}
-            sense = senses.pop() if len(senses) == 1 else "non_unate"
-            lines += ["      timing () {", f'        related_pin : "{pin}";', f"        timing_sense : {sense};",
-                      "        timing_type : combinational;"]
-            for arc in sorted(arcs, key=lambda arc: not arc["output_rises"]):
-                edge = "rise" if arc["output_rises"] else "fall"
-                lines += _table(f"cell_{edge}", template, slews, loads, arc["delay"], "        ")
-                lines += _table(f"{edge}_transition", template, slews, loads, arc["transition"], "        ")
-            lines.append("      }")
-            lines += ["      internal_power () {", f'        related_pin : "{pin}";']
-            for arc in sorted(arcs, key=lambda arc: not arc["output_rises"]):
-                edge = "rise" if arc["output_rises"] else "fall"
-                lines += _table(f"{edge}_power", power, slews, loads, arc["energy"], "        ")
-            lines.append("      }")
+        lines += _timings(result, output, "combinational", template, power)
         lines.append("    }")
     lines.append("  }")
+    return lines
+
+
+def _timings(result, output, kind, template, power):
+    """The timing and internal power groups of every arc into one output or rail."""
+    slews = result["grid"]["slew"]
+    loads = result["rail_load"] if kind == "three_state_enable" else result["grid"]["load"]
+    lines = []
+    for pin in result["model"]["inputs"]:
+        arcs = [arc for arc in result["arcs"] if arc["pin"] == pin and arc["output"] == output]
+        if not arcs:
+            continue
+        senses = {arc["sense"] for arc in arcs}
+        sense = senses.pop() if len(senses) == 1 else "non_unate"
+        # A pin that both drives a rail and enables it (RESET_B of wu_srst) has no single sense to the enable
+        entry = result["model"].get("rails", {}).get(output)
+        if entry and all(pin in logic.names(logic.parse(entry[key])) for key in ("function", "three_state")):
+            sense = "non_unate"
+        lines += ["      timing () {", f'        related_pin : "{pin}";', f"        timing_sense : {sense};",
+                  f"        timing_type : {kind};"]
+        for arc in sorted(arcs, key=lambda arc: not arc["output_rises"]):
+            edge = "rise" if arc["output_rises"] else "fall"
+            lines += _table(f"cell_{edge}", template, slews, loads, arc["delay"], "        ")
+            lines += _table(f"{edge}_transition", template, slews, loads, arc["transition"], "        ")
+        lines.append("      }")
+        lines += ["      internal_power () {", f'        related_pin : "{pin}";']
+        for arc in sorted(arcs, key=lambda arc: not arc["output_rises"]):
+            edge = "rise" if arc["output_rises"] else "fall"
+            lines += _table(f"{edge}_power", power, slews, loads, arc["energy"], "        ")
+        lines.append("      }")
     return lines
 
 

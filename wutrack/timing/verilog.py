@@ -32,19 +32,26 @@ def module(cell, library_name):
     pins = cell.all("pin")
     inputs = [pin.names[0] for pin in pins if pin.get("direction") == "input"]
     outputs = [pin.names[0] for pin in pins if pin.get("direction") == "output"]
+    rails = [pin.names[0] for pin in pins if pin.get("direction") == "inout"]
+    internal = [pin.names[0] for pin in pins if pin.get("direction") == "internal" and pin.get("function")]
     tables = cell.all("statetable")
     if not outputs:
         raise liberty.LibertyError(f"{name}: no output pin")
     if len(tables) > 1:
         raise liberty.LibertyError(f"{name}: one statetable is supported, found {len(tables)}")
     lines = [f"// {name}: written by python -m wutrack.timing.verilog from {library_name}",
-             "`timescale 1ns/1ps", "`celldefine", f"module {name} ({', '.join(outputs + inputs)});",
-             f"  output {', '.join(outputs)};", f"  input {', '.join(inputs)};", ""]
+             "`timescale 1ns/1ps", "`celldefine", f"module {name} ({', '.join(outputs + inputs + rails)});",
+             f"  output {', '.join(outputs)};", f"  input {', '.join(inputs)};"]
+    if rails:
+        lines.append(f"  inout {', '.join(rails)};")
+    lines.append("")
+    # A rail is read like an input by the cell's own state and functions
+    readable = inputs + rails
 
     # Drive each state node from a primitive of its own, straight onto the output that is that node
     primitives, carriers = [], {}
     if tables:
-        states = node_tables(name, inputs, tables[0])
+        states = node_tables(name, readable, tables[0])
         for output in outputs:
             pin = cell.one("pin", output)
             node = pin.get("internal_node")
@@ -63,24 +70,39 @@ def module(cell, library_name):
 
     # Assign the outputs that are functions of inputs and nodes
     assigned = [output for output in outputs if output not in carriers.values()]
-    if assigned:
+    if assigned or internal:
         lines.append("  // Function")
+        if internal:
+            lines.append(f"  wire {', '.join(internal)};")
+        for pin in internal:
+            lines.append(f"  assign {pin} = {_function(cell, pin, readable, carriers)};")
         for output in assigned:
-            lines.append(f"  assign {output} = {_function(cell, output, inputs, carriers)};")
+            lines.append(f"  assign {output} = {_function(cell, output, readable + internal, carriers)};")
+        lines.append("")
+
+    # Drive each rail while its three_state is false and leave it to the keeper, as z, otherwise
+    if rails:
+        lines.append("  // Rails")
+        for rail in rails:
+            pin = cell.one("pin", rail)
+            if not pin.get("function") or not pin.get("three_state"):
+                raise liberty.LibertyError(f"{name}: rail {rail} needs a function and a three_state")
+            off = _function(cell, rail, readable + internal, carriers, "three_state")
+            lines.append(f"  assign {rail} = ({off}) ? 1'bz : {_function(cell, rail, readable + internal, carriers)};")
         lines.append("")
 
     lines += ["  // Timing", "  specify"]
     moved = set()
-    for output in outputs:
+    for output in outputs + rails:
         driven = False
-        for pin in inputs:
+        for pin in readable:
             found = delays(cell, pin, output)
             if set(found) == {"rise", "fall"}:
                 lines.append(f"    ({pin} => {output}) = ({found['rise']:.4f}, {found['fall']:.4f});")
             elif len(found) == 1:
                 # The input moves the output one way only (A of an asymmetric C-element), so one delay serves
                 lines.append(f"    ({pin} => {output}) = {next(iter(found.values())):.4f};")
-            elif len(outputs) == 1:
+            elif len(outputs) + len(rails) == 1:
                 raise liberty.LibertyError(f"{name}: arc {pin} to {output} has no delay")
             else:
                 continue
@@ -88,17 +110,19 @@ def module(cell, library_name):
             moved.add(pin)
         if not driven:
             raise liberty.LibertyError(f"{name}: output {output} has no delay from any input")
-    unmoved = [pin for pin in inputs if pin not in moved]
+    # An input that no Liberty arc starts from (wu_srst's D, which only chooses the rail) needs no path
+    related = {timing.get("related_pin") for pin in pins for timing in pin.all("timing")}
+    unmoved = [pin for pin in readable if pin not in moved and (pin in related or not rails)]
     if unmoved:
         raise liberty.LibertyError(f"{name}: input {', '.join(unmoved)} has no delay to any output")
     lines += ["  endspecify", "endmodule", "`endcelldefine", ""]
     return "\n".join(lines + primitives)
 
 
-def _function(cell, output, inputs, carriers):
+def _function(cell, output, inputs, carriers, attribute="function"):
     """An output's function in Verilog, reading each node from the output that carries it."""
     pin = cell.one("pin", output)
-    text = pin.get("state_function") or pin.get("function")
+    text = pin.get(attribute) if attribute != "function" else pin.get("state_function") or pin.get("function")
     if not text:
         raise liberty.LibertyError(f"{cell.names[0]}: output {output} has no function")
     try:
