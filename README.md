@@ -83,6 +83,21 @@ doc/margins.md gives the keeper fights of both state nodes and the clear: the le
 
 At the datasheet's point the slowest arc into R0 or R1 takes 211.7 ps rising (L0) and 218.9 ps falling (L0), and LACK_B rises in 436.8 ps (from RACK_B) and falls in 348.8 ps (from RESET_B). The mean energy of an output transition is 9.06 fJ and the mean leakage 431.1 pW. The same buffer of kit cells without reset, two C-elements nand2(nand2(A, B), o21ai(A, B, Y)) and sg13g2_nor2_1, takes 172.2 and 276.0 ps from L0 to R0, 533.7 and 306.6 ps from RACK_B to LACK_B and 9.43 fJ on 54.43 um². These figures are from the `make update` run of 2026-12-23 that followed the characteriser's rework, which wrote doc/datasheets/wu_wchb_buf.md; that page lists every arc.
 
+### wu_srst
+
+wu_srst converts single-rail data D with a four-phase REQ and ACK into one token on a single-track rail, R0 for D low and R1 for D high. It exists as a schematic (cells/wu_srst/wu_srst.cdl) and a function file, and is not in the library yet. Its driver and rail keeper are those of the STFB stages (doc/stfb_sizing.md), REQ reaches the stacks through two gates, and a sent flag, cleared one gate after the buffered REQ has cut the stacks, lets one token out for each request.
+
+| Port | Direction | Function |
+|---|---|---|
+| D | input | single-rail data, stable while REQ is high |
+| REQ | input | four-phase request |
+| RESET_B | input | clears both rails, turns the driver off, forgets a sent token and holds ACK low while low |
+| ACK | output | rises once the receiver has pulled the sent rail low, falls after REQ falls |
+| R0, R1 | inout | single-track rails |
+| VDD, VSS | supply | Metal1 rails |
+
+In Liberty a rail is an inout pin with `function : "RESET_B"` and `three_state : "RESET_B & S0"`, where S0 and S1 are internal pins, and its load index runs from the least to the greatest rail load (3.4 to 21.4 fF). The Verilog model drives a rail where three_state is false and leaves it at z otherwise. doc/design_review.rst records how the sign-off checks read these views. benches/single_track_handover.sp sends requests through wu_srst into three wu_stfb_buf stages with both rail loads, REQ at the least and greatest transition and a reset in the middle of a hand-over. On wu_srst's schematic it gave no token error at any of the five corners, and the acknowledge pulled the greatest load at least 26.09% of VDD below the keeper's trip point (fs, 1.08 V, 125 °C), in `signoff sim` runs of 2026-12-23. signoff/pending lists what remains before wu_srst enters the library.
+
 ### STFB stages
 
 wu_stfb_buf and wu_stfb_init exist as schematics only (cells/wu_stfb_buf and cells/wu_stfb_init), with no layout yet. doc/stfb_sizing.md gives their circuit, every device size with its reason, the two rail loads, the acknowledge pulse at every corner and the ring's limits, from `make stfb-sizing`, and the ring's throughput curve and longest wire, from `make study`. doc/stfb/handover.md and doc/stfb/ring.md hold every figure of the two benches that `make stfb-sizing` runs, and the rebuilt check of `signoff run` holds them equal to a fresh run.

@@ -12,6 +12,7 @@ Each run is a fresh clone of main with the shared documents beside it, `bash .ci
 | B | cd87b18, with the sequence test at a 50 ps step | 2 | 25 min 53 s | 48.3 |
 | C | 05ffdda, run B's code with this page's first text | 8 | 10 min 12 s | 56.8 |
 | D | 41fb8d3, with the second simulations and planted test bugs of every reported figure | 2 | 27 min 04 s | 50.4 |
+| E | f0d0f89, with the loop recipe's OpenSTA tests and the fuller datasheets | 6 | 11 min 35 s | 53.2 |
 | badd238 | before the rework | 8 | 30 min 06 s | 122 |
 | badd238 | before the rework | 2 | 62 min 03 s | not recorded |
 
@@ -79,6 +80,18 @@ Release 2 draws wu_stfb_buf; its characterisation was measured once on its schem
 | R1 | 69.8 | 104.6 | 83.1 |
 
 That is 500 CPU seconds (8.3 CPU minutes) for both rails at three corners. At ss and ff one copy of each rail, L0 rising out of reset, did not switch when started from initial conditions (the idle rail's keeper can start high, which blocks the stage), and was swept from its preset; the characteriser now does that for every cell. The real cell's arcs (both rails, the acknowledge seen as an inout pin) will differ, so its line is taken as about 9 CPU minutes until it lands.
+
+## wu_srst on its schematic
+
+wu_srst is not in the library yet, so CI does not characterise it. Its characterisation was run once at tt on 2026-12-23 on a netlist made from its schematic, with four workers, and took 938 CPU seconds. The hand-over bench, whose unit tests now run in CI, took 41 to 48 CPU seconds a corner under `signoff sim` on the schematic, and its test file about a minute.
+
+| Session | Copies | Simulated time (ns) | Wall (s) |
+|---|---|---|---|
+| Screening | 22 | 22 | 31 |
+| Preset sweep, copies that reach ACK | 8 | 601 | 504 |
+| Preset sweep, copies that reach a rail alone | 8 | 344 | 408 |
+
+A rail cell is swept from its presets at every grid point, because its sent flag has no initial condition on its pins, and every copy carries 66 devices. At three corners this comes to about 47 CPU minutes, more than the whole library line of the projection below, so the cost must come down before wu_srst enters the library: fewer side states (the copies of D low and D high give the same arcs), and the presets simulated once for each load rather than at every grid point.
 
 ## Projection through Release 3
 
