@@ -10,13 +10,13 @@ The LEF abstracts (lef/), the Liberty files (lib/) and the Verilog models (veril
 
     make views
 
-This needs Python 3.11 or later with access to PyPI, which fills the virtual environment `.venv` with gdstk, klayout, numpy and pytest, and the IHP SG13G2 kit under `PDK_ROOT`. It writes build/gds/CELL.gds and build/lef/CELL.lef, and the LEF equals the committed one. On a fresh clone on 2026-12-23 it took 33 s. You need the full `make` (extraction, characterisation, the routed block and the keeper margins, about 30 minutes on eight cores) only after you change a cell.
+This needs Python 3.11 or later with access to PyPI, which fills the virtual environment `.venv` with gdstk, klayout, numpy and pytest, and the IHP SG13G2 kit under `PDK_ROOT`. It writes build/gds/CELL.gds and build/lef/CELL.lef, and the LEF equals the committed one. On a fresh clone of 2026-12-23 it took 29 s. You need the full `make` (extraction, characterisation, the routed block and the keeper margins, about 10 minutes on eight cores) only after you change a cell.
 
 examples/pipeline holds a small block of your own as it would be set up: three wu_wchb_buf stages, a wu_c2_1 join and a wu_ac2_1 done flag with kit inverters and buffers (pipeline.v), its SDC, and a config.mk for OpenROAD-flow-scripts that takes the committed LEF and Liberty and the GDS of `make views`. Run it with
 
     make -f $FLOW_HOME/Makefile DESIGN_CONFIG=$PWD/examples/pipeline/config.mk WORK_HOME=$PWD/build/example
 
-On 2026-12-23 a fresh clone with only `make views` run took this block through the flow to 6_final.gds in 50 s, with an empty detailed-route DRC report. The kit's KLayout DRC was not run on that GDS.
+On 2026-12-23 a fresh clone with only `make views` run took this block through the flow to 6_final.gds in 71 s on four cores, with an empty detailed-route DRC report, and its final netlist compiled under Icarus with the models below. The kit's KLayout DRC was not run on that GDS.
 
 ## Cells
 
