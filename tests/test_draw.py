@@ -8,7 +8,7 @@ import sys
 import gdstk
 import pytest
 
-from wutrack.layout.draw import LayoutError, build
+from wutrack.layout.draw import LayoutError, build, um
 
 
 def copy_cell(root, tmp_path, name="wu_c2_1"):
@@ -199,3 +199,75 @@ def test_diffusion_gap_is_the_activ_spacing(root, tmp_path):
     for left, right in gaps:
         assert not any(x0 < right and x1 > left for x0, x1 in activ)
         assert any(x1 == left for x0, x1 in activ) and any(x0 == right for x0, x1 in activ)
+
+
+def shapes_of(cell, layer, net=None):
+    return [box for shape_layer, box, shape_net in cell.shapes
+            if shape_layer == layer and (net is None or shape_net == net)]
+
+
+def test_one_row_gates_mixed_lengths_splits_and_inset(root, tmp_path):
+    cell = build("wu_srst", root, tmp_path / "gds")
+    gates = [(index, left, right) for index, (kind, left, right) in enumerate(cell.columns)
+             if kind.__name__ == "Gate"]
+
+    # A driver over a gap in the NMOS row leaves no NMOS diffusion under it
+    index, left, right = next(gate for gate in gates if type(cell.nmos[gate[0]]).__name__ == "Gap")
+    activ = shapes_of(cell, "Activ")
+    under = [box for box in activ if box[0] < right and box[2] > left and cell.n_floor <= box[1] and box[3] <= cell.n_top]
+    print(f"gate over a gap at {left}-{right}: NMOS diffusion {under}")
+    assert not under
+
+    # The 0.5 um staticizer keeper over a 0.13 um stack gate: each poly at its own length, the short one centred
+    index, left, right = next(gate for gate in gates if um(cell.pmos[gate[0]].length) == 500)
+    halves = cell.gate_poly[index]
+    print(f"mixed column at {left}-{right}: {halves}")
+    assert halves["p"][1] - halves["p"][0] == 500
+    assert halves["n"][1] - halves["n"][0] == 130 and halves["n"][0] - left == right - halves["n"][1]
+
+    # A split set by the description, and NMOS contacts kept 0.09 um from the channel
+    number = next(k for k, gate in enumerate(gates) if cell.nmos[gate[0]].net == "FN")
+    assert cell.gate_poly[gates[number][0]]["n"][3] == 1840 - 90
+    assert cell.strap_top("n") == cell.n_top - 90 + 50
+
+
+def test_contacts_outside_the_channel_and_turned_metal2(root, tmp_path):
+    cell = build("wu_srst", root, tmp_path / "gds")
+
+    # The reset pull-down's contact below the NMOS row is joined to its gate by poly
+    contact = min(shapes_of(cell, "Cont", "RST"), key=lambda box: (box[1], box[0]))
+    poly = shapes_of(cell, "GatPoly", "RST")
+    print(f"RST contact {contact}, poly {poly[:4]}")
+    assert contact[3] < cell.n_top
+    pad = next(box for box in poly if box[0] < contact[0] and box[2] > contact[2] and box[1] < contact[1])
+    gate = min((box for box in poly if box[2] - box[0] == 130 and box[3] > cell.n_top),
+               key=lambda box: abs(box[0] - contact[0]))
+    assert any(box[0] == gate[0] and box[2] == gate[2] and box[1] <= pad[3] and box[3] >= gate[1] for box in poly)
+
+    # D's Via1 has a Metal1 landing left and right and a Metal2 landing above and below
+    # (the one on the high row at 1.935 um, not the one on the channel track)
+    via = next(box for box in shapes_of(cell, "Via1", "D") if (box[1] + box[3]) // 2 == 1935)
+    metal1 = [box for box in shapes_of(cell, "Metal1", "D") if box[1] == via[1] - 10 and box[3] == via[3] + 10]
+    metal2 = [box for box in shapes_of(cell, "Metal2", "D") if box[1] == via[1] - 50 and box[3] == via[3] + 50]
+    print(f"D via {via}: Metal1 {metal1}, Metal2 {metal2}")
+    assert metal1 and metal1[0][2] - metal1[0][0] == 290
+    assert metal2 and metal2[0][2] - metal2[0][0] == 200
+
+
+ONE_ROW = [
+    ("gap beside shared diffusion", 'nmos=[Contact("VSS"), Gate("A", 0.74)', 'nmos=[Contact("VSS"), Gap()',
+     "a diffusion gap must lie between two contacted columns"),
+    ("split of no gate", 'Contact("Y")],\n    )', 'Contact("Y")], splits={9: 1800},\n    )',
+     "there is no gate column 9 to split"),
+]
+
+
+@pytest.mark.parametrize("case, old, new, message", ONE_ROW, ids=[case[0] for case in ONE_ROW])
+def test_bad_one_row_column_or_split_stops_the_build(root, tmp_path, case, old, new, message):
+    cell = copy_cell(root, tmp_path)
+    edit(cell / "layout.py", "import Contact, Gate, Shared", "import Contact, Gap, Gate, Shared")
+    edit(cell / "layout.py", old, new)
+    with pytest.raises(LayoutError) as raised:
+        build("wu_c2_1", tmp_path, tmp_path / "gds")
+    print(f"{case}: {raised.value}")
+    assert message in str(raised.value)

@@ -110,19 +110,26 @@ class Cell:
         self.shapes.append((layer, (x0, y0, x1, y1), net))
 
     # Diffusion rows
-    def rows(self, pmos, nmos):
-        """Place both rows of columns, left to right; they must match column by column."""
+    def rows(self, pmos, nmos, splits=None, inset=None):
+        """Place both rows of columns, left to right; they must match column by column. A column may hold a
+        contact or a gate in one row over a gap in the other. The gates of one column may differ in length,
+        and the shorter is centred. splits maps a gate column (its gate index) to the height of the middle
+        of the poly gap where its P and N gates differ. inset (um) keeps the contacts that far from the
+        channel edge of their diffusion, instead of Cnt.c."""
         if self.columns is not None:
             raise LayoutError("rows are placed once")
         if len(pmos) != len(nmos) or not pmos:
             raise LayoutError("the PMOS and NMOS rows must have the same number of columns")
         kinds = []
         for p, n in zip(pmos, nmos):
-            if type(p) is not type(n) or type(p) not in (Contact, Shared, Gate, Gap):
+            if type(p) not in (Contact, Shared, Gate, Gap) or type(n) not in (Contact, Shared, Gate, Gap):
                 raise LayoutError(f"columns {p!r} and {n!r} do not match")
-            if isinstance(p, Gate) and um(p.length) != um(n.length):
-                raise LayoutError(f"gates {p.net} and {n.net} in one column need one length")
-            kinds.append(type(p))
+            if type(p) is type(n):
+                kinds.append(type(p))
+            elif Gap in (type(p), type(n)) and Shared not in (type(p), type(n)):
+                kinds.append(type(n) if isinstance(p, Gap) else type(p))
+            else:
+                raise LayoutError(f"columns {p!r} and {n!r} do not match")
         for index, kind in enumerate(kinds):
             neighbours = kinds[max(index - 1, 0):index] + kinds[index + 1:index + 2]
             if kind is Shared and neighbours != [Gate, Gate]:
@@ -131,6 +138,10 @@ class Cell:
                 raise LayoutError("a diffusion gap must lie between two contacted columns")
             if kind is Gate and index and kinds[index - 1] is Gate:
                 raise LayoutError("two gates need diffusion between them")
+            if kind is Contact and index and kinds[index - 1] is Contact:
+                raise LayoutError("two contacted columns need a gate or a gap between them")
+        for row in (pmos, nmos):
+            self._check_gaps(row)
         for column in pmos + nmos:
             if isinstance(column, Gap):
                 continue
@@ -142,6 +153,12 @@ class Cell:
                     raise LayoutError(f"gate {column.net} is {column.length} um long, under Gat.a")
 
         self.pmos, self.nmos = pmos, nmos
+        self.splits = dict(splits or {})
+        self.inset = nm("Cnt.c") if inset is None else um(inset)
+        if self.inset < nm("Cnt.c"):
+            raise LayoutError(f"contact inset of {inset} um is under Cnt.c")
+        if not all(any(isinstance(c, Gate) for c in row) for row in (pmos, nmos)):
+            raise LayoutError("each row needs a gate")
         n_widest = max(um(c.width) for c in nmos if isinstance(c, Gate))
         p_widest = max(um(c.width) for c in pmos if isinstance(c, Gate))
         self.n_top = self.n_floor + n_widest
@@ -162,7 +179,8 @@ class Cell:
             elif kind is Gate:
                 if index and kinds[index - 1] is Contact:
                     x += self._contact_to_gate(index - 1, index)
-                length = um(pmos[index].length)
+                length = max(um(column.length) for column in (pmos[index], nmos[index])
+                             if isinstance(column, Gate))
                 left, right = x, x + length
                 x = right
                 if index + 1 < len(kinds) and kinds[index + 1] is Contact:
@@ -175,12 +193,29 @@ class Cell:
                 left, right = x, x + nm("Gat.b") + max(extras)
                 x = right
             self.columns.append((kind, left, right))
+        gate_count = kinds.count(Gate)
+        for index in self.splits:
+            if not 0 <= index < gate_count:
+                raise LayoutError(f"there is no gate column {index} to split")
         activ_right = x + (nm("Cnt.c") if kinds[-1] is Contact else nm("Act.c"))
         if activ_right + margin > self.width:
             raise LayoutError(f"the rows need {(activ_right + margin) / 1000:.3f} um, "
                               f"more than {self.sites} sites ({self.width / 1000:.3f} um)")
         self.activ_left, self.activ_right = margin, activ_right
         self._draw_rows()
+
+    @staticmethod
+    def _check_gaps(row):
+        """A run of gaps in one row lies between contacts of that row, or at the row's end."""
+        for index, column in enumerate(row):
+            if not isinstance(column, Gap):
+                continue
+            for step in (-1, 1):
+                other = index + step
+                while 0 <= other < len(row) and isinstance(row[other], Gap):
+                    other += step
+                if 0 <= other < len(row) and not isinstance(row[other], Contact):
+                    raise LayoutError("a diffusion gap must lie between two contacted columns")
 
     def _row_width(self, row, index):
         """Activ height at a column: its gate's width, or the widest neighbouring gate."""
@@ -193,6 +228,9 @@ class Cell:
             raise LayoutError(f"diffusion {column.net} has no gate beside it")
         if isinstance(column, Shared) and len(set(widths)) != 1:
             raise LayoutError(f"gates on each side of shared diffusion {column.net} need one width")
+        if isinstance(column, Contact):
+            # Beside narrow gates only, widen the contact's diffusion to hold one contact
+            widths.append(nm("Cnt.a") + nm("Cnt.c") + self.inset)
         return max(widths)
 
     def _contact_to_gate(self, contact, gate):
@@ -200,6 +238,8 @@ class Cell:
         # which must clear the gate's end cap by Gat.d.
         space = nm("Cnt.f")
         for row in (self.pmos, self.nmos):
+            if isinstance(row[gate], Gap) or isinstance(row[contact], Gap):
+                continue
             if self._row_width(row, gate) < self._row_width(row, contact):
                 space = max(space, nm("Cnt.c") + nm("Gat.d"))
         return space
@@ -212,7 +252,7 @@ class Cell:
     def _draw_rows(self):
         for row_name, row in (("p", self.pmos), ("n", self.nmos)):
             for index, (kind, left, right) in enumerate(self.columns):
-                if kind is Gap:
+                if isinstance(row[index], Gap):
                     continue
                 width = self._row_width(row, index)
                 bottom, top = self._band(row_name, width)
@@ -228,18 +268,38 @@ class Cell:
                     self._contacts(row_name, row[index].net, left, right, bottom, top)
 
         # Gates, one poly line a column, split where P and N nets differ
+        self.gate_poly = {}
+        number = 0
         for index, (kind, left, right) in enumerate(self.columns):
             if kind is not Gate:
                 continue
             p, n = self.pmos[index], self.nmos[index]
-            n_bottom = self._band("n", um(n.width))[0] - nm("Gat.c")
-            p_top = self._band("p", um(p.width))[1] + nm("Gat.c")
-            if p.net == n.net:
-                self.box("GatPoly", left, n_bottom, right, p_top, p.net)
-            else:
-                middle = (self.n_top + self.p_bottom) // 2 // GRID * GRID
-                self.box("GatPoly", left, n_bottom, right, middle - nm("Gat.b") // 2, n.net)
-                self.box("GatPoly", left, middle + nm("Gat.b") // 2, right, p_top, p.net)
+            middle = self.splits.get(number, (self.n_top + self.p_bottom) // 2 // GRID * GRID)
+            number += 1
+            ends = {}
+            if isinstance(n, Gate):
+                n_band = self._band("n", um(n.width))
+                top = n_band[1] + nm("Gat.c")
+                if isinstance(p, Gate):
+                    top = middle if p.net == n.net else middle - nm("Gat.b") // 2
+                ends["n"] = (n, n_band[0] - nm("Gat.c"), top)
+            if isinstance(p, Gate):
+                p_band = self._band("p", um(p.width))
+                bottom = p_band[0] - nm("Gat.c")
+                if isinstance(n, Gate):
+                    bottom = middle if p.net == n.net else middle + nm("Gat.b") // 2
+                ends["p"] = (p, bottom, p_band[1] + nm("Gat.c"))
+            if len(ends) == 2 and p.net == n.net and um(p.length) == um(n.length):
+                self.box("GatPoly", left, ends["n"][1], right, ends["p"][2], p.net)
+                self.gate_poly[index] = {"n": (left, right, ends["n"][1], middle),
+                                         "p": (left, right, middle, ends["p"][2])}
+                continue
+            self.gate_poly[index] = {}
+            for row_name, (gate, y0, y1) in ends.items():
+                offset = (right - left - um(gate.length)) // 2 // GRID * GRID
+                x0, x1 = left + offset, left + offset + um(gate.length)
+                self.box("GatPoly", x0, y0, x1, y1, gate.net)
+                self.gate_poly[index][row_name] = (x0, x1, y0, y1)
 
     def _previous_edge(self, index):
         kind, left, right = self.columns[index - 1]
@@ -252,6 +312,10 @@ class Cell:
     def _contacts(self, row_name, net, left, right, bottom, top):
         size, space = nm("Cnt.a"), nm("Cnt.b")
         low, high = bottom + nm("Cnt.c"), top - nm("Cnt.c") - size
+        if row_name == "n":
+            high = top - self.inset - size
+        else:
+            low = bottom + self.inset
         count = (high - low) // (size + space) + 1
         if count < 1:
             raise LayoutError(f"no room for a contact on {net}")
@@ -287,8 +351,8 @@ class Cell:
     def strap_top(self, row_name):
         """Highest Metal1 of an NMOS strap, or lowest of a PMOS one."""
         if row_name == "n":
-            return self.n_top - nm("Cnt.c") + nm("M1.c1")
-        return self.p_bottom + nm("Cnt.c") - nm("M1.c1")
+            return self.n_top - self.inset + nm("M1.c1")
+        return self.p_bottom + self.inset - nm("M1.c1")
 
     def contact_row(self, which):
         """Bottom of a poly contact in the low or high row of the channel between the diffusions."""
@@ -305,24 +369,54 @@ class Cell:
     # Poly contacts, wires and pins
     def poly_contact(self, net, x, y, upright=False):
         """A gate contact with its lower left corner at (x, y), joined to the gate of that net beside it.
-        Its Metal1 has the line-end extension left and right, or above and below when upright."""
+        Its Metal1 has the line-end extension left and right, or above and below when upright. Below the
+        NMOS row or above the PMOS row, the gate's poly is run on to the contact's pad."""
         self.net(net)
         size = nm("Cnt.a")
         pad = nm("Cnt.d")
-        if not self.n_top + nm("Cnt.e") <= y and y + size + nm("Cnt.e") <= self.p_bottom:
+        if not self._clear_of_activ(x, y, x + size, y + size, nm("Cnt.e")):
             raise LayoutError(f"poly contact of {net} at y={y} nm is too near the diffusion (Cnt.e)")
-        gates = [(left, right) for index, (kind, left, right) in enumerate(self.columns)
-                 if kind is Gate and net in (self.pmos[index].net, self.nmos[index].net)
+        if y + size <= self.n_top:
+            sides = ["n"]
+        elif y >= self.p_bottom:
+            sides = ["p"]
+        else:
+            sides = ["n", "p"]
+        gates = [(index, left, right) for index, (kind, left, right) in enumerate(self.columns)
+                 if kind is Gate and any(self._gate_net(index, side) == net for side in sides)
                  and left - pad - size < x < right + pad]
         if not gates:
             raise LayoutError(f"poly contact of {net} at x={x} nm reaches no gate of {net}")
-        left, right = gates[0]
+        index, left, right = gates[0]
         self.box("Cont", x, y, x + size, y + size, net)
         self.box("GatPoly", min(x - pad, left), y - pad, max(x + size + pad, right), y + size + pad, net)
+        # Run the gate's poly on to a pad that does not reach it: outside the rows, or in the channel
+        # beside a gate that has poly in one row only
+        halves = [self.gate_poly[index][side] for side in sides
+                  if side in self.gate_poly[index] and self._gate_net(index, side) == net]
+        if not any(y0 <= y + size + pad and y - pad <= y1 for _, _, y0, y1 in halves):
+            x0, x1, y0, y1 = min(halves, key=lambda half: min(abs(half[2] - y), abs(half[3] - y)))
+            if y + size + pad < y0:
+                self.box("GatPoly", x0, y + size + pad, x1, y0, net)
+            else:
+                self.box("GatPoly", x0, y1, x1, y - pad, net)
         if upright:
             self.box("Metal1", x, y - nm("M1.c1"), x + size, y + size + nm("M1.c1"), net)
         else:
             self.box("Metal1", x - nm("M1.c1"), y, x + size + nm("M1.c1"), y + size, net)
+
+    def _gate_net(self, index, side):
+        column = (self.nmos if side == "n" else self.pmos)[index]
+        return column.net if isinstance(column, Gate) else None
+
+    def _clear_of_activ(self, x0, y0, x1, y1, space):
+        for layer, (a0, b0, a1, b1), _ in self.shapes:
+            if layer != "Activ":
+                continue
+            dx, dy = max(a0 - x1, x0 - a1, 0), max(b0 - y1, y0 - b1, 0)
+            if dx * dx + dy * dy < space * space:
+                return False
+        return True
 
     def bridge(self, net, first, last, side):
         """Poly outside the rows joining gate columns first and last (gate indices) of one net:
@@ -342,9 +436,9 @@ class Cell:
                 raise LayoutError(f"bridge of {net} ends on gate {row[index].net}")
         x0, x1 = ends[0][1], ends[1][2]
         spanned = [index for index, (kind, left, right) in enumerate(self.columns)
-                   if kind is not Gap and left < x1 and right > x0]
+                   if not isinstance(row[index], Gap) and left < x1 and right > x0]
         bands = {index: self._band(side, self._row_width(row, index)) for index in spanned}
-        inner = [index for index, _, _ in gates[first + 1:last]]
+        inner = [index for index, _, _ in gates[first + 1:last] if not isinstance(row[index], Gap)]
 
         # Activ of every spanned column by Gat.d, and the end caps of other gates by Gat.b
         if side == "n":
@@ -385,16 +479,18 @@ class Cell:
         self.net(net)
         self.box("Metal1", x0, y0, x1, y1, net)
 
-    def via1(self, net, x, y, upright=True):
+    def via1(self, net, x, y, upright=True, metal2_upright=None):
         """A Via1 centred at (x, y) with its Metal1 and Metal2 landings. The landings take their
-        endcaps above and below when upright, else left and right."""
+        endcaps above and below when upright, else left and right; the Metal2 landing may turn the
+        other way from the Metal1 landing."""
         self.net(net)
         half = nm("V1.a") // 2
         if (x - half) % GRID or (y - half) % GRID:
             raise LayoutError(f"Via1 of {net} at ({x}, {y}) is off the {GRID} nm grid")
         self.box("Via1", x - half, y - half, x + half, y + half, net)
+        turns = {"Metal1": upright, "Metal2": upright if metal2_upright is None else metal2_upright}
         for layer, side, end in (("Metal1", nm("V1.c"), nm("V1.c1")), ("Metal2", nm("M2.c"), nm("M2.c1"))):
-            across, along = (side, end) if upright else (end, side)
+            across, along = (side, end) if turns[layer] else (end, side)
             left, right = x - half - across, x + half + across
             bottom, top = y - half - along, y + half + along
             if layer == "Metal2" and right - left < nm("M2.a"):
