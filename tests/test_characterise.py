@@ -141,6 +141,43 @@ def test_pace_is_the_fastest_transition_over_the_load_in_either_order():
         tables.pace(one_arc_copies(1), {}, (0, 0), 0.05)
 
 
+def srst_records(rail, plain):
+    """Screening records of every wu_srst copy, each arc's transition rail or plain by its output (ns)."""
+    found = {}
+    for key, copy in enumerate(copies(SRST)):
+        if isinstance(copy, Edge):
+            arcs = [{"dly": 1e-10, "slw": (rail if arc.output in SRST.rails else plain) * 1e-9} for arc in copy.arcs]
+            found[(key, (0, 0))] = {"arcs": arcs}
+    return found
+
+
+@pytest.mark.parametrize("rail, plain", [(0.06, 0.2), (0.2, 0.06)])
+def test_pace_leaves_out_the_rails_in_either_order(rail, plain):
+    keyed = dict(enumerate(copies(SRST)))
+    assert tables.pace(keyed, srst_records(rail, plain), (0, 0), 0.05, SRST.rails) == pytest.approx(plain / 0.05 * 1e-9)
+    assert tables.pace(keyed, srst_records(rail, plain), (0, 0), 0.05) == pytest.approx(min(rail, plain) / 0.05 * 1e-9)
+
+
+def test_pace_without_a_plain_arc_limits_no_step(tmp_path):
+    keyed = {key: copy for key, copy in enumerate(copies(SRST)) if decks.drives_rails_only(SRST, copy)}
+    records = {pair: record for pair, record in srst_records(0.06, 0.2).items() if pair[0] in keyed}
+    assert keyed and tables.pace(keyed, records, (0, 0), 0.05, SRST.rails) == 0.0
+
+
+def test_a_deck_that_moves_a_rail_keeps_the_fine_step(tmp_path):
+    cell = replace(make_cell(tmp_path, SRST, loads=(0.001, 0.3)), pace=3e-9 / 1e-12 * 1e-3)
+    heavy = cell.loads[1]
+    moving = [copy for copy in copies(SRST) if isinstance(copy, Edge) and
+              any(arc.output in SRST.rails for arc in copy.arcs)]
+    plain = [copy for copy in copies(SRST) if isinstance(copy, Edge) and
+             all(arc.output not in SRST.rails for arc in copy.arcs)]
+    assert moving and plain
+    assert Deck(cell, moving[:1] + plain[:1], [(0, 1)]).largest_step(heavy) == LARGEST_STEP
+    step = Deck(cell, plain[:1], [(0, 1)]).largest_step(heavy)
+    assert step > 4 * LARGEST_STEP and step == pytest.approx(min(hold(heavy) / HOLD_POINTS,
+                                                                  cell.pace * heavy / TRANSITION_POINTS))
+
+
 def test_only_the_hold_after_the_edge_grows_with_the_scale(tmp_path):
     edge = copies(WCHB)[5]
     once = make_deck(tmp_path, WCHB, True, [(1, 0)], [edge])
@@ -1017,9 +1054,58 @@ def test_a_rail_is_pulled_only_through_its_switch_while_the_path_pulls_it(tmp_pa
     assert all(level_at(pwl(text, "v0_R1_on"), time) == 0 for time, _ in pwl(text, "v0_R1_on"))
 
 
-def test_a_cell_with_rails_is_never_started_from_initial_conditions(tmp_path):
-    with pytest.raises(CharacteriseError, match="driven into each state by its preset"):
-        make_deck(tmp_path, SRST, presets=False, points=[(0, 0)]).text()
+SRST_NETLIST = """* a stand-in for wu_srst's netlist: its state nodes, a resistor piece and a continuation
+.subckt wu_srst ACK D R0 R1 REQ RESET_B VDD VSS
+Xf f fn VDD VDD sg13_lv_pmos w=0.15u l=0.13u
+Xs0 s0 REQ VSS VSS
++ sg13_lv_nmos w=0.9u l=0.13u
+Ms1 s1 D VSS VSS nmos w=0.9u
+R1 ack__a_1 ACK 12.5
+C1 rn0 VSS 0.1f
+.ends
+"""
+
+
+def srst_cell(tmp_path, netlist=SRST_NETLIST):
+    cell = make_cell(tmp_path, SRST)
+    cell.netlist.write_text(netlist)
+    return cell
+
+
+def test_internal_nodes_leave_out_ports_and_read_continuations(tmp_path):
+    nodes = decks.internal_nodes(srst_cell(tmp_path).netlist, "wu_srst")
+    print(nodes)
+    assert nodes == ["f", "fn", "s0", "s1", "ack__a_1", "rn0"]
+
+
+@pytest.mark.parametrize("case, netlist, message", [
+    ("unknown element", SRST_NETLIST.replace("C1 rn0", "Q1 rn0"), "element Q1"),
+    ("no elements", ".subckt wu_srst ACK D R0 R1 REQ RESET_B VDD VSS\n.ends\n", "no elements"),
+    ("continuation first", SRST_NETLIST.replace("Xf f fn VDD VDD sg13_lv_pmos w=0.15u l=0.13u", "+ w=1u"),
+     "continuation line opens"),
+    ("missing state node", SRST_NETLIST.replace("Xs0 s0", "Xs0 sx"), "no internal node S0"),
+])
+def test_a_netlist_without_its_state_nodes_or_with_an_unread_element_fails(tmp_path, case, netlist, message):
+    with pytest.raises(CharacteriseError, match=message):
+        decks.snapshot_nodes(srst_cell(tmp_path, netlist))
+
+
+def test_a_cell_with_rails_starts_from_its_state_nodes_only(tmp_path):
+    cell = srst_cell(tmp_path)
+    assert decks.snapshot_nodes(cell) == ["ACK", "R0", "R1", ".f", ".s0", ".s1"]
+    with pytest.raises(CharacteriseError, match="starts only from its state's node voltages"):
+        Deck(cell, copies(SRST), [(0, 0)], presets=False).text()
+    copy = next(copy for copy in copies(SRST) if isinstance(copy, Edge) and copy.pin == "R0")
+    start = (("ACK", 0.0), ("R0", 1.2), ("R1", 0.0), (".f", 1.2), (".s0", 1.2), (".s1", 1.2))
+    text = Deck(cell, [replace(copy, start=start, guess=((".rn0", 0.05),))], [(0, 0)], presets=False).text()
+    ic = [line for line in text.splitlines() if line.startswith(".ic")]
+    assert ic == [".ic v(ack_0)=0", ".ic v(r0_0)=1.2", ".ic v(r1_0)=0", ".ic v(x0.f)=1.2", ".ic v(x0.s0)=1.2",
+                  ".ic v(x0.s1)=1.2"]
+    assert [line for line in text.splitlines() if line.startswith(".nodeset")] == [".nodeset v(x0.rn0)=0.05"]
+    # The copy's own rail is pulled from the edge on, and the walk's path is not simulated
+    step, ramp, start_time, _, _ = Deck(cell, [replace(copy, start=start)], [(0, 0)], presets=False).times(0.02, 0.0214)
+    assert start_time == decks.LEAD
+    assert len(pwl(text, "v0_D")) == 1
 
 
 def test_rails_need_a_load_for_every_column(tmp_path):
@@ -1054,16 +1140,108 @@ def test_rail_rise_capacitance_is_its_fall_and_a_driven_rise_fails(tmp_path):
         tables.pin_capacitance(cell, found, screened, (0, 0))
 
 
-def test_walked_leakage_deck_holds_each_state_after_its_path(tmp_path):
-    cell = make_cell(tmp_path, SRST)
+def test_walk_deck_holds_each_state_after_its_path_and_writes_every_vector(tmp_path):
+    cell = srst_cell(tmp_path)
     paths = SRST.reachable()
     states = sorted(paths)
-    text = decks.walked_leakage_deck(cell, states, paths)
-    assert text.count("meas tran quiet_") == len(states) and text.count("echo \"leak_") == len(states)
+    text = decks.walk_deck(cell, states, paths)
     stop = float(next(line for line in text.splitlines() if line.startswith("tran ")).split()[2])
-    window = [line for line in text.splitlines() if line.startswith("meas tran quiet_0 ")][0]
-    assert f"to={stop:.6e}" in window
     last_edge = max(time for number in range(len(states)) for pin in SRST.inputs
                     for time, _ in pwl(text, f"v{number}_{pin}"))
-    print(f"last input edge {last_edge:.3e} s, window {window}")
-    assert stop - decks.LEAKAGE_QUIET / 5 > last_edge
+    print(f"last input edge {last_edge:.3e} s, stop {stop:.3e} s")
+    assert stop - last_edge >= hold(cell.loads[0], cell.drive) - decks.PRESET_EDGE - 1e-15
+    assert text.index("set filetype=binary") < text.index(f"write {decks.WALK_RAW}") < text.index(".endc")
+    assert text.count("\nx") == len(states)
+
+
+def test_held_leakage_deck_sets_every_walked_node_and_leaves_the_rails_undriven(tmp_path):
+    cell = srst_cell(tmp_path)
+    states = sorted(SRST.reachable())
+    walked = {state: [(node, 0.6) for node in decks.walked_nodes(cell)] for state in states}
+    text = decks.held_leakage_deck(cell, states, walked)
+    assert text.count(".nodeset") == len(states) * len(decks.walked_nodes(cell))
+    assert ".nodeset v(x3.rn0)=0.6" in text and ".nodeset v(r1_3)=0.6" in text
+    assert not any(line.startswith(("v3_R0 ", "v3_R1 ", "s3_")) for line in text.splitlines())
+    assert "v3_REQ req_3 0 " in text and "\nop\n" in text
+    assert text.count('echo "node_') == len(states) * len(decks.walked_nodes(cell))
+
+
+def raw_file(path, names, rows, flags="real", cut=0):
+    import struct
+    header = (f"Title: test\nPlotname: Transient Analysis\nFlags: {flags}\nNo. Variables: {len(names)}\n"
+              f"No. Points: {len(rows)}\nVariables:\n" +
+              "".join(f"\t{index}\t{name}\tvoltage\n" for index, name in enumerate(names)) + "Binary:\n")
+    body = b"".join(struct.pack(f"<{len(row)}d", *row) for row in rows)
+    path.write_bytes(header.encode() + body[:len(body) - cut])
+    return path
+
+
+def test_last_point_of_a_raw_file_and_its_faults(tmp_path):
+    names = ["time", "v(a_0)", "v(x0.f)"]
+    good = raw_file(tmp_path / "good.raw", names, [(0.0, 0.1, 1.1), (1e-9, 0.2, 1.2)])
+    assert spice.last_point(good) == {"time": 1e-9, "v(a_0)": 0.2, "v(x0.f)": 1.2}
+    faults = [raw_file(tmp_path / "cut.raw", names, [(0.0, 0.1, 1.1), (1e-9, 0.2, 1.2)], cut=8),
+              raw_file(tmp_path / "complex.raw", names, [(0.0, 0.1, 1.1)], flags="complex"),
+              raw_file(tmp_path / "empty.raw", names, []),
+              tmp_path / "missing.raw"]
+    (tmp_path / "text.raw").write_text("Title: test\nValues:\n")
+    for path in faults + [tmp_path / "text.raw"]:
+        with pytest.raises(spice.SpiceError):
+            spice.last_point(path)
+
+
+def held_run(monkeypatch, tmp_path, volts):
+    """held_states on the stand-in netlist with ngspice replaced: every walked node at 0.6 V, and each state's
+    operating point at the model's levels and every other node at 0.3 V, changed by volts (state number, node,
+    voltage)."""
+    cell = srst_cell(tmp_path)
+    paths = SRST.reachable()
+    states = sorted(paths)
+    nodes = decks.walked_nodes(cell)
+
+    def output(text, folder, process_kit=None):
+        if "walk at" in text.splitlines()[0]:
+            names = ["time"] + [f"v({decks.node_name(number, node)})" for number in range(len(states))
+                                for node in decks.walked_nodes(cell)]
+            raw_file(Path(folder) / decks.WALK_RAW, names, [[0.0] + [0.6] * (len(names) - 1)])
+            return "", 1.0
+        lines = []
+        for number, (vector, state) in enumerate(states):
+            levels = SRST.levels(vector, state) | dict(zip(SRST.inputs, vector)) | \
+                {f".{pin.lower()}": level for pin, level in SRST.internal_levels(vector, state).items()} | \
+                {".f": state}
+            lines.append(f"leak_{number} = -1e-9")
+            for index, node in enumerate(nodes):
+                value = volts.get((number, node), levels[node] * 1.2 if node in levels else 0.3)
+                lines.append(f"node_{number}_{index} = {value}")
+        return "\n".join(lines) + "\n", 2.0
+
+    Path(tmp_path / "walk").mkdir()
+    monkeypatch.setattr(session, "output", output)
+    return session.held_states(cell, states, paths, tmp_path, None), states
+
+
+def test_held_states_start_each_copy_from_its_operating_point(monkeypatch, tmp_path):
+    (leaks_found, starts, cpu), states = held_run(monkeypatch, tmp_path, {})
+    state = next(state for state in states if state[1] == 1 and state[0][3] == 1)
+    assert cpu == 3.0 and leaks_found[state] == -1e-9
+    fixed, guessed = starts[state]
+    assert dict(fixed) == {"ACK": 0.0, "R0": 1.2, "R1": 0.0, ".f": 1.2, ".s0": 1.2, ".s1": 1.2}
+    others = [node for node in decks.walked_nodes(srst_cell(tmp_path)) if node not in dict(fixed)]
+    assert others and guessed == tuple((node, 0.3) for node in others)
+
+
+@pytest.mark.parametrize("node, volts", [("R1", 0.577), (".f", 0.25), (".f", 0.95)])
+def test_an_operating_point_off_its_state_fails(monkeypatch, tmp_path, node, volts):
+    # R1 at its keeper's trip point; the sent flag just past a fifth of the supply from either level
+    states = sorted(SRST.reachable())
+    number = states.index(next(state for state in states if state[1] == (1 if volts < 0.6 else 0)))
+    with pytest.raises(CharacteriseError, match=f"leaves {node.lstrip('.')} at"):
+        held_run(monkeypatch, tmp_path, {(number, node): volts})
+
+
+def test_an_operating_point_just_inside_its_level_passes(monkeypatch, tmp_path):
+    states = sorted(SRST.reachable())
+    number = states.index(next(state for state in states if state[1] == 1))
+    (_, starts, _), _ = held_run(monkeypatch, tmp_path, {(number, ".f"): 0.97})
+    assert dict(starts[states[number]][0])[".f"] == 0.97

@@ -3,6 +3,7 @@
 import os
 import re
 import shutil
+import struct
 import subprocess
 import tomllib
 from dataclasses import dataclass
@@ -87,10 +88,10 @@ def _first_problem(output):
 
 def measurements(output, wanted):
     """Values printed as 'name = number' for every wanted name; a name missing or printed twice fails."""
-    found = {}
+    found, names = {}, set(wanted)
     for line in output.splitlines():
         match = LINE.match(line)
-        if match and match.group(1) in wanted:
+        if match and match.group(1) in names:
             if match.group(1) in found:
                 raise SpiceError(f"measurement {match.group(1)} is printed twice")
             found[match.group(1)] = float(match.group(2))
@@ -139,3 +140,33 @@ def main(argv=None):
 
 if __name__ == "__main__":
     raise SystemExit(main())
+
+
+def last_point(path):
+    """Every vector of an ngspice binary raw file of one real plot at its last point, by name; a file that is
+    missing, cut short or not of that kind fails."""
+    try:
+        data = Path(path).read_bytes()
+    except OSError as error:
+        raise SpiceError(f"cannot read {path}: {error}") from error
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise SpiceError(f"{path} is not a binary raw file")
+    header = data[:marker].decode(errors="replace").splitlines()
+    fields = {line.split(":", 1)[0].strip(): line.split(":", 1)[1].strip() for line in header if ":" in line}
+    try:
+        count, points = int(fields["No. Variables"]), int(fields["No. Points"])
+    except (KeyError, ValueError) as error:
+        raise SpiceError(f"{path} gives no number of variables or points") from error
+    if fields.get("Flags") != "real" or points < 1:
+        raise SpiceError(f"{path} holds no real plot with points")
+    start = next((number for number, line in enumerate(header) if line.startswith("Variables:")), None)
+    names = [line.split()[1] for line in header[start + 1:start + 1 + count]] if start is not None else []
+    if len(names) != count or len(set(names)) != count:
+        raise SpiceError(f"{path} lists {len(names)} distinct variables, not {count}")
+    body = data[marker + len(b"Binary:\n"):]
+    if len(body) != 8 * count * points:
+        raise SpiceError(f"{path} holds {len(body)} bytes of data, not {8 * count * points}")
+    values = struct.unpack_from(f"<{count}d", body, 8 * count * (points - 1))
+    return dict(zip(names, values))
+

@@ -182,12 +182,16 @@ class Task:
         if kind == "screen":
             self.leaks, self.screened = result["leaks"], result["records"]
             load = self.cell.loads[self.screen[1]]
-            self.cell = replace(self.cell, pace=tables.pace(self.copies, self.screened, self.screen, load))
+            self.cell = replace(self.cell, pace=tables.pace(self.copies, self.screened, self.screen, load,
+                                                                  self.cell.model.rails))
             self.swept = tables.screened(self.copies, self.screened, self.screen)
-            # A cell with rails holds a state, such as a sent flag, that no initial condition on its pins sets
+            # A cell with rails holds a state, such as a sent flag, that no initial condition on its pins sets, so
+            # its copies start from every node voltage of their state's operating point
             if self.cell.model.rails:
-                self.preset = list(self.swept)
-                return self._sweeps("preset", self.swept, True)
+                starts = result["starts"]
+                self.copies = {key: replace(copy, start=starts[(copy.vector, copy.state)][0],
+                                            guess=starts[(copy.vector, copy.state)][1])
+                               for key, copy in self.copies.items()}
             return self._sweeps("sweep", self.swept, False)
         self.grid |= result["records"]
         self.unstarted += result.get("unstarted", [])

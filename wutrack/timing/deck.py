@@ -5,8 +5,9 @@ from dataclasses import dataclass
 from pathlib import Path
 
 PRESET_EDGE = 20e-12
-# Largest time step: 10 ps up to the cell's fine load; past it a hundredth of the hold, and no more than an eighth
-# of the fastest output transition that the screening point foretells at that load
+# Largest time step: 10 ps up to the cell's fine load and in any deck that moves a rail, whose loads lie under it;
+# past it a hundredth of the hold, and no more than an eighth of the fastest output transition that the screening
+# point foretells at that load
 LARGEST_STEP = 10e-12
 HOLD_POINTS = 100
 TRANSITION_POINTS = 8
@@ -20,10 +21,8 @@ LEAD = 0.2e-9
 SUPPLIES = ("VDD", "VSS")
 # A receiver's pull on a rail, through a switch stiff enough that the rail follows its source
 RAIL_SWITCH_OHMS = 10
-# Time that a walked state is held before its supply current is read, the last fifth of it averaged
-LEAKAGE_QUIET = 50e-9
-# Largest step of a walked state: its edges are the PWL corners, where ngspice breaks the step anyway
-LEAKAGE_STEP = 100e-12
+# Largest step of a walk into a state: its edges are the PWL corners, where ngspice breaks the step anyway
+WALK_STEP = 100e-12
 MEASURED = ("dly", "slw", "chg", "pin", "before", "after", "first", "final")
 # Measured for each output that an edge moves; the others once for the copy
 PER_ARC = ("dly", "slw", "first", "final")
@@ -42,6 +41,10 @@ class Edge:
     state: object
     path: tuple
     arcs: tuple
+    # A cell with rails starts from its state's operating point: (node, volts) pairs, where a node is a port's
+    # name or an internal node of the netlist after a dot; start holds the state nodes, guess every other node
+    start: tuple = ()
+    guess: tuple = ()
 
 
 @dataclass(frozen=True)
@@ -52,6 +55,8 @@ class Quiet:
     vector: tuple
     state: object
     path: tuple
+    start: tuple = ()
+    guess: tuple = ()
 
 
 @dataclass(frozen=True)
@@ -120,6 +125,53 @@ def subcircuit_ports(netlist_path, name):
     return match.group(1).split()
 
 
+def internal_nodes(netlist_path, name):
+    """The nodes of a subcircuit that are not its ports, in the order first met. Only MOS, subcircuit, resistor,
+    capacitor and diode elements are read; any other fails."""
+    try:
+        text = Path(netlist_path).read_text()
+    except OSError as error:
+        raise CharacteriseError(f"cannot read {netlist_path}: {error}") from error
+    lines = []
+    inside = False
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == name.lower()
+            continue
+        if not inside:
+            continue
+        if words[0].lower() == ".ends":
+            break
+        if words[0] == "+":
+            if not lines:
+                raise CharacteriseError(f"{netlist_path}: a continuation line opens {name}")
+            lines[-1] += words[1:]
+        else:
+            lines.append(words)
+    if not lines:
+        raise CharacteriseError(f"{netlist_path} has no elements in subcircuit {name}")
+    ports = {port.lower() for port in subcircuit_ports(netlist_path, name)}
+    found = {}
+    for words in lines:
+        letter = words[0][0].lower()
+        plain = [word for word in words[1:] if "=" not in word]
+        if letter == "m":
+            nodes = plain[:4]
+        elif letter == "x":
+            nodes = plain[:-1]
+        elif letter in "rcd":
+            nodes = plain[:2]
+        else:
+            raise CharacteriseError(f"{netlist_path}: element {words[0]} of {name} is not read")
+        for node in nodes:
+            if node.lower() not in ports and node != "0":
+                found.setdefault(node.lower(), None)
+    return list(found)
+
+
 def hold(load, drive=1.0, per_farad=HOLD_PER_FARAD):
     """Time for an output to settle after an edge, from the load in pF and the corner's drive factor."""
     return drive * (HOLD_BASE + per_farad * load * 1e-12)
@@ -177,6 +229,7 @@ class Deck:
         self.steps = max(len(copy.path) for copy in self.copies) - 1 if presets else 0
         edges = [copy for copy in self.copies if isinstance(copy, Edge)]
         self.rails_only = bool(edges) and all(drives_rails_only(self.model, copy) for copy in edges)
+        self.moves_rails = any(arc.output in self.model.rails for copy in edges for arc in copy.arcs)
 
     def timing_load(self, column):
         """The load in pF that sets the hold and the step: the rail's in a deck that moves rails alone."""
@@ -198,8 +251,9 @@ class Deck:
         return step, ramp, start, after, start + ramp + after
 
     def largest_step(self, load):
-        """The largest time step at a load in pF, the same for every hold scale."""
-        if load <= self.cell.fine_load:
+        """The largest time step at a load in pF, the same for every hold scale. A deck that moves a rail keeps
+        the fine load's step, because the rail's own load, and not the grid's, sets its transition."""
+        if load <= self.cell.fine_load or self.moves_rails:
             return LARGEST_STEP
         step = hold(load, self.cell.drive) / HOLD_POINTS
         if self.cell.pace:
@@ -270,8 +324,13 @@ class Deck:
                 lines.append(f"c{number}_{rail} {node}_{number} 0 {{railload}}")
             lines.append(f"s{number}_{rail} {node}_{number} {node}_src_{number} {node}_on_{number} 0 railswitch")
         if not self.presets and self.model.rails:
-            raise CharacteriseError(f"{self.cell.name}: a cell with rails is driven into each state by its preset")
-        if not self.presets:
+            if not copy.start:
+                raise CharacteriseError(f"{self.cell.name}: a cell with rails starts only from its state's node "
+                                        "voltages, or is driven into its state by its preset")
+            lines += [f".ic v({node_name(number, node)})={volts:.6g}" for node, volts in copy.start]
+            # The other nodes only guide the first operating point, which would otherwise need gmin stepping
+            lines += [f".nodeset v({node_name(number, node)})={volts:.6g}" for node, volts in copy.guess]
+        elif not self.presets:
             levels = self.model.levels(copy.vector, copy.state)
             lines += [f".ic v({output.lower()}_{number})={levels[output] * self.corner.vdd:g}"
                       for output in self.model.outputs]
@@ -366,26 +425,77 @@ class Deck:
                 for name in self.names(number, point)]
 
 
-def walked_leakage_deck(cell, states, paths, quiet=LEAKAGE_QUIET):
-    """The supply current of every stable state of a cell with rails, each copy walked into its state through its
-    path and then held, because a state node such as a sent flag has no operating point of its own."""
+# The raw file in which a walk leaves every vector
+WALK_RAW = "walk.raw"
+
+
+def walk_deck(cell, states, paths):
+    """Every stable state of a cell with rails, each copy walked into its state through its path and held for one
+    hold at the least load, because a state node such as a sent flag has no operating point of its own. Every
+    vector is written to WALK_RAW, whose last point holds each node's voltage."""
     copies = [Hold(vector, state, tuple(paths[(vector, state)])) for vector, state in states]
     deck = Deck(cell, copies, [(0, 0)], presets=True)
     slew, load = cell.slews[0], cell.loads[0]
-    step, _, start, _, _ = deck.times(slew, load)
-    stop = start + quiet
-    lines = [f"{cell.name} leakage at {cell.corner.name}", f".lib cornerMOSlv.lib mos_{cell.corner.process}",
+    _, _, stop, _, _ = deck.times(slew, load)
+    lines = [f"{cell.name} walk at {cell.corner.name}", f".lib cornerMOSlv.lib mos_{cell.corner.process}",
              f".include {Path(cell.netlist).resolve()}", f".temp {cell.corner.temp:g}", OPTIONS,
              f".param load={load}p", f".param railload={cell.load(next(iter(cell.model.rails)), 0)}p",
              f".model railswitch sw vt=0.5 vh=0.1 ron={RAIL_SWITCH_OHMS:g} roff=1e12"]
     for number, copy in enumerate(copies):
         lines += deck._sources(number, copy, slew, load)
-        lines += [line.replace(f"vsupply{number} ", f"vleak{number} ")
-                  for line in deck._instance(number, copy)]
-    lines += [".control", "set noaskquit", f"tran 1p {stop:.6e} 0 {LEAKAGE_STEP:.6e}"]
-    for number in range(len(copies)):
-        lines += [f"meas tran quiet_{number} avg i(vleak{number}) from={stop - quiet / 5:.6e} to={stop:.6e}",
-                  f'echo "leak_{number} = $&quiet_{number}"']
+        lines += deck._instance(number, copy)
+    lines += [".control", "set noaskquit", f"tran 1p {stop:.6e} 0 {WALK_STEP:.6e}", "set filetype=binary",
+              f"write {WALK_RAW}", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def walked_nodes(cell):
+    """Every node of a copy that a walk leaves and an operating point starts from: the outputs, the rails and
+    each internal node of the netlist (after a dot)."""
+    return list(cell.model.outputs) + list(cell.model.rails) + \
+        [f".{node}" for node in internal_nodes(cell.netlist, cell.name)]
+
+
+def snapshot_nodes(cell):
+    """The state nodes that start a copy of a cell with rails in its state: the outputs, the rails, and the state
+    and internal pins of its function, which must be internal nodes of the netlist (after a dot)."""
+    inside = [pin for pin in list(cell.model.nodes) + list(cell.model.internal)]
+    present = set(internal_nodes(cell.netlist, cell.name))
+    missing = [pin for pin in inside if pin.lower() not in present]
+    if missing:
+        raise CharacteriseError(f"{cell.name}: the netlist has no internal node {', '.join(missing)}")
+    return list(cell.model.outputs) + list(cell.model.rails) + [f".{pin.lower()}" for pin in inside]
+
+
+def node_name(number, node):
+    """The deck's name of a snapshot node in copy number."""
+    return f"x{number}{node}" if node.startswith(".") else f"{node.lower()}_{number}"
+
+
+def held_leakage_deck(cell, states, walked):
+    """The supply current of every stable state of a cell with rails at its operating point, each copy's nodes set
+    to the voltages that its walk left (walked maps a state to its (node, volts) pairs), so that a node that
+    floated in the walk settles to its leakage. The rails are joined to nothing outside, as while no receiver
+    pulls them. The voltage of every walked node is printed too, in the order of walked_nodes."""
+    vdd = cell.corner.vdd
+    ports = cell.ports()
+    nodes = walked_nodes(cell)
+    lines = [f"{cell.name} held leakage at {cell.corner.name}", f".lib cornerMOSlv.lib mos_{cell.corner.process}",
+             f".include {Path(cell.netlist).resolve()}", f".temp {cell.corner.temp:g}"]
+    for number, state in enumerate(states):
+        vector = state[0]
+        names = ["0" if port == "VSS" else f"vdd_{number}" if port == "VDD" else f"{port.lower()}_{number}"
+                 for port in ports]
+        lines += [f"vleak{number} vdd_{number} 0 {vdd}", f"x{number} {' '.join(names)} {cell.name}"]
+        lines += [f"v{number}_{pin} {pin.lower()}_{number} 0 {level * vdd:g}"
+                  for pin, level in zip(cell.model.inputs, vector) if pin not in cell.model.rails]
+        lines += [f".nodeset v({node_name(number, node)})={volts:.6g}" for node, volts in walked[state]]
+    lines += [".control", "set noaskquit", "op"]
+    for number in range(len(states)):
+        lines += [f"let leak_{number} = i(vleak{number})", f'echo "leak_{number} = $&leak_{number}"']
+        for index, node in enumerate(nodes):
+            lines += [f"let node_{number}_{index} = v({node_name(number, node)})",
+                      f'echo "node_{number}_{index} = $&node_{number}_{index}"']
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 

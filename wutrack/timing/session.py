@@ -6,7 +6,8 @@ from pathlib import Path
 
 from wutrack import spice
 from wutrack.timing import tables
-from wutrack.timing.deck import Deck, leakage_deck, walked_leakage_deck
+from wutrack.timing.deck import WALK_RAW, CharacteriseError, Deck, held_leakage_deck, leakage_deck, node_name, \
+    snapshot_nodes, walk_deck, walked_nodes
 
 # Longer holds for a copy that has not settled, run again alone
 SCALES = (1, 2, 4)
@@ -83,14 +84,56 @@ def unsettled(deck, records, leaks):
 
 
 def screen(cell, items, point, folder, process_kit=None):
-    """The leakage of every stable state, then every copy at one grid point, each driven into its state."""
+    """The leakage of every stable state, then every copy at one grid point, each driven into its state. A cell
+    with rails also gives each state's node voltages, from which its copies start."""
     paths = cell.model.reachable()
     states = sorted(paths)
-    deck = walked_leakage_deck(cell, states, paths) if cell.model.rails else leakage_deck(cell, states)
-    text, cpu = output(deck, Path(folder) / "leakage", process_kit)
-    leaks = dict(zip(states, tables.leakage(text, len(states))))
+    starts = {}
+    if cell.model.rails:
+        leaks, starts, cpu = held_states(cell, states, paths, folder, process_kit)
+    else:
+        text, cpu = output(leakage_deck(cell, states), Path(folder) / "leakage", process_kit)
+        leaks = dict(zip(states, tables.leakage(text, len(states))))
     records, used, retries, _ = measure(cell, items, [point], True, leaks, folder, process_kit)
-    return {"leaks": leaks, "records": records, "cpu": cpu + used, "retries": retries}
+    return {"leaks": leaks, "records": records, "cpu": cpu + used, "retries": retries, "starts": starts}
+
+
+def held_states(cell, states, paths, folder, process_kit=None):
+    """Each stable state of a cell with rails walked through its path, then solved at its operating point from the
+    node voltages that the walk left: the leakage of each state, its node voltages as (node, volts) pairs, and the
+    CPU seconds. An operating point whose outputs or rails are not at the state's levels fails."""
+    nodes = walked_nodes(cell)
+    state_nodes = set(snapshot_nodes(cell))
+    _, cpu = output(walk_deck(cell, states, paths), Path(folder) / "walk", process_kit)
+    last = spice.last_point(Path(folder) / "walk" / WALK_RAW)
+    walked = {}
+    for number, state in enumerate(states):
+        pairs = []
+        for node in nodes:
+            name = f"v({node_name(number, node)})"
+            if name not in last:
+                raise CharacteriseError(f"{cell.name}: the walk left no voltage of {name}")
+            pairs.append((node, last[name]))
+        walked[state] = pairs
+    text, used = output(held_leakage_deck(cell, states, walked), Path(folder) / "leakage", process_kit)
+    held = dict(zip(states, tables.node_voltages(text, len(states), len(nodes))))
+    vdd = cell.corner.vdd
+    for vector, state in states:
+        model = cell.model
+        levels = model.levels(vector, state) | {rail: vector[model.inputs.index(rail)] for rail in model.rails}
+        levels |= {f".{pin.lower()}": level for pin, level in model.internal_levels(vector, state).items()}
+        levels |= {f".{node.lower()}": level for node, level in
+                   zip(model.nodes, (state,) if len(model.nodes) == 1 else state)}
+        volts = dict(zip(nodes, held[(vector, state)]))
+        for pin, level in levels.items():
+            if pin in volts and abs(volts[pin] - level * vdd) > 0.2 * vdd:
+                raise CharacteriseError(f"{cell.name} at {cell.corner.name}: the operating point of state {vector} "
+                                        f"leaves {pin.lstrip('.')} at {volts[pin]:.3f} V, not {level * vdd:g} V")
+    leaks = dict(zip(states, tables.leakage(text, len(states))))
+    starts = {key: (tuple((node, volts) for node, volts in zip(nodes, values) if node in state_nodes),
+                    tuple((node, volts) for node, volts in zip(nodes, values) if node not in state_nodes))
+              for key, values in held.items()}
+    return leaks, starts, cpu + used
 
 
 def sweep(cell, items, points, presets, leaks, folder, process_kit=None):

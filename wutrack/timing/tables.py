@@ -58,6 +58,14 @@ def leakage(output, count):
     return [values[f"leak_{number}"] for number in range(count)]
 
 
+def node_voltages(output, count, nodes):
+    """The node voltages of each state that a walked or held leakage deck printed, nodes of them for each of
+    count states; a missing or garbled one fails."""
+    values = spice.measurements(output, [f"node_{number}_{index}" for number in range(count)
+                                         for index in range(nodes)])
+    return [[values[f"node_{number}_{index}"] for index in range(nodes)] for number in range(count)]
+
+
 def end_state(model, copy):
     index = model.inputs.index(copy.pin)
     vector = tuple(1 - level if position == index else level for position, level in enumerate(copy.vector))
@@ -136,13 +144,17 @@ def screened(copies, records, point, band=SCREEN_BAND):
     return sorted(chosen)
 
 
-def pace(copies, records, point, load):
+def pace(copies, records, point, load, rails=()):
     """The fastest output transition of any edge copy at the screening point over its load, in s per pF; a
-    transition that is not positive fails."""
-    found = [values["slw"] for key, copy in copies.items() if isinstance(copy, Edge)
-             for values in records[(key, point)]["arcs"]]
-    if not found:
+    transition that is not positive fails. Arcs onto the rails are left out, since a rail's transition follows
+    the rail's load and not the grid's: with no other arc the pace is 0, which limits no step."""
+    edges = [(key, copy) for key, copy in copies.items() if isinstance(copy, Edge)]
+    if not edges:
         raise CharacteriseError("no edge copy was screened")
+    found = [values["slw"] for key, copy in edges
+             for arc, values in zip(copy.arcs, records[(key, point)]["arcs"]) if arc.output not in rails]
+    if not found:
+        return 0.0
     if min(found) <= 0:
         raise CharacteriseError(f"a transition of {min(found):.3e} s at the screening point")
     return min(found) / load
