@@ -330,8 +330,9 @@ def test_energy_of_an_edge_is_split_over_the_outputs_it_moves(tmp_path):
 # Side states
 
 def records_with_delays(delays):
-    """Screening records of one-arc copies keyed 0, 1, ... with the given delays in seconds."""
-    return {(key, (0, 0)): {"arcs": [{"dly": delay, "slw": 1e-11}]} for key, delay in enumerate(delays)}
+    """Screening records of one-arc copies keyed 0, 1, ... with the given delays in seconds, each with a
+    transition of half its delay, so that the slowest transitions are the slowest delays."""
+    return {(key, (0, 0)): {"arcs": [{"dly": delay, "slw": delay / 2}]} for key, delay in enumerate(delays)}
 
 
 def one_arc_copies(count):
@@ -349,6 +350,23 @@ def test_screening_sweeps_side_states_within_the_band_in_either_order(share, kep
         print(delays, found)
         assert slowest in found and delays.index(top / 2) not in found
         assert (1 in found) == kept
+
+
+@pytest.mark.parametrize("share, kept", [(0.019, True), (0.021, False)])
+def test_screening_also_sweeps_the_slowest_transition_in_either_order(share, kept):
+    # Equal delays but for the third, which leads; the first has the slowest transition, the second trails it
+    top = 300e-12
+    for order in (False, True):
+        transitions = [top, top * (1 - share), top / 2]
+        delays = [50e-12, 50e-12, 100e-12]
+        if order:
+            transitions, delays = transitions[::-1], delays[::-1]
+        records = {(key, (0, 0)): {"arcs": [{"dly": delay, "slw": slw}]}
+                   for key, (delay, slw) in enumerate(zip(delays, transitions))}
+        found = tables.screened(one_arc_copies(3), records, (0, 0))
+        print(delays, transitions, found)
+        assert transitions.index(top) in found and delays.index(100e-12) in found
+        assert (transitions.index(top * (1 - share)) in found) == kept
 
 
 @pytest.mark.parametrize("share, found", [(0.024, False), (0.026, True)])
@@ -408,22 +426,27 @@ def test_tables_hold_every_arc_with_reset_and_two_node_side_states(tmp_path):
     json.loads(json.dumps(found))
 
 
+# The side state with the longer delay gives its own transition, the longer or (as the arcs check takes it)
+# the shorter of the two
 @pytest.mark.parametrize("slower_first", [True, False])
-def test_slowest_two_node_side_state_is_taken_with_its_own_transition(tmp_path, slower_first):
+@pytest.mark.parametrize("slow_transition, fast_transition", [(7e-11, 5e-11), (5e-11, 8e-11)])
+def test_slowest_two_node_side_state_is_taken_with_its_own_transition(tmp_path, slower_first, slow_transition,
+                                                                      fast_transition):
     deck = make_deck(tmp_path, WCHB)
     sides = [(number, label, arc) for number, copy in enumerate(deck.copies) if isinstance(copy, Edge)
              for label, arc in zip(deck.numbers[number], copy.arcs)
              if (arc.pin, arc.output, arc.output_rises) == ("RESET_B", "LACK_B", True)]
     assert len(sides) >= 2 and sides[0][2].state != sides[1][2].state
     slow, fast = (sides[0], sides[1]) if slower_first else (sides[1], sides[0])
-    changes = {f"dly_{slow[1]}_1_1": 9e-11, f"dly_{fast[1]}_1_1": 6e-11, f"slw_{slow[1]}_1_1": 7e-11,
-               f"slw_{fast[1]}_1_1": 5e-11}
+    changes = {f"dly_{slow[1]}_1_1": 9e-11, f"dly_{fast[1]}_1_1": 6e-11, f"slw_{slow[1]}_1_1": slow_transition,
+               f"slw_{fast[1]}_1_1": fast_transition}
     _, found = wchb_tables(tmp_path, changes)
     arc, = [arc for arc in found["arcs"] if (arc["pin"], arc["output"], arc["output_rises"]) ==
             ("RESET_B", "LACK_B", True)]
     picked = arc["sides"][arc["picked"][1][1]]
     print(f"picked {picked} of {len(arc['sides'])} side states")
-    assert arc["delay"][1][1] == pytest.approx(0.09) and arc["transition"][1][1] == pytest.approx(0.07)
+    assert arc["delay"][1][1] == pytest.approx(0.09)
+    assert arc["transition"][1][1] == pytest.approx(slow_transition * 1e9)
     assert (tuple(picked["vector"]), picked["state"]) == (slow[2].vector, slow[2].state)
 
 

@@ -131,16 +131,20 @@ def arc_key(arc):
 
 def screened(copies, records, point, band=SCREEN_BAND):
     """Keys of the edge copies to sweep over the grid: for each arc, the side state with the greatest delay at the
-    screening point and any within band of it. copies maps key to copy; records holds (key, point)."""
+    screening point and any within band of it, and the same for the greatest transition. A side state whose
+    transition is the slowest at the screening point can be the slowest in delay at another point, such as the
+    clear of a rail against its keeper at the greatest rail load. copies maps key to copy; records holds
+    (key, point)."""
     by_arc = {}
     for key, copy in copies.items():
         if isinstance(copy, Edge):
             for arc, values in zip(copy.arcs, records[(key, point)]["arcs"]):
-                by_arc.setdefault(arc_key(arc), []).append((key, values["dly"]))
+                by_arc.setdefault(arc_key(arc), []).append((key, values["dly"], values["slw"]))
     chosen = set()
     for candidates in by_arc.values():
-        top = max(delay for _, delay in candidates)
-        chosen |= {key for key, delay in candidates if delay >= top - band * abs(top)}
+        for index in (1, 2):
+            top = max(candidate[index] for candidate in candidates)
+            chosen |= {candidate[0] for candidate in candidates if candidate[index] >= top - band * abs(top)}
     return sorted(chosen)
 
 
@@ -241,6 +245,7 @@ def combine(cell, copies, grid, screened, screen, points, leaks):
 
     arcs = []
     for (pin, output, input_rises, output_rises), found in sorted(candidates.items()):
+        # The arcs check takes every table of the side state whose delay is the slowest, so all three go with it
         picked = choose([table["delay"] for _, table in found], points)
         chosen = {name: [[None] * columns for _ in range(rows)] for name in ("delay", "transition", "energy")}
         for i, j in points:
