@@ -258,11 +258,62 @@ def test_port_table_gives_each_pin_its_capacitance_and_function(root, cell):
         print(f"{cell} {pin}: page {rows[pin]['Rise capacitance (fF)']} {rows[pin]['Fall capacitance (fF)']}, "
               f"result {wanted}, Liberty {listed}")
         assert [rows[pin]["Rise capacitance (fF)"], rows[pin]["Fall capacitance (fF)"]] == wanted == listed
-        assert rows[pin]["Direction"] == "input"
+        assert rows[pin]["Direction"] == ("inout" if pin in result["model"].get("rails", {}) else "input")
     for pin in result["model"]["outputs"]:
         assert rows[pin]["Direction"] == "output"
     assert rows["VDD"]["Direction"] == rows["VSS"]["Direction"] == "supply"
     assert {pin: row["Function"] for pin, row in rows.items()} == functions
+
+
+# wu_srst's characterisation at tt on its extracted netlist, a copy of build/char/tt/wu_srst.json written by
+# python -m wutrack.timing.characterise on 2026-12-23, while wu_srst is not a cell of the library
+SRST_RESULT = "tests/cases/srst_probe/wu_srst_extracted_tt.json"
+
+
+def srst_result(root):
+    return json.loads((root / SRST_RESULT).read_text())
+
+
+def srst_ports(root, capacitance=None, rails=None):
+    made = srst_result(root)
+    if capacitance is not None:
+        made["capacitance"] = capacitance
+    if rails is not None:
+        made["model"] = dict(made["model"], rails=rails)
+    schematic = netlist.read(root / "cells/wu_srst/wu_srst.cdl", "wu_srst")
+    _, functions = datasheet.source_text(root / "cells/wu_srst/datasheet.md")
+    return datasheet.ports("wu_srst", schematic, made, functions)
+
+
+def test_a_rail_is_an_inout_port_with_its_own_capacitance(root):
+    rows = {port: (direction, capacitance) for port, direction, _, capacitance in srst_ports(root)}
+    made = srst_result(root)
+    assert rows["R0"] == ("inout", (made["capacitance"]["R0"]["rise"], made["capacitance"]["R0"]["fall"]))
+    assert rows["R1"][0] == "inout" and rows["REQ"][0] == "input" and rows["ACK"] == ("output", None)
+
+
+def test_a_rail_without_capacitance_or_outside_the_function_fails(root):
+    made = srst_result(root)
+    with pytest.raises(datasheet.DatasheetError, match="no rise and fall capacitance of pin R1"):
+        srst_ports(root, capacitance={pin: value for pin, value in made["capacitance"].items() if pin != "R1"})
+    with pytest.raises(datasheet.DatasheetError, match="pin R1 is inout in the schematic"):
+        srst_ports(root, rails={"R0": made["model"]["rails"]["R0"]})
+
+
+def test_a_rail_cell_gives_its_greatest_rail_load_and_rail_arcs_at_the_rail_load(root):
+    made = srst_result(root)
+    results = [("tt", made), ("ss", made)]
+    assert datasheet.max_load("wu_srst", results, "rail_load") == made["rail_load"][-1] == 0.0214
+    assert datasheet.max_load("wu_srst", results) == made["grid"]["load"][-1]
+    uneven = dict(made, rail_load=made["rail_load"][:-1] + [0.03])
+    with pytest.raises(datasheet.DatasheetError, match="rail load grids differently"):
+        datasheet.max_load("wu_srst", [("tt", made), ("ss", uneven)], "rail_load")
+    load = made["grid"]["load"][1]
+    assert datasheet.rail_load(made, load) == made["rail_load"][1]
+    lines = datasheet.timing_lines("wu_srst", [("tt", made)], made["grid"]["slew"][1], load)
+    assert f"rail load of the same column, {made['rail_load'][1] * 1000:g} fF" in lines[2]
+    rows = [line for line in lines if line.startswith("| REQ rise | R0 rise |")]
+    assert len(rows) == 1
 
 
 def test_c2_1_pins_a_and_b_differ_and_keep_their_rows(root):
@@ -299,9 +350,13 @@ def test_size_and_max_load_follow_the_lef_and_the_liberty(root, cell):
     outputs = [pin for pin in liberty.read(root / "lib/wutrack_typ_1p20V_25C.lib").one("cell", cell).all("pin")
                if pin.get("direction") == "output"]
     limits = {float(pin.get("max_capacitance")) * 1000 for pin in outputs}
-    print(f"{cell}: {row}, Liberty max_capacitance {limits} fF")
+    rails = {float(pin.get("max_capacitance")) * 1000
+             for pin in liberty.read(root / "lib/wutrack_typ_1p20V_25C.lib").one("cell", cell).all("pin")
+             if pin.get("direction") == "inout"}
+    print(f"{cell}: {row}, Liberty max_capacitance {limits} fF, of the rails {rails} fF")
     assert (row["Width (um)"], row["Height (um)"]) == (f"{width:.2f}", f"{height:.2f}")
     assert limits == {float(row["Max load (fF)"])}
+    assert rails == ({float(row["Max rail load (fF)"])} if rails else set()), "a rail's max load is its max_capacitance"
 
 
 @pytest.mark.parametrize("cell", CELLS)

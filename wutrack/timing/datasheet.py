@@ -165,7 +165,8 @@ def ports(cell, schematic, result, functions):
             rows.append((port, "supply", functions[port], None))
             continue
         direction = schematic.directions.get(port, "").lower()
-        if direction == "input" and port in model["inputs"]:
+        rail = direction == "inout" and port in model.get("rails", {})
+        if (direction == "input" and port in model["inputs"] and port not in model.get("rails", {})) or rail:
             capacitance = result["capacitance"].get(port)
             if not capacitance or "rise" not in capacitance or "fall" not in capacitance:
                 raise DatasheetError(f"{cell}: the {result['corner']['name']} result has no rise and fall "
@@ -179,12 +180,23 @@ def ports(cell, schematic, result, functions):
     return rows
 
 
-def max_load(cell, results):
-    """The greatest load of the tables, which the Liberty gives as max_capacitance; every corner must agree."""
-    loads = {corner: result["grid"]["load"][-1] for corner, result in results}
+def max_load(cell, results, key="load"):
+    """The greatest load of the tables, which the Liberty gives as max_capacitance; every corner must agree.
+    With key "rail_load", the greatest rail load, which is a single-track pin's max_capacitance."""
+    loads = {corner: (result["grid"]["load"] if key == "load" else result[key])[-1] for corner, result in results}
     if len(set(loads.values())) != 1:
-        raise DatasheetError(f"{cell}: the corners end their load grids differently ({loads})")
+        raise DatasheetError(f"{cell}: the corners end their {key.replace('_', ' ')} grids differently ({loads})")
     return next(iter(loads.values()))
+
+
+def rail_load(result, load):
+    """The rail load of the column that holds a grid load: the load of an arc into a rail."""
+    return result["rail_load"][result["grid"]["load"].index(load)]
+
+
+def output_order(model):
+    """Each output and then each rail, by number, for ordering arcs."""
+    return {pin: number for number, pin in enumerate(list(model["outputs"]) + list(model.get("rails", {})))}
 
 
 def state_table(result):
@@ -270,12 +282,14 @@ def timing_lines(cell, results, slew, load):
     found = corner_arcs(cell, results, slew, load)
     model = results[0][1]["model"]
     inputs = {pin: number for number, pin in enumerate(model["inputs"])}
-    outputs = {pin: number for number, pin in enumerate(model["outputs"])}
+    outputs = output_order(model)
     names = [corner for corner, _ in results]
+    into_rails = (f" An arc into a rail has the rail load of the same column, {rail_load(results[0][1], load) * 1000:g} fF."
+                  if model.get("rails") else "")
     lines = ["## Timing", "",
              f"Every arc of {cell} is given at an input transition of {_ps(slew)} ps and a load of "
              f"{load * 1000:g} fF, at each corner of the Liberty files below. Where an arc starts from several "
-             "side states, the slowest is given.", "",
+             f"side states, the slowest is given.{into_rails}", "",
              "| Corner | Models | Supply (V) | Temperature (°C) |", "|---|---|---|---|"]
     for corner, result in results:
         temperature = f"{result['corner']['temp']:g}".replace("-", "−")
@@ -301,7 +315,7 @@ def _arcs(cell, result, builds, slew, load):
     own = arc_figures(result, slew, load)
     theirs = [(name, arc_figures(item, slew, load)) for name, item in builds]
     order = {pin: number for number, pin in enumerate(result["model"]["inputs"])}
-    outputs = {pin: number for number, pin in enumerate(result["model"]["outputs"])}
+    outputs = output_order(result["model"])
     keys = sorted(own, key=lambda key: (outputs[key[1]], order[key[0]]))
     lines = ["## Arcs", "",
              f"Each arc of {cell} is given at the transition and load above: the delay of its slowest side state "
@@ -352,14 +366,24 @@ def page(cell, results, references, picture, source, size, sources, builds):
     lines += [""] + state_lines(result)
     lines += ["", "## Size and load", "",
               "Every output can drive up to the max load, the greatest load that the cell was characterised at, "
-              "which the Liberty files give as max_capacitance.", "",
-              "| Width (um) | Height (um) | Max load (fF) |", "|---|---|---|",
-              f"| {size[0]:.2f} | {size[1]:.2f} | {max_load(cell, results) * 1000:g} |"]
+              "which the Liberty files give as max_capacitance."]
+    if result["model"].get("rails"):
+        lines[-1] += (" A single-track rail is characterised from the least to the greatest rail load that its own "
+                      "driver sees, and the greatest is its max_capacitance (max rail load).")
+        lines += ["", "| Width (um) | Height (um) | Max load (fF) | Max rail load (fF) |", "|---|---|---|---|",
+                  f"| {size[0]:.2f} | {size[1]:.2f} | {max_load(cell, results) * 1000:g} | "
+                  f"{max_load(cell, results, 'rail_load') * 1000:g} |"]
+    else:
+        lines += ["", "| Width (um) | Height (um) | Max load (fF) |", "|---|---|---|",
+                  f"| {size[0]:.2f} | {size[1]:.2f} | {max_load(cell, results) * 1000:g} |"]
     lines += [""] + timing_lines(cell, results, own["slew"], own["load"])
+    into_rails = (f" (an arc into a rail at a rail load of {rail_load(result, own['load']) * 1000:g} fF)"
+                  if result["model"].get("rails") else "")
     lines += ["", "## Beside the kit", "",
               f"The figures are at the typical corner (mos_tt, {result['corner']['vdd']:g} V, "
               f"{result['corner']['temp']:g} °C), with an input transition of {_ps(own['slew'])} ps and a load of "
-              f"{own['load'] * 1000:g} fF. Delays and transitions are the slowest arc of each edge. Energy is the "
+              f"{own['load'] * 1000:g} fF{into_rails}. Delays and transitions are the slowest arc of each edge. "
+              "Energy is the "
               "mean internal energy of one output transition, and leakage the mean over the stable states. Every "
               "cell here was characterised by the same code on its extracted netlist.", "",
               "| Cell | Area (um²) | Rise delay (ps) | Fall delay (ps) | Rise transition (ps) | Fall transition (ps) "
