@@ -203,3 +203,27 @@ The views were then written from the characteriser's own run of wu_srst's schema
      - Stays open under library:wu_srst until the cell enters the library, then as a ``tool:`` row with the hand-over bench standing in.
    * - The arcs check compares the leakage of the state with D and REQ high in reset: the Liberty gives 1960 pW, ngspice's operating point 930.6 pW. The characteriser walks a rail cell into each state and reads its supply 50 ns later, because its sent flag has no operating point of its own, and a floating stack node has not settled by then.
      - Open under library:wu_srst. The walked leakage must wait for the floating nodes or start from the operating point with the flag set.
+
+wu_srst in the library
+----------------------
+
+On 2026-12-23 wu_srst was added, with its drawn layout (58 sites), to the library's configuration and to the routed block (its rails leaving the block as inout ports), and ``signoff run signoff/wutrack.toml`` judged it on its extracted netlist for the first time. It was then taken out again, because two of the items below fail and no row of the locked pending list may hold them; the pending row library:wu_srst lists them. These runs found the following.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Seen
+     - What was done, or what stays open
+   * - The hand-over bench on the extracted wu_srst gave 112 to 252 token errors at every corner, where the schematic gave none. A run at tt with the rails and the sent flag probed showed R0 pulsing every 0.52 ns from a single request: the flag F never set, because its pull-up, a 0.15/0.40 PMOS, could not raise F before the receiver had pulled R0 low again (F peaked at 0.29 V), and FN was pulled back up once the rail fell.
+     - MPF1 became 0.50/0.40 in the CDL and the stick description. On the extracted netlist with only that device changed, 0.30/0.40 still gave 9 to 16 errors at the five corners, and 0.45/0.40 gave none. With 0.50/0.40 the 0.30/0.13 REQC device that clears F still carries at least 2.35 times the pull-up's current with F at mid-rail (mos_sf, 1.32 V, −40 °C; ngspice operating points of the two devices alone). The bench then gave no token error at any corner on the new extraction.
+   * - The resizer stopped the routed block in global routing with RSZ-0074 on the net of an inout rail port ("found route to 2 pins, expected 1").
+     - A script sourced before the floorplan (PRE_FLOORPLAN_TCL) that marked the rail nets dont_touch and gave them a non-default rule of double spacing on Metal2 to Metal5 (``create_ndr`` and ``assign_ndr``) let the flow finish with no detailed-route violation, and the final DEF carried the rule on both rails. A single-track rail needs dont_touch anyway, since a buffer cannot drive a rail that its receiver pulls. The script left the repository with wu_srst and returns with it.
+   * - The kit's DRC of the routed block found M2.b at the converter: the power grid drops a via stack onto the Metal1 rails under every TopMetal1 strap, with 0.29 um of Metal2 centred on the row's edge, and wu_srst's lowest Metal2 track (RST) runs 0.21 um above its bottom edge, 0.065 um from that Metal2.
+     - Open under the pending row library:wu_srst. A cell's Metal2 must keep 0.355 um from both edges; wu_wchb_buf does. tests/test_draw.py holds the rule for every cell with a stick description, with wu_srst as a listed miss. Eight Metal2 levels at the least pitch need 3.07 um, the whole band from 0.355 to 3.425 um, but a Via1 on the lowest or highest level cannot sit at its edge: its Metal1 landing must keep 0.18 um from the Metal1 rail, which puts the via's centre at least 0.505 um from the cell's edge. One level must go, or move to another layer.
+   * - The arcs check found the slew of the clear, RESET_B falling to R0 and R1 falling, 5.0% below ngspice at the greatest rail load, from the side state with REQ low. The characteriser had swept only the side states with REQ high, which were the slowest in delay at the screening point; at the greatest rail load and the least transition the side state with REQ low is the slowest.
+     - The screening now also sweeps, for each arc, the side state with the slowest transition at the screening point and any within 2% of it, and every table of a grid point still comes from the side state with the slowest delay there, as the arcs check takes it (a first try that took each table from its own slowest side state failed the arcs check on wu_wchb_buf's RACK_B to LACK_B fall at 1 fF, 18.3 against 15.5 ps). wu_srst then sweeps 20 of its 22 copies and wu_wchb_buf all 24, and the arcs check passed all 456 items with wu_srst in the configuration.
+   * - The liberty check lists the three_state_disable arcs from RESET_B rising to R0 and R1 as missing, at every corner.
+     - Open under the pending row library:wu_srst: the characteriser has no deck yet for a driver that turns off without moving its rail.
+   * - The ACK items of the logic check fail as the probe foresaw.
+     - A ``tool:`` row for them (the locked list allows only those to be added) passed the lock check; it returns with the cell, and the hand-over bench stands in.

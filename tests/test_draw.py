@@ -4,10 +4,12 @@ import os
 import shutil
 import subprocess
 import sys
+from pathlib import Path
 
 import gdstk
 import pytest
 
+from wutrack.kit import layers
 from wutrack.layout.draw import LayoutError, build, um
 
 
@@ -271,3 +273,43 @@ def test_bad_one_row_column_or_split_stops_the_build(root, tmp_path, case, old, 
         build("wu_c2_1", tmp_path, tmp_path / "gds")
     print(f"{case}: {raised.value}")
     assert message in str(raised.value)
+
+
+# The flow's ihp-sg13g2 power grid drops a via stack onto the Metal1 rails under every TopMetal1 strap, whose
+# Metal2 is 0.29 um tall and centred on the row's edge (measured in the routed block's GDS), so a cell's
+# Metal2 must keep M2.b (0.21 um) from it wherever a strap crosses the cell
+GRID_VIA_REACH = 0.145
+M2_SPACE = 0.21
+ROW_HEIGHT = 3.78
+# Every cell with a stick description, drawn or not yet in the library
+DRAWN = sorted(path.parent.name for path in (Path(__file__).resolve().parent.parent / "cells").glob("*/layout.py"))
+OPEN = {"wu_srst": "listed miss (pending row library:wu_srst): its RST track runs 0.21 um above the bottom "
+                   "edge, 0.065 um from the grid's via where a strap crosses the cell"}
+
+
+def metal2_clearance(boxes, height=ROW_HEIGHT):
+    """The least distance from any Metal2 box to the grid's via Metal2 on either rail, in um."""
+    if not boxes:
+        return None
+    return min(min(y0 - GRID_VIA_REACH, height - GRID_VIA_REACH - y1) for _, y0, _, y1 in boxes)
+
+
+@pytest.mark.parametrize("margin, clear", [(-0.005, False), (0.0, True)])
+def test_clearance_just_past_the_space_fails_at_either_rail(margin, clear):
+    lowest = GRID_VIA_REACH + M2_SPACE + margin
+    for boxes in ([(0, lowest, 1, 1.0)], [(0, 2.0, 1, ROW_HEIGHT - lowest)]):
+        assert (round(metal2_clearance(boxes), 6) >= M2_SPACE) == clear
+    assert metal2_clearance([]) is None
+
+
+@pytest.mark.parametrize("cell", [pytest.param(name, marks=pytest.mark.xfail(strict=True, reason=OPEN[name]))
+                                  if name in OPEN else name for name in DRAWN])
+def test_metal2_keeps_clear_of_the_power_grid_vias(root, process_kit, tmp_path, cell):
+    number, datatype = layers(process_kit)["Metal2.drawing"]
+    build(cell, root, tmp_path)
+    top, = gdstk.read_gds(str(tmp_path / f"{cell}.gds")).top_level()
+    boxes = [(*polygon.bounding_box()[0], *polygon.bounding_box()[1])
+             for polygon in top.get_polygons(layer=number, datatype=datatype)]
+    clearance = metal2_clearance(boxes)
+    print(f"{cell}: {len(boxes)} Metal2 shapes, least clearance {clearance} um")
+    assert clearance is None or round(clearance, 6) >= M2_SPACE

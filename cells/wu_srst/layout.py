@@ -33,7 +33,7 @@ def core():
             Gap(), Gap(),
             Contact("VDD"), Gate("R0", 0.6), Contact("b0"), Gate("R1", 0.6), Contact("B"), Gap(),
             Contact("VDD"), Gate("R1", 0.6), Contact("b1"), Gate("R0", 0.6), Contact("B"), Gap(),
-            Contact("REQC"), Gate("REQB", 0.3), Contact("VDD"), Gap(), Contact("F"), Gate("FN", 0.15, 0.4),
+            Contact("REQC"), Gate("REQB", 0.3), Contact("VDD"), Gap(), Contact("F"), Gate("FN", 0.5, 0.4),
             Contact("VDD"), Gate("F", 0.15), Contact("FN"), Gap(),
             Gap(), Gap(), Contact("VDD"), Gate("F", 0.3), Contact("ACKN"), Gate("B", 0.3)]
     nmos = [Gap(), Contact("VSS"), Gate("RESET_B", 0.15), Contact("RST"), Gap(),

@@ -61,14 +61,16 @@ MPB2 b1 R1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
 MPB3 B R0 b1 VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
 MNB0 B R0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 MNB1 B R1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-* sent flag: set on FN by a rail high while REQB is high, cleared on F by REQC, weak cross-coupled pair
+* sent flag: set on FN by a rail high while REQB is high, cleared on F by REQC; the 0.50/0.40 pull-up of F
+* raises the flag within the shortest rail pulse that a receiver leaves, and the 0.30/0.13 REQC device still
+* carries 2.35 times its current or more with F at mid-rail (mos_sf, 1.32 V, -40 C, the least)
 MNF0 FN REQB fa VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
 MNF1 fa R0 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
 MNF2 fa R1 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
 MNF3 F REQC VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 MPF0 FN F VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
 MNF4 FN F VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-MPF1 F FN VDD VDD sg13_lv_pmos w=0.15u l=0.4u ng=1
+MPF1 F FN VDD VDD sg13_lv_pmos w=0.5u l=0.4u ng=1
 MNF5 F FN VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 * ACK: the flag and both rails low
 MPA0 ACKN F VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1

@@ -27,7 +27,7 @@ On 2026-12-23 a fresh clone with only `make views` run took this block through t
 | wu_ac2_1 | Asymmetric C-element, plus input on A only, drive 1 | 6 | 10.886 | CDL, layout, LEF, Liberty at tt, ss and ff, Verilog, datasheet |
 | wu_wchb_buf | Dual-rail weak-condition half buffer with an active-low clear, drive 1 | 19 | 34.474 | CDL, layout, LEF, Liberty at tt, ss and ff, Verilog, datasheet |
 
-The areas are the lvs figures `CELL.area_um2` of `signoff run signoff/wutrack.toml`, run on 2026-12-23. Every other cell of the plan (wu_srst, wu_wchb_init, the STFB stages and the cells of later releases) is not drawn yet and has its row in signoff/pending.
+The areas are the lvs figures `CELL.area_um2` of `signoff run signoff/wutrack.toml`, run on 2026-12-23. wu_srst is drawn but not in the library yet (see below). Every other cell of the plan (wu_wchb_init, the STFB stages and the cells of later releases) is not drawn yet, and each has its row in signoff/pending.
 
 Each cell's datasheet in doc/datasheets gives its ports with their capacitance, a state table, every arc at tt, ss and ff, its width, height and max load, and a layout picture with the pin names and a 1 um scale bar, and sets it beside the kit.
 
@@ -85,7 +85,7 @@ At the datasheet's point the slowest arc into R0 or R1 takes 211.7 ps rising (L0
 
 ### wu_srst
 
-wu_srst converts single-rail data D with a four-phase REQ and ACK into one token on a single-track rail, R0 for D low and R1 for D high. It exists as a schematic (cells/wu_srst/wu_srst.cdl) and a function file, and is not in the library yet. Its driver and rail keeper are those of the STFB stages (doc/stfb_sizing.md), REQ reaches the stacks through two gates, and a sent flag, cleared one gate after the buffered REQ has cut the stacks, lets one token out for each request.
+wu_srst converts single-rail data D with a four-phase REQ and ACK into one token on a single-track rail, R0 for D low and R1 for D high. Its driver and rail keeper are those of the STFB stages (doc/stfb_sizing.md), REQ reaches the stacks through two gates, and a sent flag, cleared one gate after the buffered REQ has cut the stacks, lets one token out for each request. The flag's pull-up is 0.50/0.40 um, strong enough to raise the flag within the shortest rail pulse that a receiver leaves: with 0.15/0.40, the first drawn size, the extracted cell sent a new token every 0.52 ns from one request (doc/design_review.rst). It is drawn on 58 sites (105.24 um²) and is clean in the kit's DRC, in LVS and in abutment, but it is not a cell of the library yet, so no LEF, Liberty, Verilog or datasheet of it is committed.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -96,7 +96,7 @@ wu_srst converts single-rail data D with a four-phase REQ and ACK into one token
 | R0, R1 | inout | single-track rails |
 | VDD, VSS | supply | Metal1 rails |
 
-In Liberty a rail is an inout pin with `function : "RESET_B"` and `three_state : "RESET_B & S0"`, where S0 and S1 are internal pins, and its load index runs from the least to the greatest rail load (3.4 to 21.4 fF). The Verilog model drives a rail where three_state is false and leaves it at z otherwise. doc/design_review.rst records how the sign-off checks read these views. benches/single_track_handover.sp sends requests through wu_srst into three wu_stfb_buf stages with both rail loads, REQ at the least and greatest transition and a reset in the middle of a hand-over. On wu_srst's schematic it gave no token error at any of the five corners, and the acknowledge pulled the greatest load at least 26.09% of VDD below the keeper's trip point (fs, 1.08 V, 125 °C), in `signoff sim` runs of 2026-12-23. signoff/pending lists what remains before wu_srst enters the library.
+In Liberty a rail is an inout pin with `function : "RESET_B"` and `three_state : "RESET_B & S0"`, where S0 and S1 are internal pins, and its load index runs from the least to the greatest rail load (3.4 to 21.4 fF). The Verilog model drives a rail where three_state is false and leaves it at z otherwise. doc/design_review.rst records how the sign-off checks read these views. benches/single_track_handover.sp sends requests through wu_srst into three wu_stfb_buf stages with both rail loads, REQ at the least and greatest transition and a reset in the middle of a hand-over. In a `signoff run` of 2026-12-23 with wu_srst added to the library's configuration, the bench ran on the extracted wu_srst and the bench's schematic copy of wu_stfb_buf, and gave no token error at any of the five corners; the acknowledge pulled the greatest load at least 18.71% of VDD below the keeper's trip point (fs, 1.08 V, 125 °C; the limit is 10%). The same run found what still keeps wu_srst out of the library, which the pending row library:wu_srst lists: the liberty check requires three_state_disable arcs from RESET_B rising, which the characteriser does not measure yet, and in the routed block the cell's lowest Metal2 track, 0.21 um above its bottom edge, came 0.065 um from the Metal2 of the power grid's via stack under a TopMetal1 strap. Its rail keeper fights are not in the margins run yet either.
 
 ### STFB stages
 

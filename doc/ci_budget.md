@@ -14,6 +14,7 @@ Each run is a fresh clone of main with the shared documents beside it, `bash .ci
 | D | 41fb8d3, with the second simulations and planted test bugs of every reported figure | 2 | 27 min 04 s | 50.4 |
 | E | f0d0f89, with the loop recipe's OpenSTA tests and the fuller datasheets | 6 | 11 min 35 s | 53.2 |
 | F | 292b37f, with the rail support of the characteriser and wu_srst's hand-over bench tests | 2 | 33 min 50 s | 63.1 |
+| G | fd2d9b8, run F's code with its record | 8 | 14 min 44 s | not recorded |
 | badd238 | before the rework | 8 | 30 min 06 s | 122 |
 | badd238 | before the rework | 2 | 62 min 03 s | not recorded |
 
@@ -82,17 +83,17 @@ Release 2 draws wu_stfb_buf; its characterisation was measured once on its schem
 
 That is 500 CPU seconds (8.3 CPU minutes) for both rails at three corners. At ss and ff one copy of each rail, L0 rising out of reset, did not switch when started from initial conditions (the idle rail's keeper can start high, which blocks the stage), and was swept from its preset; the characteriser now does that for every cell. The real cell's arcs (both rails, the acknowledge seen as an inout pin) will differ, so its line is taken as about 9 CPU minutes until it lands.
 
-## wu_srst on its schematic
+## wu_srst on its extraction
 
-wu_srst is not in the library yet, so CI does not characterise it. Its characterisation was run once at tt on 2026-12-23 on a netlist made from its schematic, with four workers, and took 938 CPU seconds. The hand-over bench, whose unit tests now run in CI, took 41 to 48 CPU seconds a corner under `signoff sim` on the schematic, and its test file about a minute.
+wu_srst is drawn but not in the library yet, so CI does not characterise it. Its characterisation was measured on 2026-12-23 on its extracted netlist (`python -m wutrack.timing.characterise wu_srst`), as the characteriser's rail support changed. The first two rows ran at tt alone with four workers, on the layout as first drawn (the sent flag's pull-up at 0.15/0.40, see doc/design_review.rst); the last ran on the layout with the 0.50/0.40 pull-up, in the pool of `make` with eight workers beside the other cells, where a session takes about 15% more CPU time.
 
-| Session | Copies | Simulated time (ns) | Wall (s) |
-|---|---|---|---|
-| Screening | 22 | 22 | 31 |
-| Preset sweep, copies that reach ACK | 8 | 601 | 504 |
-| Preset sweep, copies that reach a rail alone | 8 | 344 | 408 |
+| Characteriser | Copies swept (of 22) | tt (CPU s) | ss (CPU s) | ff (CPU s) |
+|---|---|---|---|---|
+| Every swept copy driven into its state by its preset at every grid point | 16, all with presets | 1705.5 | – | – |
+| Each copy started from its state's operating point: the state nodes by initial conditions, every other node by a node set; pace from the plain outputs, 10 ps in a deck that moves a rail | 16 | 280.3 | – | – |
+| The same, with the side state of the slowest transition swept too (the run that the arcs check passed) | 20 | 495.6 | 570.5 | 462.0 |
 
-A rail cell is swept from its presets at every grid point, because its sent flag has no initial condition on its pins, and every copy carries 66 devices. At three corners this comes to about 47 CPU minutes, more than the whole library line of the projection below, so the cost must come down before wu_srst enters the library: fewer side states (the copies of D low and D high give the same arcs), and the presets simulated once for each load rather than at every grid point.
+That is 1528 CPU seconds (25.5 CPU minutes) for three corners, more than half of the library's 40 CPU minutes through Release 3, so its cost must come down further before it enters the library. Each copy carries 66 devices and about 200 extracted nodes, and most of its sessions run at the 10 ps step, because every rail load lies under the fine load. The node sets took the sweeps from 193 and 154 to 139 and 114 CPU s at tt, since without them each grid point's first operating point needed gmin stepping. The held operating points of its 16 states (a 100 ps-step walk and one operating point) take about 20 CPU s a corner. The sweep over the transitions also put wu_wchb_buf at 24 of 24 copies swept, 125 CPU s at tt in the same run against 90 before.
 
 ## Projection through Release 3
 
