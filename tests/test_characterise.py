@@ -1187,6 +1187,9 @@ def test_held_leakage_deck_sets_every_walked_node_and_leaves_the_rails_undriven(
     assert not any(line.startswith(("v3_R0 ", "v3_R1 ", "s3_")) for line in text.splitlines())
     assert "v3_REQ req_3 0 " in text and "\nop\n" in text
     assert text.count('echo "node_') == len(states) * len(decks.walked_nodes(cell))
+    walked[states[2]] = walked[states[2]][:-1]
+    with pytest.raises(CharacteriseError, match="do not hold the same nodes"):
+        decks.held_leakage_deck(cell, states, walked)
 
 
 def raw_file(path, names, rows, flags="real", cut=0):

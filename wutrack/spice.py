@@ -115,33 +115,6 @@ def at_corner(deck_text, corner, supply, temperature):
     return deck_text
 
 
-def main(argv=None):
-    import argparse
-    import sys
-
-    parser = argparse.ArgumentParser(description="Run a deck at a MOS corner and print its measurements.")
-    parser.add_argument("deck", type=Path)
-    parser.add_argument("--corner", default="tt", choices=["tt", "ss", "ff", "sf", "fs"])
-    parser.add_argument("--vdd", type=float, default=1.2)
-    parser.add_argument("--temp", type=float, default=25)
-    parser.add_argument("--folder", type=Path, default=Path("build/runs"))
-    parser.add_argument("--want", nargs="+", required=True)
-    arguments = parser.parse_args(argv)
-    label = f"{arguments.deck.stem}_{arguments.corner}_{arguments.vdd:g}V_{arguments.temp:g}C"
-    try:
-        deck = at_corner(arguments.deck.read_text(), arguments.corner, arguments.vdd, arguments.temp)
-        values = measurements(run(deck, arguments.folder / label), arguments.want)
-    except (OSError, SpiceError) as error:
-        print(f"spice: error: {arguments.deck}: {error}", file=sys.stderr)
-        return 1
-    print(f"{label}: " + " ".join(f"{name}={value:.4g}" for name, value in values.items()))
-    return 0
-
-
-if __name__ == "__main__":
-    raise SystemExit(main())
-
-
 def last_point(path):
     """Every vector of an ngspice binary raw file of one real plot at its last point, by name; a file that is
     missing, cut short or not of that kind fails."""
@@ -170,3 +143,29 @@ def last_point(path):
     values = struct.unpack_from(f"<{count}d", body, 8 * count * (points - 1))
     return dict(zip(names, values))
 
+
+def main(argv=None):
+    import argparse
+    import sys
+
+    parser = argparse.ArgumentParser(description="Run a deck at a MOS corner and print its measurements.")
+    parser.add_argument("deck", type=Path)
+    parser.add_argument("--corner", default="tt", choices=["tt", "ss", "ff", "sf", "fs"])
+    parser.add_argument("--vdd", type=float, default=1.2)
+    parser.add_argument("--temp", type=float, default=25)
+    parser.add_argument("--folder", type=Path, default=Path("build/runs"))
+    parser.add_argument("--want", nargs="+", required=True)
+    arguments = parser.parse_args(argv)
+    label = f"{arguments.deck.stem}_{arguments.corner}_{arguments.vdd:g}V_{arguments.temp:g}C"
+    try:
+        deck = at_corner(arguments.deck.read_text(), arguments.corner, arguments.vdd, arguments.temp)
+        values = measurements(run(deck, arguments.folder / label), arguments.want)
+    except (OSError, SpiceError) as error:
+        print(f"spice: error: {arguments.deck}: {error}", file=sys.stderr)
+        return 1
+    print(f"{label}: " + " ".join(f"{name}={value:.4g}" for name, value in values.items()))
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -459,7 +459,7 @@ def walked_nodes(cell):
 def snapshot_nodes(cell):
     """The state nodes that start a copy of a cell with rails in its state: the outputs, the rails, and the state
     and internal pins of its function, which must be internal nodes of the netlist (after a dot)."""
-    inside = [pin for pin in list(cell.model.nodes) + list(cell.model.internal)]
+    inside = list(cell.model.nodes) + list(cell.model.internal)
     present = set(internal_nodes(cell.netlist, cell.name))
     missing = [pin for pin in inside if pin.lower() not in present]
     if missing:
@@ -476,10 +476,13 @@ def held_leakage_deck(cell, states, walked):
     """The supply current of every stable state of a cell with rails at its operating point, each copy's nodes set
     to the voltages that its walk left (walked maps a state to its (node, volts) pairs), so that a node that
     floated in the walk settles to its leakage. The rails are joined to nothing outside, as while no receiver
-    pulls them. The voltage of every walked node is printed too, in the order of walked_nodes."""
+    pulls them. The voltage of every walked node is printed too, in the order of the walk's pairs."""
     vdd = cell.corner.vdd
     ports = cell.ports()
-    nodes = walked_nodes(cell)
+    orders = {tuple(node for node, _ in pairs) for pairs in walked.values()}
+    if len(orders) != 1:
+        raise CharacteriseError(f"{cell.name}: the walked states do not hold the same nodes")
+    nodes = orders.pop()
     lines = [f"{cell.name} held leakage at {cell.corner.name}", f".lib cornerMOSlv.lib mos_{cell.corner.process}",
              f".include {Path(cell.netlist).resolve()}", f".temp {cell.corner.temp:g}"]
     for number, state in enumerate(states):

@@ -85,7 +85,7 @@ At the datasheet's point the slowest arc into R0 or R1 takes 211.7 ps rising (L0
 
 ### wu_srst
 
-wu_srst converts single-rail data D with a four-phase REQ and ACK into one token on a single-track rail, R0 for D low and R1 for D high. Its driver and rail keeper are those of the STFB stages (doc/stfb_sizing.md), REQ reaches the stacks through two gates, and a sent flag, cleared one gate after the buffered REQ has cut the stacks, lets one token out for each request. The flag's pull-up is 0.50/0.40 um, strong enough to raise the flag within the shortest rail pulse that a receiver leaves: with 0.15/0.40, the first drawn size, the extracted cell sent a new token every 0.52 ns from one request (doc/design_review.rst). It is drawn on 58 sites (105.24 um²) and is clean in the kit's DRC, in LVS and in abutment, but it is not a cell of the library yet, so no LEF, Liberty, Verilog or datasheet of it is committed.
+wu_srst converts single-rail data D with a four-phase REQ and ACK into one token on a single-track rail, R0 for D low and R1 for D high. Its driver and rail keeper are those of the STFB stages (doc/stfb_sizing.md), REQ reaches the stacks through two gates, and a sent flag, cleared one gate after the buffered REQ has cut the stacks, lets one token out for each request. The flag's pull-up is 0.50/0.40 um, strong enough to raise the flag within the shortest rail pulse that a receiver leaves: with 0.15/0.40, the first drawn size, the extracted cell sent a new token every 0.52 ns from one request (doc/design_review.rst). It is drawn on 58 sites (105.24 um²) and was clean in the kit's DRC, in LVS and in abutment in a `signoff run --only drc,lvs,lef,abutment,original` of a configuration that holds it alone (2026-12-23), but it is not a cell of the library yet, so no LEF, Liberty, Verilog or datasheet of it is committed.
 
 | Port | Direction | Function |
 |---|---|---|
