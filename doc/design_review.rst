@@ -227,3 +227,15 @@ On 2026-12-23 wu_srst was added, with its drawn layout (58 sites), to the librar
      - Open under the pending row library:wu_srst: the characteriser has no deck yet for a driver that turns off without moving its rail.
    * - The ACK items of the logic check fail as the probe foresaw.
      - A ``tool:`` row for them (the locked list allows only those to be added) passed the lock check; it returns with the cell, and the hand-over bench stands in.
+
+Characterisation
+----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Seen
+     - What was done
+   * - At ff and 1 fF, wu_wchb_buf's and wu_c2_2's transitions were up to 20% above ngspice at a 0.2 ps step; 10 ps steps left one point per edge.
+     - Up to 23.4 fF the step follows the fastest screened transition.

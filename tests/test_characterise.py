@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from wutrack import spice
-from wutrack.timing import characterise, deck as decks, logic, session, tables
+from wutrack.timing import characterise, deck as decks, liberty, logic, session, tables
 from wutrack.timing.deck import (HOLD_POINTS, LARGEST_STEP, OPTIONS, TRANSITION_POINTS, CharacteriseError, Cell,
                                  Deck, Edge, Quiet, copies, hold, leakage_deck, subcircuit_ports)
 
@@ -137,8 +137,55 @@ def test_pace_is_the_fastest_transition_over_the_load_in_either_order():
         tables.pace(one_arc_copies(1), records, (0, 0), 0.05)
     with pytest.raises(CharacteriseError, match="no edge copy"):
         tables.pace({}, {}, (0, 0), 0.05)
-    with pytest.raises(KeyError):
+    with pytest.raises(CharacteriseError, match="not screened at point 0,0"):
         tables.pace(one_arc_copies(1), {}, (0, 0), 0.05)
+
+
+def test_fastest_transition_is_the_least_at_its_own_point_in_either_order():
+    for transitions in ([40e-12, 25e-12], [25e-12, 40e-12]):
+        records = {(key, (0, 0)): {"arcs": [{"dly": 1e-11, "slw": slw}]} for key, slw in enumerate(transitions)}
+        records |= {(key, (0, 1)): {"arcs": [{"dly": 1e-11, "slw": 3 * slw}]} for key, slw in enumerate(transitions)}
+        assert tables.fastest(one_arc_copies(2), records, (0, 0)) == pytest.approx(25e-12)
+        assert tables.fastest(one_arc_copies(2), records, (0, 1)) == pytest.approx(75e-12)
+    with pytest.raises(CharacteriseError, match="not screened at point 0,2"):
+        tables.fastest(one_arc_copies(2), records, (0, 2))
+
+
+@pytest.mark.parametrize("share, limited", [(0.99, True), (1.01, False)])
+def test_light_load_step_keeps_points_in_the_fastest_transition(tmp_path, share, limited):
+    # A transition at the least load just under eight 10 ps steps shortens the step there; just over leaves it
+    cell = make_cell(tmp_path, INVERTER, loads=(0.001, 0.02, 0.05))
+    cell = replace(cell, fine_load=0.02)
+    least = TRANSITION_POINTS * LARGEST_STEP * share
+    deck = Deck(replace(cell, fastest=((0.001, least), (0.05, 3 * least))), copies(INVERTER), [(0, 0)])
+    assert deck.largest_step(0.001) == pytest.approx(least / TRANSITION_POINTS if limited else LARGEST_STEP)
+    assert deck.largest_step(0.02) == LARGEST_STEP
+
+
+def test_light_load_step_follows_the_line_through_both_screened_points(tmp_path):
+    cell = replace(make_cell(tmp_path, INVERTER, loads=(0.001, 0.02, 0.05)), fine_load=0.02)
+    for first, second in ((16e-12, 48e-12), (48e-12, 16e-12)):
+        deck = Deck(replace(cell, fastest=((0.001, first), (0.05, second))), copies(INVERTER), [(0, 0)])
+        on_line = first + (second - first) * (0.02 - 0.001) / (0.05 - 0.001)
+        assert deck.largest_step(0.001) == pytest.approx(first / TRANSITION_POINTS)
+        assert deck.largest_step(0.02) == pytest.approx(on_line / TRANSITION_POINTS)
+        assert deck.largest_step(0.05) == Deck(cell, copies(INVERTER), [(0, 0)]).largest_step(0.05), \
+            "past the fine load the hold's rule holds"
+    text = Deck(replace(cell, fastest=((0.001, 16e-12), (0.05, 48e-12))), copies(INVERTER), [(0, 0)]).text()
+    assert f" 0 {16e-12 / TRANSITION_POINTS:.6e}\n" in text
+    unscreened = Deck(cell, copies(INVERTER), [(0, 0)])
+    assert unscreened.largest_step(0.001) == LARGEST_STEP, "the screening deck itself keeps 10 ps"
+    wrong = Deck(replace(cell, fastest=((0.05, 16e-12), (0.001, 48e-12))), copies(INVERTER), [(0, 0)])
+    with pytest.raises(CharacteriseError, match="not above the least load"):
+        wrong.largest_step(0.001)
+
+
+def test_screening_runs_the_least_load_too(root, process_kit, tmp_path):
+    group = characterise.Group("library", ["wu_c2_1"], root / "signoff/wutrack.limits.toml", tmp_path / "out",
+                               tmp_path / "runs", root / "build/extracted", root / "build/lef", corner_names=("ff",))
+    task, = group.tasks(process_kit)
+    (_, kind, function, arguments), = task.start()
+    assert kind == "screen" and arguments[2] == [task.screen, (task.screen[0], 0)] and task.screen[1] > 0
 
 
 def srst_records(rail, plain):
@@ -173,6 +220,9 @@ def test_a_deck_that_moves_a_rail_keeps_the_fine_step(tmp_path):
              all(arc.output not in SRST.rails for arc in copy.arcs)]
     assert moving and plain
     assert Deck(cell, moving[:1] + plain[:1], [(0, 1)]).largest_step(heavy) == LARGEST_STEP
+    light = replace(cell, fastest=((0.001, 8e-12), (0.3, 50e-12)))
+    assert Deck(light, moving[:1], [(0, 0)]).largest_step(0.001) == LARGEST_STEP
+    assert Deck(light, plain[:1], [(0, 0)]).largest_step(0.001) == pytest.approx(1e-12)
     step = Deck(cell, plain[:1], [(0, 1)]).largest_step(heavy)
     assert step > 4 * LARGEST_STEP and step == pytest.approx(min(hold(heavy) / HOLD_POINTS,
                                                                   cell.pace * heavy / TRANSITION_POINTS))
@@ -858,7 +908,7 @@ def screened_capacitance(root, tmp_path, process_kit, tables_module):
     group = characterise.Group("library", ["wu_ac2_1"], root / "signoff/wutrack.limits.toml", tmp_path / "out",
                                tmp_path / "runs", root / "build/extracted", root / "build/lef", corner_names=("tt",))
     task, = group.tasks(process_kit)
-    found = session.screen(task.cell, list(task.copies.items()), task.screen, tmp_path / "screen", process_kit)
+    found = session.screen(task.cell, list(task.copies.items()), [task.screen], tmp_path / "screen", process_kit)
     edges = {pair: record for pair, record in found["records"].items() if isinstance(task.copies[pair[0]], Edge)}
     return tables_module.combine(task.cell, task.copies, edges, found["records"], task.screen, [task.screen],
                                  found["leaks"])["capacitance"], task
@@ -1041,6 +1091,84 @@ def test_no_session_of_the_wchb_buffer_runs_again_whole_at_ss(root):
     print(f"{cost['sessions']} sessions, {len(cost['retries'])} copies run again, {cost['cpu_s']} CPU s")
     assert cost["sessions"] == planned
     assert cost["retries"] == []
+
+
+SECOND_FAST = """second simulation of wu_wchb_buf LACK_B falls at ff
+.lib cornerMOSlv.lib mos_ff
+.include {netlist}
+.temp -40
+.param vdd=1.32
+vdd vdd 0 {{vdd}}
+vreset reset_b 0 pwl(0 0 1n 0 1.02n {{vdd}})
+vrack rack_b 0 {{vdd}}
+vlow low 0 0
+vin in 0 pwl(0 0 3n 0 {end:.6e} {{vdd}})
+
+* L0 rises with L1 low, and L1 with L0 low: the one side state of each arc, RACK_B high after reset
+x0 lack0 r00 r10 in low rack_b reset_b vdd 0 wu_wchb_buf
+x1 lack1 r01 r11 low in rack_b reset_b vdd 0 wu_wchb_buf
+c0a lack0 0 {load}p
+c0b r00 0 {load}p
+c0c r10 0 {load}p
+c1a lack1 0 {load}p
+c1b r01 0 {load}p
+c1c r11 0 {load}p
+
+.tran 0.1p 5n 0 {step}
+.control
+run
+meas tran l0_delay trig v(in) val=0.66 rise=1 targ v(lack0) val=0.66 fall=1
+meas tran l1_delay trig v(in) val=0.66 rise=1 targ v(lack1) val=0.66 fall=1
+meas tran l0_transition trig v(lack0) val=1.056 fall=1 targ v(lack0) val=0.264 fall=1
+meas tran l1_transition trig v(lack1) val=1.056 fall=1 targ v(lack1) val=0.264 fall=1
+.endc
+.end
+"""
+FAST_NAMES = ["l0_delay", "l1_delay", "l0_transition", "l1_transition"]
+
+
+def re_simulates(table, second):
+    """The requirements' bound on a table entry against a second simulation: within 5% or 2 ps (ns)."""
+    return abs(table - second) <= max(0.05 * abs(second), 0.002)
+
+
+@pytest.mark.parametrize("table, second, holds", [
+    (0.01799, 0.016, True), (0.01801, 0.016, False), (0.01399, 0.016, False),
+    (0.1049, 0.1, True), (0.1051, 0.1, False), (0.0951, 0.1, True), (0.0949, 0.1, False)])
+def test_re_simulation_bound_is_5_percent_or_2_ps(table, second, holds):
+    assert re_simulates(table, second) == holds
+
+
+def liberty_entry(path, cell, output, pin, name, slew, load):
+    """One entry of a Liberty table (ns) at a slew and load of its indices."""
+    found = liberty.read(path).one("cell", cell).one("pin", output)
+    timing, = [group for group in found.all("timing") if group.get("related_pin") == pin]
+    table = timing.one(name)
+    slews, loads = (liberty.numbers(table.get(index)[0][0]) for index in ("index_1", "index_2"))
+    return liberty.table_values(table)[slews.index(slew)][loads.index(load)]
+
+
+def test_fast_lack_fall_at_the_least_load_matches_a_step_of_a_fifth_picosecond(root, tmp_path):
+    # ff, 1.32 V, -40 C: the fastest edges of the library at the grid's least load, where a time step near the
+    # edge's own length lengthens the measured transition
+    slew, load = 0.3294, 0.001
+    netlist = root / "build/extracted/wu_wchb_buf.spice"
+    if not netlist.is_file():
+        pytest.fail(f"{netlist} is missing: run make first")
+    assert subcircuit_ports(netlist, "wu_wchb_buf") == "LACK_B R0 R1 L0 L1 RACK_B RESET_B VDD VSS".split()
+    deck = SECOND_FAST.format(netlist=netlist.resolve(), end=3e-9 + slew / 0.6 * 1e-9, load=load, step="0.2p")
+    second = spice.measurements(spice.run(deck, tmp_path / "second"), FAST_NAMES)
+    library = root / "lib/wutrack_fast_1p32V_m40C.lib"
+    failed = []
+    for pin in ("L0", "L1"):
+        for name, table_name in (("delay", "cell_fall"), ("transition", "fall_transition")):
+            table = liberty_entry(library, "wu_wchb_buf", "LACK_B", pin, table_name, slew, load)
+            mine = second[f"{pin.lower()}_{name}"] * 1e9
+            print(f"{pin} rise to LACK_B fall, {name} at {slew} ns and {load} pF: table {table * 1e3:.2f} ps, "
+                  f"second simulation {mine * 1e3:.2f} ps")
+            if not re_simulates(table, mine):
+                failed.append(f"{pin} {name}")
+    assert not failed
 
 
 # Single-track rails

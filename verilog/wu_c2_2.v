@@ -10,8 +10,8 @@ module wu_c2_2 (Y, A, B);
 
   // Timing
   specify
-    (A => Y) = (0.1246, 0.1582);
-    (B => Y) = (0.1210, 0.1518);
+    (A => Y) = (0.1246, 0.1581);
+    (B => Y) = (0.1210, 0.1517);
   endspecify
 endmodule
 `endcelldefine

@@ -159,9 +159,15 @@ class Task:
         self.outstanding += 1
         return (self, kind, function, arguments)
 
+    @property
+    def least(self):
+        """The point of the screening slew at the least load, where the fastest transition bounds the step."""
+        return (self.screen[0], 0)
+
     def start(self):
         items = list(self.copies.items())
-        return [self._job("screen", session.screen, self.cell, items, self.screen, self.folder / "screen",
+        points = [self.screen] if self.screen == self.least else [self.screen, self.least]
+        return [self._job("screen", session.screen, self.cell, items, points, self.folder / "screen",
                           self.process_kit)]
 
     def _sweeps(self, kind, keys, presets):
@@ -181,9 +187,12 @@ class Task:
         self.retries += result["retries"]
         if kind == "screen":
             self.leaks, self.screened = result["leaks"], result["records"]
+            rails = self.cell.model.rails
             load = self.cell.loads[self.screen[1]]
-            self.cell = replace(self.cell, pace=tables.pace(self.copies, self.screened, self.screen, load,
-                                                                  self.cell.model.rails))
+            fastest = [(self.cell.loads[point[1]], tables.fastest(self.copies, self.screened, point, rails))
+                       for point in (self.least, self.screen)]
+            self.cell = replace(self.cell, pace=fastest[1][1] / load,
+                                fastest=tuple(fastest) if fastest[0][1] and self.least != self.screen else ())
             self.swept = tables.screened(self.copies, self.screened, self.screen)
             # A cell with rails holds a state, such as a sent flag, that no initial condition on its pins sets, so
             # its copies start from every node voltage of their state's operating point
@@ -224,6 +233,8 @@ class Task:
                 **found,
                 "screened": {"point": list(self.screen), "copies": len(self.copies),
                              "pace_ns_per_pf": round(self.cell.pace * 1e9, 4),
+                             "fastest_ns": [[load, round(transition * 1e9, 5)] for load, transition in
+                                            self.cell.fastest],
                              "swept": [tables.label(self.copies[key]) for key in self.swept],
                              "preset": [tables.label(self.copies[key]) for key in self.preset],
                              "unsettled_started": [tables.label(self.copies[key]) for key in sorted(self.unstarted)]},

@@ -5,9 +5,10 @@ from dataclasses import dataclass
 from pathlib import Path
 
 PRESET_EDGE = 20e-12
-# Largest time step: 10 ps up to the cell's fine load and in any deck that moves a rail, whose loads lie under it;
-# past it a hundredth of the hold, and no more than an eighth of the fastest output transition that the screening
-# point foretells at that load
+# Largest time step: 10 ps in any deck that moves a rail, whose loads lie under the cell's fine load. Up to the fine
+# load no more than 10 ps and an eighth of the fastest output transition, taken on the line through its screened
+# figures at the least load and at the screening point; past it a hundredth of the hold, and no more than an eighth
+# of the fastest output transition that the screening point foretells at that load, nor less than 10 ps
 LARGEST_STEP = 10e-12
 HOLD_POINTS = 100
 TRANSITION_POINTS = 8
@@ -190,6 +191,9 @@ class Cell:
     fine_load: float
     # The fastest output transition at the screening point over its load, in s per pF; 0 before screening
     pace: float = 0.0
+    # The fastest output transition in s at the screening slew, as (load in pF, transition) at the least load and at
+    # the screening point; empty before screening
+    fastest: tuple = ()
     # Loads of the single-track rails, from the least to the greatest that the cell's own driver sees
     rail_loads: tuple = ()
 
@@ -253,8 +257,17 @@ class Deck:
     def largest_step(self, load):
         """The largest time step at a load in pF, the same for every hold scale. A deck that moves a rail keeps
         the fine load's step, because the rail's own load, and not the grid's, sets its transition."""
-        if load <= self.cell.fine_load or self.moves_rails:
+        if self.moves_rails:
             return LARGEST_STEP
+        if load <= self.cell.fine_load:
+            if not self.cell.fastest:
+                return LARGEST_STEP
+            (least, first), (screen, second) = self.cell.fastest
+            if screen <= least:
+                raise CharacteriseError(f"{self.cell.name}: the screening load {screen} pF is not above the least "
+                                        f"load {least} pF")
+            transition = max(min(first, second), first + (second - first) * (load - least) / (screen - least))
+            return min(LARGEST_STEP, transition / TRANSITION_POINTS)
         step = hold(load, self.cell.drive) / HOLD_POINTS
         if self.cell.pace:
             step = min(step, self.cell.pace * load / TRANSITION_POINTS)

@@ -83,9 +83,9 @@ def unsettled(deck, records, leaks):
             if tables.problems(deck.cell, deck.copies[pair[0]], record, leaks)}
 
 
-def screen(cell, items, point, folder, process_kit=None):
-    """The leakage of every stable state, then every copy at one grid point, each driven into its state. A cell
-    with rails also gives each state's node voltages, from which its copies start."""
+def screen(cell, items, points, folder, process_kit=None):
+    """The leakage of every stable state, then every copy at the given grid points, each driven into its state. A
+    cell with rails also gives each state's node voltages, from which its copies start."""
     paths = cell.model.reachable()
     states = sorted(paths)
     starts = {}
@@ -94,7 +94,7 @@ def screen(cell, items, point, folder, process_kit=None):
     else:
         text, cpu = output(leakage_deck(cell, states), Path(folder) / "leakage", process_kit)
         leaks = dict(zip(states, tables.leakage(text, len(states))))
-    records, used, retries, _ = measure(cell, items, [point], True, leaks, folder, process_kit)
+    records, used, retries, _ = measure(cell, items, points, True, leaks, folder, process_kit)
     return {"leaks": leaks, "records": records, "cpu": cpu + used, "retries": retries, "starts": starts}
 
 

@@ -148,20 +148,29 @@ def screened(copies, records, point, band=SCREEN_BAND):
     return sorted(chosen)
 
 
-def pace(copies, records, point, load, rails=()):
-    """The fastest output transition of any edge copy at the screening point over its load, in s per pF; a
-    transition that is not positive fails. Arcs onto the rails are left out, since a rail's transition follows
-    the rail's load and not the grid's: with no other arc the pace is 0, which limits no step."""
+def fastest(copies, records, point, rails=()):
+    """The fastest output transition in s of any edge copy at a point; a transition that is not positive, or a copy
+    not simulated there, fails. Arcs onto the rails are left out, since a rail's transition follows the rail's load
+    and not the grid's: with no other arc it is 0, which limits no step."""
     edges = [(key, copy) for key, copy in copies.items() if isinstance(copy, Edge)]
     if not edges:
         raise CharacteriseError("no edge copy was screened")
+    missing = [label(copy) for key, copy in edges if (key, point) not in records]
+    if missing:
+        raise CharacteriseError(f"{missing[0]} was not screened at point {point[0]},{point[1]}")
     found = [values["slw"] for key, copy in edges
              for arc, values in zip(copy.arcs, records[(key, point)]["arcs"]) if arc.output not in rails]
     if not found:
         return 0.0
     if min(found) <= 0:
-        raise CharacteriseError(f"a transition of {min(found):.3e} s at the screening point")
-    return min(found) / load
+        raise CharacteriseError(f"a transition of {min(found):.3e} s at point {point[0]},{point[1]}")
+    return min(found)
+
+
+def pace(copies, records, point, load, rails=()):
+    """The fastest output transition of any edge copy at the screening point over its load, in s per pF; 0 where
+    no arc but onto a rail limits the step."""
+    return fastest(copies, records, point, rails) / load
 
 
 def disagreeing(copies, started, preset, point):

@@ -41,7 +41,7 @@ Each cell's datasheet in doc/datasheets gives its ports with their capacitance, 
 
 The keeper is 0.15 um wide and 0.59 um long. doc/margins.md gives its current ratio against each stack and the switching times at the skewed corners, and doc/datasheets/wu_c2_1.md sets its delays, transitions, input capacitance, energy and leakage beside sg13g2_nand2_1, sg13g2_nor2_1 and the C-element built from kit cells.
 
-At the typical corner, with the datasheet's input transition of 96.6 ps and load of 23.4 fF, wu_c2_1 rises in 171.2 ps and falls in 198.8 ps. The C-element of kit cells, nand2(nand2(A, B), o21ai(A, B, Y)), rises in 167.4 ps and falls in 266.0 ps on 23.59 um². These figures are from the `make update` run of 2026-12-23 that followed the characteriser's rework, which wrote the committed datasheet.
+At the typical corner, with the datasheet's input transition of 96.6 ps and load of 23.4 fF, wu_c2_1 rises in 171.2 ps and falls in 198.8 ps. The C-element of kit cells, nand2(nand2(A, B), o21ai(A, B, Y)), rises in 167.4 ps and falls in 266.0 ps on 23.59 um². These figures are from the `make update` run of 2026-12-24, which wrote the committed datasheet.
 
 ### wu_c2_2
 
@@ -49,7 +49,7 @@ wu_c2_2 has the ports and function of wu_c2_1 with twice its drive. The output i
 
 The cell is nine sites wide, not the seven that the plan aimed at. Two stack fingers, the keeper and a two-finger inverter need six contact columns in each row, which come to 4.21 um with the 0.59 um keeper. Folding the stacks also leaves three nets to cross the channel between the rows, and the channel has room for only two rows of Metal1. So the A gates are joined by poly above the PMOS row and the B gates below the NMOS row, where the rows leave room for a 0.13 um poly line. That poly limits the PMOS fingers to 0.89 um. doc/datasheets/wu_c2_2.md sets the cell beside sg13g2_nand2_2 and the C-element of kit cells.
 
-At the datasheet's point, wu_c2_2 rises in 124.6 ps and falls in 158.2 ps on 16.33 um², against 171.2 ps and 198.8 ps for wu_c2_1. sg13g2_nand2_2 rises in 87.7 ps and falls in 107.0 ps on 10.89 um². These figures are from the same run, in doc/datasheets/wu_c2_2.md.
+At the datasheet's point, wu_c2_2 rises in 124.6 ps and falls in 158.1 ps on 16.33 um², against 171.2 ps and 198.8 ps for wu_c2_1. sg13g2_nand2_2 rises in 87.7 ps and falls in 107.0 ps on 10.89 um². These figures are from the `make update` run of 2026-12-24, in doc/datasheets/wu_c2_2.md.
 
 ### wu_ac2_1
 
@@ -81,7 +81,7 @@ The cell is 19 sites (34.47 um²), inside the specification's bound of 39.92 um�
 
 doc/margins.md gives the keeper fights of both state nodes and the clear: the least current ratio is 2.782 (rise, fs, 1.32 V, −40 °C), and the clear PMOS carries at least 3.711 times the keeper's current. tests/test_wchb.py runs the extracted cell at tt through seventeen four-phase hand-overs from a behavioural sender and receiver, with three resets in the middle of hand-overs. It checks that no token is lost or doubled, that LACK_B follows the rails within 150 ps, that the clear settles within 400 ps, and that the cell draws at most 10 uA while RESET_B is low with an input rail and RACK_B high, which a copy with a stack's reset device tied on exceeds at about 100 uA.
 
-At the datasheet's point the slowest arc into R0 or R1 takes 211.7 ps rising (L0) and 218.9 ps falling (L0), and LACK_B rises in 436.8 ps (from RACK_B) and falls in 348.8 ps (from RESET_B). The mean energy of an output transition is 9.06 fJ and the mean leakage 431.1 pW. The same buffer of kit cells without reset, two C-elements nand2(nand2(A, B), o21ai(A, B, Y)) and sg13g2_nor2_1, takes 172.2 and 276.0 ps from L0 to R0, 533.7 and 306.6 ps from RACK_B to LACK_B and 9.43 fJ on 54.43 um². These figures are from the `make update` run of 2026-12-23 that followed the characteriser's rework, which wrote doc/datasheets/wu_wchb_buf.md; that page lists every arc.
+At the datasheet's point the slowest arc into R0 or R1 takes 211.7 ps rising (L0) and 218.9 ps falling (L0), and LACK_B rises in 436.8 ps (from RACK_B) and falls in 348.8 ps (from RESET_B). The mean energy of an output transition is 9.06 fJ and the mean leakage 431.1 pW. The same buffer of kit cells without reset, two C-elements nand2(nand2(A, B), o21ai(A, B, Y)) and sg13g2_nor2_1, takes 172.2 and 275.9 ps from L0 to R0, 533.6 and 306.6 ps from RACK_B to LACK_B and 9.43 fJ on 54.43 um². These figures are from the `make update` run of 2026-12-24, which wrote doc/datasheets/wu_wchb_buf.md; that page lists every arc.
 
 ### wu_srst
 
@@ -118,12 +118,12 @@ The characteriser runs the library, the kit reference cells and the kit builds i
 
 | Step | What it does |
 |---|---|
-| Screen | One session drives a copy of the cell for every input edge from every stable state into its state, through the shortest legal input sequence (inputs change together only where no order decides the state), and measures every copy at one grid point, the kit's fourth input transition and load (329.4 ps, 64.8 fF). It gives each pin's capacitance. A second deck gives the leakage of every stable state at its operating point. |
+| Screen | One session drives a copy of the cell for every input edge from every stable state into its state, through the shortest legal input sequence (inputs change together only where no order decides the state), and measures every copy at one grid point, the kit's fourth input transition and load (329.4 ps, 64.8 fF), and again at the same input transition and the least load (1 fF). It gives each pin's capacitance and the fastest output transition at both loads. A second deck gives the leakage of every stable state at its operating point. |
 | Sweep | The copies whose delay at the screening point lies within 2% of the slowest side state of any of their arcs run over the whole grid, each started in its state from initial conditions on its outputs, 0.2 ns before the edge. A copy whose delay or transition there differs from the screened one by more than 2.5% or 1 ps, or that does not settle when started (an internal node that its outputs do not set may start in another state), is swept again from its preset. |
 | Choose | At each grid point the side state with the greatest delay gives the arc's delay, transition and energy. Side states within 1% of it count as equal and the first in the function's order is taken, so that a small numerical change cannot swap them. |
 | Hold | After each edge the deck runs for (1 ns + 30 ns/pF × load) × 1.5, scaled by the ratio of sg13g2_inv_1's transitions at the corner to those at tt in the kit's Liberty. A copy whose output is off its rail by more than 2% as the edge begins or at the end, or whose supply still draws more than 100 nA plus half the end state's leakage, runs again alone with twice the hold, then four times; the rest of its session is kept. |
 | Energy | The supply charge from the edge to the end of the hold, less the leakage over that time, times VDD, less C·V² for each output that rises, split evenly over the outputs that the edge moves. |
-| Step | The largest time step is 10 ps up to the kit's second load (23.4 fF). Above it, it is a hundredth of the hold, and no more than an eighth of the fastest output transition at the screening point scaled to the load. ngspice runs with KLU and a truncation tolerance of 1. |
+| Step | Up to the kit's second load (23.4 fF) the largest time step is an eighth of the fastest output transition, read on the line through the screened figures at the least load and at the screening point, and no more than 10 ps (wu_wchb_buf at ff takes 2.0 ps at the least load in the `make update` run of 2026-12-24). Above 23.4 fF it is a hundredth of the hold, and no more than an eighth of the fastest output transition at the screening point scaled to the load, nor less than 10 ps. A deck that moves a single-track rail keeps 10 ps. ngspice runs with KLU and a truncation tolerance of 1. |
 
 A cell's input vectors are only those that its function file allows: wu_wchb_buf's `legal` states the dual-rail code, so no deck drives L0 and L1 high together. Each cell's JSON in build/char records the copies swept, any copy swept from its preset or run again, and the CPU seconds that it took.
 
@@ -207,7 +207,7 @@ Icarus prints a warning for each timing check and each `ifnone` path of the kit'
 
 ## Sign-off
 
-The library is signed off by `signoff`, a command installed on the machine and not part of this repository. `signoff run signoff/wutrack.toml` checks the kit's DRC on each cell and on abutted cells, LVS against the schematic, extraction, the LEF against the layout, that no cell equals a kit cell, the logic, Liberty and timing arcs against its own ngspice runs on the extracted netlist at the corners of the limits file, DRC and LVS of the routed block, and the locked specification in signoff/wutrack.limits.toml. The logic check runs at all five corners of the limits file: the three with Liberty, and fs at 1.08 V and 125 °C and sf at 1.32 V and −40 °C, where the single-track fights are thinnest. `signoff run signoff/kitref.toml` holds the characteriser to the kit's own Liberty tables: on the run of 2026-12-23 that followed the characteriser's rework, the median error of the kit reference cells' delays and transitions was 4.7% at tt, 4.0% at ss and 4.8% at ff, against a limit of 10%, and sg13g2_inv_1 was furthest from the kit at each corner (6.3%, 5.0% and 6.0%). Only a last line of `SIGNOFF PASS` means signed off. While anything is still open the verdict is `SIGNOFF OPEN`, and every open item stands in signoff/pending with its reason and the release that closes it. `make test` fails when either verdict is `SIGNOFF FAIL`.
+The library is signed off by `signoff`, a command installed on the machine and not part of this repository. `signoff run signoff/wutrack.toml` checks the kit's DRC on each cell and on abutted cells, LVS against the schematic, extraction, the LEF against the layout, that no cell equals a kit cell, the logic, Liberty and timing arcs against its own ngspice runs on the extracted netlist at the corners of the limits file, DRC and LVS of the routed block, and the locked specification in signoff/wutrack.limits.toml. The logic check runs at all five corners of the limits file: the three with Liberty, and fs at 1.08 V and 125 °C and sf at 1.32 V and −40 °C, where the single-track fights are thinnest. `signoff run signoff/kitref.toml` holds the characteriser to the kit's own Liberty tables: on the run of 2026-12-24 that followed the light-load step, the median error of the kit reference cells' delays and transitions was 4.7% at tt, 4.0% at ss and 4.7% at ff, against a limit of 10%, and sg13g2_inv_1 was furthest from the kit at each corner (6.2%, 5.0% and 5.8%). Only a last line of `SIGNOFF PASS` means signed off. While anything is still open the verdict is `SIGNOFF OPEN`, and every open item stands in signoff/pending with its reason and the release that closes it. `make test` fails when either verdict is `SIGNOFF FAIL`.
 
 ## Repository
 

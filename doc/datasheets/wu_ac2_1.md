@@ -51,7 +51,7 @@ Every arc of wu_ac2_1 is given at an input transition of 96.6 ps and a load of 2
 |---|---|---|---|---|---|---|---|
 | A rise | Y rise | 165.3 | 244.3 | 115.5 | 115.9 | 178.3 | 76.0 |
 | B rise | Y rise | 169.1 | 247.3 | 120.9 | 115.9 | 178.5 | 76.1 |
-| B fall | Y fall | 208.6 | 300.8 | 149.4 | 101.2 | 161.0 | 69.6 |
+| B fall | Y fall | 208.6 | 300.8 | 149.4 | 101.2 | 161.0 | 69.8 |
 
 ## Beside the kit
 

@@ -52,8 +52,8 @@ Every arc of wu_c2_1 is given at an input transition of 96.6 ps and a load of 23
 | From | To | Delay tt (ps) | Delay ss (ps) | Delay ff (ps) | Transition tt (ps) | Transition ss (ps) | Transition ff (ps) |
 |---|---|---|---|---|---|---|---|
 | A rise | Y rise | 165.3 | 244.4 | 115.5 | 115.9 | 178.3 | 76.0 |
-| A fall | Y fall | 192.7 | 283.4 | 133.1 | 101.1 | 160.9 | 70.0 |
-| B rise | Y rise | 171.2 | 250.0 | 122.7 | 115.8 | 178.4 | 75.8 |
+| A fall | Y fall | 192.7 | 283.4 | 133.1 | 101.1 | 160.9 | 69.9 |
+| B rise | Y rise | 171.2 | 250.0 | 122.6 | 115.8 | 178.4 | 76.0 |
 | B fall | Y fall | 198.8 | 288.3 | 141.5 | 101.2 | 161.0 | 69.9 |
 
 ## Beside the kit

@@ -51,10 +51,10 @@ Every arc of wu_c2_2 is given at an input transition of 96.6 ps and a load of 23
 
 | From | To | Delay tt (ps) | Delay ss (ps) | Delay ff (ps) | Transition tt (ps) | Transition ss (ps) | Transition ff (ps) |
 |---|---|---|---|---|---|---|---|
-| A rise | Y rise | 124.6 | 177.5 | 91.0 | 61.8 | 94.7 | 41.5 |
-| A fall | Y fall | 158.2 | 227.3 | 113.2 | 58.8 | 92.6 | 40.7 |
-| B rise | Y rise | 121.0 | 175.4 | 85.8 | 61.6 | 94.7 | 41.7 |
-| B fall | Y fall | 151.8 | 221.7 | 105.0 | 58.8 | 92.6 | 40.8 |
+| A rise | Y rise | 124.6 | 177.5 | 90.9 | 61.7 | 94.7 | 41.4 |
+| A fall | Y fall | 158.1 | 227.3 | 113.2 | 58.6 | 92.6 | 40.4 |
+| B rise | Y rise | 121.0 | 175.4 | 85.8 | 61.6 | 94.7 | 41.3 |
+| B fall | Y fall | 151.7 | 221.7 | 104.9 | 58.6 | 92.6 | 40.4 |
 
 ## Beside the kit
 
@@ -62,7 +62,7 @@ The figures are at the typical corner (mos_tt, 1.2 V, 25 °C), with an input tra
 
 | Cell | Area (um²) | Rise delay (ps) | Fall delay (ps) | Rise transition (ps) | Fall transition (ps) | Largest input capacitance (fF) | Energy (fJ) | Leakage (pW) |
 |---|---|---|---|---|---|---|---|---|
-| wu_c2_2 | 16.33 | 124.6 | 158.2 | 61.8 | 58.8 | 5.84 | 15.40 | 253.1 |
+| wu_c2_2 | 16.33 | 124.6 | 158.1 | 61.7 | 58.6 | 5.84 | 15.42 | 253.1 |
 | sg13g2_nand2_2 | 10.89 | 87.7 | 107.0 | 64.6 | 80.1 | 6.15 | 4.70 | 110.3 |
 | kitbuild_c2 | 23.59 | 167.4 | 266.0 | 122.8 | 159.5 | 6.14 | 13.83 | 229.9 |
 

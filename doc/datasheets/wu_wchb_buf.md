@@ -63,26 +63,26 @@ Every arc of wu_wchb_buf is given at an input transition of 96.6 ps and a load o
 
 | From | To | Delay tt (ps) | Delay ss (ps) | Delay ff (ps) | Transition tt (ps) | Transition ss (ps) | Transition ff (ps) |
 |---|---|---|---|---|---|---|---|
-| L0 rise | R0 rise | 211.7 | 316.7 | 151.7 | 134.7 | 206.6 | 89.4 |
-| L0 fall | R0 fall | 218.9 | 320.3 | 154.3 | 112.7 | 179.1 | 77.9 |
-| RACK_B rise | R0 rise | 210.9 | 318.6 | 148.2 | 134.7 | 206.5 | 89.4 |
-| RACK_B fall | R0 fall | 215.6 | 320.2 | 147.8 | 112.7 | 179.0 | 78.1 |
+| L0 rise | R0 rise | 211.7 | 316.7 | 151.6 | 134.7 | 206.6 | 89.2 |
+| L0 fall | R0 fall | 218.9 | 320.3 | 154.3 | 112.7 | 179.1 | 77.8 |
+| RACK_B rise | R0 rise | 210.9 | 318.6 | 148.2 | 134.7 | 206.5 | 89.3 |
+| RACK_B fall | R0 fall | 215.6 | 320.2 | 147.8 | 112.7 | 179.0 | 77.9 |
 | RESET_B rise | R0 rise | 214.3 | 326.5 | 148.6 | 134.7 | 206.5 | 89.3 |
-| RESET_B fall | R0 fall | 203.7 | 295.3 | 147.1 | 106.8 | 171.2 | 73.9 |
-| L1 rise | R1 rise | 208.6 | 311.9 | 149.6 | 130.8 | 200.5 | 86.8 |
+| RESET_B fall | R0 fall | 203.7 | 295.3 | 147.1 | 106.8 | 171.2 | 73.8 |
+| L1 rise | R1 rise | 208.6 | 311.9 | 149.6 | 130.8 | 200.5 | 86.7 |
 | L1 fall | R1 fall | 215.8 | 315.5 | 152.5 | 111.4 | 176.6 | 77.1 |
 | RACK_B rise | R1 rise | 205.8 | 310.3 | 144.8 | 130.8 | 200.5 | 86.7 |
 | RACK_B fall | R1 fall | 211.1 | 312.8 | 145.0 | 111.4 | 176.6 | 77.0 |
-| RESET_B rise | R1 rise | 211.8 | 322.6 | 147.0 | 130.6 | 200.4 | 86.6 |
-| RESET_B fall | R1 fall | 201.4 | 291.5 | 145.7 | 105.4 | 168.9 | 73.1 |
-| L0 fall | LACK_B rise | 424.7 | 649.3 | 285.4 | 212.4 | 329.5 | 137.0 |
-| L0 rise | LACK_B fall | 348.0 | 539.5 | 238.6 | 101.3 | 163.0 | 69.0 |
+| RESET_B rise | R1 rise | 211.8 | 322.6 | 146.9 | 130.6 | 200.4 | 86.6 |
+| RESET_B fall | R1 fall | 201.4 | 291.5 | 145.7 | 105.4 | 168.9 | 73.0 |
+| L0 fall | LACK_B rise | 424.7 | 649.3 | 285.4 | 212.4 | 329.5 | 136.9 |
+| L0 rise | LACK_B fall | 348.0 | 539.5 | 238.6 | 101.3 | 163.0 | 68.8 |
 | L1 fall | LACK_B rise | 420.9 | 645.0 | 281.2 | 211.0 | 327.4 | 135.5 |
-| L1 rise | LACK_B fall | 345.6 | 535.9 | 237.2 | 102.5 | 164.8 | 70.3 |
-| RACK_B fall | LACK_B rise | 436.8 | 673.7 | 289.5 | 211.7 | 328.5 | 136.4 |
-| RACK_B rise | LACK_B fall | 347.1 | 541.3 | 235.2 | 101.2 | 163.1 | 69.1 |
-| RESET_B fall | LACK_B rise | 422.0 | 645.0 | 286.2 | 211.6 | 328.2 | 136.3 |
-| RESET_B rise | LACK_B fall | 348.8 | 546.6 | 234.5 | 102.5 | 164.8 | 70.3 |
+| L1 rise | LACK_B fall | 345.6 | 535.9 | 237.2 | 102.5 | 164.8 | 69.9 |
+| RACK_B fall | LACK_B rise | 436.8 | 673.7 | 289.4 | 211.7 | 328.5 | 136.4 |
+| RACK_B rise | LACK_B fall | 347.1 | 541.3 | 235.1 | 101.2 | 163.1 | 68.8 |
+| RESET_B fall | LACK_B rise | 422.0 | 645.0 | 286.2 | 211.6 | 328.2 | 136.2 |
+| RESET_B rise | LACK_B fall | 348.8 | 546.6 | 234.5 | 102.5 | 164.8 | 70.0 |
 
 ## Beside the kit
 
@@ -92,7 +92,7 @@ The figures are at the typical corner (mos_tt, 1.2 V, 25 °C), with an input tra
 |---|---|---|---|---|---|---|---|---|
 | wu_wchb_buf | 34.47 | 436.8 | 348.8 | 212.4 | 112.7 | 5.42 | 9.06 | 431.1 |
 | sg13g2_nor2_1 | 7.26 | 193.9 | 106.8 | 208.0 | 81.0 | 3.16 | 2.62 | 51.6 |
-| kitbuild_wchb | 54.43 | 533.7 | 307.1 | 224.5 | 174.8 | 11.65 | 9.43 | 534.8 |
+| kitbuild_wchb | 54.43 | 533.6 | 307.2 | 224.5 | 174.8 | 11.65 | 9.43 | 534.8 |
 
 kitbuild_wchb is a WCHB buffer of kit cells without reset: on each rail the kit C-element nand2(nand2(A, B), o21ai(A, B, Y)) of sg13g2_nand2_1 and sg13g2_o21ai_1, of L0 or L1 with RACK_B, and sg13g2_nor2_1 of R0 and R1 for LACK_B.
 
@@ -102,15 +102,15 @@ Each arc of wu_wchb_buf is given at the transition and load above: the delay of 
 
 | From | To | wu_wchb_buf rise delay (ps) | wu_wchb_buf fall delay (ps) | wu_wchb_buf energy (fJ) | kitbuild_wchb rise delay (ps) | kitbuild_wchb fall delay (ps) | kitbuild_wchb energy (fJ) |
 |---|---|---|---|---|---|---|---|
-| L0 | R0 | 211.7 | 218.9 | 8.94 | 172.2 | 276.0 | 9.75 |
-| RACK_B | R0 | 210.9 | 215.6 | 8.80 | 173.7 | 270.1 | 9.25 |
+| L0 | R0 | 211.7 | 218.9 | 8.94 | 172.2 | 275.9 | 9.75 |
+| RACK_B | R0 | 210.9 | 215.6 | 8.80 | 173.7 | 270.1 | 9.24 |
 | RESET_B | R0 | 214.3 | 203.7 | 9.16 | – | – | – |
-| L1 | R1 | 208.6 | 215.8 | 8.85 | 172.1 | 275.5 | 9.46 |
-| RACK_B | R1 | 205.8 | 211.1 | 8.69 | 173.7 | 269.6 | 8.97 |
+| L1 | R1 | 208.6 | 215.8 | 8.85 | 172.1 | 275.4 | 9.47 |
+| RACK_B | R1 | 205.8 | 211.1 | 8.69 | 173.7 | 269.5 | 8.96 |
 | RESET_B | R1 | 211.8 | 201.4 | 9.07 | – | – | – |
-| L0 | LACK_B | 424.7 | 348.0 | 8.94 | 505.2 | 307.1 | 9.75 |
-| L1 | LACK_B | 420.9 | 345.6 | 8.85 | 511.8 | 305.0 | 9.46 |
-| RACK_B | LACK_B | 436.8 | 347.1 | 9.63 | 533.7 | 306.6 | 9.40 |
+| L0 | LACK_B | 424.7 | 348.0 | 8.94 | 505.1 | 307.2 | 9.75 |
+| L1 | LACK_B | 420.9 | 345.6 | 8.85 | 511.7 | 305.0 | 9.47 |
+| RACK_B | LACK_B | 436.8 | 347.1 | 9.63 | 533.6 | 306.6 | 9.40 |
 | RESET_B | LACK_B | 422.0 | 348.8 | 9.66 | – | – | – |
 
 These figures come from `make`, which extracts every cell with `signoff extract`, characterises it at every corner with `python -m wutrack.timing.characterise` and writes this page from the results and the LEF abstract named above.
