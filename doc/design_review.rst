@@ -227,6 +227,8 @@ On 2026-12-23 wu_srst was added, with its drawn layout (58 sites), to the librar
      - Open under the pending row library:wu_srst: the characteriser has no deck yet for a driver that turns off without moving its rail.
    * - The ACK items of the logic check fail as the probe foresaw.
      - A ``tool:`` row for them (the locked list allows only those to be added) passed the lock check; it returns with the cell, and the hand-over bench stands in.
+   * - The hand-over bench sends a second token for one request at ff, 1.32 V, 125 °C (greatest rail load) and sf, 1.08 V, −40 °C (least).
+     - Claims narrowed to the five corners; repair comes with wu_stfb_buf.
 
 Characterisation
 ----------------

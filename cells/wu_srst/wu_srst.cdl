@@ -62,7 +62,8 @@ MPB3 B R0 b1 VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
 MNB0 B R0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 MNB1 B R1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 * sent flag: set on FN by a rail high while REQB is high, cleared on F by REQC; the 0.50/0.40 pull-up of F
-* raises the flag within the shortest rail pulse that a receiver leaves, and the 0.30/0.13 REQC device still
+* raises the flag within the shortest rail pulse that a receiver leaves at the five corners of the limits file,
+* not at mos_sf, 1.08 V, -40 C, and the 0.30/0.13 REQC device still
 * carries 2.35 times its current or more with F at mid-rail (mos_sf, 1.32 V, -40 C, the least; ngspice
 * operating points of the two devices alone, 2026-12-23, doc/design_review.rst)
 MNF0 FN REQB fa VSS sg13_lv_nmos w=0.6u l=0.13u ng=1

@@ -85,7 +85,7 @@ At the datasheet's point the slowest arc into R0 or R1 takes 211.7 ps rising (L0
 
 ### wu_srst
 
-wu_srst converts single-rail data D with a four-phase REQ and ACK into one token on a single-track rail, R0 for D low and R1 for D high. Its driver and rail keeper are those of the STFB stages (doc/stfb_sizing.md), REQ reaches the stacks through two gates, and a sent flag, cleared one gate after the buffered REQ has cut the stacks, lets one token out for each request. The flag's pull-up is 0.50/0.40 um, strong enough to raise the flag within the shortest rail pulse that a receiver leaves: with 0.15/0.40, the first drawn size, the extracted cell sent a new token every 0.52 ns from one request (doc/design_review.rst). It is drawn on 58 sites (105.24 um²) and was clean in the kit's DRC, in LVS and in abutment in a `signoff run --only drc,lvs,lef,abutment,original` of a configuration that holds it alone (2026-12-23), but it is not a cell of the library yet, so no LEF, Liberty, Verilog or datasheet of it is committed.
+wu_srst converts single-rail data D with a four-phase REQ and ACK into one token on a single-track rail, R0 for D low and R1 for D high. Its driver and rail keeper are those of the STFB stages (doc/stfb_sizing.md), REQ reaches the stacks through two gates, and a sent flag, cleared one gate after the buffered REQ has cut the stacks, lets one token out for each request. The flag's pull-up is 0.50/0.40 um, strong enough to raise the flag within the shortest rail pulse that a receiver leaves at the five corners of the limits file. At sf with 1.08 V and −40 °C it is not, and with the least rail load wu_srst sends a second token for one request. With 0.15/0.40, the first drawn size, the extracted cell sent a new token every 0.52 ns from one request (doc/design_review.rst). It is drawn on 58 sites (105.24 um²) and was clean in the kit's DRC, in LVS and in abutment in a `signoff run --only drc,lvs,lef,abutment,original` of a configuration that holds it alone (2026-12-23), but it is not a cell of the library yet, so no LEF, Liberty, Verilog or datasheet of it is committed.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -96,7 +96,7 @@ wu_srst converts single-rail data D with a four-phase REQ and ACK into one token
 | R0, R1 | inout | single-track rails |
 | VDD, VSS | supply | Metal1 rails |
 
-In Liberty a rail is an inout pin with `function : "RESET_B"` and `three_state : "RESET_B & S0"`, where S0 and S1 are internal pins, and its load index runs from the least to the greatest rail load (3.4 to 21.4 fF). The Verilog model drives a rail where three_state is false and leaves it at z otherwise. doc/design_review.rst records how the sign-off checks read these views. benches/single_track_handover.sp sends requests through wu_srst into three wu_stfb_buf stages with both rail loads, REQ at the least and greatest transition and a reset in the middle of a hand-over. In a `signoff run` of 2026-12-23 with wu_srst added to the library's configuration, the bench ran on the extracted wu_srst and the bench's schematic copy of wu_stfb_buf, and gave no token error at any of the five corners; the acknowledge pulled the greatest load at least 18.71% of VDD below the keeper's trip point (fs, 1.08 V, 125 °C; the limit is 10%). The same run found what still keeps wu_srst out of the library, which the pending row library:wu_srst lists: the liberty check requires three_state_disable arcs from RESET_B rising, which the characteriser does not measure yet, and in the routed block the cell's lowest Metal2 track, 0.21 um above its bottom edge, came 0.065 um from the Metal2 of the power grid's via stack under a TopMetal1 strap. Its rail keeper fights are not in the margins run yet either.
+In Liberty a rail is an inout pin with `function : "RESET_B"` and `three_state : "RESET_B & S0"`, where S0 and S1 are internal pins, and its load index runs from the least to the greatest rail load (3.4 to 21.4 fF). The Verilog model drives a rail where three_state is false and leaves it at z otherwise. doc/design_review.rst records how the sign-off checks read these views. benches/single_track_handover.sp sends requests through wu_srst into three wu_stfb_buf stages with both rail loads, REQ at the least and greatest transition and a reset in the middle of a hand-over. In a `signoff run` of 2026-12-23 with wu_srst added to the library's configuration, the bench ran on the extracted wu_srst and the bench's schematic copy of wu_stfb_buf, and gave no token error at any of the five corners; the acknowledge pulled the greatest load at least 18.71% of VDD below the keeper's trip point (fs, 1.08 V, 125 °C; the limit is 10%). At ff with 1.32 V and 125 °C, outside those five corners, the same bench fails: with the greatest rail load the acknowledge leaves the rail near the keeper's trip point, and the receiver sends a second token for one request. The same run found what still keeps wu_srst out of the library, which the pending row library:wu_srst lists: the liberty check requires three_state_disable arcs from RESET_B rising, which the characteriser does not measure yet, and in the routed block the cell's lowest Metal2 track, 0.21 um above its bottom edge, came 0.065 um from the Metal2 of the power grid's via stack under a TopMetal1 strap. Its rail keeper fights are not in the margins run yet either.
 
 ### STFB stages
 

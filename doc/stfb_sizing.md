@@ -42,7 +42,7 @@ The 0.25 um widths of the slides are not used, because the rail loads here are m
 
 wu_stfb_init adds its set stack (six NMOS of 0.90/0.13), the flag (a disarm stack of five 0.90/0.13 NMOS gated by the rails, D and the inverted RESET_B, a 0.30/0.13 PMOS that arms it, and a latch of a 0.15/0.50 PMOS with a 0.30/0.13 NMOS and a 0.15/0.13 PMOS with a 0.15/0.50 NMOS), a D inverter, and the reset gating of its acknowledge (a 1.80/0.13 PMOS in series with the NAND's 0.90/0.13 PMOS, and a 0.15/0.13 NMOS that holds A low).
 
-wu_srst copies the rail keeper exactly: the sense inverter of 0.15/0.13 devices and the feedback inverter of 0.15/0.40 devices, so a receiver's acknowledge pull-down of 1.00/0.13 meets the same keeper as in an STFB hand-over. Its rail keeper fights are not in the margins run yet (pending row library:wu_srst); the hand-over bench on the extracted wu_srst pulled the greatest load at least 18.71% of VDD below the keeper's trip point (fs, 1.08 V, 125 °C) in a `signoff run` of 2026-12-23 with wu_srst in the library's configuration.
+wu_srst copies the rail keeper exactly: the sense inverter of 0.15/0.13 devices and the feedback inverter of 0.15/0.40 devices, so a receiver's acknowledge pull-down of 1.00/0.13 meets the same keeper as in an STFB hand-over. Its rail keeper fights are not in the margins run yet (pending row library:wu_srst); the hand-over bench on the extracted wu_srst pulled the greatest load at least 18.71% of VDD below the keeper's trip point (fs, 1.08 V, 125 °C) at the five corners; at ff, 1.32 V, 125 °C the margin is under the limit and the hand-over fails, in a `signoff run` of 2026-12-23 with wu_srst in the library's configuration.
 
 ## Rail loads
 
