@@ -16,10 +16,11 @@ Each run is a fresh clone of main with the shared documents beside it, `bash .ci
 | F | 292b37f, with the rail support of the characteriser and wu_srst's hand-over bench tests | 2 | 33 min 50 s | 63.1 |
 | G | fd2d9b8, run F's code with its record | 8 | 14 min 44 s | not recorded |
 | H | 681471e, with the side state of the slowest transition swept too (wu_srst not in the library) | 2 | 27 min 44 s | 52.0 |
+| I | 976ead3, with the light-load step that follows the fastest transition | 2 | 21 min 22 s | 39.6 |
 | badd238 | before the rework | 8 | 30 min 06 s | 122 |
 | badd238 | before the rework | 2 | 62 min 03 s | not recorded |
 
-The bound for this release is 35 minutes of wall time and 60 CPU minutes on two cores. Run H met both; its characterisation took 799.4 CPU s by the characteriser's own count, of which wu_wchb_buf, now sweeping all 24 copies at each corner, took 481.1 s, and no other simulation ran on the machine during it. wu_srst would add about 1530 CPU s (see below), about 13 wall minutes on two cores, which would take run H to about 41 minutes, inside the 60 minutes of CI but past this release's bound. Run A met both, with 1.3 CPU minutes to spare; the sequence test then took a largest step of 50 ps instead of 10 ps (it judges the same levels, see tests/test_sequences.py), and run B is the reference for the stages below. Run D added the tests that compare every kind of reported figure with a second simulation (about two CPU minutes more) and stayed within both bounds. Run F met the wall-time bound with 1 min 10 s to spare and missed the CPU bound by 3.1 CPU minutes. It added the hand-over bench's tests (about 2.5 CPU minutes) and the OpenSTA and datasheet tests, and other simulations shared the machine's other cores during it, so part of its 12.7 CPU minutes over run D is that load, as in run A. During run A other simulations ran on the machine's other six cores, and its characterisation took 15% more CPU time than run B's for the same sessions, so figures of the two runs differ by that much without any change of code.
+The bound for this release is 35 minutes of wall time and 60 CPU minutes on two cores. Run I met both; its characterisation took 760.2 CPU s by the characteriser's own count, of which wu_wchb_buf took 495.0 s (149.2, 158.1 and 187.7 at tt, ss and ff). On eight cores the same step took the whole characterisation from 543.5 to 670.6 CPU s against the 10 ps step (`make models` runs of 2026-12-24, before and after the change), so run I's lower total than run H's is the machine's and not the code's; during the first 12 minutes of run I a characterisation ran on the machine's other six cores. Run H met both; its characterisation took 799.4 CPU s by the characteriser's own count, of which wu_wchb_buf, now sweeping all 24 copies at each corner, took 481.1 s, and no other simulation ran on the machine during it. wu_srst would add about 1530 CPU s (see below), about 13 wall minutes on two cores, which would take run H to about 41 minutes, inside the 60 minutes of CI but past this release's bound. Run A met both, with 1.3 CPU minutes to spare; the sequence test then took a largest step of 50 ps instead of 10 ps (it judges the same levels, see tests/test_sequences.py), and run B is the reference for the stages below. Run D added the tests that compare every kind of reported figure with a second simulation (about two CPU minutes more) and stayed within both bounds. Run F met the wall-time bound with 1 min 10 s to spare and missed the CPU bound by 3.1 CPU minutes. It added the hand-over bench's tests (about 2.5 CPU minutes) and the OpenSTA and datasheet tests, and other simulations shared the machine's other cores during it, so part of its 12.7 CPU minutes over run D is that load, as in run A. During run A other simulations ran on the machine's other six cores, and its characterisation took 15% more CPU time than run B's for the same sessions, so figures of the two runs differ by that much without any change of code.
 
 ## Stages
 
