@@ -128,19 +128,6 @@ def test_largest_step_keeps_points_in_the_fastest_transition(tmp_path, share, li
     assert slow.largest_step(heavy) == LARGEST_STEP, "never below the 10 ps floor"
 
 
-def test_pace_is_the_fastest_transition_over_the_load_in_either_order():
-    for transitions in ([40e-12, 25e-12], [25e-12, 40e-12]):
-        records = {(key, (0, 0)): {"arcs": [{"dly": 1e-11, "slw": slw}]} for key, slw in enumerate(transitions)}
-        assert tables.pace(one_arc_copies(2), records, (0, 0), 0.05) == pytest.approx(25e-12 / 0.05)
-    records = {(0, (0, 0)): {"arcs": [{"dly": 1e-11, "slw": 0.0}]}}
-    with pytest.raises(CharacteriseError, match="transition"):
-        tables.pace(one_arc_copies(1), records, (0, 0), 0.05)
-    with pytest.raises(CharacteriseError, match="no edge copy"):
-        tables.pace({}, {}, (0, 0), 0.05)
-    with pytest.raises(CharacteriseError, match="not screened at point 0,0"):
-        tables.pace(one_arc_copies(1), {}, (0, 0), 0.05)
-
-
 def test_fastest_transition_is_the_least_at_its_own_point_in_either_order():
     for transitions in ([40e-12, 25e-12], [25e-12, 40e-12]):
         records = {(key, (0, 0)): {"arcs": [{"dly": 1e-11, "slw": slw}]} for key, slw in enumerate(transitions)}
@@ -149,6 +136,11 @@ def test_fastest_transition_is_the_least_at_its_own_point_in_either_order():
         assert tables.fastest(one_arc_copies(2), records, (0, 1)) == pytest.approx(75e-12)
     with pytest.raises(CharacteriseError, match="not screened at point 0,2"):
         tables.fastest(one_arc_copies(2), records, (0, 2))
+    records = {(0, (0, 0)): {"arcs": [{"dly": 1e-11, "slw": 0.0}]}}
+    with pytest.raises(CharacteriseError, match="transition"):
+        tables.fastest(one_arc_copies(1), records, (0, 0))
+    with pytest.raises(CharacteriseError, match="no edge copy"):
+        tables.fastest({}, {}, (0, 0))
 
 
 @pytest.mark.parametrize("share, limited", [(0.99, True), (1.01, False)])
@@ -199,16 +191,16 @@ def srst_records(rail, plain):
 
 
 @pytest.mark.parametrize("rail, plain", [(0.06, 0.2), (0.2, 0.06)])
-def test_pace_leaves_out_the_rails_in_either_order(rail, plain):
+def test_fastest_transition_leaves_out_the_rails_in_either_order(rail, plain):
     keyed = dict(enumerate(copies(SRST)))
-    assert tables.pace(keyed, srst_records(rail, plain), (0, 0), 0.05, SRST.rails) == pytest.approx(plain / 0.05 * 1e-9)
-    assert tables.pace(keyed, srst_records(rail, plain), (0, 0), 0.05) == pytest.approx(min(rail, plain) / 0.05 * 1e-9)
+    assert tables.fastest(keyed, srst_records(rail, plain), (0, 0), SRST.rails) == pytest.approx(plain * 1e-9)
+    assert tables.fastest(keyed, srst_records(rail, plain), (0, 0)) == pytest.approx(min(rail, plain) * 1e-9)
 
 
-def test_pace_without_a_plain_arc_limits_no_step(tmp_path):
+def test_fastest_transition_without_a_plain_arc_limits_no_step(tmp_path):
     keyed = {key: copy for key, copy in enumerate(copies(SRST)) if decks.drives_rails_only(SRST, copy)}
     records = {pair: record for pair, record in srst_records(0.06, 0.2).items() if pair[0] in keyed}
-    assert keyed and tables.pace(keyed, records, (0, 0), 0.05, SRST.rails) == 0.0
+    assert keyed and tables.fastest(keyed, records, (0, 0), SRST.rails) == 0.0
 
 
 def test_a_deck_that_moves_a_rail_keeps_the_fine_step(tmp_path):

@@ -167,12 +167,6 @@ def fastest(copies, records, point, rails=()):
     return min(found)
 
 
-def pace(copies, records, point, load, rails=()):
-    """The fastest output transition of any edge copy at the screening point over its load, in s per pF; 0 where
-    no arc but onto a rail limits the step."""
-    return fastest(copies, records, point, rails) / load
-
-
 def disagreeing(copies, started, preset, point):
     """Keys of copies whose deck from initial conditions differs from the preset deck at the screening point by
     more than half the arcs check's tolerance, in any delay or transition."""
