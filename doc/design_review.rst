@@ -239,5 +239,5 @@ Characterisation
 
    * - Seen
      - What was done
-   * - At ff and 1 fF, wu_wchb_buf's and wu_c2_2's transitions were up to 20% above ngspice at a 0.2 ps step; 10 ps steps left one point per edge.
+   * - At ff and 1 fF, wu_wchb_buf's LACK_B fall transitions were 20% above a second simulation at a 0.2 ps step (2026-12-24); 10 ps steps left one point per edge.
      - Up to 23.4 fF the step follows the fastest screened transition.
